@@ -1,0 +1,103 @@
+"""photank command line"""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import click
+
+from photank.spec import SpecError, load_pa_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@click.group()
+def main() -> None:
+    """Size, lay out and sign off 2.4 GHz switched-mode transmit blocks on IHP SG13G2."""
+
+
+@main.command()
+@click.option("--output", type=click.Path(path_type=Path), default=None, help="CSV to write")
+@click.option("--workers", type=int, default=os.cpu_count() or 1, show_default=True)
+def devices(output: Path | None, workers: int) -> None:
+    """Characterise the unit devices with ngspice and write the device table."""
+    from photank import devices as device_table
+
+    sys.exit(device_table.main(([] if output is None else ["--output", str(output)]) + ["--workers", str(workers)]))
+
+
+@main.group()
+def size() -> None:
+    """Size a block from its specification."""
+
+
+@size.command("pa")
+@click.option("--spec", "spec_path", type=click.Path(path_type=Path), default=Path("specs/pa_2g4.toml"),
+              show_default=True)
+@click.option("--out", "out_dir", type=click.Path(path_type=Path), default=Path("build/pa"), show_default=True)
+def size_pa_command(spec_path: Path, out_dir: Path) -> None:
+    """Size pa_vmcd and write sizing.json, the schematic netlist and offchip.spice."""
+    from photank.pa import netlist, report, sizing
+
+    try:
+        spec = load_pa_spec(spec_path)
+        result = sizing.size_pa(spec)
+    except (SpecError, ValueError, KeyError) as error:
+        raise click.ClickException(str(error)) from None
+
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "sizing.json").write_text(result.to_json())
+    (out_dir / f"{result.cell}.spice").write_text(netlist.subcircuit(result))
+    (out_dir / "offchip.spice").write_text(netlist.offchip(result))
+    (out_dir / "sizing_report.md").write_text(report.sizing_report(result, spec))
+    click.echo(f"wrote {out_dir}/sizing.json, {result.cell}.spice, offchip.spice and sizing_report.md")
+    for key in ("pout_dbm", "drain_efficiency_pct", "overall_efficiency_pct", "hd3_dbc"):
+        click.echo(f"model {key} = {result.predicted[key]:.3f}")
+
+
+@main.group()
+def layout() -> None:
+    """Draw a block with KLayout."""
+
+
+@layout.command("pa")
+@click.option("--sizing", "sizing_path", type=click.Path(path_type=Path), default=Path("build/pa/sizing.json"),
+              show_default=True)
+@click.option("--out", "gds_path", type=click.Path(path_type=Path), default=Path("build/pa/pa_vmcd.gds"),
+              show_default=True)
+def layout_pa(sizing_path: Path, gds_path: Path) -> None:
+    """Run layout/pa_vmcd.py in KLayout and write the GDS."""
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise click.ClickException("klayout is not on PATH")
+    if not sizing_path.is_file():
+        raise click.ClickException(f"{sizing_path}: sizing file not found; run photank size pa first")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not kit.is_dir():
+        raise click.ClickException(f"{kit}: the kit's KLayout folder is missing")
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit), PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    command = [klayout, "-zz", "-r", str(ROOT / "layout" / "pa_vmcd.py"),
+               "-rd", f"sizing={sizing_path}", "-rd", f"output={gds_path}"]
+    result = subprocess.run(command, env=environment)
+    if result.returncode != 0 or not gds_path.is_file():
+        raise click.ClickException(f"klayout failed (exit {result.returncode}); no {gds_path}")
+    click.echo(f"wrote {gds_path}")
+
+
+@main.command(context_settings={"ignore_unknown_options": True, "allow_extra_args": True})
+@click.argument("args", nargs=-1, type=click.UNPROCESSED)
+def measure(args: tuple[str, ...]) -> None:
+    """Measure a bench's waveforms (same as python3 -m photank.measure)."""
+    from photank import measure as measurement
+
+    sys.exit(measurement.main(list(args)))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,290 @@
+"""Bench waveform measurements"""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+WAVE_FILE = "rf_wave.txt"
+
+TIME = "time"
+LOAD_VOLTAGE = "v(rfout)"
+LOAD_CURRENT = "i(vload)"
+STAGE_VOLTAGE = "v(vdd)"
+STAGE_CURRENT = "i(vdd)"
+DRIVER_VOLTAGE = "v(vdd_drv)"
+DRIVER_CURRENT = "i(vdrv)"
+COLUMNS = (TIME, LOAD_VOLTAGE, LOAD_CURRENT, STAGE_VOLTAGE, STAGE_CURRENT,
+           DRIVER_VOLTAGE, DRIVER_CURRENT)
+
+# The window may miss whole periods by this fraction of the median sample interval.
+WINDOW_TOLERANCE = 0.25
+
+# Largest first-to-last period difference of the load voltage, as a fraction of its peak.
+PERIODICITY_LIMIT = 0.02
+
+MIN_SAMPLES_PER_PERIOD = 32
+MIN_POINTS_PER_PERIOD = 64
+MIN_ROWS = MIN_SAMPLES_PER_PERIOD + 1
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Record:
+    path: Path
+    columns: dict
+
+
+@dataclass
+class Window:
+    periods: int
+    points_per_period: int
+    frequency: float
+
+
+def read_waveforms(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+
+    header = None
+    rows = []
+    line_numbers = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+
+        if header is None:
+            header = [field.lower() for field in fields]
+            header_line = number
+            continue
+
+        if len(fields) != len(header):
+            raise MeasureError(
+                f"{path}: line {number}: {len(fields)} values where the header names {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            bad = next(field for field in fields if not _is_float(field))
+            raise MeasureError(f"{path}: line {number}: '{bad}' is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}: line {number}: value is not finite")
+        rows.append(values)
+        line_numbers.append(number)
+
+    if header is None:
+        raise MeasureError(f"{path}: file is empty")
+
+    # Check the header
+    duplicates = sorted({name for name in header if header.count(name) > 1})
+    if duplicates:
+        raise MeasureError(
+            f"{path}: line {header_line}: column named twice: {', '.join(duplicates)}")
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise MeasureError(
+            f"{path}: line {header_line}: header lacks {', '.join(missing)}"
+            f" (it names {', '.join(header)})")
+    if header[0] != TIME:
+        raise MeasureError(f"{path}: line {header_line}: first column is '{header[0]}', not time")
+
+    if len(rows) < MIN_ROWS:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {MIN_ROWS} needed")
+
+    # Check the time axis
+    table = np.array(rows)
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0)) + 1
+        raise MeasureError(
+            f"{path}: line {line_numbers[bad]}: time {table[bad, 0]:.12g} does not increase")
+
+    columns = {name: table[:, header.index(name)] for name in COLUMNS}
+    return Record(path, columns)
+
+
+def _is_float(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def check_window(record, frequency):
+    time = record.columns[TIME]
+    period = 1.0 / frequency
+    intervals = np.diff(time)
+    median = float(np.median(intervals))
+    span = float(time[-1] - time[0])
+
+    periods = round(span / period)
+    error = span - periods * period
+    if periods < 1 or abs(error) > WINDOW_TOLERANCE * median:
+        raise MeasureError(
+            f"{record.path}: window of {span:.6g} s is {span / period:.6f} periods of"
+            f" {frequency:.6g} Hz, not a whole number within a quarter of the"
+            f" {median:.3g} s sample interval")
+
+    largest = float(intervals.max())
+    if largest > period / MIN_SAMPLES_PER_PERIOD:
+        raise MeasureError(
+            f"{record.path}: sample interval up to {largest:.3g} s, coarser than"
+            f" {MIN_SAMPLES_PER_PERIOD} samples per period")
+
+    # Resample at least as finely as the record, in a power of two per period
+    points = MIN_POINTS_PER_PERIOD
+    while points < period / median:
+        points *= 2
+    return Window(periods, points, frequency)
+
+
+def resample(record, window):
+    time = record.columns[TIME]
+    count = window.periods * window.points_per_period
+    grid = time[0] + np.arange(count) / (window.points_per_period * window.frequency)
+    return {name: np.interp(grid, time, values)
+            for name, values in record.columns.items() if name != TIME}
+
+
+def check_periodic(path, voltage, window):
+    if window.periods < 2:
+        raise MeasureError(
+            f"{path}: window holds one period; periodicity needs at least two")
+
+    points = window.points_per_period
+    peak = float(np.max(np.abs(voltage)))
+    if peak == 0.0:
+        raise MeasureError(f"{path}: load voltage is zero throughout the window")
+
+    difference = float(np.max(np.abs(voltage[-points:] - voltage[:points])))
+    mismatch = difference / peak
+    if mismatch > PERIODICITY_LIMIT:
+        raise MeasureError(
+            f"{path}: load voltage of the last period differs from the first by"
+            f" {100 * mismatch:.3g} % of its peak (limit {100 * PERIODICITY_LIMIT:g} %);"
+            " not periodic, still settling")
+    return mismatch
+
+
+def harmonic_powers(voltage, periods, load_ohm):
+    # Harmonic k of the frequency falls in bin k * periods
+    spectrum = np.fft.rfft(voltage) / len(voltage)
+    bins = np.abs(spectrum[::periods])
+    amplitudes = 2.0 * bins
+    powers = amplitudes**2 / (2.0 * load_ohm)
+
+    # Count DC and the Nyquist bin once, as they have no mirror image
+    single = [0]
+    if len(voltage) % 2 == 0 and (len(voltage) // 2) % periods == 0:
+        single.append(-1)
+    amplitudes[single] = bins[single]
+    powers[single] = bins[single] ** 2 / load_ohm
+    return amplitudes, powers
+
+
+def supply_power(voltage, current):
+    # Deliver positive power: an ngspice source that feeds the circuit shows a negative current
+    return 0.0 - float(np.mean(voltage * current))
+
+
+def rf_figures(samples, window, load_ohm, path):
+    amplitudes, powers = harmonic_powers(samples[LOAD_VOLTAGE], window.periods, load_ohm)
+    fundamental = powers[1]
+    if amplitudes[1] == 0.0:
+        raise MeasureError(f"{path}: load voltage has no fundamental")
+
+    vi_power = float(np.mean(samples[LOAD_VOLTAGE] * samples[LOAD_CURRENT]))
+    if vi_power <= 0.0:
+        raise MeasureError(
+            f"{path}: mean of {LOAD_VOLTAGE}*{LOAD_CURRENT} is {vi_power:.6g} W, not positive;"
+            " the load current must flow from rfout into the load")
+
+    stage = supply_power(samples[STAGE_VOLTAGE], samples[STAGE_CURRENT])
+    driver = supply_power(samples[DRIVER_VOLTAGE], samples[DRIVER_CURRENT])
+    for name, power in (("output-stage", stage), ("predriver", driver)):
+        if power <= 0.0:
+            raise MeasureError(f"{path}: {name} supply power is {power:.6g} W, not positive")
+
+    if amplitudes[3] == 0.0:
+        raise MeasureError(f"{path}: load voltage has no third harmonic to measure")
+
+    figures = {
+        "pout_dbm": 10.0 * math.log10(fundamental / 1e-3),
+        "drain_efficiency_pct": 100.0 * fundamental / stage,
+        "overall_efficiency_pct": 100.0 * fundamental / (stage + driver),
+        "hd3_dbc": 20.0 * math.log10(amplitudes[3] / amplitudes[1]),
+        "pout_method_delta_db": abs(10.0 * math.log10(float(np.sum(powers)) / vi_power)),
+        "output_stage_power_mw": 1e3 * stage,
+        "predriver_power_mw": 1e3 * driver,
+    }
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasureError(f"{path}: figures not finite: {', '.join(bad)}")
+    return figures
+
+
+def measure_rf(path, frequency, load_ohm):
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"frequency {frequency} Hz is not positive")
+    if not (math.isfinite(load_ohm) and load_ohm > 0):
+        raise MeasureError(f"load {load_ohm} ohm is not positive")
+
+    record = read_waveforms(path)
+    window = check_window(record, frequency)
+    samples = resample(record, window)
+    mismatch = check_periodic(record.path, samples[LOAD_VOLTAGE], window)
+    figures = rf_figures(samples, window, load_ohm, record.path)
+
+    print(f"measure rf: {record.path}: {window.periods} periods,"
+          f" {window.points_per_period} points per period,"
+          f" periods differ by {100 * mismatch:.3g} % of peak", file=sys.stderr)
+    return figures
+
+
+def wave_path(given):
+    if given is not None:
+        return Path(given)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        return Path(folder) / WAVE_FILE
+    return Path(WAVE_FILE)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python3 -m photank.measure",
+        description="Print figures measured from a bench's waveform file.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    rf = commands.add_parser(
+        "rf", help="output power, efficiencies and hd3 from the rf bench's rf_wave.txt")
+    rf.add_argument("--file", help=f"waveform file (default $SIGNOFF_DIR/{WAVE_FILE})")
+    rf.add_argument("--frequency", type=float, default=2.4e9, help="carrier in Hz")
+    rf.add_argument("--load-ohm", type=float, default=50.0, help="load resistance in ohm")
+    arguments = parser.parse_args(argv)
+
+    try:
+        figures = measure_rf(wave_path(arguments.file), arguments.frequency, arguments.load_ohm)
+    except MeasureError as error:
+        print(f"measure rf: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,314 @@
+"""First sizing of pa_vmcd"""
+
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from photank import devices, equations
+from photank.spec import PaSpec
+
+CELL = "pa_vmcd"
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+PORTS = ("in", "pd", "lx", "rfout", "vdd", "vdd_drv", "vss")
+GATE_LENGTH_UM = 0.13
+SLEEP_LENGTH_UM = 0.13
+SMALL_FINGER_UM = 1.0
+MIM_CAP_PER_UM2 = 1.5e-15
+MIM_MIN_SIDE_UM = 5.0
+RPPD_SHEET_OHM = 260.0
+RPPD_CONTACT_OHM_UM = 35.0
+RPPD_WIDTH_UM = 0.5
+FEEDBACK_OHM = 5e3
+CLAMP_OHM = 20e3
+COUPLING_TO_INPUT_RATIO = 8.0
+SKEW_FRACTION = 1.0
+FIRST_FRACTION = 1.0
+BALANCED_FRACTION = 1.0
+SLEEP_WIDTH_RATIO = 4.0
+INPUT_PMOS_UM = 4.0
+SWITCH_UM = 1.0
+PULLUP_UM = 2.0
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    group: str
+    pins: dict[str, str]
+    w_um: float
+    l_um: float
+    ng: int = 1
+
+    @property
+    def finger_um(self) -> float:
+        return self.w_um / self.ng
+
+
+@dataclass
+class Sizing:
+    cell: str
+    ports: tuple[str, ...]
+    design_point: dict
+    network: dict
+    devices: list[Device]
+    predicted: dict = field(default_factory=dict)
+    notes: list[str] = field(default_factory=list)
+
+    def device(self, name: str) -> Device:
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(f"no device {name} in the sizing")
+
+    def to_json(self) -> str:
+        data = asdict(self)
+        data["generator"] = "photank size pa"
+        return json.dumps(data, indent=2) + "\n"
+
+
+def load_sizing(path: str | Path) -> Sizing:
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: sizing file not found; run photank size pa first")
+    try:
+        data = json.loads(path.read_text())
+        parts = [Device(**d) for d in data["devices"]]
+        return Sizing(cell=data["cell"], ports=tuple(data["ports"]), design_point=data["design_point"],
+                      network=data["network"], devices=parts, predicted=data.get("predicted", {}),
+                      notes=data.get("notes", []))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: not a sizing file ({error})") from None
+
+
+def even_fingers(width_um: float, finger_um: float, least: int = 2) -> int:
+    count = max(least, math.ceil(width_um / finger_um - 1e-9))
+    return count + (count % 2)
+
+
+def transistor(name: str, kind: str, group: str, d: str, g: str, s: str, width_um: float,
+               finger_um: float, length_um: float = GATE_LENGTH_UM) -> Device:
+    bulk = "vss" if kind == "nmos" else ("vdd" if group == "output" else "vdd_drv")
+    if width_um <= finger_um * 1.5:
+        fingers = 1
+        width_um = max(round(width_um, 1), 0.5)
+    else:
+        fingers = even_fingers(width_um, finger_um)
+        width_um = round(fingers * max(round(width_um / fingers, 2), 0.5), 3)
+    return Device(name, kind, group, {"d": d, "g": g, "s": s, "b": bulk}, width_um, length_um, fingers)
+
+
+def mim(name: str, group: str, plus: str, minus: str, capacitance: float) -> Device:
+    side = max(MIM_MIN_SIDE_UM, math.sqrt(capacitance / MIM_CAP_PER_UM2))
+    side = round(side * 20) / 20
+    return Device(name, "cmim", group, {"plus": plus, "minus": minus}, side, side)
+
+
+def rppd(name: str, group: str, plus: str, minus: str, resistance: float) -> Device:
+    contacts = 2 * RPPD_CONTACT_OHM_UM / RPPD_WIDTH_UM
+    squares = (resistance - contacts) / RPPD_SHEET_OHM
+    length = round(squares * RPPD_WIDTH_UM * 2) / 2
+    return Device(name, "rppd", group, {"plus": plus, "minus": minus, "bulk": "vss"}, RPPD_WIDTH_UM, length)
+
+
+def rppd_resistance(device: Device) -> float:
+    return RPPD_SHEET_OHM * device.l_um / device.w_um + 2 * RPPD_CONTACT_OHM_UM / device.w_um
+
+
+def mim_capacitance(device: Device) -> float:
+    return device.w_um * device.l_um * MIM_CAP_PER_UM2
+
+
+def unit(table: list[dict], kind: str, process: str, vdd: float, temp: float) -> dict:
+    model = MODELS[kind]
+    for row in table:
+        if (row["device"] == model and row["process"] == process and math.isclose(row["vdd_v"], vdd)
+                and math.isclose(row["temp_c"], temp)):
+            return row
+    raise KeyError(f"the device table has no point for {model} at {process}, {vdd:g} V, {temp:g} C")
+
+
+def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
+    table = table if table is not None else devices.load_table()
+    corner = (spec.design_process, spec.design_vdd, spec.design_temp)
+    nmos = unit(table, "nmos", *corner)
+    pmos = unit(table, "pmos", *corner)
+    vdd = spec.design_vdd
+    omega = 2 * math.pi * spec.frequency
+    finger = spec.finger_width_um
+    notes: list[str] = []
+
+    # Network for the target power
+    target_power = 1e-3 * 10 ** (spec.target_pout_dbm / 10)
+    presented = spec.presented_resistance
+    current = math.sqrt(2 * target_power / presented)
+    fundamental = spec.edge_factor * 2 * vdd / math.pi
+    r_total = fundamental / current
+    x_match, c_shunt = equations.l_section(presented, spec.load_ohm, spec.frequency)
+    x_resonance = spec.loaded_q * r_total
+    x_inductor = x_resonance + x_match
+    r_inductor = x_inductor / spec.inductor_q
+    r_switch = r_total - presented - r_inductor
+    if r_switch <= 0:
+        raise ValueError(f"no switch resistance is left for {spec.target_pout_dbm} dBm into {presented} ohm "
+                         f"at loaded Q {spec.loaded_q}")
+    c_series = equations.series_resonance(x_resonance, spec.frequency)
+    inductance = x_inductor / omega
+
+    # Footer from its drop at the mean NMOS current
+    mean_n_current = current / math.pi
+    r_footer = spec.footer_drop_fraction * vdd / mean_n_current
+    if r_footer >= 2 * r_switch:
+        raise ValueError("the footer alone takes the whole switch resistance")
+
+    # Split the rest between MN and MP for the least switched gate charge
+    weight_n = nmos["cg_ff_per_um"] * nmos["ron_ohm_um"]
+    weight_p = pmos["cg_ff_per_um"] * pmos["ron_ohm_um"]
+    left = 2 * r_switch - r_footer
+    r_mn = left * math.sqrt(weight_n) / (math.sqrt(weight_n) + math.sqrt(weight_p))
+    r_mp = left - r_mn
+    w_mn = nmos["ron_ohm_um"] / r_mn
+    w_mp = pmos["ron_ohm_um"] / r_mp
+    w_mf = nmos["ron_ohm_um"] / r_footer
+
+    parts: list[Device] = []
+    add = parts.append
+    add(transistor("MP", "pmos", "output", "drain", "gate_p", "vdd", w_mp, finger))
+    add(transistor("MN", "nmos", "output", "drain", "gate_n", "foot", w_mn, finger))
+    add(transistor("MF", "nmos", "output", "foot", "pdb", "vss", w_mf, finger))
+
+    # Hold the drain at vdd in power-down so that MN and MF stand in series across the supply
+    add(transistor("MU", "pmos", "output", "drain", "pdb", "vdd", PULLUP_UM, finger / 2))
+
+    # Predriver, tapered back from the switch gates
+    pre_finger = finger / 2
+    taper = spec.predriver_taper
+    cg = {"nmos": nmos["cg_ff_per_um"], "pmos": pmos["cg_ff_per_um"]}
+    mobility = pmos["ron_ohm_um"] / nmos["ron_ohm_um"]
+    def stage(prefix: str, group: str, source: str, out: str, fast: str, load_ff: float, slow_fraction: float,
+              clamp: str | None = None, least_um: float = 0.5) -> float:
+        """Add one inverter whose slow side is stacked with a wider sleep device; return its input capacitance."""
+        slow = "pmos" if fast == "nmos" else "nmos"
+        ratio = mobility if slow == "pmos" else 1 / mobility
+        w_fast = max(load_ff / taper / (cg[fast] + slow_fraction * ratio * cg[slow]), least_um)
+        w_slow = slow_fraction * ratio * w_fast
+        rail_fast, rail_slow = ("vss", "vdd_drv") if fast == "nmos" else ("vdd_drv", "vss")
+        sleep_gate = "pd" if slow == "pmos" else "pdb"
+        letter = {"nmos": "N", "pmos": "P"}
+        middle = f"{prefix.lower()[1:]}s"
+        fast_device = transistor(f"{prefix}{letter[fast]}", fast, group, out, source, rail_fast, w_fast, pre_finger)
+        slow_device = transistor(f"{prefix}{letter[slow]}", slow, group, out, source, middle, w_slow, pre_finger)
+        add(fast_device)
+        add(slow_device)
+        add(transistor(f"{prefix}{'H' if slow == 'pmos' else 'F'}", slow, group, middle, sleep_gate, rail_slow,
+                       SLEEP_WIDTH_RATIO * slow_device.w_um, pre_finger, SLEEP_LENGTH_UM))
+        if clamp is not None:
+            kind = "nmos" if clamp == "vss" else "pmos"
+            gate = "pd" if kind == "nmos" else "pdb"
+            add(transistor(f"{prefix}C", kind, group, out, gate, clamp, SMALL_FINGER_UM, SMALL_FINGER_UM))
+        return cg[fast] * fast_device.w_um + cg[slow] * slow_device.w_um
+
+    # gate_n falls fast and rises late; gate_p rises fast and falls late
+    c_n2 = stage("MN2", "predriver_n", "n1", "gate_n", "nmos", cg["nmos"] * parts[1].w_um, SKEW_FRACTION)
+    c_p2 = stage("MP2", "predriver_p", "p1", "gate_p", "pmos", cg["pmos"] * parts[0].w_um, SKEW_FRACTION)
+    c_n1 = stage("MN1", "predriver_n", "sq", "n1", "pmos", c_n2, FIRST_FRACTION, clamp="vdd_drv")
+    c_p1 = stage("MP1", "predriver_p", "sq", "p1", "nmos", c_p2, FIRST_FRACTION)
+
+    # Squaring stages
+    c_i3 = stage("MI3", "squaring", "out2", "sq", "pmos", c_n1 + c_p1, BALANCED_FRACTION)
+    c_i2 = stage("MI2", "squaring", "out1", "out2", "nmos", c_i3, BALANCED_FRACTION)
+
+    # INV1 repeats the input stage so that both trip at the same level
+    c_i1 = stage("MI1", "squaring", "out0", "out1", "pmos", c_i2, BALANCED_FRACTION, clamp="vdd_drv",
+                 least_um=INPUT_PMOS_UM)
+    w_i1p, w_i1n, w_i1f = parts[-4].w_um, parts[-3].w_um, parts[-2].w_um
+
+    # Self-biased input stage; its footer also stops the current that the running oscillator would drive
+    add(transistor("MI0P", "pmos", "input", "out0", "inb", "vdd_drv", w_i1p, pre_finger))
+    add(transistor("MI0N", "nmos", "input", "out0", "inb", "i0s", w_i1n, pre_finger))
+    add(transistor("MI0F", "nmos", "input", "i0s", "pdb", "vss", w_i1f, pre_finger, SLEEP_LENGTH_UM))
+    add(rppd("RF", "input", "inb", "rfb", FEEDBACK_OHM))
+    add(transistor("MTN", "nmos", "input", "rfb", "pdb", "out0", SWITCH_UM, pre_finger))
+    add(transistor("MTP", "pmos", "input", "rfb", "pd", "out0", SWITCH_UM, pre_finger))
+    add(rppd("RC", "input", "inb", "clamp", CLAMP_OHM))
+    add(transistor("MC", "nmos", "input", "clamp", "pd", "vss", SMALL_FINGER_UM, SMALL_FINGER_UM))
+    c_input = (cg["pmos"] * w_i1p + cg["nmos"] * w_i1n) * 1e-15
+    add(mim("CC", "input", "in", "inb", COUPLING_TO_INPUT_RATIO * c_input))
+
+    # Power-down inverter
+    add(transistor("MDN", "nmos", "powerdown", "pdb", "pd", "vss", SMALL_FINGER_UM, SMALL_FINGER_UM))
+    add(transistor("MDP", "pmos", "powerdown", "pdb", "pd", "vdd_drv", SMALL_FINGER_UM, SMALL_FINGER_UM))
+
+    # Series and shunt capacitors of the network
+    add(mim("CS", "network", "drain", "lx", c_series))
+    if c_shunt > 0:
+        add(mim("CP", "network", "rfout", "vss", c_shunt))
+
+    network = {
+        "frequency_hz": spec.frequency,
+        "load_ohm": spec.load_ohm,
+        "presented_ohm": presented,
+        "loaded_q": spec.loaded_q,
+        "inductor_q": spec.inductor_q,
+        "lf_h": inductance,
+        "lf_series_ohm": r_inductor,
+        "cs_f": mim_capacitance(parts[-2] if c_shunt > 0 else parts[-1]),
+        "cp_f": mim_capacitance(parts[-1]) if c_shunt > 0 else 0.0,
+        "cs_target_f": c_series,
+        "cp_target_f": c_shunt,
+        "x_match_ohm": x_match,
+        "x_resonance_ohm": x_resonance,
+        "r_total_ohm": r_total,
+        "r_switch_target_ohm": r_switch,
+        "r_footer_target_ohm": r_footer,
+        "edge_factor": spec.edge_factor,
+    }
+    sizing = Sizing(CELL, PORTS, {"process": spec.design_process, "vdd_v": vdd, "temp_c": spec.design_temp},
+                    network, parts, notes=notes)
+    sizing.predicted = predict(sizing, spec, table)
+    return sizing
+
+
+def predict(sizing: Sizing, spec: PaSpec, table: list[dict]) -> dict:
+    point = sizing.design_point
+    nmos = unit(table, "nmos", point["process"], point["vdd_v"], point["temp_c"])
+    pmos = unit(table, "pmos", point["process"], point["vdd_v"], point["temp_c"])
+    vdd = point["vdd_v"]
+    mn, mf, mp = sizing.device("MN"), sizing.device("MF"), sizing.device("MP")
+    r_n = nmos["ron_ohm_um"] / mn.w_um + nmos["ron_ohm_um"] / mf.w_um
+    r_p = pmos["ron_ohm_um"] / mp.w_um
+    c_out = (nmos["cd_ff_per_um"] * mn.w_um + pmos["cd_ff_per_um"] * mp.w_um) * 1e-15
+    net = sizing.network
+    network = equations.Network(cs=net["cs_f"], lf=net["lf_h"], cp=net["cp_f"], r_load=net["load_ohm"],
+                                q_inductor=net["inductor_q"], f0=net["frequency_hz"])
+    model = equations.harmonic_model(vdd, r_n, r_p, network, net["frequency_hz"], edge_factor=net["edge_factor"],
+                                     c_out=c_out)
+
+    # Switched gate and drain charge of every predriver stage
+    switched = 0.0
+    for device in sizing.devices:
+        if device.kind not in ("nmos", "pmos") or device.name in ("MF",):
+            continue
+        row = nmos if device.kind == "nmos" else pmos
+        if device.pins["g"] not in ("pd", "pdb"):
+            switched += row["cg_ff_per_um"] * device.w_um
+        if device.group != "output" and device.pins["d"] not in ("vdd_drv", "vss"):
+            switched += row["cd_ff_per_um"] * device.w_um
+    p_predriver = switched * 1e-15 * vdd**2 * net["frequency_hz"]
+    p_out = model["pout_w"]
+    p_stage = model["p_supply_w"]
+    return {
+        "r_n_ohm": r_n,
+        "r_p_ohm": r_p,
+        "c_out_f": c_out,
+        "pout_dbm": 10 * math.log10(p_out / 1e-3),
+        "drain_efficiency_pct": 100 * p_out / p_stage,
+        "predriver_mw": 1e3 * p_predriver,
+        "overall_efficiency_pct": 100 * p_out / (p_stage + p_predriver),
+        "hd3_dbc": model["hd3_dbc"],
+        "switched_charge_ff_per_um": switched / (mn.w_um + mp.w_um),
+        "note": "model at the design point, without the input stage bias current",
+    }

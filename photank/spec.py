@@ -1,0 +1,151 @@
+"""Specification files"""
+
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class SpecError(Exception):
+    pass
+
+
+def _number(path: Path, key: str, value, low: float | None = None, high: float | None = None,
+            positive: bool = False) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{path}: {key} must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise SpecError(f"{path}: {key} must be positive, not {value!r}")
+    if low is not None and value < low:
+        raise SpecError(f"{path}: {key} = {value!r} is below {low}")
+    if high is not None and value > high:
+        raise SpecError(f"{path}: {key} = {value!r} is above {high}")
+    return float(value)
+
+
+def _table(path: Path, data: dict, name: str, keys: set[str]) -> dict:
+    if name not in data:
+        raise SpecError(f"{path}: table [{name}] is missing")
+    table = data[name]
+    if not isinstance(table, dict):
+        raise SpecError(f"{path}: {name} must be a table")
+    unknown = sorted(set(table) - keys)
+    if unknown:
+        raise SpecError(f"{path}: unknown key {name}.{unknown[0]}")
+    missing = sorted(keys - set(table))
+    if missing:
+        raise SpecError(f"{path}: key {name}.{missing[0]} is missing")
+    return table
+
+
+@dataclass(frozen=True)
+class PaSpec:
+    path: Path
+    frequency: float
+    load_ohm: float
+    drive_amplitude: float
+    inductor_q: float
+    supply_candidates: tuple[float, ...]
+    processes: tuple[str, ...]
+    supplies: tuple[float, ...]
+    temperatures: tuple[float, ...]
+    design_process: str
+    design_vdd: float
+    design_temp: float
+    target_pout_dbm: float
+    target_drain_efficiency: float
+    target_overall_efficiency: float
+    target_hd3_dbc: float
+    target_powerdown_ua: float
+    target_area_mm2: float
+    presented_resistance: float
+    loaded_q: float
+    edge_factor: float
+    footer_drop_fraction: float
+    predriver_taper: float
+    finger_width_um: float
+
+
+PA_TABLES = {
+    "operation": {"frequency_hz", "load_ohm", "drive_amplitude_v", "inductor_q", "supply_candidates_v"},
+    "grid": {"process", "vdd_v", "temp_c", "design_process", "design_vdd_v", "design_temp_c"},
+    "targets": {"output_power_dbm", "drain_efficiency_pct", "overall_efficiency_pct", "hd3_dbc",
+                "powerdown_current_ua", "area_mm2"},
+    "first_sizing": {"presented_resistance_ohm", "loaded_q", "edge_factor", "footer_drop_fraction",
+                     "predriver_taper", "finger_width_um"},
+}
+
+
+def _number_list(path: Path, key: str, value, **limits) -> tuple[float, ...]:
+    if not isinstance(value, list) or not value:
+        raise SpecError(f"{path}: {key} must be a non-empty list")
+    return tuple(_number(path, f"{key}[{i}]", v, **limits) for i, v in enumerate(value))
+
+
+def load_pa_spec(path: str | Path) -> PaSpec:
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: specification file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpecError(f"{path}: not valid TOML ({error})") from None
+    unknown = sorted(set(data) - set(PA_TABLES))
+    if unknown:
+        raise SpecError(f"{path}: unknown key {unknown[0]}")
+    operation, grid, targets, first = (_table(path, data, name, keys) for name, keys in PA_TABLES.items())
+
+    processes = grid["process"]
+    if not isinstance(processes, list) or not processes or not all(p in ("tt", "ss", "ff") for p in processes):
+        raise SpecError(f"{path}: grid.process must list tt, ss or ff, not {processes!r}")
+    if grid["design_process"] not in processes:
+        raise SpecError(f"{path}: grid.design_process {grid['design_process']!r} is not in grid.process")
+    supplies = _number_list(path, "grid.vdd_v", grid["vdd_v"], low=0.5, high=1.5)
+    temperatures = _number_list(path, "grid.temp_c", grid["temp_c"], low=-55, high=150)
+    design_vdd = _number(path, "grid.design_vdd_v", grid["design_vdd_v"], low=0.5, high=1.5)
+    design_temp = _number(path, "grid.design_temp_c", grid["design_temp_c"], low=-55, high=150)
+    if design_vdd not in supplies:
+        raise SpecError(f"{path}: grid.design_vdd_v {design_vdd} is not in grid.vdd_v")
+    if design_temp not in temperatures:
+        raise SpecError(f"{path}: grid.design_temp_c {design_temp} is not in grid.temp_c")
+
+    load_ohm = _number(path, "operation.load_ohm", operation["load_ohm"], positive=True)
+    presented = _number(path, "first_sizing.presented_resistance_ohm", first["presented_resistance_ohm"],
+                        positive=True)
+    if presented > load_ohm:
+        raise SpecError(f"{path}: first_sizing.presented_resistance_ohm {presented} exceeds operation.load_ohm")
+
+    return PaSpec(
+        path=path,
+        frequency=_number(path, "operation.frequency_hz", operation["frequency_hz"], low=1e8, high=1e11),
+        load_ohm=load_ohm,
+        drive_amplitude=_number(path, "operation.drive_amplitude_v", operation["drive_amplitude_v"],
+                                positive=True, high=1.5),
+        inductor_q=_number(path, "operation.inductor_q", operation["inductor_q"], low=1, high=1000),
+        supply_candidates=_number_list(path, "operation.supply_candidates_v", operation["supply_candidates_v"],
+                                       low=0.5, high=1.5),
+        processes=tuple(processes),
+        supplies=supplies,
+        temperatures=temperatures,
+        design_process=grid["design_process"],
+        design_vdd=design_vdd,
+        design_temp=design_temp,
+        target_pout_dbm=_number(path, "targets.output_power_dbm", targets["output_power_dbm"], low=-30, high=30),
+        target_drain_efficiency=_number(path, "targets.drain_efficiency_pct", targets["drain_efficiency_pct"],
+                                        low=0, high=100),
+        target_overall_efficiency=_number(path, "targets.overall_efficiency_pct",
+                                          targets["overall_efficiency_pct"], low=0, high=100),
+        target_hd3_dbc=_number(path, "targets.hd3_dbc", targets["hd3_dbc"], high=0),
+        target_powerdown_ua=_number(path, "targets.powerdown_current_ua", targets["powerdown_current_ua"],
+                                    positive=True),
+        target_area_mm2=_number(path, "targets.area_mm2", targets["area_mm2"], positive=True),
+        presented_resistance=presented,
+        loaded_q=_number(path, "first_sizing.loaded_q", first["loaded_q"], low=0.5, high=10),
+        edge_factor=_number(path, "first_sizing.edge_factor", first["edge_factor"], low=0.5, high=1.0),
+        footer_drop_fraction=_number(path, "first_sizing.footer_drop_fraction", first["footer_drop_fraction"],
+                                     positive=True, high=0.2),
+        predriver_taper=_number(path, "first_sizing.predriver_taper", first["predriver_taper"], low=1.5, high=10),
+        finger_width_um=_number(path, "first_sizing.finger_width_um", first["finger_width_um"], low=0.5, high=10),
+    )

@@ -1,0 +1,174 @@
+"""Unit device table"""
+
+import shutil
+
+import pytest
+
+from photank import devices
+
+KEYS = devices.QUANTITIES
+
+
+def committed_lines():
+    return devices.DEFAULT_TABLE.read_text().splitlines()
+
+
+def write_lines(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_committed_table_covers_the_grid():
+    rows = devices.load_table()
+    print(f"devices: committed table has {len(rows)} rows")
+    assert len(rows) == 27 * 2
+    points = {(row["device"], row["process"], row["vdd_v"], row["temp_c"]) for row in rows}
+    expected = {
+        (device, process, vdd, temp)
+        for device in devices.DEVICES
+        for process, vdd, temp in devices.grid()
+    }
+    assert points == expected
+    for row in rows:
+        assert all(row[key] > 0 for key in KEYS), row
+
+
+def test_committed_table_senses():
+    for device in devices.DEVICES:
+        for vdd in devices.SUPPLIES:
+            for temp in devices.TEMPERATURES:
+                slow = devices.lookup(device, "ss", vdd, temp)
+                fast = devices.lookup(device, "ff", vdd, temp)
+                assert slow["ron_ohm_um"] > fast["ron_ohm_um"], (device, vdd, temp)
+                assert slow["ioff_na_per_um"] < fast["ioff_na_per_um"], (device, vdd, temp)
+            for process in devices.PROCESSES:
+                cold = devices.lookup(device, process, vdd, 27)
+                hot = devices.lookup(device, process, vdd, 125)
+                assert hot["ioff_na_per_um"] > cold["ioff_na_per_um"], (device, process, vdd)
+                assert hot["ron_ohm_um"] > cold["ron_ohm_um"], (device, process, vdd)
+                assert hot["ioff_stack_na_per_um"] < hot["ioff_na_per_um"], (device, process, vdd)
+
+
+@pytest.mark.parametrize(
+    "device, process, vdd, temp, key, anchor, tolerance",
+    [
+        ("sg13_lv_nmos", "tt", 1.2, 27, "ron_ohm_um", 680, 0.1),
+        ("sg13_lv_nmos", "ss", 1.2, 125, "ron_ohm_um", 870, 0.1),
+        ("sg13_lv_nmos", "ff", 1.2, 125, "ron_ohm_um", 810, 0.1),
+        ("sg13_lv_pmos", "tt", 1.2, 27, "ron_ohm_um", 2050, 0.1),
+        ("sg13_lv_pmos", "ss", 1.2, 125, "ron_ohm_um", 2610, 0.1),
+        ("sg13_lv_pmos", "ff", 1.2, 125, "ron_ohm_um", 1770, 0.1),
+        ("sg13_lv_nmos", "ff", 1.32, 125, "ioff_na_per_um", 8.6, 0.3),
+        ("sg13_lv_pmos", "ff", 1.32, 125, "ioff_na_per_um", 13.0, 0.3),
+    ],
+)
+def test_committed_table_near_anchors(device, process, vdd, temp, key, anchor, tolerance):
+    value = devices.lookup(device, process, vdd, temp)[key]
+    print(f"devices: {device} {process} {vdd} V {temp} C {key} {value:g} against {anchor:g}")
+    assert value == pytest.approx(anchor, rel=tolerance)
+
+
+def test_stack_leaks_less():
+    row = devices.lookup("sg13_lv_nmos", "ff", 1.32, 125)
+    ratio = row["ioff_na_per_um"] / row["ioff_stack_na_per_um"]
+    print(f"devices: NMOS stack leaks {ratio:.2f} times less")
+    assert 3.5 < ratio < 6.0
+
+
+def test_lookup_absent_point_names_it():
+    with pytest.raises(KeyError, match="nokit"):
+        devices.lookup("sg13_lv_nmos", "nokit", 1.2, 27)
+    with pytest.raises(KeyError, match="1.25"):
+        devices.lookup("sg13_lv_nmos", "tt", 1.25, 27)
+    with pytest.raises(KeyError, match="sg13_lv_nfet"):
+        devices.lookup("sg13_lv_nfet", "tt", 1.2, 27)
+
+
+def test_missing_generated_by_line_fails(tmp_path):
+    path = write_lines(tmp_path / "table.csv", committed_lines()[1:])
+    with pytest.raises(ValueError, match="table.csv:1"):
+        devices.load_table(path)
+
+
+def test_missing_column_header_fails(tmp_path):
+    lines = committed_lines()
+    path = write_lines(tmp_path / "table.csv", [lines[0]] + lines[2:])
+    with pytest.raises(ValueError, match="table.csv:2"):
+        devices.load_table(path)
+
+
+@pytest.mark.parametrize(
+    "garble",
+    [
+        lambda fields: fields[:-1],
+        lambda fields: fields[:4] + ["abc"] + fields[5:],
+        lambda fields: fields[:5] + ["-1.4"] + fields[6:],
+        lambda fields: fields[:7] + ["0"] + fields[8:],
+        lambda fields: fields[:7] + ["nan"] + fields[8:],
+        lambda fields: ["sg13_lv_nfet"] + fields[1:],
+        lambda fields: fields + ["1.0"],
+    ],
+)
+def test_garbled_row_fails(tmp_path, garble):
+    lines = committed_lines()
+    lines[6] = ",".join(garble(lines[6].split(",")))
+    path = write_lines(tmp_path / "table.csv", lines)
+    with pytest.raises(ValueError, match="table.csv:7"):
+        devices.load_table(path)
+
+
+def test_duplicate_row_fails(tmp_path):
+    lines = committed_lines()
+    path = write_lines(tmp_path / "table.csv", lines + [lines[4]])
+    with pytest.raises(ValueError, match=f"table.csv:{len(lines) + 1}"):
+        devices.load_table(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        devices.load_table(tmp_path / "absent.csv")
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RuntimeError, match="spiceinit"):
+        devices.characterise("tt", 1.2, 27.0)
+
+
+def test_missing_measurement_fails():
+    values = {name: 1e-3 for name in ("vrn", "vrp", "vln", "vlp", "vsn", "vsp", "vgn", "vgp", "vdn")}
+    with pytest.raises(RuntimeError, match="vdp"):
+        devices.rows_from_values(values, "tt", 1.2, 27.0)
+    values["vdp"] = 0.0
+    with pytest.raises(RuntimeError, match="cd_ff_per_um"):
+        devices.rows_from_values(values, "tt", 1.2, 27.0)
+
+
+def test_fresh_point_matches_committed_row(tmp_path):
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
+    output = tmp_path / "point.csv"
+    devices.generate(output, workers=1, points=[("tt", 1.2, 27.0)])
+    fresh = devices.load_table(output)
+    assert len(fresh) == 2
+    for row in fresh:
+        committed = devices.lookup(row["device"], "tt", 1.2, 27)
+        for key in KEYS:
+            print(f"devices: {row['device']} {key} fresh {row[key]:g} committed {committed[key]:g}")
+            assert row[key] == pytest.approx(committed[key], rel=0.01)
+
+
+def test_main_regenerates_the_committed_table(tmp_path):
+    output = tmp_path / "table.csv"
+    assert devices.main(["--output", str(output), "--workers", "3"]) == 0
+    fresh = devices.load_table(output)
+    assert len(fresh) == 27 * 2
+    for row in fresh:
+        committed = devices.lookup(row["device"], row["process"], row["vdd_v"], row["temp_c"])
+        for key in KEYS:
+            assert row[key] == pytest.approx(committed[key], rel=0.01), (row, key)
+
+
+def test_main_rejects_no_workers(tmp_path, capsys):
+    assert devices.main(["--output", str(tmp_path / "table.csv"), "--workers", "0"]) == 1
+    assert "workers" in capsys.readouterr().err
+    assert not (tmp_path / "table.csv").exists()

@@ -1,0 +1,416 @@
+"""RF measurement tests"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from photank import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+FREQUENCY = 2.4e9
+PERIOD = 1.0 / FREQUENCY
+LOAD = 50.0
+SAMPLES_PER_PERIOD = 400
+FIGURES = ("pout_dbm", "drain_efficiency_pct", "overall_efficiency_pct", "hd3_dbc",
+           "pout_method_delta_db", "output_stage_power_mw", "predriver_power_mw")
+FIGURE_LINE = re.compile(r"^\s*\w+\s*=", re.MULTILINE)
+
+A1, A3, A5 = 0.8, 0.08, 0.03
+VDD = 1.2
+STAGE_CURRENT = 0.01
+DRIVER_CURRENT = 0.002
+
+
+def sample_times(periods, start=7 * PERIOD):
+    count = round(periods * SAMPLES_PER_PERIOD)
+    return start + np.arange(count + 1) * (PERIOD / SAMPLES_PER_PERIOD)
+
+
+def harmonic_voltage(time, start=7 * PERIOD):
+    phase = 2 * math.pi * FREQUENCY * (time - start)
+    return A1 * np.sin(phase) + A3 * np.sin(3 * phase) + A5 * np.sin(5 * phase)
+
+
+def write_wave(path, time, voltage, current=None, stage_current=-STAGE_CURRENT,
+               driver_current=-DRIVER_CURRENT, drop=None):
+    if current is None:
+        current = voltage / LOAD
+    columns = {
+        "time": time,
+        "v(rfout)": voltage,
+        "i(vload)": current,
+        "v(vdd)": np.full_like(time, VDD),
+        "i(vdd)": np.full_like(time, stage_current),
+        "v(vdd_drv)": np.full_like(time, VDD),
+        "i(vdrv)": np.full_like(time, driver_current),
+    }
+    if drop:
+        del columns[drop]
+
+    # Write in the layout of ngspice wrdata with wr_vecnames and numdgt=12
+    lines = [" " + "".join(f"{name:<20}" for name in columns)]
+    table = np.column_stack(list(columns.values()))
+    lines += [" " + "".join(f"{value: .12e} " for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def standard_wave(path, periods=5, **options):
+    time = sample_times(periods)
+    return write_wave(path, time, harmonic_voltage(time), **options)
+
+
+def run_main(capsys, path, *extra):
+    code = measure.main(["rf", "--file", str(path), *extra])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return figures
+
+
+def assert_refused(capsys, path, *words):
+    code, out, err = run_main(capsys, path)
+    print(err.strip())
+    assert code != 0
+    assert not FIGURE_LINE.search(out), out
+    assert str(path) in err
+    for word in words:
+        assert word in err, err
+    return err
+
+
+def measured(capsys, path, *extra):
+    code, out, err = run_main(capsys, path, *extra)
+    assert code == 0, err
+    figures = parse_figures(out)
+    assert tuple(figures) == FIGURES
+    print(", ".join(f"{name} {value:.6g}" for name, value in figures.items()))
+    return figures
+
+
+# Hand calculation
+
+def test_harmonic_waveform_matches_hand_calculation(tmp_path, capsys):
+    figures = measured(capsys, standard_wave(tmp_path / "rf_wave.txt"))
+
+    fundamental = A1**2 / (2 * LOAD)
+    stage = VDD * STAGE_CURRENT
+    driver = VDD * DRIVER_CURRENT
+    assert fundamental == pytest.approx(6.4e-3)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(6.4), abs=1e-3)
+    assert figures["hd3_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["drain_efficiency_pct"] == pytest.approx(100 * 6.4 / 12.0, abs=0.01)
+    assert figures["overall_efficiency_pct"] == pytest.approx(100 * 6.4 / 14.4, abs=0.01)
+    assert figures["output_stage_power_mw"] == pytest.approx(1e3 * stage, rel=1e-9)
+    assert figures["predriver_power_mw"] == pytest.approx(1e3 * driver, rel=1e-9)
+    assert 0.0 <= figures["pout_method_delta_db"] < 1e-3
+
+
+def test_harmonic_powers_sum_to_the_mean_square():
+    points, periods = 64, 3
+    phase = 2 * math.pi * np.arange(points * periods) / points
+    voltage = 0.1 + A1 * np.sin(phase) + A3 * np.cos(3 * phase) + 0.01 * np.cos(32 * phase)
+    amplitudes, powers = measure.harmonic_powers(voltage, periods, LOAD)
+    assert amplitudes[0] == pytest.approx(0.1)
+    assert amplitudes[1] == pytest.approx(A1)
+    assert amplitudes[3] == pytest.approx(A3)
+    assert amplitudes[32] == pytest.approx(0.01)
+    assert float(np.sum(powers)) == pytest.approx(float(np.mean(voltage**2)) / LOAD, rel=1e-12)
+
+
+# Power by two methods
+
+@pytest.mark.parametrize("scale", [1.1, 0.9])
+def test_method_delta_follows_a_scaled_load_current(tmp_path, capsys, scale):
+    time = sample_times(5)
+    voltage = harmonic_voltage(time)
+    path = write_wave(tmp_path / "rf_wave.txt", time, voltage, current=scale * voltage / LOAD)
+    figures = measured(capsys, path)
+    assert figures["pout_method_delta_db"] == pytest.approx(abs(10 * math.log10(scale)), abs=1e-3)
+    assert figures["pout_method_delta_db"] > 0.4
+
+
+def test_reversed_load_current_is_refused(tmp_path, capsys):
+    time = sample_times(5)
+    voltage = harmonic_voltage(time)
+    path = write_wave(tmp_path / "rf_wave.txt", time, voltage, current=-voltage / LOAD)
+    assert_refused(capsys, path, "not positive")
+
+
+# Window
+
+@pytest.mark.parametrize("periods", [2, 5])
+def test_window_of_whole_periods_passes(tmp_path, capsys, periods):
+    figures = measured(capsys, standard_wave(tmp_path / "rf_wave.txt", periods=periods))
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(6.4), abs=1e-3)
+
+
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_window_one_sample_short_is_refused(tmp_path, capsys, end):
+    time = sample_times(5)
+    time = time[1:] if end == "first" else time[:-1]
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
+    assert_refused(capsys, path, "not a whole number")
+
+
+def test_window_one_sample_long_is_refused(tmp_path, capsys):
+    time = sample_times(5 + 1 / SAMPLES_PER_PERIOD)
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
+    assert_refused(capsys, path, "not a whole number")
+
+
+def test_window_of_four_and_a_half_periods_is_refused(tmp_path, capsys):
+    time = sample_times(4.5)
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
+    assert_refused(capsys, path, "4.500000 periods")
+
+
+@pytest.mark.parametrize("shortfall, passes", [(0.2, True), (0.3, False)])
+def test_window_tolerance_is_a_quarter_sample(tmp_path, capsys, shortfall, passes):
+    time = sample_times(5)
+    time[-1] -= shortfall * PERIOD / SAMPLES_PER_PERIOD
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
+    if passes:
+        measured(capsys, path)
+    else:
+        assert_refused(capsys, path, "not a whole number")
+
+
+def test_single_period_is_refused(tmp_path, capsys):
+    assert_refused(capsys, standard_wave(tmp_path / "rf_wave.txt", periods=1), "at least two")
+
+
+def test_coarse_samples_are_refused(tmp_path, capsys):
+    time = 7 * PERIOD + np.arange(5 * 16 + 1) * (PERIOD / 16)
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
+    assert_refused(capsys, path, "coarser")
+
+
+# Periodicity
+
+def ramped_wave(path, ramp, periods=5):
+    time = sample_times(periods)
+    start = time[0]
+    voltage = (1 + ramp * (time - start) / (periods * PERIOD)) * A1 * np.sin(
+        2 * math.pi * FREQUENCY * (time - start))
+    return write_wave(path, time, voltage)
+
+
+def ramp_for_mismatch(mismatch, periods=5):
+    # Solve mismatch = r (N-1)/N / (1 + r (N-1/4)/N), the last crest setting the peak
+    return mismatch / ((periods - 1) / periods - mismatch * (periods - 0.25) / periods)
+
+
+def test_ramping_amplitude_is_refused_as_not_periodic(tmp_path, capsys):
+    assert_refused(capsys, ramped_wave(tmp_path / "rf_wave.txt", 0.10), "not periodic")
+
+
+@pytest.mark.parametrize("mismatch, passes", [(0.019, True), (0.021, False)])
+def test_periodicity_limit_is_two_percent(tmp_path, capsys, mismatch, passes):
+    assert measure.PERIODICITY_LIMIT == 0.02
+    path = ramped_wave(tmp_path / "rf_wave.txt", ramp_for_mismatch(mismatch))
+    if passes:
+        measured(capsys, path)
+    else:
+        assert_refused(capsys, path, "2.1 % of its peak")
+
+
+# Supplies
+
+@pytest.mark.parametrize("supply", ["stage", "driver"])
+def test_negative_supply_power_is_refused(tmp_path, capsys, supply):
+    options = {"stage_current": STAGE_CURRENT} if supply == "stage" else {
+        "driver_current": DRIVER_CURRENT}
+    path = standard_wave(tmp_path / "rf_wave.txt", **options)
+    name = "output-stage" if supply == "stage" else "predriver"
+    assert_refused(capsys, path, f"{name} supply power is -")
+
+
+def test_zero_supply_power_is_refused(tmp_path, capsys):
+    path = standard_wave(tmp_path / "rf_wave.txt", stage_current=0.0)
+    assert_refused(capsys, path, "output-stage supply power is 0")
+
+
+# Broken input
+
+def test_missing_file_is_refused(tmp_path, capsys):
+    assert_refused(capsys, tmp_path / "rf_wave.txt", "file not found")
+
+
+def test_missing_column_is_refused(tmp_path, capsys):
+    path = standard_wave(tmp_path / "rf_wave.txt", drop="i(vdrv)")
+    assert_refused(capsys, path, "line 1", "header lacks i(vdrv)")
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda fields: fields[:3] + ["abc"] + fields[4:], ["line 12", "'abc' is not a number"]),
+    (lambda fields: fields[:5], ["line 12", "5 values where the header names 7"]),
+    (lambda fields: fields[:2] + ["nan"] + fields[3:], ["line 12", "not finite"]),
+], ids=["non_numeric", "short_line", "not_finite"])
+def test_garbled_line_is_refused(tmp_path, capsys, damage, words):
+    path = standard_wave(tmp_path / "rf_wave.txt")
+    lines = path.read_text().splitlines()
+    lines[11] = " ".join(damage(lines[11].split()))
+    path.write_text("\n".join(lines) + "\n")
+    assert_refused(capsys, path, *words)
+
+
+def test_repeated_time_is_refused(tmp_path, capsys):
+    path = standard_wave(tmp_path / "rf_wave.txt")
+    lines = path.read_text().splitlines()
+    lines.insert(20, lines[19])
+    path.write_text("\n".join(lines) + "\n")
+    assert_refused(capsys, path, "line 21", "does not increase")
+
+
+def test_too_few_rows_are_refused(tmp_path, capsys):
+    path = standard_wave(tmp_path / "rf_wave.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:11]) + "\n")
+    assert_refused(capsys, path, "10 data rows")
+
+
+def test_empty_file_is_refused(tmp_path, capsys):
+    path = tmp_path / "rf_wave.txt"
+    path.write_text("\n")
+    assert_refused(capsys, path, "empty")
+
+
+# Command line
+
+def run_module(arguments, cwd, signoff_dir=None):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    environment.pop("SIGNOFF_DIR", None)
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, "-m", "photank.measure", "rf", *arguments],
+                          cwd=cwd, env=environment, capture_output=True, text=True, timeout=120)
+
+
+def test_module_reads_the_signoff_folder(tmp_path):
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    standard_wave(run_folder / "rf_wave.txt")
+    result = run_module([], ROOT, signoff_dir=run_folder)
+    assert result.returncode == 0, result.stderr
+    assert tuple(parse_figures(result.stdout)) == FIGURES
+
+
+def test_module_reads_the_current_folder_without_signoff_folder(tmp_path):
+    standard_wave(tmp_path / "rf_wave.txt")
+    result = run_module([], tmp_path)
+    assert result.returncode == 0, result.stderr
+
+
+def test_file_option_overrides_the_signoff_folder(tmp_path):
+    standard_wave(tmp_path / "chosen.txt")
+    result = run_module(["--file", str(tmp_path / "chosen.txt")], ROOT, signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+
+
+def test_module_fails_without_figures_when_the_file_is_absent(tmp_path):
+    result = run_module([], ROOT, signoff_dir=tmp_path)
+    assert result.returncode != 0
+    assert not FIGURE_LINE.search(result.stdout)
+    assert "rf_wave.txt: file not found" in result.stderr
+
+
+# ngspice
+
+TSTEP = 1e-12
+SOURCE_OHM = 5.0
+INDUCTANCE = 3e-9
+CAPACITANCE = 1.0 / ((2 * math.pi * FREQUENCY) ** 2 * INDUCTANCE)
+RISE = 1e-12
+STAGE_OHM = 20.0
+DRIVER_OHM = 200.0
+
+
+def square_wave_deck(tstart):
+    return f"""square wave through series RLC into 50 ohm
+Vdd vdd 0 {VDD}
+Rdd vdd 0 {STAGE_OHM}
+Vdrv vdd_drv 0 {VDD}
+Rdrv vdd_drv 0 {DRIVER_OHM}
+Vsq sq 0 PULSE(0 {VDD} 0 {RISE} {RISE} {PERIOD / 2 - RISE:.15e} {PERIOD:.15e})
+Rs sq n1 {SOURCE_OHM}
+Ls n1 n2 {INDUCTANCE}
+Cs n2 rfout {CAPACITANCE:.15e}
+Vload rfout load 0
+Rload load 0 {LOAD}
+.options interp
+.tran {TSTEP} {12 * PERIOD:.15e} {tstart:.15e}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata rf_wave.txt v(rfout) i(vload) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
+.endc
+.end
+"""
+
+
+def run_square_wave_deck(folder, tstart):
+    ngspice = shutil.which("ngspice")
+    assert ngspice is not None, "ngspice is not on PATH"
+    (folder / "square.sp").write_text(square_wave_deck(tstart))
+    result = subprocess.run([ngspice, "-b", "square.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (folder / "rf_wave.txt").is_file(), result.stdout
+
+
+def load_voltage_amplitude(harmonic):
+    # Odd harmonic of a 50 % trapezoid, then the divider of the series RLC and the load
+    omega = 2 * math.pi * harmonic * FREQUENCY
+    x = math.pi * harmonic * FREQUENCY * RISE
+    source = 2 * VDD / (math.pi * harmonic) * math.sin(x) / x
+    series = SOURCE_OHM + LOAD + 1j * (omega * INDUCTANCE - 1 / (omega * CAPACITANCE))
+    return source * abs(LOAD / series)
+
+
+def test_ngspice_square_wave_matches_the_linear_circuit(tmp_path):
+    # Start one step early because ngspice with interp writes its first row at tstart + tstep
+    run_square_wave_deck(tmp_path, 7 * PERIOD - TSTEP)
+    result = run_module([], ROOT, signoff_dir=tmp_path)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert tuple(figures) == FIGURES
+
+    fundamental = load_voltage_amplitude(1) ** 2 / (2 * LOAD)
+    stage = VDD**2 / STAGE_OHM
+    driver = VDD**2 / DRIVER_OHM
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(fundamental / 1e-3), abs=0.1)
+    assert figures["hd3_dbc"] == pytest.approx(
+        20 * math.log10(load_voltage_amplitude(3) / load_voltage_amplitude(1)), abs=0.1)
+    assert figures["drain_efficiency_pct"] == pytest.approx(100 * fundamental / stage, rel=0.025)
+    assert figures["overall_efficiency_pct"] == pytest.approx(
+        100 * fundamental / (stage + driver), rel=0.025)
+    assert figures["pout_method_delta_db"] < 0.01
+
+
+def test_ngspice_window_starting_on_a_period_is_one_sample_short(tmp_path):
+    run_square_wave_deck(tmp_path, 7 * PERIOD)
+    first = float((tmp_path / "rf_wave.txt").read_text().splitlines()[1].split()[0])
+    assert first == pytest.approx(7 * PERIOD + TSTEP, abs=1e-15)
+    result = run_module([], ROOT, signoff_dir=tmp_path)
+    assert result.returncode != 0
+    assert not FIGURE_LINE.search(result.stdout)
+    assert "not a whole number" in result.stderr
