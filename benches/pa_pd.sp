@@ -4,10 +4,13 @@ Xdut in pd lx rfout vdd vdd_drv 0 pa_vmcd
 Vdd vdd 0 {vdd}
 Vdrv vdd_drv 0 {vdd}
 Vpd pd 0 dc {vdd} pulse(0 {vdd} 2n 50p 50p 1 2)
-Vsrc src 0 dc 0 sin(0 {vin_amp} 2.4e9)
+Vsrc src 0 dc 0 sin(0 {osc_amp} 2.4e9)
 Rsrc src in 50
 Xlf lx rfout filter_inductor l={lf_value}
 Rload rfout 0 50
+
+* The oscillator keeps running while the PA is powered down
+.param osc_amp=0.5
 
 .options method=gear
 

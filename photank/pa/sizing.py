@@ -14,7 +14,7 @@ CELL = "pa_vmcd"
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PORTS = ("in", "pd", "lx", "rfout", "vdd", "vdd_drv", "vss")
 GATE_LENGTH_UM = 0.13
-SLEEP_LENGTH_UM = 0.13
+HEADER_LENGTH_UM = 0.2
 SMALL_FINGER_UM = 1.0
 MIM_CAP_PER_UM2 = 1.5e-15
 MIM_MIN_SIDE_UM = 5.0
@@ -22,12 +22,13 @@ RPPD_SHEET_OHM = 260.0
 RPPD_CONTACT_OHM_UM = 35.0
 RPPD_WIDTH_UM = 0.5
 FEEDBACK_OHM = 5e3
-CLAMP_OHM = 20e3
+CLAMP_OHM = 2.5e3
 COUPLING_TO_INPUT_RATIO = 8.0
 SKEW_FRACTION = 1.0
 FIRST_FRACTION = 1.0
 BALANCED_FRACTION = 1.0
 SLEEP_WIDTH_RATIO = 4.0
+INPUT_SLEEP_RATIO = 2.0
 INPUT_PMOS_UM = 4.0
 SWITCH_UM = 1.0
 PULLUP_UM = 2.0
@@ -189,7 +190,7 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     cg = {"nmos": nmos["cg_ff_per_um"], "pmos": pmos["cg_ff_per_um"]}
     mobility = pmos["ron_ohm_um"] / nmos["ron_ohm_um"]
     def stage(prefix: str, group: str, source: str, out: str, fast: str, load_ff: float, slow_fraction: float,
-              clamp: str | None = None, least_um: float = 0.5) -> float:
+              clamp: str | None = None, least_um: float = 0.5, sleep_ratio: float = SLEEP_WIDTH_RATIO) -> float:
         """Add one inverter whose slow side is stacked with a wider sleep device; return its input capacitance."""
         slow = "pmos" if fast == "nmos" else "nmos"
         ratio = mobility if slow == "pmos" else 1 / mobility
@@ -203,8 +204,9 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
         slow_device = transistor(f"{prefix}{letter[slow]}", slow, group, out, source, middle, w_slow, pre_finger)
         add(fast_device)
         add(slow_device)
+        length = HEADER_LENGTH_UM if slow == "pmos" else GATE_LENGTH_UM
         add(transistor(f"{prefix}{'H' if slow == 'pmos' else 'F'}", slow, group, middle, sleep_gate, rail_slow,
-                       SLEEP_WIDTH_RATIO * slow_device.w_um, pre_finger, SLEEP_LENGTH_UM))
+                       sleep_ratio * slow_device.w_um * length / GATE_LENGTH_UM, pre_finger, length))
         if clamp is not None:
             kind = "nmos" if clamp == "vss" else "pmos"
             gate = "pd" if kind == "nmos" else "pdb"
@@ -214,7 +216,8 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     # gate_n falls fast and rises late; gate_p rises fast and falls late
     c_n2 = stage("MN2", "predriver_n", "n1", "gate_n", "nmos", cg["nmos"] * parts[1].w_um, SKEW_FRACTION)
     c_p2 = stage("MP2", "predriver_p", "p1", "gate_p", "pmos", cg["pmos"] * parts[0].w_um, SKEW_FRACTION)
-    c_n1 = stage("MN1", "predriver_n", "sq", "n1", "pmos", c_n2, FIRST_FRACTION, clamp="vdd_drv")
+    # The footer of N1 is the one sleep device alone in its path, so it stays narrow
+    c_n1 = stage("MN1", "predriver_n", "sq", "n1", "pmos", c_n2, FIRST_FRACTION, clamp="vdd_drv", sleep_ratio=1.0)
     c_p1 = stage("MP1", "predriver_p", "sq", "p1", "nmos", c_p2, FIRST_FRACTION)
 
     # Squaring stages
@@ -223,17 +226,19 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
 
     # INV1 repeats the input stage so that both trip at the same level
     c_i1 = stage("MI1", "squaring", "out0", "out1", "pmos", c_i2, BALANCED_FRACTION, clamp="vdd_drv",
-                 least_um=INPUT_PMOS_UM)
+                 least_um=INPUT_PMOS_UM, sleep_ratio=INPUT_SLEEP_RATIO)
     w_i1p, w_i1n, w_i1f = parts[-4].w_um, parts[-3].w_um, parts[-2].w_um
 
     # Self-biased input stage; its footer also stops the current that the running oscillator would drive
     add(transistor("MI0P", "pmos", "input", "out0", "inb", "vdd_drv", w_i1p, pre_finger))
     add(transistor("MI0N", "nmos", "input", "out0", "inb", "i0s", w_i1n, pre_finger))
-    add(transistor("MI0F", "nmos", "input", "i0s", "pdb", "vss", w_i1f, pre_finger, SLEEP_LENGTH_UM))
+    add(transistor("MI0F", "nmos", "input", "i0s", "pdb", "vss", w_i1f, pre_finger))
     add(rppd("RF", "input", "inb", "rfb", FEEDBACK_OHM))
     add(transistor("MTN", "nmos", "input", "rfb", "pdb", "out0", SWITCH_UM, pre_finger))
     add(transistor("MTP", "pmos", "input", "rfb", "pd", "out0", SWITCH_UM, pre_finger))
-    add(rppd("RC", "input", "inb", "clamp", CLAMP_OHM))
+
+    # Clamp through RF so that rfb stays too close to vss for the oscillator to turn MTN on
+    add(rppd("RC", "input", "rfb", "clamp", CLAMP_OHM))
     add(transistor("MC", "nmos", "input", "clamp", "pd", "vss", SMALL_FINGER_UM, SMALL_FINGER_UM))
     c_input = (cg["pmos"] * w_i1p + cg["nmos"] * w_i1n) * 1e-15
     add(mim("CC", "input", "in", "inb", COUPLING_TO_INPUT_RATIO * c_input))

@@ -1,0 +1,50 @@
+# photank
+
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+export PATH := $(CURDIR)/$(BIN):$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all pa ci venv test devices size-pa layout-pa signoff-pa extract-pa clean
+
+all: pa
+
+$(BIN)/photank: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(BIN)/photank
+
+devices: venv
+	$(BIN)/photank devices --workers 3
+
+build/pa/sizing.json: specs/pa_2g4.toml photank/data/sg13g2_devices.csv $(wildcard photank/*.py photank/pa/*.py) | venv
+	$(BIN)/photank size pa --spec specs/pa_2g4.toml
+
+size-pa: build/pa/sizing.json
+
+build/pa/pa_vmcd.gds: build/pa/sizing.json layout/pa_vmcd.py | venv
+	$(BIN)/photank layout pa
+
+layout-pa: build/pa/pa_vmcd.gds
+
+# Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN lists pending rows
+signoff-pa: build/pa/pa_vmcd.gds
+	signoff run signoff/pa.toml
+
+extract-pa: build/pa/pa_vmcd.gds
+	signoff extract signoff/pa.toml
+
+test: venv
+	$(BIN)/python -m pytest -v tests
+
+pa: signoff-pa
+
+ci: test signoff-pa
+
+clean:
+	rm -rf build
