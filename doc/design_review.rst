@@ -1,0 +1,154 @@
+Design review findings
+======================
+
+This table holds every finding against the plan of pa_vmcd and vco_lc, with the case that shows it, its severity, the fix and the test or run that covers it. The plan's own review (R1 to R10) is kept by the plan and is not repeated here. Rows D1 to D9 come from a second review of the changed plan, made by one reviewer who was given only the specification's limits and the changed plan and who worked the cases by hand and with single-block ngspice runs at one corner. Rows S1 to S5 were found while the first sizing was simulated. Rows C1 to C3 are the cases of a second reading of the plan, each checked here by the shortest simulation that shows it.
+
+The figures below were measured on the schematic with ``signoff sim signoff/pa.toml BENCH --schematic`` on the first sizing, unless a row says otherwise.
+
+Status is one of fixed, open (listed in ``signoff/pending``) or not built yet (the rule is written into the block's description and the case is on the pending list).
+
+Power-down and input stage
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - A NOR-type first stage of the gate_p branch leaves one off pd header alone in its path: a 16 um header leaks 192 nA at ff, 1.32 V, 125 C.
+     - medium
+     - The pd state of the chain was changed so that the gate_p branch rests naturally (p1 low, gate_p high) and the forced stage is N1. Its footer, the one sleep device alone in its path, is kept as narrow as the device above it.
+     - pd bench at the eleven 125 C corners
+     - fixed
+   * - D2
+     - The predriver's power-down leakage exceeds its 0.3 uA share. Measured on the first sizing at ff_1v32_125c: 1.87 uA in all with the input held low, of which 0.40 uA in the output stage and the rest in the predriver stacks (largest: N2 0.52 uA, P1 0.44 uA, N1 0.30 uA before the headers were made 0.2 um long).
+     - high
+     - PMOS headers at L = 0.2 um, the lone footer of N1 narrow, the input-stage footers at twice the device width. The remaining excess comes from the predriver's width, which the sizing search must reduce.
+     - pd bench, row powerdown_current
+     - open
+   * - D3
+     - Sleep devices in series with the signal devices of every squaring stage slow the same edge again and again; at ss, 1.08 V, 125 C and at ss, 1.08 V, -40 C the chain stopped switching (gate_n below 0.6 V, MP on all period).
+     - high
+     - The sleep devices were made four times as wide as the device they stack with, the input stage and INV1 use NMOS footers instead of PMOS headers, and the taper was lowered to 2. At both slow corners the output stage now switches: 3.69 dBm at ss_1v08_125c and 3.90 dBm at ss_1v08_m40c.
+     - rf bench at every corner
+     - fixed
+   * - D4
+     - After pd rises while the PA runs, the floating drain keeps the output-stage leakage above 1 uA for about 1.6 us.
+     - medium
+     - A small PMOS MU (gate pdb) holds the drain at vdd in power-down, so MN and MF stand in series across the supply.
+     - pd bench, third case (pd asserted while the PA runs, current averaged 80 to 100 ns)
+     - fixed
+   * - D8
+     - The input stage's share of 0.05 uA is already used by a 4 um PMOS header (43 nA) and the pdb inverter (15 nA).
+     - low
+     - The input stage now has NMOS footers, which stack with the off input NMOS. Its share is still to be measured on its own.
+     - pd bench
+     - open
+   * - S3
+     - In power-down the oscillator's sine pulls rfb below vss and turns on the NMOS of the feedback transmission gate, so current flows from vdd_drv through MI0P and RF into the input. Measured at ff_1v32_125c: 4.0 uA with a 0.5 V drive against 1.87 uA with the input held low.
+     - high
+     - The pd clamp now acts on rfb through RF (2.5 kohm of rppd to a pd-gated NMOS), which holds rfb within 0.17 V of vss. The same case now draws 2.23 uA, the rest being the static leakage of D2.
+     - pd bench, third case
+     - fixed (the leakage of D2 remains)
+   * - S4
+     - In power-down the input node is held near vss while the oscillator keeps swinging it, so MI0P's gate-source voltage reaches vdd plus the amplitude. Measured at ff_1v32_125c with a 0.5 V drive: inb swings from -0.435 V to 0.436 V, so MI0P sees 1.76 V against the kit's 1.5 V.
+     - high
+     - Hold inb near mid-supply in power-down (for example by keeping a bias that draws no static current) so that neither input device sees more than 1.5 V. Not done in the first sizing.
+     - photank.soa on the pd bench (not built yet)
+     - open
+   * - C2
+     - With pd high a low-resistance clamp would ground the coupling capacitor's far plate, so that the oscillator would see the whole coupling capacitor and jump in frequency when the PA wakes.
+     - medium
+     - The clamp acts through RF and RC (7.5 kohm in all), far above the coupling capacitor's reactance. The zin bench measures both states: cin_ff is 14.9 to 19.3 fF over the 31 corners, and the two states differ by less than 1.5 fF. The pd bench also runs with the drive on (S3).
+     - zin bench, row input_capacitance, both pd states; pd bench third case
+     - fixed
+   * - S5
+     - The 5 kohm feedback resistor, multiplied by the input stage's gain, loads the input with 1.9 kohm at ff, 1.32 V, -40 C (5.6 to 5.8 kohm at ss, 1.08 V, 125 C). No row of the PA limits this, but the oscillator's tank (about 300 ohm a side) loses about 14 % of its parallel resistance.
+     - medium
+     - The oscillator's sizing must count the PA's input resistance with its capacitance; a larger RF needs a faster bias loop (S1).
+     - zin bench prints rin_running_kohm and rin_powerdown_kohm
+     - open
+
+RF bench and the predriver's timing
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - The plan's rf bench runs 12 periods and keeps the last 5, on the ground that the network settles within 0.4 ns. The self-biased input stage's bias loop needs about 10 periods at ss, 1.08 V, 125 C: with a 20 kohm feedback resistor the load voltage of the first and last kept periods differed by 8 to 65 %, and the measurement refused the record as not periodic.
+     - high
+     - The bench runs 24 periods and keeps the last 5, the feedback resistor is 5 kohm, and the measurement keeps refusing any record whose first and last kept periods differ by more than 2 %.
+     - every rf run (periodicity check of photank.measure)
+     - fixed
+   * - S2
+     - The squaring chain is DC-coupled to the self-biased input stage, so any difference between the input stage's trip point and INV1's shifts the duty cycle of sq. With a header on the input stage and a footer on INV1 the chain stuck at one rail at ss, 1.08 V, -40 C.
+     - high
+     - INV1 repeats the input stage (same devices, same footer), so both trip at the same level; a third squaring stage restores the edges before the split.
+     - rf bench at ss_1v08_m40c and ss_1v08_125c
+     - fixed
+
+Oscillator
+----------
+
+The oscillator vco_lc is not built yet. The rules below are written into its description, ``doc/vco_lc.md``, and each case stands on the pending list as ``photank:vco:*``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - A directly cross-coupled pair has its gates on tank nodes that swing about vdd with the bulk at vss: at 1.2 V and 0.4 V amplitude the gate-bulk voltage is 1.6 V, above the 1.5 V limit, and at 1.32 V only 0.18 V of amplitude would be allowed.
+     - high
+     - Couple the gates through MIM capacitors and bias them through rppd (see D5 for where the bias must sit), count the coupling loss in the loop gain, and size the amplitude window against every terminal pair.
+     - photank.soa on the osc bench at every 1.32 V corner
+     - not built yet
+   * - D5
+     - With the gates MIM-coupled (divider k) and biased at Vb, the peak gate-drain voltage is vdd + A (1 + k) - Vb and the peak gate-bulk voltage Vb + k A. Their sum does not depend on Vb, so both hold only for A at most 1.68 V / (1 + 2k) at 1.32 V (0.60 V at k = 0.9). A bias divided from vdd that is right at 1.32 V leaves the tail in triode at ss, 1.08 V, -40 C.
+     - high
+     - A bias of about 0.9 to 1.0 V nearly independent of supply and k of about 0.6 to 0.7, with the pair's gm raised to keep the loop gain.
+     - photank.soa on the osc bench; startup bench at ss_1v08_m40c
+     - not built yet
+   * - D6
+     - The rppd-and-diode tail reference spreads the tail current by 1.89 times over the corners, wider than the 1.5 to 1.6 times of the amplitude window.
+     - medium
+     - A supply-independent reference such as a beta multiplier with rppd, or amplitude control.
+     - osc bench at all 31 corners with amplitude_v and soa_peak_v
+     - not built yet
+   * - C3
+     - Every oscillator row is simulated with exactly 150 fF on each output, while the PA's input capacitance has only an upper limit. Measured on the PA's schematic it is 14.9 to 19.3 fF, so the real chain carries about 130 fF less per side than the benches assume and runs about 3 % higher in frequency.
+     - high
+     - The oscillator's tuning range must cover the real load as well as the specification's 150 fF, and a bench must run the oscillator into the extracted PA. Padding inside vco_lc to 150 fF was considered and rejected, because every vco row is specified at cload = 150 fF and padding would count the load twice (D7).
+     - an own bench of vco_lc into the extracted pa_vmcd, and tune bench at cload = 150f
+     - not built yet
+   * - D7
+     - Padding each oscillator output to 150 fF inside vco_lc while the benches also add cload = 150 fF puts about 295 fF on each side and moves the frequency by about -3.3 %, far outside the frequency row's ±42 MHz.
+     - high
+     - No padding inside vco_lc; sign off at cload = 150 fF and cover the real load by tuning range.
+     - osc and tune benches at cload = 150f
+     - not built yet
+   * - D9
+     - The pair's gate and drain swing in antiphase, so the coupling divider must count the gate-drain capacitance about 2.1 times; an operating-point Cgg overstates the divider, the loop gain and the allowed amplitude.
+     - low
+     - Compute the divider with Cgs + (1 + 1/k) Cgd, or from a periodic run.
+     - sizing model against the transient's gate-to-drain amplitude ratio, within 5 %
+     - not built yet

@@ -1,0 +1,40 @@
+# photank
+
+photank sizes, draws and signs off 2.4 GHz switched-mode transmit blocks on the IHP SG13G2 process with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos, the MIM capacitor cap_cmim and the poly resistor rppd. The first block is pa_vmcd, a voltage-mode class-D output stage with its predriver, which drives an off-macro series inductor into a 50 ohm load.
+
+## Quick start
+
+On a fresh machine of the project's kind (ngspice, KLayout, Magic, Netgen, xschem and the IHP SG13G2 kit under `$PDK_ROOT`), two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make pa` | makes the venv, sizes pa_vmcd, draws it and runs sign-off |
+| `make ci` | makes the venv, runs the tests, then sizes, draws and signs off pa_vmcd |
+
+`.ci/run` is what CI calls. It installs the Debian packages it uses, resolves Python 3.11, runs under an empty temporary HOME with an `.xschem` folder, and calls `make ci`.
+
+## Sign-off
+
+The project needs the `signoff` command, the sign-off tool installed on this machine. photank configures it (`signoff/pa.toml`) and calls it, and writes none of its checks. The last line that `signoff run` prints is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, the list of rows and items that are not met or not built yet, each with its measured worst figure or its reason.
+
+The specification's limits and corners live in `signoff/pa.limits.toml` and `signoff/vco.limits.toml`. These are locked copies and must not be edited in this project.
+
+## Commands
+
+| Command | Writes |
+|---|---|
+| `photank devices` | `photank/data/sg13g2_devices.csv`, the unit-device table, from ngspice |
+| `photank size pa --spec specs/pa_2g4.toml` | `build/pa/sizing.json`, `build/pa/pa_vmcd.spice`, `build/pa/offchip.spice`, `build/pa/sizing_report.md` |
+| `photank layout pa` | `build/pa/pa_vmcd.gds`, drawn by `layout/pa_vmcd.py` in KLayout |
+| `python3 -m photank.measure rf` | the rf figures, from the waveforms that `benches/pa_rf.sp` writes |
+| `signoff run signoff/pa.toml` | the sign-off report in `build/signoff/pa/` |
+| `signoff extract signoff/pa.toml` | `build/extracted/pa_vmcd.spice` |
+
+## Tests
+
+`make test` runs the pytest suite in the venv. The measurement, equation and device tests run ngspice and fail when it is missing.
+
+## Documents
+
+- `doc/design_review.rst` lists the design review findings and what covers each.
+- `doc/pa_vmcd_first_sizing.md` reports the first sizing, the measured figures and the budgets.
