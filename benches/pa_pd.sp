@@ -35,11 +35,11 @@ echo "supply_current_ua = $&supply_current_ua"
 
 * pd asserted while the PA runs, current once settled
 alter vsrc dc = 0
-tran 20p 100n 0
-meas tran supply_uavg avg i(vdd) from=80n to=100n
-meas tran driver_uavg avg i(vdrv) from=80n to=100n
-meas tran gate_n_late avg v(xdut.gate_n) from=80n to=100n
-meas tran gate_p_late avg v(xdut.gate_p) from=80n to=100n
+tran 20p 60n 0 20p
+meas tran supply_uavg avg i(vdd) from=40n to=60n
+meas tran driver_uavg avg i(vdrv) from=40n to=60n
+meas tran gate_n_late avg v(xdut.gate_n) from=40n to=60n
+meas tran gate_p_late avg v(xdut.gate_p) from=40n to=60n
 let supply_current_ua = -(supply_uavg + driver_uavg) * 1e6
 echo "supply_current_ua = $&supply_current_ua"
 echo "gate_n_running_v = $&gate_n_late"

@@ -10,15 +10,14 @@ Xlf lx rfout filter_inductor l={lf_value}
 Rload rfout sense 50
 Vload sense 0 0
 
-.options method=gear reltol=1e-4 interp
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* 24 periods from the operating point, the last 5 kept
+* 24 periods from the operating point; the measurement takes the last 5
 * The input stage's bias loop needs about 10 periods at the slow corner to settle.
-* Start one step early because interp writes its first row at tstart + tstep.
-tran 1p 10n 7.9156666667n
+tran 5p 10n 7.9n 5p
 
 set wr_singlescale
 set wr_vecnames

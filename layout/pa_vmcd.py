@@ -12,11 +12,9 @@ GATPOLY_SPACING = 0.18               # Gat.b
 GATPOLY_ACTIV_SPACING = 0.07         # Gat.d
 GATPOLY_ENDCAP = 0.18                # Gat.c
 CONT_SIZE = 0.16                     # Cnt.a
-CONT_SPACING = 0.18                  # Cnt.b
 CONT_POLY_ENCLOSURE = 0.07           # Cnt.d
-CONT_POLY_ACTIV_SPACING = 0.14       # Cnt.e
+METAL1_WIDTH = 0.16                  # M1.a
 METAL1_SPACING = 0.18                # M1.b
-METAL1_WIDE_SPACING = 0.22           # M1.e
 METAL1_CONT_ENDCAP = 0.05            # M1.c1
 METAL1_MIN_AREA = 0.09               # M1.d
 METALN_SPACING = 0.21                # M2.b .. M5.b
@@ -30,35 +28,31 @@ VIA_ARRAY_SPACING = 0.29             # V1.b1, V2.b1 .. V4.b1
 VIA_ENDCAP = 0.05                    # V1.c1, V2.c1 .. V4.c1
 TOPVIA1_SIZE = 0.42                  # TV1.a
 TOPVIA1_SPACING = 0.42               # TV1.b
-TOPVIA1_METAL5_ENCLOSURE = 0.10      # TV1.c
 TOPVIA1_TOPMETAL1_ENCLOSURE = 0.42   # TV1.d
-TOPMETAL1_WIDTH = 1.64               # TM1.a
-TOPMETAL1_SPACING = 1.64             # TM1.b
 MIM_METAL5_ENCLOSURE = 0.60          # MIM.c
-MIM_TOPMETAL1_SPACING = 0.60         # MIM.e
-NWELL_DIFFERENT_NET_SPACING = 1.80   # NW.b1
-NWELL_PACTIV_ENCLOSURE = 0.31        # NW.c
-NWELL_NACTIV_SPACING = 0.31          # NW.d
 NWELL_TIE_ENCLOSURE = 0.24           # NW.e
 NWELL_PTAP_SPACING = 0.24            # NW.f
-NBULAY_NWELL_SPACING = 2.20          # NBL.d
 NBULAY_NACTIV_SPACING = 1.00         # NBL.e
 NBULAY_PACTIV_SPACING = 0.50         # NBL.f
 NTAP_WIDTH = 1.00                    # NBL.a, the nBuLay that ntap1 draws
-PSD_NACTIV_SPACING = 0.18            # pSD.d
-PSD_NGATE_SPACING = 0.30             # pSD.j
+PSD_SPACING = 0.31                   # pSD.b
 PSD_PACTIV_ENCLOSURE = 0.18          # pSD.c
+PSD_PTAP_ENCLOSURE = 0.03            # pSD.c1
 SLIT_FREE_WIDTH = 30.0               # Slt.c
 
-# Electromigration limits, SG13G2 process specification table 2.15 (11 years at 105 C)
-JMAX_METAL1 = 1.0                    # mA/um, JMAXM1
-JMAX_METALN = 2.0                    # mA/um, JMAXM2 .. JMAXM5
-IMAX_VIA = 0.4                       # mA per via, JMAXVIA1 .. JMAXVIA4
-PEAK_CURRENT = 20.0                  # mA through vdd, MP, drain, MN, MF and vss
+# The kit's MOS PCells draw no contacts on a finger under this width that is off the 10 nm grid
+PCELL_FINGER_LIMIT = 0.3
+
+# Electromigration, SG13G2 process specification table 2.15 (11 years at 105 C)
+JMAX_METAL1 = 1.0                    # mA/um, JMAXM1; JMAXM2 .. JMAXM5 are 2.0
+PEAK_CURRENT = 20.0                  # mA through vdd, the switches, drain and vss
 
 # Size every high-current bus for the Metal1 limit on each of its four layers, which
-# leaves a factor of two against the Metal2 to Metal5 limit.
+# leaves a factor of two against the Metal2 to Metal5 limit. Each switch strip stacks
+# Metal2 to Metal4 over a via column every 0.41 um of finger.
 BUS_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5")
+STRIP_LAYERS = ("Metal2", "Metal3", "Metal4")
+STRIP_VIAS = ("Via1", "Via2", "Via3")
 BUS_WIDTH = math.ceil(PEAK_CURRENT / (JMAX_METAL1 * len(BUS_LAYERS)))
 
 LAYERS = {
@@ -72,13 +66,36 @@ VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 PIN_PURPOSE = 2
 TEXT_PURPOSE = 25
 
-# Derived pitches
+# Floorplan (um)
 STRIP = VIA_SIZE + 2 * VIA_ENDCAP
-TRACK_PITCH = STRIP + METALN_SPACING
+ISLAND_LENGTH = math.ceil(METALN_MIN_AREA / STRIP / GRID) * GRID + 0.05
+PAD_LENGTH = math.ceil(max(STRIP, METAL1_MIN_AREA / STRIP) / GRID + 1) * GRID
+POLY_OVERLAP = 0.05
 RING_WIDTH = NTAP_WIDTH
 RAIL_WIDTH = 2 * NTAP_WIDTH
 RAIL_OVERLAP = 0.4
-ISLAND_LENGTH = 0.55
+RAIL_INSET = 0.2
+BRIDGE_INSET = 0.25
+RING_GAP = 0.6
+ROW_GAP = 0.7
+BAR_GAP = 0.4
+CHANNEL_MARGIN = 0.3
+TIER_GAP = 1.0
+DEVICE_GAP = 0.6
+COLUMN_WIDTH = 1.0
+COLUMN_GAP = METAL_HUGE_SPACING + 0.3
+SWITCH_GAP = METAL_HUGE_SPACING + 0.6
+GATE_LINE = 0.31
+CAP_FLOOR = 2.0
+TRUNK_WIDTH = 0.5
+TRUNK_CLEARANCE = 0.5
+STRAP_WIDTH = 2.0
+STRAP_SPACING = 1.0
+STRAP_ZONE = 2 * STRAP_WIDTH + STRAP_SPACING + 1.0
+LOWER_BUSES = ("drain", "vss")
+UPPER_BUSES = ("vdd", "foot")
+SUPPLIES = ("vss", "vdd_drv", "vdd")
+GROUP_ORDER = ("predriver_p", "predriver_n", "powerdown", "squaring", "input")
 CELL = "pa_vmcd"
 
 
@@ -92,7 +109,11 @@ def snap(value):
 
 
 def snap_up(value):
-    return math.ceil(value / GRID - 1e-6) * GRID
+    return math.ceil(round(value / GRID, 6)) * GRID
+
+
+def overlaps(low, high, spans):
+    return [span for span in spans if low < span[1] - 1e-6 and high > span[0] + 1e-6]
 
 
 def um(value):
@@ -124,9 +145,6 @@ def load_sizing(path):
             devices[device["name"]] = device
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         fail(f"{path}: garbled sizing ({type(error).__name__}: {error})")
-    for name in ("MP", "MN", "MF", "CS", "CP", "CC"):
-        if name not in devices:
-            fail(f"{path}: device {name} is missing")
     for name in ("in", "pd", "lx", "rfout", "vdd", "vdd_drv", "vss"):
         if name not in ports:
             fail(f"{path}: port {name} is missing")
@@ -134,8 +152,9 @@ def load_sizing(path):
         if device["kind"] in ("nmos", "pmos"):
             finger = device["w"] / device["ng"]
             on_grid = abs(finger * 100 - round(finger * 100)) < 1e-6
-            if finger < 0.3 and not on_grid:
-                fail(f"{device['name']}: finger width {finger:.4f} um is under 0.3 um and off the 10 nm grid")
+            if finger < PCELL_FINGER_LIMIT and not on_grid:
+                fail(f"{device['name']}: finger width {finger:.4f} um is under {PCELL_FINGER_LIMIT} um "
+                     f"and off the 10 nm grid")
     return ports, devices
 
 
@@ -158,7 +177,7 @@ class Canvas:
             self.cell.shapes(self.index[layer]).insert(shape)
 
     def vias(self, via, x1, y1, x2, y2):
-        # Fill the box with a centred via array that keeps the endcap enclosure on every side.
+        # Fill the box with a centred via array, endcap enclosure on every side
         if via == "TopVia1":
             size, space, margin = TOPVIA1_SIZE, TOPVIA1_SPACING, TOPVIA1_TOPMETAL1_ENCLOSURE
         else:
@@ -237,10 +256,20 @@ class Device:
             self.fingers = sorted({(box.left + box.right) / 2 * layout.dbu
                                    for box in self.boxes(canvas, "GatPoly")})
             self.finger = self.active.height()
+        if self.kind == "cmim":
+            self.plate = self.shape_box(canvas, "TopMetal1")
         if self.kind == "rppd":
             dbu = layout.dbu
             self.pads = [db.DBox(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
                          for box in self.boxes(canvas, "Metal1")]
+
+    def split(self, canvas, fingers):
+        finger = self.spec["w"] / self.spec["ng"]
+        parts = []
+        for index, count in enumerate((fingers, self.spec["ng"] - fingers)):
+            spec = dict(self.spec, name=f"{self.name}.{index}", w=round(finger * count, 4), ng=count)
+            parts.append(Device(canvas, spec))
+        return parts
 
     def boxes(self, canvas, layer):
         result = []
@@ -267,41 +296,54 @@ def strip_net(device, index):
     return device.pins["s"] if index % 2 == 0 else device.pins["d"]
 
 
-class Channel:
-    """Horizontal Metal3 tracks between the NMOS row (stubs on Metal2) and the PMOS row (stubs on Metal4)."""
+class DryCanvas:
+    """Stands in for the canvas while the channel pins are counted, before the rows have their height."""
 
-    def __init__(self):
+    def place(self, *args, **kwargs):
+        pass
+
+    def box(self, *args, **kwargs):
+        pass
+
+    def vias(self, *args, **kwargs):
+        return 1
+
+
+class Channel:
+    """Metal3 tracks between an NMOS row (stubs on Metal2) and a PMOS row (stubs on Metal4)."""
+
+    def __init__(self, widths):
         self.pins = []
-        self.widths = {}
+        self.widths = widths
 
     def add(self, net, x, y, side, width=STRIP):
         self.pins.append({"net": net, "x": x, "y": y, "side": side, "width": width})
 
     def nets(self):
-        return sorted({pin["net"] for pin in self.pins})
+        return {pin["net"] for pin in self.pins}
 
     def assign(self, bottom):
+        # Left-edge packing: nets whose spans do not meet share a track
         spans = {}
         for pin in self.pins:
             low, high = spans.get(pin["net"], (math.inf, -math.inf))
             spans[pin["net"]] = (min(low, pin["x"] - pin["width"] / 2), max(high, pin["x"] + pin["width"] / 2))
-        self.spans = spans
-        order = sorted(spans, key=lambda net: (spans[net][0], net))
         tracks = []
         placement = {}
-        for net in order:
+        for net in sorted(spans, key=lambda name: (spans[name][0], name)):
             low, high = spans[net]
             width = self.widths.get(net, STRIP)
             for index, track in enumerate(tracks):
-                if track["end"] + METALN_SPACING <= low and track["width"] >= width:
+                space = METALN_WIDE_SPACING if max(width, track["width"]) > WIDE_LINE else METALN_SPACING
+                if track["end"] + space <= low and track["width"] == width:
                     track["end"] = high
                     placement[net] = index
                     break
             else:
                 tracks.append({"end": high, "width": width})
                 placement[net] = len(tracks) - 1
-        y = bottom
         centres = []
+        y = bottom
         previous = 0.0
         for track in tracks:
             if centres:
@@ -309,10 +351,11 @@ class Channel:
             centres.append(snap_up(y + track["width"] / 2))
             y = centres[-1] + track["width"] / 2
             previous = track["width"]
-        self.top = snap_up(y)
-        self.bottom = bottom
+        self.spans = spans
         self.track = {net: (centres[placement[net]], tracks[placement[net]]["width"]) for net in spans}
-        return self.top
+        self.bottom = bottom
+        self.top = snap_up(y)
+        return self.top - bottom
 
     def draw(self, canvas):
         for net, (low, high) in self.spans.items():
@@ -320,33 +363,32 @@ class Channel:
             canvas.box("Metal3", low, centre - width / 2, high, centre + width / 2)
         for pin in self.pins:
             centre, width = self.track[pin["net"]]
-            half = pin["width"] / 2
-            x1, x2 = pin["x"] - half, pin["x"] + half
+            x1, x2 = pin["x"] - pin["width"] / 2, pin["x"] + pin["width"] / 2
+            y1, y2 = centre - width / 2, centre + width / 2
             if pin["side"] == "below":
-                canvas.box("Metal2", x1, pin["y"], x2, centre + width / 2)
-                canvas.vias("Via2", x1, centre - width / 2, x2, centre + width / 2)
+                canvas.box("Metal2", x1, pin["y"], x2, y2)
+                canvas.vias("Via2", x1, y1, x2, y2)
             elif pin["side"] == "above":
-                canvas.box("Metal4", x1, centre - width / 2, x2, pin["y"])
-                canvas.vias("Via3", x1, centre - width / 2, x2, centre + width / 2)
-            elif pin["side"] == "exit":
-                canvas.box("Metal4", x1, pin["y"], x2, centre + width / 2)
-                canvas.vias("Via3", x1, centre - width / 2, x2, centre + width / 2)
-            elif pin["side"] == "port":
-                pass
+                canvas.box("Metal4", x1, y1, x2, pin["y"])
+                canvas.vias("Via3", x1, y1, x2, y2)
+            else:
+                canvas.vias("Via3", x1, y1, x2, y2)
 
 
 class Row:
-    """One row of predriver transistors facing the routing channel."""
+    """Predriver transistors in one row, gates and signal strips facing the channel."""
 
     def __init__(self, canvas, devices, rail, below_channel):
         self.canvas = canvas
         self.devices = devices
         self.rail = rail
         self.below_channel = below_channel
+        self.placed = []
+        self.right = 0.0
 
     @staticmethod
     def footprint(device):
-        # Put the gate pad beyond the last strip, one Metal2 space clear of its stub.
+        # Put the gate pad beyond the last strip, one Metal2 space clear of its stub
         strip_right = device.strips[-1] + STRIP / 2 - device.active.right
         pad_left = device.active.right + strip_right + METALN_SPACING
         pad_offset = snap_up(pad_left + STRIP / 2) - device.active.left
@@ -355,30 +397,57 @@ class Row:
         poly_end = pad_offset + CONT_SIZE / 2 + CONT_POLY_ENCLOSURE
         width = max(width, poly_end + GATPOLY_ACTIV_SPACING, poly_end + GATPOLY_SPACING - device.fingers[0])
         if device.kind == "pmos":
-            width = max(width, device.active.width() + 2 * PSD_PACTIV_ENCLOSURE + 0.31)
+            width = max(width, device.active.width() + 2 * PSD_PACTIV_ENCLOSURE + PSD_SPACING)
         return pad_offset, snap_up(width)
 
+    def width(self):
+        return sum(self.footprint(device)[1] for device in self.devices)
+
+    def height(self):
+        return max([device.finger for device in self.devices] + [0.0])
+
     def place(self, start, reserved):
-        # Walk left to right and skip the x ranges kept free for the channel exits.
+        # Walk left to right around the x ranges kept for the Metal4 verticals; a transistor that
+        # meets one is split there into two parallel parts with the same finger width.
         self.placed = []
         x = start
-        for device in self.devices:
+        queue = list(self.devices)
+        while queue:
+            device = queue.pop(0)
             pad_offset, width = self.footprint(device)
-            while True:
-                clash = [span for span in reserved if x < span[1] and x + width > span[0]]
-                if not clash:
-                    break
-                x = snap_up(max(span[1] for span in clash))
-            self.placed.append((device, x, pad_offset, width))
-            x = snap_up(x + width)
+            clash = overlaps(x, x + width, reserved)
+            if not clash:
+                self.placed.append((device, x, pad_offset, width))
+                x = snap_up(x + width)
+                continue
+            room = min(span[0] for span in clash) - x
+            fingers = self.fitting(device, room)
+            if fingers:
+                head, tail = device.split(self.canvas, fingers)
+                queue[:0] = [head, tail]
+                continue
+            x = snap_up(min(clash)[1])
+            queue.insert(0, device)
         self.right = x
         return x
 
-    def pad_depth(self):
-        return METAL1_SPACING + STRIP + 0.04
+    def fitting(self, device, room):
+        if device.spec["ng"] < 2 or room <= 0:
+            return 0
+        pitch = device.strips[1] - device.strips[0]
+        fingers = min(device.spec["ng"] - 1, int((room - self.footprint(device)[1]) / pitch + device.spec["ng"]))
+        while fingers >= 1:
+            if self.footprint(device)[1] - (device.spec["ng"] - fingers) * pitch <= room - 2 * GRID:
+                return fingers
+            fingers -= 1
+        return 0
+
+    @staticmethod
+    def pad_depth():
+        return METAL1_SPACING + PAD_LENGTH
 
     def draw(self, channel, edge, rail_edge, dry=False):
-        canvas = self.canvas if not dry else DryCanvas()
+        canvas = DryCanvas() if dry else self.canvas
         sign = 1 if self.below_channel else -1
         for device, x, pad_offset, _ in self.placed:
             height = device.finger
@@ -393,7 +462,7 @@ class Row:
             middle = (pad_near + pad_far) / 2
             pad_x = x + pad_offset
             first = x + device.fingers[0] - device.active.left - device.spec["l"] / 2
-            canvas.box("GatPoly", first, near + sign * (GATPOLY_ENDCAP - 0.05),
+            canvas.box("GatPoly", first, near + sign * (GATPOLY_ENDCAP - POLY_OVERLAP),
                        pad_x + CONT_SIZE / 2 + CONT_POLY_ENCLOSURE, middle + sign * (CONT_SIZE / 2 + CONT_POLY_ENCLOSURE))
             canvas.box("Cont", pad_x - CONT_SIZE / 2, middle - CONT_SIZE / 2, pad_x + CONT_SIZE / 2, middle + CONT_SIZE / 2)
             canvas.box("Metal1", pad_x - STRIP / 2, pad_near, pad_x + STRIP / 2, pad_far)
@@ -408,12 +477,13 @@ class Row:
                     canvas.vias(VIAS[level - 1], pad_x - STRIP / 2, pad_far, pad_x + STRIP / 2, pad_near)
                 channel.add(gate, pad_x, max(pad_near, pad_far), "above")
 
-            # Source and drain strips: rail nets on Metal1, the rest up to the channel
+            # Source and drain strips: the rail net on Metal1, the rest to the channel
             for index, centre in enumerate(device.strips):
                 net = strip_net(device, index)
                 strip_x = x + centre - device.active.left
                 if net == self.rail:
-                    canvas.box("Metal1", strip_x - 0.08, far, strip_x + 0.08, rail_edge - sign * RAIL_OVERLAP)
+                    canvas.box("Metal1", strip_x - METAL1_WIDTH / 2, far, strip_x + METAL1_WIDTH / 2,
+                               rail_edge - sign * RAIL_OVERLAP)
                     continue
                 canvas.box("Metal1", strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
                 if self.below_channel:
@@ -427,17 +497,70 @@ class Row:
                     channel.add(net, strip_x, y_high, "above")
 
 
-class DryCanvas:
-    """Stands in for the canvas while the channel pins are counted before the rows have their y."""
+class Resistors:
+    """The rppd resistors of a tier, lying along the NMOS row, each lower one shifted right."""
 
-    def place(self, *args, **kwargs):
-        pass
+    SHIFT = 1.0
+    GAP = 0.5
 
-    def box(self, *args, **kwargs):
-        pass
+    def __init__(self, canvas, specs):
+        self.canvas = canvas
+        self.items = [(spec, Device(canvas, spec)) for spec in specs]
+        self.x = 0.0
 
-    def vias(self, *args, **kwargs):
-        return 1
+    def pitch(self):
+        return max(device.bbox.width() for _, device in self.items) + self.GAP
+
+    def width(self):
+        if not self.items:
+            return 0.0
+        return snap_up(max(device.bbox.height() for _, device in self.items) + self.SHIFT * (len(self.items) - 1))
+
+    def height(self):
+        return len(self.items) * self.pitch() - self.GAP if self.items else 0.0
+
+    def pins(self, edge):
+        result = []
+        for index, (spec, device) in enumerate(self.items):
+            origin_x = self.x + index * self.SHIFT + device.bbox.top
+            origin_y = edge - index * self.pitch() - device.bbox.right
+            pads = sorted(device.pads, key=lambda box: box.bottom)
+            for pin, box in zip(("plus", "minus"), pads):
+                x1, x2 = origin_x - box.top, origin_x - box.bottom
+                result.append((spec, device, origin_x, origin_y, pin, (x1 + x2) / 2,
+                               origin_y + box.left, origin_y + box.right))
+        return result
+
+    def draw(self, channel, edge, dry=False):
+        canvas = DryCanvas() if dry else self.canvas
+        for spec, device, origin_x, origin_y, pin, x, y1, y2 in self.pins(edge):
+            # Rotate the resistor to lie along the row; PLUS ends up on the right.
+            if pin == "plus":
+                canvas.place(device.pcell, origin_x, origin_y, rotation=1)
+            canvas.box("Metal1", x - STRIP / 2, y1, x + STRIP / 2, y2)
+            canvas.vias("Via1", x - STRIP / 2, y1, x + STRIP / 2, y2)
+            channel.add(spec["pins"][pin], x, y1, "below")
+
+
+class Tier:
+    """NMOS row with its vss rail, channel, PMOS row with its vdd_drv rail."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.groups = []
+        self.nmos = []
+        self.pmos = []
+        self.resistors = []
+        self.capacitor = None
+
+    def estimate(self, nmos, pmos, resistors, capacitor):
+        nrow = Row(self.canvas, self.nmos + nmos, "vss", True).width()
+        nrow += Resistors(self.canvas, self.resistors + resistors).width() if self.resistors + resistors else 0.0
+        prow = Row(self.canvas, self.pmos + pmos, "vdd_drv", False).width()
+        cap = capacitor or self.capacitor
+        if cap:
+            prow += cap["w"] + 2 * MIM_METAL5_ENCLOSURE + 3.0
+        return max(nrow, prow)
 
 
 def tap_cell(canvas, tap, x1, y1, x2, y2):
@@ -455,13 +578,241 @@ def ring(canvas, tap, x1, y1, x2, y2, bottom_width=RING_WIDTH, top_width=RING_WI
         tap_cell(canvas, tap, left, post_low, left + width, post_high)
 
         # Bridge the corner gaps on Metal1, and on pSD for substrate taps
-        canvas.box("Metal1", left + 0.25, y1 + 0.25, left + width - 0.25, y2 - 0.25)
+        canvas.box("Metal1", left + BRIDGE_INSET, y1 + BRIDGE_INSET, left + width - BRIDGE_INSET, y2 - BRIDGE_INSET)
         if tap == "ptap1":
-            canvas.box("pSD", left - 0.03, y1, left + width + 0.03, y2)
+            canvas.box("pSD", left - PSD_PTAP_ENCLOSURE, y1, left + width + PSD_PTAP_ENCLOSURE, y2)
 
 
-def strap(canvas, layer, x1, y1, x2, y2):
-    canvas.box(layer, x1, y1, x2, y2)
+def capacitor_on(devices, net):
+    found = [spec for spec in devices.values() if spec["kind"] == "cmim" and net in spec["pins"].values()]
+    if len(found) != 1:
+        fail(f"expected one cap_cmim on net {net}, found {len(found)}")
+    return found[0]
+
+
+def output_stage(canvas, switches):
+    """Place the switch row: PMOS in the vdd well on the left, NMOS on the right."""
+    pmos = sorted((device for device in switches if device.kind == "pmos"), key=lambda device: (device.spec["w"], device.name))
+    nmos = sorted((device for device in switches if device.kind == "nmos"),
+                  key=lambda device: ("drain" not in device.pins.values(), device.name))
+    if not pmos or not nmos:
+        fail("the output group needs PMOS and NMOS switches")
+    stage = {"devices": []}
+
+    # Keep the gate columns clear of the supply straps at the left edge of the tiers above
+    x = STRAP_ZONE + NWELL_TIE_ENCLOSURE
+    stage["p_ring"] = x
+    x += RING_WIDTH + RING_GAP
+    for device in pmos[:-1]:
+        column = x
+        device_x = snap_up(column + COLUMN_WIDTH + COLUMN_GAP)
+        stage["devices"].append((device, device_x, column))
+        x = snap_up(device_x + device.active.width() + SWITCH_GAP)
+    device_x = x
+    column = snap_up(device_x + pmos[-1].active.width() + COLUMN_GAP)
+    stage["devices"].append((pmos[-1], device_x, column))
+    stage["p_ring_right"] = column + COLUMN_WIDTH + RING_GAP + RING_WIDTH
+    stage["p_well_right"] = stage["p_ring_right"] + NWELL_TIE_ENCLOSURE
+    x = snap_up(stage["p_well_right"] + max(NWELL_PTAP_SPACING, NBULAY_PACTIV_SPACING) + 0.5)
+    stage["n_ring"] = x
+    x += RING_WIDTH + RING_GAP
+    column = x
+    device_x = snap_up(column + COLUMN_WIDTH + COLUMN_GAP)
+    stage["devices"].append((nmos[0], device_x, column))
+    x = device_x + nmos[0].active.width()
+    for device in nmos[1:]:
+        device_x = snap_up(x + SWITCH_GAP)
+        column = snap_up(device_x + device.active.width() + COLUMN_GAP)
+        stage["devices"].append((device, device_x, column))
+        x = column + COLUMN_WIDTH
+    stage["n_ring_right"] = x + RING_GAP + RING_WIDTH
+    stage["right"] = stage["n_ring_right"] + 0.6
+    return stage
+
+
+def draw_output_stage(canvas, stage, active_bottom, bus_bottom, upper_bus_bottom):
+    bus_top = bus_bottom + BUS_WIDTH
+    upper_bus_top = upper_bus_bottom + BUS_WIDTH
+    spans = {}
+    columns = []
+    for device, device_x, column in stage["devices"]:
+        canvas.place(device.pcell, device_x - device.active.left, active_bottom - device.active.bottom)
+        down = device.pins["d"] if device.pins["d"] in LOWER_BUSES else device.pins["s"]
+        up = device.pins["s"] if down == device.pins["d"] else device.pins["d"]
+        if down not in LOWER_BUSES or up not in UPPER_BUSES:
+            fail(f"{device.name} joins {down} and {up}; a switch joins {' or '.join(LOWER_BUSES)} "
+                 f"below to {' or '.join(UPPER_BUSES)} above")
+        for net in (down, up):
+            low, high = spans.get(net, (math.inf, -math.inf))
+            spans[net] = (min(low, device_x), max(high, device_x + device.active.width()))
+
+        # Strips on Metal1 to Metal4, up or down to their bus
+        y_low = active_bottom
+        y_high = active_bottom + device.finger
+        for index, centre in enumerate(device.strips):
+            strip_x = device_x + centre - device.active.left
+            canvas.box("Metal1", strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
+            for via in STRIP_VIAS:
+                canvas.vias(via, strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
+            if strip_net(device, index) == down:
+                y1, y2 = bus_bottom + 0.5, y_high
+            else:
+                y1, y2 = y_low, upper_bus_top - 0.5
+            for layer in STRIP_LAYERS:
+                canvas.box(layer, strip_x - STRIP / 2, y1, strip_x + STRIP / 2, y2)
+
+        # Gate straps at both ends of the fingers, tied by the column beside the device
+        fingers = [device_x + value - device.active.left for value in device.fingers]
+        poly_low = min(fingers[0] - CONT_SIZE / 2 - CONT_POLY_ENCLOSURE, column)
+        poly_high = max(fingers[-1] + CONT_SIZE / 2 + CONT_POLY_ENCLOSURE, column + COLUMN_WIDTH)
+        metal_low = min(fingers[0] - CONT_SIZE / 2 - METAL1_CONT_ENDCAP, column)
+        metal_high = max(fingers[-1] + CONT_SIZE / 2 + METAL1_CONT_ENDCAP, column + COLUMN_WIDTH)
+        for near, sign in ((y_high, 1), (y_low, -1)):
+            line_near = near + sign * METAL1_SPACING
+            line_far = line_near + sign * GATE_LINE
+            cont_near = line_near + sign * (GATE_LINE - CONT_SIZE) / 2
+            cont_far = cont_near + sign * CONT_SIZE
+            canvas.box("GatPoly", poly_low, near + sign * (GATPOLY_ENDCAP - POLY_OVERLAP), poly_high,
+                       cont_far + sign * CONT_POLY_ENCLOSURE)
+            canvas.box("Metal1", metal_low, line_near, metal_high, line_far)
+            for cx in fingers + [column + COLUMN_WIDTH / 2]:
+                canvas.box("Cont", cx - CONT_SIZE / 2, min(cont_near, cont_far), cx + CONT_SIZE / 2,
+                           max(cont_near, cont_far))
+        column_low = y_low - METAL1_SPACING - GATE_LINE
+        column_high = y_high + METAL1_SPACING + GATE_LINE
+        canvas.stack(column, column_low, column + COLUMN_WIDTH, column_high, "Metal1", "Metal4")
+        columns.append({"net": device.pins["g"], "x": column + COLUMN_WIDTH / 2, "low": column_low,
+                        "high": column_high, "left": column})
+
+    # Buses on Metal2 to Metal5
+    buses = {}
+    for net, (low, high) in spans.items():
+        low, high = low - 0.1, high + 0.1
+        y1, y2 = (bus_bottom, bus_top) if net in LOWER_BUSES else (upper_bus_bottom, upper_bus_top)
+        if net == "vss":
+            high = stage["right"]
+        for layer in BUS_LAYERS:
+            canvas.box(layer, low, y1, high, y2)
+        for level in range(1, len(BUS_LAYERS)):
+            canvas.vias(VIAS[level], low, y1, high, y2)
+        buses[net] = (low, y1, high, y2)
+    for net in LOWER_BUSES + UPPER_BUSES:
+        if net not in buses:
+            fail(f"no switch connects the {net} bus")
+
+    # Rings around the switches, tied to vdd and vss under their buses
+    ring_bottom = bus_bottom + 0.5
+    ring_top = upper_bus_top - 0.5
+    ring(canvas, "ntap1", stage["p_ring"], ring_bottom, stage["p_ring_right"], ring_top)
+    canvas.box("NWell", stage["p_ring"] - NWELL_TIE_ENCLOSURE, ring_bottom - NWELL_TIE_ENCLOSURE,
+               stage["p_well_right"], ring_top + NWELL_TIE_ENCLOSURE)
+    ring(canvas, "ptap1", stage["n_ring"], ring_bottom, stage["n_ring_right"], ring_top)
+    vdd = buses["vdd"]
+    canvas.box("Metal2", vdd[0], ring_top - RING_WIDTH + 0.1, vdd[2], ring_top - 0.1)
+    canvas.vias("Via1", vdd[0], ring_top - RING_WIDTH + 0.1, vdd[2], ring_top - 0.1)
+    vss = buses["vss"]
+    canvas.vias("Via1", vss[0], ring_bottom + 0.1, stage["n_ring_right"] - 0.3, ring_bottom + RING_WIDTH - 0.1)
+    stage["buses"] = buses
+    stage["columns"] = columns
+    stage["ring_top"] = ring_top
+    return stage
+
+
+def stages(devices, gate_nets):
+    """Channel-connected predriver blocks, numbered by the gates between them and the switches."""
+    names = [name for name, spec in devices.items() if spec["group"] not in ("output", "network")]
+    transistors = [name for name in names if devices[name]["kind"] in ("nmos", "pmos")]
+    owner = {name: name for name in transistors}
+
+    def find(name):
+        while owner[name] != name:
+            name = owner[name]
+        return name
+
+    # Join transistors that share a source or drain net other than a supply
+    first_on_net = {}
+    for name in transistors:
+        for pin in ("d", "s"):
+            net = devices[name]["pins"][pin]
+            if net in SUPPLIES:
+                continue
+            if net in first_on_net:
+                owner[find(name)] = find(first_on_net[net])
+            else:
+                first_on_net[net] = name
+    blocks = {}
+    for name in transistors:
+        blocks.setdefault(find(name), []).append(name)
+    blocks = list(blocks.values())
+    outputs = [{devices[name]["pins"][pin] for name in block for pin in ("d", "s")} - set(SUPPLIES)
+               for block in blocks]
+    inputs = [{devices[name]["pins"]["g"] for name in block} for block in blocks]
+
+    # Walk back from the switch gates one gate at a time
+    depth = {}
+    frontier = set(gate_nets)
+    level = 0
+    while True:
+        found = [index for index in range(len(blocks)) if index not in depth and outputs[index] & frontier]
+        if not found:
+            break
+        for index in found:
+            depth[index] = level
+        frontier = set().union(*(inputs[index] for index in found))
+        level += 1
+    for index in range(len(blocks)):
+        depth.setdefault(index, level)
+
+    # Resistors and the coupling capacitor go with the deepest block that shares a net with them
+    for name in names:
+        if devices[name]["kind"] in ("nmos", "pmos"):
+            continue
+        nets = set(devices[name]["pins"].values()) - set(SUPPLIES)
+        sharing = [index for index in range(len(blocks)) if nets & (outputs[index] | inputs[index])]
+        if not sharing:
+            fail(f"{name} shares no net with a predriver transistor")
+        blocks[max(sharing, key=lambda index: depth[index])].append(name)
+
+    def rank(index):
+        group = devices[blocks[index][0]]["group"]
+        return (depth[index], GROUP_ORDER.index(group) if group in GROUP_ORDER else len(GROUP_ORDER),
+                names.index(blocks[index][0]))
+
+    order = sorted(range(len(blocks)), key=rank)
+    return [blocks[index] for index in order], [depth[index] for index in order]
+
+
+def pack_tiers(canvas, mos, devices, gate_nets, limit):
+    """Fill tiers block by block, the drivers of the switch gates first and the input stage last."""
+    blocks, depths = stages(devices, gate_nets)
+
+    # Widen the tiers so that all drivers of the switch gates share the first one
+    first = Tier(canvas)
+    for block, depth in zip(blocks, depths):
+        if depth == 0:
+            first.nmos += [mos[name] for name in block if devices[name]["kind"] == "nmos"]
+            first.pmos += [mos[name] for name in block if devices[name]["kind"] == "pmos"]
+    limit = max(limit, first.estimate([], [], [], None))
+    tiers = [Tier(canvas)]
+    for block in blocks:
+        nmos = [mos[name] for name in block if devices[name]["kind"] == "nmos"]
+        pmos = [mos[name] for name in block if devices[name]["kind"] == "pmos"]
+        resistors = [devices[name] for name in block if devices[name]["kind"] == "rppd"]
+        capacitors = [devices[name] for name in block if devices[name]["kind"] == "cmim"]
+        if len(capacitors) > 1:
+            fail(f"{', '.join(spec['name'] for spec in capacitors)} would share one place in a tier")
+        capacitor = capacitors[0] if capacitors else None
+        tier = tiers[-1]
+        crowded = capacitor is not None and tier.capacitor is not None
+        if tier.groups and (crowded or tier.estimate(nmos, pmos, resistors, capacitor) > limit):
+            tier = Tier(canvas)
+            tiers.append(tier)
+        tier.groups.append(devices[block[0]]["group"])
+        tier.nmos += nmos
+        tier.pmos += pmos
+        tier.resistors += resistors
+        tier.capacitor = tier.capacitor or capacitor
+    return tiers
 
 
 def build(ports, devices, output_path):
@@ -473,292 +824,259 @@ def build(ports, devices, output_path):
 
     print("pa_vmcd layout: reading the kit PCells")
     mos = {name: Device(canvas, spec) for name, spec in devices.items() if spec["kind"] in ("nmos", "pmos")}
-    for name in ("MP", "MN", "MF"):
-        if devices[name]["group"] != "output":
-            fail(f"{name} is not in the output group")
-    mp, mn, mf = mos["MP"], mos["MN"], mos["MF"]
-    cs, cp, cc = devices["CS"], devices["CP"], devices["CC"]
-    resistors = [spec for spec in devices.values() if spec["kind"] == "rppd"]
-    if len(resistors) > 2:
-        fail("the input stage holds more than two rppd resistors")
+    switches = [mos[name] for name in mos if devices[name]["group"] == "output"]
+    series = capacitor_on(devices, "lx")
+    shunt = capacitor_on(devices, "rfout")
+    coupling = capacitor_on(devices, "in")
+    if series["pins"]["plus"] != "drain" or "vss" not in shunt["pins"].values():
+        fail("Cs must run from drain (top plate) to lx and Cp from rfout (top plate) to vss")
 
-    # Output row, x positions
-    print("pa_vmcd layout: output switches")
-    column_width = 1.0
-    column_gap = METAL_HUGE_SPACING + 0.3
-    ring_gap = 0.6
-    well_left = 0.0
-    mp_ring_left = well_left + NWELL_TIE_ENCLOSURE
-    mp_x = snap_up(mp_ring_left + RING_WIDTH + ring_gap)
-    mp_column = snap_up(mp_x + mp.active.width() + column_gap)
-    mp_ring_right = mp_column + column_width + ring_gap + RING_WIDTH
-    mp_well_right = mp_ring_right + NWELL_TIE_ENCLOSURE
-    n_ring_left = snap_up(mp_well_right + max(NWELL_PTAP_SPACING, NBULAY_PACTIV_SPACING) + 0.5)
-    mn_column = n_ring_left + RING_WIDTH + ring_gap
-    mn_x = snap_up(mn_column + column_width + column_gap)
-    mf_x = snap_up(mn_x + mn.active.width() + METAL_HUGE_SPACING + 0.6)
-    mf_column = snap_up(mf_x + mf.active.width() + column_gap)
-    n_ring_right = mf_column + column_width + ring_gap + RING_WIDTH
-    output_right = n_ring_right + 0.6
+    # Output stage along x, capacitors under it
+    print("pa_vmcd layout: output switches and capacitors")
+    stage = output_stage(canvas, switches)
+    drain_devices = [(device, x) for device, x, _ in stage["devices"] if "drain" in device.pins.values()]
+    vss_devices = [(device, x) for device, x, _ in stage["devices"] if "vss" in device.pins.values()
+                   and device.kind == "nmos"]
+    cap_top = snap_up(CAP_FLOOR + MIM_METAL5_ENCLOSURE + max(series["l"], shunt["l"]))
+    series_x = snap_up(drain_devices[0][1] + MIM_METAL5_ENCLOSURE)
+    last_vss = vss_devices[-1]
+    shunt_x = snap_up(max(series_x + series["w"] + 2 * MIM_METAL5_ENCLOSURE + 2.0,
+                          last_vss[1] + last_vss[0].active.width() - shunt["w"] - MIM_METAL5_ENCLOSURE))
 
-    # Capacitor row under the output row
-    cap_floor = 2.0
-    cap_top = snap_up(cap_floor + MIM_METAL5_ENCLOSURE + max(cs["l"], cp["l"]))
-    cs_x = snap_up(mp_x + MIM_METAL5_ENCLOSURE)
-    cp_x = snap_up(max(cs_x + cs["w"] + 2 * MIM_METAL5_ENCLOSURE + 2.0,
-                       mf_x + mf.active.width() - cp["w"] - MIM_METAL5_ENCLOSURE))
-
-    # Output row, y positions
-    gate_line = 0.31
     bus_bottom = snap_up(cap_top + MIM_METAL5_ENCLOSURE + 1.5)
-    bus_top = bus_bottom + BUS_WIDTH
-    active_bottom = snap_up(bus_top + ring_gap + gate_line + METAL1_SPACING + 0.3)
-    finger = max(mp.finger, mn.finger, mf.finger)
-    active_top = active_bottom + finger
-    upper_bus_bottom = snap_up(active_top + gate_line + METAL1_SPACING + 0.3 + ring_gap)
+    active_bottom = snap_up(bus_bottom + BUS_WIDTH + RING_GAP + GATE_LINE + METAL1_SPACING + 0.3)
+    finger = max(device.finger for device in switches)
+    upper_bus_bottom = snap_up(active_bottom + finger + GATE_LINE + METAL1_SPACING + 0.3 + RING_GAP)
+    draw_output_stage(canvas, stage, active_bottom, bus_bottom, upper_bus_bottom)
+    buses = stage["buses"]
     upper_bus_top = upper_bus_bottom + BUS_WIDTH
 
-    # Output row: strips up or down to their buses
-    buses = {"drain": [], "vss": [], "vdd": [], "foot": []}
-    column_tops = {}
-    for device, dx, column in ((mp, mp_x, mp_column), (mn, mn_x, mn_column), (mf, mf_x, mf_column)):
-        canvas.place(device.pcell, dx - device.active.left, active_bottom - device.active.bottom)
-        down = device.pins["d"] if device.pins["d"] in ("drain", "vss") else device.pins["s"]
-        up = device.pins["s"] if down == device.pins["d"] else device.pins["d"]
-        if down not in ("drain", "vss") or up not in ("vdd", "foot"):
-            fail(f"{device.name} connects {down} and {up}; the output row expects drain or vss below, vdd or foot above")
-        buses[down].append((dx, dx + device.active.width()))
-        buses[up].append((dx, dx + device.active.width()))
-        y_low = active_bottom
-        y_high = active_bottom + device.finger
-        for index, centre in enumerate(device.strips):
-            strip_x = dx + centre - device.active.left
-            net = strip_net(device, index)
-            canvas.box("Metal1", strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
-            canvas.vias("Via1", strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
-            canvas.vias("Via2", strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
-            y1, y2 = (bus_bottom + 0.5, y_high) if net == down else (y_low, upper_bus_top - 0.5)
-            canvas.box("Metal2", strip_x - STRIP / 2, y1, strip_x + STRIP / 2, y2)
-            canvas.box("Metal3", strip_x - STRIP / 2, y1, strip_x + STRIP / 2, y2)
-
-        # Gate straps at both ends of the fingers, tied by a column beside the device
-        finger_x = [dx + value - device.active.left for value in device.fingers]
-        poly_low = min(finger_x[0] - CONT_SIZE / 2 - CONT_POLY_ENCLOSURE, column)
-        poly_high = max(finger_x[-1] + CONT_SIZE / 2 + CONT_POLY_ENCLOSURE, column + column_width)
-        metal_low = min(finger_x[0] - CONT_SIZE / 2 - METAL1_CONT_ENDCAP, column)
-        metal_high = max(finger_x[-1] + CONT_SIZE / 2 + METAL1_CONT_ENDCAP, column + column_width)
-        for near, sign in ((y_high, 1), (y_low, -1)):
-            line_near = near + sign * METAL1_SPACING
-            line_far = line_near + sign * gate_line
-            cont_near = line_near + sign * (gate_line - CONT_SIZE) / 2
-            cont_far = cont_near + sign * CONT_SIZE
-            canvas.box("GatPoly", poly_low, near + sign * (GATPOLY_ENDCAP - 0.05), poly_high,
-                       cont_far + sign * CONT_POLY_ENCLOSURE)
-            canvas.box("Metal1", metal_low, line_near, metal_high, line_far)
-            for cx in finger_x + [column + column_width / 2]:
-                canvas.box("Cont", cx - CONT_SIZE / 2, min(cont_near, cont_far), cx + CONT_SIZE / 2,
-                           max(cont_near, cont_far))
-        column_low = y_low - METAL1_SPACING - gate_line
-        column_high = y_high + METAL1_SPACING + gate_line
-        canvas.stack(column, column_low, column + column_width, column_high, "Metal1", "Metal4")
-        column_tops[device.pins["g"]] = (column + column_width / 2, column_high, column, column_low)
-
-    # Output buses on Metal2 to Metal5
-    bus_boxes = {}
-    for net, spans in buses.items():
-        low = min(span[0] for span in spans) - 0.1
-        high = max(span[1] for span in spans) + 0.1
-        y1, y2 = (bus_bottom, bus_top) if net in ("drain", "vss") else (upper_bus_bottom, upper_bus_top)
-        if net == "vdd":
-            low = well_left
-        if net == "vss":
-            low = mf_x - 0.1
-            high = output_right
-        for layer in BUS_LAYERS:
-            canvas.box(layer, low, y1, high, y2)
-        for level in range(1, len(BUS_LAYERS)):
-            canvas.vias(VIAS[level], low, y1, high, y2)
-        bus_boxes[net] = (low, y1, high, y2)
-
-    # Rings around the switches, tied to vdd and vss under their buses
-    ring_bottom = bus_bottom + 0.5
-    ring_top = upper_bus_top - 0.5
-    ring(canvas, "ntap1", mp_ring_left, ring_bottom, mp_ring_right, ring_top)
-    canvas.box("NWell", well_left, ring_bottom - NWELL_TIE_ENCLOSURE, mp_well_right, ring_top + NWELL_TIE_ENCLOSURE)
-    ring(canvas, "ptap1", n_ring_left, ring_bottom, n_ring_right, ring_top)
-    canvas.box("Metal2", mp_ring_left + 0.3, ring_top - RING_WIDTH + 0.1, bus_boxes["vdd"][2], ring_top - 0.1)
-    canvas.vias("Via1", mp_ring_left + 0.3, ring_top - RING_WIDTH + 0.1, bus_boxes["vdd"][2], ring_top - 0.1)
-    canvas.vias("Via1", bus_boxes["vss"][0], ring_bottom + 0.1, n_ring_right - 0.3, ring_bottom + RING_WIDTH - 0.1)
-
-    # Capacitors Cs and Cp with their top plates on TopMetal1
-    print("pa_vmcd layout: capacitors")
-    cap_cells = {}
-    for spec, x in ((cs, cs_x), (cp, cp_x)):
-        device = Device(canvas, spec)
+    cells = {}
+    for spec, x in ((series, series_x), (shunt, shunt_x)):
         mim_x, mim_y = x + MIM_METAL5_ENCLOSURE, cap_top - spec["l"]
-        canvas.place(device.pcell, mim_x, mim_y)
-        cap_cells[spec["name"]] = (mim_x, mim_y, mim_x + spec["w"], cap_top)
+        canvas.place(Device(canvas, spec).pcell, mim_x, mim_y)
+        cells[spec["name"]] = (mim_x, mim_y, mim_x + spec["w"], cap_top)
 
-    # Tie the Cs top plate to the drain bus through TopVia1
-    x1, y1, x2, y2 = cap_cells["CS"]
-    strap_width = min(spec_width for spec_width in (x2 - x1 - 2.0, SLIT_FREE_WIDTH - 2.0, 20.0))
-    centre = (x1 + x2) / 2
-    drain = bus_boxes["drain"]
-    tm_low, tm_high = snap(centre - strap_width / 2), snap(centre + strap_width / 2)
+    # Cs: top plate to the drain bus through TopVia1, bottom plate down to the lx pin
+    x1, y1, x2, y2 = cells[series["name"]]
+    drain = buses["drain"]
+    strap_width = min(x2 - x1 - 2.0, SLIT_FREE_WIDTH - 2.0, 20.0)
+    tm_low = snap((x1 + x2) / 2 - strap_width / 2)
+    tm_high = snap((x1 + x2) / 2 + strap_width / 2)
     canvas.box("TopMetal1", tm_low, (y1 + y2) / 2, tm_high, drain[3])
     canvas.vias("TopVia1", tm_low, drain[1], tm_high, drain[3])
-    canvas.box("Metal5", x1 + 1.0, cap_floor - MIM_METAL5_ENCLOSURE, x1 + 6.0, y1)
-    lx_pin = (x1 + 1.0, 0.0, x1 + 6.0, cap_floor)
-    canvas.box("Metal5", *lx_pin)
+    lx_pin = (x1 + 1.0, 0.0, x1 + 6.0, CAP_FLOOR)
+    canvas.box("Metal5", lx_pin[0], lx_pin[1], lx_pin[2], y1)
 
-    # Cp bottom plate to the vss bus, top plate down to the rfout pin
-    x1, y1, x2, y2 = cap_cells["CP"]
-    vss_bus = bus_boxes["vss"]
+    # Cp: bottom plate up to the vss bus, top plate down to the rfout pin
+    x1, y1, x2, y2 = cells[shunt["name"]]
+    vss_bus = buses["vss"]
     canvas.box("Metal5", max(x1, vss_bus[0]), y2, min(x2, vss_bus[2]), vss_bus[1] + 0.5)
-    rfout_pin = (snap((x1 + x2) / 2 - 2.5), 0.0, snap((x1 + x2) / 2 + 2.5), (y1 + y2) / 2)
-    canvas.box("TopMetal1", *rfout_pin)
-    rfout_pin = (rfout_pin[0], 0.0, rfout_pin[2], cap_floor)
+    rfout_x = snap((x1 + x2) / 2)
+    canvas.box("TopMetal1", rfout_x - 2.5, 0.0, rfout_x + 2.5, (y1 + y2) / 2)
+    rfout_pin = (rfout_x - 2.5, 0.0, rfout_x + 2.5, CAP_FLOOR)
 
-    # Predriver rows, placed in x first
+    # Predriver tiers, placed along x first
     print("pa_vmcd layout: predriver and input stage")
-    order = {"predriver_p": 0, "predriver_n": 1, "powerdown": 2, "squaring": 3, "input": 4}
-    names = list(devices)
-    others = [mos[name] for name in names if name in mos and devices[name]["group"] != "output"]
-    others.sort(key=lambda device: (order.get(device.spec["group"], len(order)), names.index(device.name)))
-    nrow = Row(canvas, [device for device in others if device.kind == "nmos"], "vss", True)
-    prow = Row(canvas, [device for device in others if device.kind == "pmos"], "vdd_drv", False)
-    exits = [(net, column_tops[net]) for net in ("gate_p", "gate_n", "pdb") if net in column_tops]
-    reserved = [(top_x - column_width / 2 - 1.0, top_x + column_width / 2 + 1.0) for _, (top_x, *_) in exits]
-    block_left = NWELL_TIE_ENCLOSURE
-    row_start = block_left + RING_WIDTH + 0.8
-    nmos_right = nrow.place(row_start, [])
-    pmos_right = prow.place(row_start, reserved)
+    limit = max(stage["right"] - 2 * STRAP_ZONE, 40.0)
+    tiers = pack_tiers(canvas, mos, devices, [column["net"] for column in stage["columns"]], limit)
+    if not any(tier.capacitor is coupling for tier in tiers):
+        fail(f"the coupling capacitor {coupling['name']} is outside the predriver groups")
+    for tier in tiers:
+        tier.nrow = Row(canvas, tier.nmos, "vss", True)
+        tier.prow = Row(canvas, tier.pmos, "vdd_drv", False)
+        tier.bank = Resistors(canvas, tier.resistors)
 
-    # Resistors lie along the NMOS row, the second one lower and shifted right
-    resistor_cells = [(spec, Device(canvas, spec)) for spec in resistors]
-    resistor_x = nmos_right + 0.6
-    resistor_pitch = 0.0
-    if resistor_cells:
-        band = max(device.bbox.width() for _, device in resistor_cells)
-        resistor_pitch = band + 0.5
-        length = max(device.bbox.height() for _, device in resistor_cells)
-        nmos_right = snap_up(resistor_x + 1.0 * (len(resistor_cells) - 1) + length + 0.6)
+    # Find which tiers each net reaches, before the rows have their places
+    widths = {column["net"]: COLUMN_WIDTH for column in stage["columns"]}
+    presence = {}
+    for index, tier in enumerate(tiers):
+        trial = Channel(widths)
+        tier.nrow.placed = [(device, 0.0, 0.0, 0.0) for device in tier.nmos]
+        tier.prow.placed = [(device, 0.0, 0.0, 0.0) for device in tier.pmos]
+        tier.nrow.draw(trial, 0.0, 0.0, dry=True)
+        tier.prow.draw(trial, 0.0, 0.0, dry=True)
+        tier.bank.draw(trial, 0.0, dry=True)
+        if tier.capacitor:
+            trial.add(tier.capacitor["pins"]["minus"], 0.0, 0.0, "above")
+        for net in trial.nets():
+            presence.setdefault(net, set()).add(index)
 
-    def resistor_pins(edge):
-        pins = []
-        for index, (spec, device) in enumerate(resistor_cells):
-            origin_x = resistor_x + index * 1.0 + device.bbox.top
-            origin_y = edge - index * resistor_pitch - device.bbox.right
-            pads = sorted(device.pads, key=lambda box: box.bottom)
-            for pin, box in zip(("plus", "minus"), pads):
-                x1, x2 = origin_x - box.top, origin_x - box.bottom
-                y1, y2 = origin_y + box.left, origin_y + box.right
-                pins.append((spec, device, origin_x, origin_y, pin, (x1 + x2) / 2, y1, y2))
-        return pins
+    # Metal4 verticals: one from each gate column up, one through the corridor for each other shared net
+    verticals = []
+    trunks = set()
+    for column in stage["columns"]:
+        net = column["net"]
+        if net not in presence:
+            fail(f"no predriver device drives {net}")
+        reach = max(presence[net]) if net not in trunks else min(presence[net])
+        trunks.add(net)
+        verticals.append({"net": net, "x": column["x"], "width": COLUMN_WIDTH, "low": column["high"] - 0.3,
+                          "tiers": [index for index in sorted(presence[net]) if index <= reach], "reach": reach})
+    def keepout(vertical):
+        half = vertical["width"] / 2 + TRUNK_CLEARANCE
+        return (vertical["x"] - half, vertical["x"] + half)
 
-    # Count the channel pins to size the channel, then draw for real
-    trial = Channel()
-    trial.widths = {"gate_p": column_width, "gate_n": column_width}
-    nrow.draw(trial, 0.0, 0.0, dry=True)
-    prow.draw(trial, 0.0, 0.0, dry=True)
-    for spec, device, _, _, pin, x, _, _ in resistor_pins(0.0):
-        trial.add(spec["pins"][pin], x, 0.0, "below")
-    for net, (x, *_rest) in exits:
-        trial.add(net, x, 0.0, "exit", width=column_width)
-    cc_device = Device(canvas, cc)
-    cc_x = snap_up(max(pmos_right + 0.6 + RING_WIDTH + NWELL_TIE_ENCLOSURE + 1.5, row_start))
-    cc_stub = cc_x + MIM_METAL5_ENCLOSURE + 0.5
-    for _, (x, *_rest) in exits:
-        if abs(cc_stub - x) < column_width + 1.0:
-            cc_stub = x + column_width + 1.0
-            cc_x = cc_stub - MIM_METAL5_ENCLOSURE - 0.5
-    trial.add(cc["pins"]["minus"], cc_stub, 0.0, "above")
-    trial.add("pd", 0.0, 0.0, "port")
-    height = trial.assign(0.0)
+    row_start = STRAP_ZONE + NWELL_TIE_ENCLOSURE + RING_WIDTH + 0.8
+    reserved = [keepout(vertical) for vertical in verticals]
+    slot = row_start + TRUNK_CLEARANCE
+    for net in sorted(presence, key=lambda name: (min(presence[name]), name)):
+        if net in trunks or len(presence[net]) < 2:
+            continue
+        vertical = {"net": net, "x": snap_up(slot + TRUNK_WIDTH / 2), "width": TRUNK_WIDTH, "low": None,
+                    "tiers": sorted(presence[net]), "reach": max(presence[net])}
+        while overlaps(*keepout(vertical), reserved):
+            vertical["x"] = snap_up(vertical["x"] + GRID * 20)
+        verticals.append(vertical)
+        reserved.append(keepout(vertical))
+        slot = keepout(vertical)[1]
 
-    pre_bottom = snap_up(upper_bus_top + 1.0)
-    nrail_top = pre_bottom + RAIL_WIDTH
-    nrow_height = max([device.finger for device in nrow.devices]
-                      + [len(resistor_cells) * resistor_pitch - 0.5])
-    nedge = snap_up(nrail_top + 0.7 + nrow_height)
-    nring_bar = snap_up(nedge + nrow.pad_depth() + 0.4)
-    channel_bottom = nring_bar + RING_WIDTH + 0.3
-    channel_top = snap_up(channel_bottom + max(height, 1.5))
-    pring_bottom = channel_top + 0.3
-    pedge = snap_up(pring_bottom + RING_WIDTH + 0.4 + prow.pad_depth())
-    prow_height = max(device.finger for device in prow.devices)
-    prail_bottom = snap_up(pedge + prow_height + 0.7)
-    prail_top = prail_bottom + RAIL_WIDTH
+    # Place each tier in x, then size its channel
+    for tier in tiers:
+        tier.nrow.place(row_start, [])
+        tier.prow.place(row_start, reserved)
+        tier.bank.x = snap_up(tier.nrow.right + DEVICE_GAP)
+        tier.n_right = snap_up((tier.bank.x + tier.bank.width() + DEVICE_GAP) if tier.resistors else tier.nrow.right)
+        if tier is tiers[0]:
+            # Stretch the first substrate ring over the NMOS switches for the vss straps
+            tier.n_right = max(tier.n_right, stage["n_ring_right"] - RING_WIDTH)
+        tier.p_right = snap_up(max(tier.prow.right, row_start + 2.0) + DEVICE_GAP)
+        trial = Channel(widths)
+        tier.nrow.draw(trial, 0.0, 0.0, dry=True)
+        tier.prow.draw(trial, 0.0, 0.0, dry=True)
+        tier.bank.draw(trial, 0.0, dry=True)
+        if tier.capacitor:
+            cap_x = snap_up(tier.p_right + RING_WIDTH + NWELL_TIE_ENCLOSURE + 1.5)
+            while True:
+                span = (cap_x, cap_x + tier.capacitor["w"] + 2 * MIM_METAL5_ENCLOSURE)
+                clash = overlaps(span[0], span[1], reserved)
+                if not clash:
+                    break
+                cap_x = snap_up(min(clash)[1])
+            tier.cap_x = cap_x
+            tier.cap_stub = cap_x + MIM_METAL5_ENCLOSURE + 0.5
+            trial.add(tier.capacitor["pins"]["minus"], tier.cap_stub, 0.0, "above")
+        for vertical in verticals:
+            if tiers.index(tier) in vertical["tiers"]:
+                trial.add(vertical["net"], vertical["x"], 0.0, "tap", width=vertical["width"])
+        # Keep the n-well ring's nBuLay clear of the NMOS row even for a nearly empty channel
+        tier.channel_height = max(trial.assign(0.0), NBULAY_NACTIV_SPACING + NBULAY_PACTIV_SPACING)
 
-    channel = Channel()
-    channel.widths = dict(trial.widths)
-    nrow.draw(channel, nedge, nrail_top)
-    prow.draw(channel, pedge, prail_bottom)
-    for spec, device, origin_x, origin_y, pin, x, y1, y2 in resistor_pins(nedge):
-        if pin == "plus":
-            canvas.place(device.pcell, origin_x, origin_y, rotation=1)
-        canvas.box("Metal1", x - STRIP / 2, y1, x + STRIP / 2, y2)
-        canvas.vias("Via1", x - STRIP / 2, y1, x + STRIP / 2, y2)
-        channel.add(spec["pins"][pin], x, y1, "below")
-    for net, (x, column_high, *_rest) in exits:
-        channel.add(net, x, column_high - 0.3, "exit", width=column_width)
+    # Stack the tiers in y
+    y = snap_up(upper_bus_top + TIER_GAP)
+    for tier in tiers:
+        tier.rail = y
+        tier.nedge = snap_up(y + RAIL_WIDTH + ROW_GAP + max(tier.nrow.height(), tier.bank.height()))
+        tier.nbar = snap_up(tier.nedge + Row.pad_depth() + BAR_GAP)
+        tier.channel_bottom = tier.nbar + RING_WIDTH + CHANNEL_MARGIN
+        tier.pbar = snap_up(tier.channel_bottom + tier.channel_height + CHANNEL_MARGIN)
+        tier.pedge = snap_up(tier.pbar + RING_WIDTH + BAR_GAP + Row.pad_depth())
+        tier.prail = snap_up(tier.pedge + tier.prow.height() + ROW_GAP)
+        tier.top = tier.prail + RAIL_WIDTH
+        y = tier.top + NWELL_TIE_ENCLOSURE + NBULAY_PACTIV_SPACING + TIER_GAP
+        if tier.capacitor:
+            tier.cap_y = tier.pbar + RING_WIDTH + MIM_METAL5_ENCLOSURE
+            y = max(y, snap_up(tier.cap_y + tier.capacitor["l"] + MIM_METAL5_ENCLOSURE + TIER_GAP))
 
-    # Coupling capacitor beside the PMOS row; its bottom plate reaches the channel through a Metal4 stub
-    cc_mim_x = cc_x + MIM_METAL5_ENCLOSURE
-    cc_mim_y = pring_bottom + 1.0 + MIM_METAL5_ENCLOSURE
-    canvas.place(cc_device.pcell, cc_mim_x, cc_mim_y)
-    tab_low = pring_bottom
-    canvas.box("Metal5", cc_stub - STRIP / 2, tab_low, cc_stub + STRIP / 2, cc_mim_y - MIM_METAL5_ENCLOSURE + 0.1)
-    canvas.vias("Via4", cc_stub - STRIP / 2, tab_low, cc_stub + STRIP / 2, tab_low + STRIP)
-    channel.add(cc["pins"]["minus"], cc_stub, tab_low + STRIP, "above")
-    in_pin = (cc_mim_x + 0.5, cc_mim_y + 0.5, cc_mim_x + cc["w"] - 0.5, cc_mim_y + cc["l"] - 0.5)
-    channel.add("pd", 0.0, 0.0, "port")
-    channel.assign(channel_bottom)
-    if channel.top > channel_top + 1e-6:
-        fail("the channel grew between sizing and drawing")
-    channel.draw(canvas)
-    pd_track, pd_width = channel.track["pd"]
-    pd_pin = (0.0, pd_track - pd_width / 2, 0.6, pd_track + pd_width / 2)
+    # Draw the tiers
+    for index, tier in enumerate(tiers):
+        channel = Channel(widths)
+        tier.nrow.draw(channel, tier.nedge, tier.rail + RAIL_WIDTH)
+        tier.prow.draw(channel, tier.pedge, tier.prail)
+        tier.bank.draw(channel, tier.nedge)
+        if tier.capacitor:
+            spec = tier.capacitor
+            mim_x = tier.cap_x + MIM_METAL5_ENCLOSURE
+            device = Device(canvas, spec)
+            canvas.place(device.pcell, mim_x, tier.cap_y)
+            tab = tier.pbar
+            canvas.box("Metal5", tier.cap_stub - STRIP / 2, tab, tier.cap_stub + STRIP / 2,
+                       tier.cap_y - MIM_METAL5_ENCLOSURE + 0.1)
+            canvas.vias("Via4", tier.cap_stub - STRIP / 2, tab, tier.cap_stub + STRIP / 2, tab + STRIP)
+            channel.add(spec["pins"]["minus"], tier.cap_stub, tab + STRIP, "above")
+            plate = device.plate
+            tier.cap_pin = (mim_x + plate.left + 0.1, tier.cap_y + plate.bottom + 0.1,
+                            mim_x + plate.right - 0.1, tier.cap_y + plate.top - 0.1)
+        for vertical in verticals:
+            if index in vertical["tiers"]:
+                channel.add(vertical["net"], vertical["x"], 0.0, "tap", width=vertical["width"])
+        channel.assign(tier.channel_bottom)
+        if channel.top > tier.channel_bottom + tier.channel_height + 1e-6:
+            fail("a channel grew between sizing and drawing")
+        channel.draw(canvas)
+        tier.channel = channel
 
-    # Predriver rings: substrate ring with the vss rail below, n-well ring with the vdd_drv rail above
-    nring_right = nmos_right + RING_WIDTH
-    ring(canvas, "ptap1", block_left, pre_bottom, nring_right, nring_bar + RING_WIDTH, bottom_width=RAIL_WIDTH)
-    pring_right = snap_up(max(pmos_right + 0.6, row_start + 2.0) + RING_WIDTH)
-    ring(canvas, "ntap1", block_left, pring_bottom, pring_right, prail_top, top_width=RAIL_WIDTH)
-    canvas.box("NWell", 0.0, pring_bottom - NWELL_TIE_ENCLOSURE, pring_right + NWELL_TIE_ENCLOSURE,
-               prail_top + NWELL_TIE_ENCLOSURE)
-    psd_low = pedge - prow.pad_depth() - 0.1
-    canvas.box("pSD", row_start - PSD_PACTIV_ENCLOSURE, psd_low, pmos_right, pedge + prow_height + 0.3)
-    for y1, y2, x2 in ((pre_bottom, nrail_top, nring_right), (prail_bottom, prail_top, pring_right)):
-        canvas.box("Metal2", 0.0, y1 + 0.2, x2 - 0.2, y2 - 0.2)
-        canvas.vias("Via1", block_left + 0.3, y1 + 0.2, x2 - 0.3, y2 - 0.2)
-    canvas.box("Metal1", 0.0, pre_bottom + 0.2, block_left + 0.5, nrail_top - 0.2)
-    canvas.box("Metal1", 0.0, prail_bottom + 0.2, block_left + 0.5, prail_top - 0.2)
-    vdd_drv_pin = (0.0, prail_bottom + 0.2, 1.0, prail_top - 0.2)
+        # Rings, rails and wells
+        ring(canvas, "ptap1", STRAP_ZONE + NWELL_TIE_ENCLOSURE, tier.rail, tier.n_right + RING_WIDTH,
+             tier.nbar + RING_WIDTH, bottom_width=RAIL_WIDTH)
+        ring(canvas, "ntap1", STRAP_ZONE + NWELL_TIE_ENCLOSURE, tier.pbar, tier.p_right + RING_WIDTH, tier.top,
+             top_width=RAIL_WIDTH)
+        canvas.box("NWell", STRAP_ZONE, tier.pbar - NWELL_TIE_ENCLOSURE, tier.p_right + RING_WIDTH + NWELL_TIE_ENCLOSURE,
+                   tier.top + NWELL_TIE_ENCLOSURE)
+        if tier.prow.placed:
+            canvas.box("pSD", row_start - PSD_PACTIV_ENCLOSURE, tier.pedge - Row.pad_depth() - 0.1, tier.prow.right,
+                       tier.pedge + tier.prow.height() + PSD_SPACING)
+        for y1, x2 in ((tier.rail, tier.n_right + RING_WIDTH), (tier.prail, tier.p_right + RING_WIDTH)):
+            y2 = y1 + RAIL_WIDTH - RAIL_INSET
+            y1 = y1 + RAIL_INSET
+            canvas.box("Metal1", 0.0, y1, STRAP_ZONE + NWELL_TIE_ENCLOSURE + 0.5, y2)
+            canvas.box("Metal2", 0.0, y1, x2 - RAIL_INSET, y2)
+            canvas.vias("Via1", STRAP_ZONE + NWELL_TIE_ENCLOSURE + 0.3, y1, x2 - 0.3, y2)
 
-    # Tie the predriver vss rail to the switch ring on Metal1
-    strap_low = n_ring_left + RING_WIDTH + 1.0
-    strap_high = min(n_ring_right, nring_right) - RING_WIDTH - 1.0
-    for x in (strap_low, (strap_low + strap_high) / 2, strap_high - 2.0):
-        if strap_high - strap_low >= 2.0:
-            canvas.box("Metal1", x, ring_top - RING_WIDTH + 0.2, x + 2.0, pre_bottom + RAIL_WIDTH - 0.2)
+    # Verticals on Metal4
+    for vertical in verticals:
+        tracks = [tiers[index].channel.track[vertical["net"]] for index in vertical["tiers"]]
+        high = max(centre + width / 2 for centre, width in tracks)
+        low = vertical["low"] if vertical["low"] is not None else min(centre - width / 2 for centre, width in tracks)
+        half = vertical["width"] / 2
+        canvas.box("Metal4", vertical["x"] - half, low, vertical["x"] + half, high)
+        vertical["box"] = (vertical["x"] - half, low, vertical["x"] + half, high)
+
+    # Supply straps on Metal5 at the left edge join the rails of all tiers
+    straps = {"vss": (0.0, STRAP_WIDTH), "vdd_drv": (STRAP_WIDTH + STRAP_SPACING, 2 * STRAP_WIDTH + STRAP_SPACING)}
+    for net, (x1, x2) in straps.items():
+        rails = [tier.rail if net == "vss" else tier.prail for tier in tiers]
+        canvas.box("Metal5", x1, min(rails), x2, max(rails) + RAIL_WIDTH)
+        for rail in rails:
+            canvas.stack(x1, rail + RAIL_INSET, x2, rail + RAIL_WIDTH - RAIL_INSET, "Metal2", "Metal5")
+
+    # Tie the first tier's vss rail to the switch ring on Metal1
+    first = tiers[0]
+    strap_low = stage["n_ring"] + RING_WIDTH + 1.0
+    strap_high = min(stage["n_ring_right"], first.n_right + RING_WIDTH) - RING_WIDTH - 1.0
+    if strap_high - strap_low < 2.0:
+        fail("the first tier does not reach over the NMOS switches for its vss straps")
+    for x in sorted({strap_low, snap((strap_low + strap_high) / 2 - 1.0), strap_high - 2.0}):
+        canvas.box("Metal1", x, stage["ring_top"] - RING_WIDTH + RAIL_INSET, x + 2.0, first.rail + RAIL_WIDTH - RAIL_INSET)
 
     # Labels: ports with pins, the inner nets drain, gate_n and gate_p as text
     print("pa_vmcd layout: labels")
-    vdd_bus = bus_boxes["vdd"]
-    vss_bus = bus_boxes["vss"]
-    canvas.label("TopMetal1", "in", *in_pin, pin=True)
-    canvas.label("Metal3", "pd", *pd_pin, pin=True)
+    captop = [tier for tier in tiers if tier.capacitor]
+    canvas.label("TopMetal1", coupling["pins"]["plus"], *captop[0].cap_pin, pin=True)
+    pd_vertical = [vertical for vertical in verticals if vertical["net"] == "pd"]
+    if pd_vertical:
+        x1, y1, x2, y2 = pd_vertical[0]["box"]
+        canvas.label("Metal4", "pd", x1, y1, x2, min(y2, y1 + 2.0), pin=True)
+    else:
+        tier = [tier for tier in tiers if "pd" in tier.channel.spans][0]
+        low, high = tier.channel.spans["pd"]
+        centre, width = tier.channel.track["pd"]
+        canvas.label("Metal3", "pd", low, centre - width / 2, min(high, low + 2.0), centre + width / 2, pin=True)
     canvas.label("Metal5", "lx", *lx_pin, pin=True)
     canvas.label("TopMetal1", "rfout", *rfout_pin, pin=True)
-    canvas.label("Metal2", "vdd", vdd_bus[0], vdd_bus[1], vdd_bus[0] + 1.0, vdd_bus[3], pin=True)
-    canvas.label("Metal2", "vdd_drv", *vdd_drv_pin, pin=True)
-    canvas.label("Metal2", "vss", vss_bus[2] - 1.0, vss_bus[1], vss_bus[2], vss_bus[3], pin=True)
-    drain_bus = bus_boxes["drain"]
-    canvas.label("Metal2", "drain", drain_bus[0] + 1.0, drain_bus[1], drain_bus[0] + 2.0, drain_bus[3], pin=False)
-    for net in ("gate_n", "gate_p"):
-        x, column_high, column, column_low = column_tops[net]
-        canvas.label("Metal4", net, column, column_low, column + column_width, column_high, pin=False)
+    vdd = buses["vdd"]
+    canvas.label("Metal2", "vdd", vdd[0], vdd[1], vdd[0] + 1.0, vdd[3], pin=True)
+    vss = buses["vss"]
+    canvas.label("Metal2", "vss", vss[2] - 1.0, vss[1], vss[2], vss[3], pin=True)
+    x1, x2 = straps["vdd_drv"]
+    rail = tiers[0].prail
+    canvas.label("Metal5", "vdd_drv", x1, rail, x2, rail + RAIL_WIDTH, pin=True)
+    drain = buses["drain"]
+    canvas.label("Metal2", "drain", drain[0] + 1.0, drain[1], drain[0] + 2.0, drain[3], pin=False)
+    for column in stage["columns"]:
+        if column["net"] in ("gate_n", "gate_p"):
+            canvas.label("Metal4", column["net"], column["left"], column["low"], column["left"] + COLUMN_WIDTH,
+                         column["high"], pin=False)
 
     # Move the macro to the origin and write it
     box = top.dbbox()
@@ -767,12 +1085,19 @@ def build(ports, devices, output_path):
     figures["width_um"] = round(box.width(), 3)
     figures["height_um"] = round(box.height(), 3)
     figures["area_um2"] = round(box.width() * box.height(), 1)
+    figures["tiers"] = len(tiers)
     figures["bus_width_um"] = BUS_WIDTH
-    figures["channel_tracks"] = len({centre for centre, _ in channel.track.values()})
     for net in ("gate_p", "gate_n"):
-        low, high = channel.spans[net]
-        x, column_high, *_ = column_tops[net]
-        figures[f"{net}_wire_um"] = round((high - low) + (channel.track[net][0] - column_high), 1)
+        vertical = [vertical for vertical in verticals if vertical["net"] == net][0]
+        tier = tiers[min(vertical["tiers"])]
+        low, high = tier.channel.spans[net]
+        figures[f"{net}_wire_um"] = round((high - low) + (vertical["box"][3] - vertical["box"][1]), 1)
+    # Drop the PCell variants that were made only to measure a split
+    for cell in list(layout.top_cells()):
+        if cell.cell_index() != top.cell_index():
+            layout.prune_cell(cell.cell_index(), -1)
+    if len(layout.top_cells()) != 1:
+        fail("the layout holds more than one top cell")
     layout.write(output_path)
     return figures
 

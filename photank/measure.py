@@ -28,6 +28,9 @@ WINDOW_TOLERANCE = 0.25
 PERIODICITY_LIMIT = 0.02
 
 MIN_SAMPLES_PER_PERIOD = 32
+
+# The rf bench keeps the last five periods of its run
+DEFAULT_PERIODS = 5
 MIN_POINTS_PER_PERIOD = 64
 MIN_ROWS = MIN_SAMPLES_PER_PERIOD + 1
 
@@ -47,6 +50,7 @@ class Window:
     periods: int
     points_per_period: int
     frequency: float
+    start: float
 
 
 def read_waveforms(path):
@@ -123,20 +127,22 @@ def _is_float(text):
     return True
 
 
-def check_window(record, frequency):
+def check_window(record, frequency, periods):
+    """Take the last whole periods of the record, which must reach back far enough to hold them."""
+    if periods < 2:
+        raise MeasureError(f"{record.path}: {periods} periods asked for; periodicity needs at least two")
     time = record.columns[TIME]
     period = 1.0 / frequency
-    intervals = np.diff(time)
+    start = float(time[-1]) - periods * period
+    inside = time >= start
+    intervals = np.diff(time[max(int(np.argmax(inside)) - 1, 0):])
     median = float(np.median(intervals))
-    span = float(time[-1] - time[0])
-
-    periods = round(span / period)
-    error = span - periods * period
-    if periods < 1 or abs(error) > WINDOW_TOLERANCE * median:
+    if float(time[0]) - start > WINDOW_TOLERANCE * median:
+        span = float(time[-1] - time[0])
         raise MeasureError(
-            f"{record.path}: window of {span:.6g} s is {span / period:.6f} periods of"
-            f" {frequency:.6g} Hz, not a whole number within a quarter of the"
-            f" {median:.3g} s sample interval")
+            f"{record.path}: record of {span:.6g} s holds {span / period:.6f} periods of"
+            f" {frequency:.6g} Hz, short of the {periods} whole periods asked for by more than"
+            f" a quarter of the {median:.3g} s sample interval")
 
     largest = float(intervals.max())
     if largest > period / MIN_SAMPLES_PER_PERIOD:
@@ -148,22 +154,18 @@ def check_window(record, frequency):
     points = MIN_POINTS_PER_PERIOD
     while points < period / median:
         points *= 2
-    return Window(periods, points, frequency)
+    return Window(periods, points, frequency, max(start, float(time[0])))
 
 
 def resample(record, window):
     time = record.columns[TIME]
     count = window.periods * window.points_per_period
-    grid = time[0] + np.arange(count) / (window.points_per_period * window.frequency)
+    grid = window.start + np.arange(count) / (window.points_per_period * window.frequency)
     return {name: np.interp(grid, time, values)
             for name, values in record.columns.items() if name != TIME}
 
 
 def check_periodic(path, voltage, window):
-    if window.periods < 2:
-        raise MeasureError(
-            f"{path}: window holds one period; periodicity needs at least two")
-
     points = window.points_per_period
     peak = float(np.max(np.abs(voltage)))
     if peak == 0.0:
@@ -236,14 +238,14 @@ def rf_figures(samples, window, load_ohm, path):
     return figures
 
 
-def measure_rf(path, frequency, load_ohm):
+def measure_rf(path, frequency, load_ohm, periods=DEFAULT_PERIODS):
     if not (math.isfinite(frequency) and frequency > 0):
         raise MeasureError(f"frequency {frequency} Hz is not positive")
     if not (math.isfinite(load_ohm) and load_ohm > 0):
         raise MeasureError(f"load {load_ohm} ohm is not positive")
 
     record = read_waveforms(path)
-    window = check_window(record, frequency)
+    window = check_window(record, frequency, periods)
     samples = resample(record, window)
     mismatch = check_periodic(record.path, samples[LOAD_VOLTAGE], window)
     figures = rf_figures(samples, window, load_ohm, record.path)
@@ -273,10 +275,13 @@ def main(argv=None) -> int:
     rf.add_argument("--file", help=f"waveform file (default $SIGNOFF_DIR/{WAVE_FILE})")
     rf.add_argument("--frequency", type=float, default=2.4e9, help="carrier in Hz")
     rf.add_argument("--load-ohm", type=float, default=50.0, help="load resistance in ohm")
+    rf.add_argument("--periods", type=int, default=DEFAULT_PERIODS,
+                    help="whole periods at the end of the record to measure")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = measure_rf(wave_path(arguments.file), arguments.frequency, arguments.load_ohm)
+        figures = measure_rf(wave_path(arguments.file), arguments.frequency, arguments.load_ohm,
+                             arguments.periods)
     except MeasureError as error:
         print(f"measure rf: {error}", file=sys.stderr)
         return 1

@@ -155,7 +155,7 @@ def test_reversed_load_current_is_refused(tmp_path, capsys):
 
 @pytest.mark.parametrize("periods", [2, 5])
 def test_window_of_whole_periods_passes(tmp_path, capsys, periods):
-    figures = measured(capsys, standard_wave(tmp_path / "rf_wave.txt", periods=periods))
+    figures = measured(capsys, standard_wave(tmp_path / "rf_wave.txt", periods=periods), "--periods", str(periods))
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(6.4), abs=1e-3)
 
 
@@ -164,13 +164,15 @@ def test_window_one_sample_short_is_refused(tmp_path, capsys, end):
     time = sample_times(5)
     time = time[1:] if end == "first" else time[:-1]
     path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
-    assert_refused(capsys, path, "not a whole number")
+    assert_refused(capsys, path, "short of the 5 whole periods")
 
 
-def test_window_one_sample_long_is_refused(tmp_path, capsys):
-    time = sample_times(5 + 1 / SAMPLES_PER_PERIOD)
-    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
-    assert_refused(capsys, path, "not a whole number")
+def test_lead_in_before_the_window_is_left_out(tmp_path, capsys):
+    time = sample_times(5 + 7 / SAMPLES_PER_PERIOD) - 7 * PERIOD / SAMPLES_PER_PERIOD
+    voltage = harmonic_voltage(time) * np.where(time < 0, 3.0, 1.0)
+    path = write_wave(tmp_path / "rf_wave.txt", time, voltage)
+    figures = measured(capsys, path)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(6.4), abs=1e-3)
 
 
 def test_window_of_four_and_a_half_periods_is_refused(tmp_path, capsys):
@@ -187,11 +189,14 @@ def test_window_tolerance_is_a_quarter_sample(tmp_path, capsys, shortfall, passe
     if passes:
         measured(capsys, path)
     else:
-        assert_refused(capsys, path, "not a whole number")
+        assert_refused(capsys, path, "short of the 5 whole periods")
 
 
 def test_single_period_is_refused(tmp_path, capsys):
-    assert_refused(capsys, standard_wave(tmp_path / "rf_wave.txt", periods=1), "at least two")
+    path = standard_wave(tmp_path / "rf_wave.txt", periods=1)
+    code, out, err = run_main(capsys, path, "--periods", "1")
+    assert code != 0 and not FIGURE_LINE.search(out)
+    assert "at least two" in err
 
 
 def test_coarse_samples_are_refused(tmp_path, capsys):
@@ -413,4 +418,4 @@ def test_ngspice_window_starting_on_a_period_is_one_sample_short(tmp_path):
     result = run_module([], ROOT, signoff_dir=tmp_path)
     assert result.returncode != 0
     assert not FIGURE_LINE.search(result.stdout)
-    assert "not a whole number" in result.stderr
+    assert "short of the 5 whole periods" in result.stderr
