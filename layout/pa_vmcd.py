@@ -17,6 +17,7 @@ METAL1_WIDTH = 0.16                  # M1.a
 METAL1_SPACING = 0.18                # M1.b
 METAL1_CONT_ENDCAP = 0.05            # M1.c1
 METAL1_MIN_AREA = 0.09               # M1.d
+METALN_WIDTH = 0.20                  # M2.a .. M5.a
 METALN_SPACING = 0.21                # M2.b .. M5.b
 METALN_WIDE_SPACING = 0.24           # M2.e .. M5.e
 WIDE_LINE = 0.39                     # M2.e .. M5.e width threshold
@@ -26,6 +27,8 @@ VIA_SIZE = 0.19                      # V1.a, V2.a .. V4.a
 VIA_SPACING = 0.22                   # V1.b, V2.b .. V4.b
 VIA_ARRAY_SPACING = 0.29             # V1.b1, V2.b1 .. V4.b1
 VIA_ENDCAP = 0.05                    # V1.c1, V2.c1 .. V4.c1
+VIA1_METAL1_ENCLOSURE = 0.01         # V1.c
+VIAN_ENCLOSURE = 0.005               # V2.c .. V4.c, Metal2 .. Metal5 around a via
 TOPVIA1_SIZE = 0.42                  # TV1.a
 TOPVIA1_SPACING = 0.42               # TV1.b
 TOPVIA1_TOPMETAL1_ENCLOSURE = 0.42   # TV1.d
@@ -44,16 +47,20 @@ SLIT_FREE_WIDTH = 30.0               # Slt.c
 PCELL_FINGER_LIMIT = 0.3
 
 # Electromigration, SG13G2 process specification table 2.15 (11 years at 105 C)
-JMAX_METAL1 = 1.0                    # mA/um, JMAXM1; JMAXM2 .. JMAXM5 are 2.0
+JMAX_METAL1 = 1.0                    # mA/um, JMAXM1
+JMAX_METALN = 2.0                    # mA/um, JMAXM2 .. JMAXM5
 PEAK_CURRENT = 20.0                  # mA through vdd, the switches, drain and vss
+POWERDOWN_NET = "pd"
+POWERDOWN_BAR = "pdb"
 
-# Size every high-current bus for the Metal1 limit on each of its four layers, which
-# leaves a factor of two against the Metal2 to Metal5 limit. Each switch strip stacks
-# Metal2 to Metal4 over a via column every 0.41 um of finger.
-BUS_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5")
+# Hold every switch strip and bus to these limits at the peak current, not the mean. Each
+# strip is narrow and climbs only as high as its current needs, because the strips of one
+# device alternate between two nets and their sidewalls make most of the drain capacitance.
+STRIP_METAL1_WIDTH = VIA_SIZE + 2 * VIA1_METAL1_ENCLOSURE
+STRIP_METALN_WIDTH = max(METALN_WIDTH, VIA_SIZE + 2 * VIAN_ENCLOSURE)
 STRIP_LAYERS = ("Metal2", "Metal3", "Metal4")
-STRIP_VIAS = ("Via1", "Via2", "Via3")
-BUS_WIDTH = math.ceil(PEAK_CURRENT / (JMAX_METAL1 * len(BUS_LAYERS)))
+BUS_LAYERS = ("Metal2", "Metal3")
+BUS_WIDTH = math.ceil(PEAK_CURRENT / (JMAX_METALN * len(BUS_LAYERS)))
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -97,6 +104,7 @@ UPPER_BUSES = ("vdd", "foot")
 SUPPLIES = ("vss", "vdd_drv", "vdd")
 GROUP_ORDER = ("predriver_p", "predriver_n", "powerdown", "squaring", "input")
 CELL = "pa_vmcd"
+AREA_LIMIT = 30000
 
 
 def fail(message):
@@ -205,6 +213,18 @@ class Canvas:
                 y = start_y + row * (size + space)
                 self.box(via, x, y, x + size, y + size)
         return rows * columns
+
+    def via_column(self, via, x, y1, y2):
+        # One via wide, endcap enclosure at both ends, for the narrow switch strips
+        count = int((y2 - y1 - 2 * VIA_ENDCAP + VIA_SPACING) / (VIA_SIZE + VIA_SPACING) + 1e-6)
+        if count < 1:
+            raise ValueError(f"no room for {via} at {x:.3f} between {y1:.3f} and {y2:.3f}")
+        used = count * VIA_SIZE + (count - 1) * VIA_SPACING
+        start = snap(y1 + (y2 - y1 - used) / 2)
+        left = snap(x - VIA_SIZE / 2)
+        for index in range(count):
+            y = start + index * (VIA_SIZE + VIA_SPACING)
+            self.box(via, left, y, left + VIA_SIZE, y + VIA_SIZE)
 
     def stack(self, x1, y1, x2, y2, bottom, top):
         low, high = METALS.index(bottom), METALS.index(top)
@@ -630,6 +650,28 @@ def output_stage(canvas, switches):
     return stage
 
 
+def switch_current(device):
+    # A switch that the power-down net holds off while the PA runs carries no RF current
+    gate = device.pins["g"]
+    if (device.kind == "pmos" and gate == POWERDOWN_BAR) or (device.kind == "nmos" and gate == POWERDOWN_NET):
+        return 0.0
+    return PEAK_CURRENT
+
+
+def strip_plan(device):
+    """The upper layers and width of the strips of a switch, for the current of one strip."""
+    fingers = device.spec["ng"]
+    current = switch_current(device) * min(2, fingers) / fingers
+    room = current - JMAX_METAL1 * STRIP_METAL1_WIDTH
+    pitch = device.strips[1] - device.strips[0] if len(device.strips) > 1 else math.inf
+    widest = math.floor(round((pitch - METALN_SPACING) / GRID, 6)) * GRID
+    for count in range(1, len(STRIP_LAYERS) + 1):
+        width = max(STRIP_METALN_WIDTH, snap_up(room / (JMAX_METALN * count)))
+        if width <= widest:
+            return STRIP_LAYERS[:count], width, current
+    fail(f"{device.name}: {current:.2f} mA per strip needs more than {', '.join(STRIP_LAYERS)}")
+
+
 def draw_output_stage(canvas, stage, active_bottom, bus_bottom, upper_bus_bottom):
     bus_top = bus_bottom + BUS_WIDTH
     upper_bus_top = upper_bus_bottom + BUS_WIDTH
@@ -646,20 +688,31 @@ def draw_output_stage(canvas, stage, active_bottom, bus_bottom, upper_bus_bottom
             low, high = spans.get(net, (math.inf, -math.inf))
             spans[net] = (min(low, device_x), max(high, device_x + device.active.width()))
 
-        # Strips on Metal1 to Metal4, up or down to their bus
+        # Strips up or down to their bus
         y_low = active_bottom
         y_high = active_bottom + device.finger
+        layers, width, current = strip_plan(device)
+        shortest = VIA_SIZE + 2 * VIA_ENDCAP
         for index, centre in enumerate(device.strips):
             strip_x = device_x + centre - device.active.left
-            canvas.box("Metal1", strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
-            for via in STRIP_VIAS:
-                canvas.vias(via, strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
-            if strip_net(device, index) == down:
-                y1, y2 = bus_bottom + 0.5, y_high
-            else:
-                y1, y2 = y_low, upper_bus_top - 0.5
-            for layer in STRIP_LAYERS:
-                canvas.box(layer, strip_x - STRIP / 2, y1, strip_x + STRIP / 2, y2)
+            canvas.box("Metal1", strip_x - STRIP_METAL1_WIDTH / 2, y_low, strip_x + STRIP_METAL1_WIDTH / 2, y_high)
+            to_bus_below = strip_net(device, index) == down
+
+            # Start each upper layer where the current gathered from the far end of the finger
+            # outgrows the layers under it, so that the strips of the two nets overlap less.
+            below = JMAX_METAL1 * STRIP_METAL1_WIDTH
+            for level, layer in enumerate(layers):
+                fraction = min(below / current, 1.0) if current > 0 else 1.0
+                length = snap_up(max((1.0 - fraction) * device.finger, shortest))
+                if to_bus_below:
+                    low, high = y_low, min(y_high, y_low + length)
+                    y1, y2 = bus_bottom + 0.5, high
+                else:
+                    low, high = max(y_low, y_high - length), y_high
+                    y1, y2 = low, upper_bus_top - 0.5
+                canvas.via_column(VIAS[level], strip_x, low, high)
+                canvas.box(layer, strip_x - width / 2, y1, strip_x + width / 2, y2)
+                below += JMAX_METALN * width
 
         # Gate straps at both ends of the fingers, tied by the column beside the device
         fingers = [device_x + value - device.active.left for value in device.fingers]
@@ -684,7 +737,7 @@ def draw_output_stage(canvas, stage, active_bottom, bus_bottom, upper_bus_bottom
         columns.append({"net": device.pins["g"], "x": column + COLUMN_WIDTH / 2, "low": column_low,
                         "high": column_high, "left": column})
 
-    # Buses on Metal2 to Metal5
+    # Buses
     buses = {}
     for net, (low, high) in spans.items():
         low, high = low - 0.1, high + 0.1
@@ -864,6 +917,7 @@ def build(ports, devices, output_path):
     tm_low = snap((x1 + x2) / 2 - strap_width / 2)
     tm_high = snap((x1 + x2) / 2 + strap_width / 2)
     canvas.box("TopMetal1", tm_low, (y1 + y2) / 2, tm_high, drain[3])
+    canvas.stack(tm_low, drain[1], tm_high, drain[3], BUS_LAYERS[-1], "Metal5")
     canvas.vias("TopVia1", tm_low, drain[1], tm_high, drain[3])
     lx_pin = (x1 + 1.0, 0.0, x1 + 6.0, CAP_FLOOR)
     canvas.box("Metal5", lx_pin[0], lx_pin[1], lx_pin[2], y1)
@@ -871,7 +925,8 @@ def build(ports, devices, output_path):
     # Cp: bottom plate up to the vss bus, top plate down to the rfout pin
     x1, y1, x2, y2 = cells[shunt["name"]]
     vss_bus = buses["vss"]
-    canvas.box("Metal5", max(x1, vss_bus[0]), y2, min(x2, vss_bus[2]), vss_bus[1] + 0.5)
+    canvas.box("Metal5", max(x1, vss_bus[0]), y2, min(x2, vss_bus[2]), vss_bus[1])
+    canvas.stack(max(x1, vss_bus[0]), vss_bus[1], min(x2, vss_bus[2]), vss_bus[3], BUS_LAYERS[-1], "Metal5")
     rfout_x = snap((x1 + x2) / 2)
     canvas.box("TopMetal1", rfout_x - 2.5, 0.0, rfout_x + 2.5, (y1 + y2) / 2)
     rfout_pin = (rfout_x - 2.5, 0.0, rfout_x + 2.5, CAP_FLOOR)
@@ -1113,8 +1168,8 @@ def main():
     figures = build(ports, devices, output)
     for key, value in figures.items():
         print(f"pa_vmcd layout: {key} = {value}")
-    if figures["area_um2"] > 40000:
-        fail(f"the bounding box of {figures['area_um2']} um2 exceeds 40000 um2")
+    if figures["area_um2"] > AREA_LIMIT:
+        fail(f"the bounding box of {figures['area_um2']} um2 exceeds {AREA_LIMIT} um2")
     print(f"pa_vmcd layout: wrote {output}")
 
 

@@ -23,13 +23,14 @@ RPPD_CONTACT_OHM_UM = 35.0
 RPPD_WIDTH_UM = 0.5
 FEEDBACK_OHM = 5e3
 CLAMP_OHM = 2.5e3
-COUPLING_TO_INPUT_RATIO = 8.0
+COUPLING_TO_INPUT_RATIO = 3.0
 SKEW_FRACTION = 1.0
 FIRST_FRACTION = 1.0
 BALANCED_FRACTION = 1.0
 SLEEP_WIDTH_RATIO = 4.0
 INPUT_SLEEP_RATIO = 2.0
 INPUT_PMOS_UM = 4.0
+INPUT_SCALE = 2.0
 SWITCH_UM = 1.0
 PULLUP_UM = 2.0
 
@@ -230,9 +231,11 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     w_i1p, w_i1n, w_i1f = parts[-4].w_um, parts[-3].w_um, parts[-2].w_um
 
     # Self-biased input stage; its footer also stops the current that the running oscillator would drive
-    add(transistor("MI0P", "pmos", "input", "out0", "inb", "vdd_drv", w_i1p, pre_finger))
-    add(transistor("MI0N", "nmos", "input", "out0", "inb", "i0s", w_i1n, pre_finger))
-    add(transistor("MI0F", "nmos", "input", "i0s", "pdb", "vss", w_i1f, pre_finger))
+    # It is INV1 scaled up, with the same trip level, so that its output slews fast enough into INV1
+    w_i0p, w_i0n, w_i0f = (INPUT_SCALE * width for width in (w_i1p, w_i1n, w_i1f))
+    add(transistor("MI0P", "pmos", "input", "out0", "inb", "vdd_drv", w_i0p, pre_finger))
+    add(transistor("MI0N", "nmos", "input", "out0", "inb", "i0s", w_i0n, pre_finger))
+    add(transistor("MI0F", "nmos", "input", "i0s", "pdb", "vss", w_i0f, pre_finger))
     add(rppd("RF", "input", "inb", "rfb", FEEDBACK_OHM))
     add(transistor("MTN", "nmos", "input", "rfb", "pdb", "out0", SWITCH_UM, pre_finger))
     add(transistor("MTP", "pmos", "input", "rfb", "pd", "out0", SWITCH_UM, pre_finger))
@@ -240,7 +243,7 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     # Clamp through RF so that rfb stays too close to vss for the oscillator to turn MTN on
     add(rppd("RC", "input", "rfb", "clamp", CLAMP_OHM))
     add(transistor("MC", "nmos", "input", "clamp", "pd", "vss", SMALL_FINGER_UM, SMALL_FINGER_UM))
-    c_input = (cg["pmos"] * w_i1p + cg["nmos"] * w_i1n) * 1e-15
+    c_input = (cg["pmos"] * w_i0p + cg["nmos"] * w_i0n) * 1e-15
     add(mim("CC", "input", "in", "inb", COUPLING_TO_INPUT_RATIO * c_input))
 
     # Power-down inverter
