@@ -300,10 +300,12 @@ def predict(sizing: Sizing, spec: PaSpec, table: list[dict]) -> dict:
     for device in sizing.devices:
         if device.kind not in ("nmos", "pmos") or device.name in ("MF",):
             continue
+        # Sleep devices and clamps hold still; their drains sit on stack nodes that hardly move
+        if device.pins["g"] in ("pd", "pdb"):
+            continue
         row = nmos if device.kind == "nmos" else pmos
-        if device.pins["g"] not in ("pd", "pdb"):
-            switched += row["cg_ff_per_um"] * device.w_um
-        if device.group != "output" and device.pins["d"] not in ("vdd_drv", "vss"):
+        switched += row["cg_ff_per_um"] * device.w_um
+        if device.group != "output":
             switched += row["cd_ff_per_um"] * device.w_um
     p_predriver = switched * 1e-15 * vdd**2 * net["frequency_hz"]
     p_out = model["pout_w"]
