@@ -94,6 +94,12 @@ RF bench and the predriver's timing
      - The bench runs 24 periods and keeps the last 5, the feedback resistor is 5 kohm, and the measurement keeps refusing any record whose first and last kept periods differ by more than 2 %.
      - every rf run (periodicity check of photank.measure)
      - fixed
+   * - S6
+     - The plan lets a self-biased inverter square the oscillator's 0.3 V sine. Its small-signal gain at 2.4 GHz, driving an equal inverter and 10 fF, is only 0.90 at ss, 1.08 V, 125 C, 0.84 at tt, 1.08 V, -40 C and 0.37 at ss, 1.08 V, -40 C (1.43 at tt, 1.2 V, 27 C), because at 1.08 V its trip point lies near both thresholds. With the wiring of the first layout (41 fF on out0, 38 fF on out1) the chain stopped switching after extraction at all ten 1.08 V and ss, 1.2 V corners of the first full sign-off run.
+     - high
+     - The input stage is now twice the size of the first squaring stage, with the same ratio and so the same trip level, so that it slews into a lighter load; the predriver taper is 1.7. With 10 to 80 fF of wiring added to the schematic's nets, ss_1v08_125c gives 3.40 dBm and ss_1v08_m40c 3.62 dBm. The cost is input capacitance (121 fF at ff_1v32_m40c_capwcs on the schematic) and the input stage's bias current. A stage that amplifies at the slow corner without class-A power is still to be found.
+     - rf bench at every corner on the extracted netlist; zin bench
+     - open
    * - S2
      - The squaring chain is DC-coupled to the self-biased input stage, so any difference between the input stage's trip point and INV1's shifts the duty cycle of sq. With a header on the input stage and a footer on INV1 the chain stuck at one rail at ss, 1.08 V, -40 C.
      - high

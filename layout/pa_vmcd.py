@@ -52,6 +52,7 @@ JMAX_METALN = 2.0                    # mA/um, JMAXM2 .. JMAXM5
 PEAK_CURRENT = 20.0                  # mA through vdd, the switches, drain and vss
 POWERDOWN_NET = "pd"
 POWERDOWN_BAR = "pdb"
+SLEEPER_WIDTH = 20.0
 
 # Hold every switch strip and bus to these limits at the peak current, not the mean. Each
 # strip is narrow and climbs only as high as its current needs, because the strips of one
@@ -583,6 +584,12 @@ class Tier:
         return max(nrow, prow)
 
 
+def wide_sleeper(device):
+    # Move wide power-down devices to the end of their row, where they do not stretch the
+    # signal nets between the small devices
+    return device.pins["g"] in (POWERDOWN_NET, POWERDOWN_BAR) and device.spec["w"] > SLEEPER_WIDTH
+
+
 def tap_cell(canvas, tap, x1, y1, x2, y2):
     cell = canvas.layout.create_cell(tap, "SG13_dev", {"w": um(x2 - x1), "l": um(y2 - y1)})
     canvas.place(cell, x1, y1)
@@ -938,6 +945,8 @@ def build(ports, devices, output_path):
     if not any(tier.capacitor is coupling for tier in tiers):
         fail(f"the coupling capacitor {coupling['name']} is outside the predriver groups")
     for tier in tiers:
+        tier.nmos = sorted(tier.nmos, key=wide_sleeper)
+        tier.pmos = sorted(tier.pmos, key=wide_sleeper)
         tier.nrow = Row(canvas, tier.nmos, "vss", True)
         tier.prow = Row(canvas, tier.pmos, "vdd_drv", False)
         tier.bank = Resistors(canvas, tier.resistors)
@@ -975,7 +984,8 @@ def build(ports, devices, output_path):
     row_start = STRAP_ZONE + NWELL_TIE_ENCLOSURE + RING_WIDTH + 0.8
     reserved = [keepout(vertical) for vertical in verticals]
     slot = row_start + TRUNK_CLEARANCE
-    for net in sorted(presence, key=lambda name: (min(presence[name]), name)):
+    # Put the trunks that climb highest nearest the edge, so that the upper tiers start further left
+    for net in sorted(presence, key=lambda name: (-max(presence[name]), min(presence[name]), name)):
         if net in trunks or len(presence[net]) < 2:
             continue
         vertical = {"net": net, "x": snap_up(slot + TRUNK_WIDTH / 2), "width": TRUNK_WIDTH, "low": None,
@@ -987,7 +997,8 @@ def build(ports, devices, output_path):
         slot = keepout(vertical)[1]
 
     # Place each tier in x, then size its channel
-    for tier in tiers:
+    for index, tier in enumerate(tiers):
+        reserved = [keepout(vertical) for vertical in verticals if index <= max(vertical["tiers"])]
         tier.nrow.place(row_start, [])
         tier.prow.place(row_start, reserved)
         tier.bank.x = snap_up(tier.nrow.right + DEVICE_GAP)
@@ -995,21 +1006,28 @@ def build(ports, devices, output_path):
         if tier is tiers[0]:
             # Stretch the first substrate ring over the NMOS switches for the vss straps
             tier.n_right = max(tier.n_right, stage["n_ring_right"] - RING_WIDTH)
-        tier.p_right = snap_up(max(tier.prow.right, row_start + 2.0) + DEVICE_GAP)
-        trial = Channel(widths)
-        tier.nrow.draw(trial, 0.0, 0.0, dry=True)
-        tier.prow.draw(trial, 0.0, 0.0, dry=True)
-        tier.bank.draw(trial, 0.0, dry=True)
+        cap_end = 0.0
         if tier.capacitor:
-            cap_x = snap_up(tier.p_right + RING_WIDTH + NWELL_TIE_ENCLOSURE + 1.5)
+            # Put the capacitor inside the PMOS row, after its signal devices and before the wide
+            # power-down devices, so that its bottom plate lies next to the input it drives.
+            lead = Row(canvas, [device for device in tier.pmos if not wide_sleeper(device)], "vdd_drv", False)
+            cap_x = snap_up(lead.place(row_start, reserved) + DEVICE_GAP)
             while True:
                 span = (cap_x, cap_x + tier.capacitor["w"] + 2 * MIM_METAL5_ENCLOSURE)
                 clash = overlaps(span[0], span[1], reserved)
                 if not clash:
                     break
                 cap_x = snap_up(min(clash)[1])
+            cap_end = snap_up(span[1] + DEVICE_GAP)
+            tier.prow.place(row_start, reserved + [(cap_x, cap_end)])
             tier.cap_x = cap_x
             tier.cap_stub = cap_x + MIM_METAL5_ENCLOSURE + 0.5
+        tier.p_right = snap_up(max(tier.prow.right, row_start + 2.0, cap_end) + DEVICE_GAP)
+        trial = Channel(widths)
+        tier.nrow.draw(trial, 0.0, 0.0, dry=True)
+        tier.prow.draw(trial, 0.0, 0.0, dry=True)
+        tier.bank.draw(trial, 0.0, dry=True)
+        if tier.capacitor:
             trial.add(tier.capacitor["pins"]["minus"], tier.cap_stub, 0.0, "above")
         for vertical in verticals:
             if tiers.index(tier) in vertical["tiers"]:
