@@ -43,8 +43,6 @@ def test_overall_efficiency_within_five_points(design_point):
     assert abs(model["overall_efficiency_pct"] - transient["overall_efficiency_pct"]) < 5.0
 
 
-@pytest.mark.xfail(strict=True, reason="the model scales every harmonic of an ideal square wave by one edge "
-                   "factor, so it overstates HD3 by about 8 dB against the slow edges of the transient")
 def test_hd3_within_three_decibels(design_point):
     model, transient = design_point
     assert abs(model["hd3_dbc"] - transient["hd3_dbc"]) < 3.0
