@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds every finding against the plan of pa_vmcd and vco_lc, with the case that shows it, its severity, the fix and the test or run that covers it. The plan's own review (R1 to R10) is kept by the plan and is not repeated here. Rows D1 to D9 come from a second review of the changed plan, made by one reviewer who was given only the specification's limits and the changed plan and who worked the cases by hand and with single-block ngspice runs at one corner. Rows S1 to S5 were found while the first sizing was simulated. Rows C1 to C3 are the cases of a second reading of the plan, each checked here by the shortest simulation that shows it.
+This table holds every finding against the plan of pa_vmcd and vco_lc, with the case that shows it, its severity, the fix and the test or run that covers it. The plan's own review (R1 to R10) is kept by the plan and is not repeated here. Rows D1 to D9 come from a second review of the changed plan, which was given only the specification's limits and the changed plan and which worked the cases with hand calculations and single-block ngspice runs at one corner. Rows S1 to S6 were found while the first sizing was simulated. Rows C1 to C3 are the cases of a second reading of the plan. C2 was checked by simulation of the PA; C1 and C3 concern the oscillator, which is not built, and were worked through by calculation only.
 
 The figures below were measured with ``signoff sim signoff/pa.toml BENCH --schematic`` on the schematic of the sizing named in the row, or, where a row says after extraction, in the full ``signoff run signoff/pa.toml`` of the final first sizing.
 

@@ -49,7 +49,7 @@ The power-down current is given with the input held low and with pd asserted whi
 |---|---|---|
 | PA rf bench on the extracted netlist, one corner | 10 s | 124 s (tt_1v20_27c, one core, during the sign-off run above) |
 | `signoff run signoff/pa.toml` | | 16 min 16 s on 8 cores, 121 CPU-minutes (the run above) |
-| CI on a clean clone | 45 min on 2 cores | see the closing line of this table's last row |
+| CI on a clean clone (`bash .ci/run`) | 45 min on 2 cores | 17 min 31 s on 8 cores, 127 CPU-minutes (clean clone of commit "Pending rows with measured figures, first-sizing report and review table", 06:04 on 23 December 2026); on 2 cores that is over 60 min, so the 2-core budget is not met |
 | Macro area | 30000 um^2 | 29658 um^2 |
 | Power-down current at ff, 1.32 V, 125 C | 0.85 uA target | 3.14 uA (input low), 4.19 uA (drive on) |
 | Supply drop across the footer at the mean current | 2 % of VDD | 2 % by construction of the sizing |
