@@ -27,7 +27,7 @@ Power-down and input stage
      - pd bench at the eleven 125 C corners
      - fixed
    * - D2
-     - The predriver's power-down leakage exceeds its 0.3 uA share. Measured on an early schematic at ff_1v32_125c: 2.27 uA with the input held low, of which 0.40 uA in the output stage and the rest in the predriver stacks (largest: N2 0.52 uA, P1 0.44 uA, N1 0.30 uA); 1.87 uA after the headers were made 0.2 um long. On the final first sizing after extraction: 3.14 uA, because the lower taper (S6) made the predriver wider.
+     - The predriver's power-down leakage exceeds its 0.3 uA share. Measured on an early schematic at ff_1v32_125c: 2.27 uA with the input held low, of which 0.40 uA in the output stage and the rest in the predriver stacks (largest: N2 0.52 uA, P1 0.44 uA, N1 0.30 uA); 1.87 uA after the headers were made 0.2 um long. On the final first sizing after extraction: 3.27 uA, because the lower taper (S6) made the predriver wider.
      - high
      - PMOS headers at L = 0.2 um, the lone footer of N1 narrow, the input-stage footers at twice the device width. The remaining excess comes from the predriver's width, which the sizing search must reduce.
      - pd bench, row powerdown_current
@@ -53,7 +53,7 @@ Power-down and input stage
    * - S3
      - In power-down the oscillator's sine pulls rfb below vss and turns on the NMOS of the feedback transmission gate, so current flows from vdd_drv through MI0P and RF into the input. Measured at ff_1v32_125c: 4.0 uA with a 0.5 V drive against 1.87 uA with the input held low.
      - high
-     - The pd clamp now acts on rfb through RF (2.5 kohm of rppd to a pd-gated NMOS), which holds rfb within 0.17 V of vss. The same case then drew 2.23 uA on the schematic, the rest being the static leakage of D2. On the final first sizing after extraction it draws 4.19 uA against 3.14 uA with the input held low, because the input stage grew (S6).
+     - The pd clamp now acts on rfb through RF (2.5 kohm of rppd to a pd-gated NMOS), which holds rfb within 0.17 V of vss. The same case then drew 2.23 uA on the schematic, the rest being the static leakage of D2. On the final first sizing after extraction it draws 4.27 uA against 3.27 uA with the input held low, because the input stage grew (S6).
      - pd bench, third case
      - open (1.05 uA of the difference remains)
    * - S4
@@ -65,9 +65,9 @@ Power-down and input stage
    * - C2
      - With pd high a low-resistance clamp would ground the coupling capacitor's far plate, so that the oscillator would see the whole coupling capacitor and jump in frequency when the PA wakes.
      - medium
-     - The clamp acts through RF and RC (7.5 kohm in all), far above the coupling capacitor's reactance, and the zin bench measures both states. After extraction cin_ff is 83.5 to 144.6 fF running and 86 to 91 fF powered down. The grounded-plate jump is gone, but the running input stage's Miller capacitance still makes a step of up to 54 fF (ff_1v32_m40c_capwcs), about 15 MHz on a 2.2 pF tank. The pd bench also runs with the drive on (S3).
+     - The clamp acts through RF and RC (7.5 kohm in all), far above the coupling capacitor's reactance, and the zin bench measures both states. After extraction cin_ff is 83.5 to 145.5 fF running and 86 to 91 fF powered down. The grounded-plate jump is gone, but the running input stage's Miller capacitance still makes a step of up to 57 fF (ff_1v32_125c), about 15 MHz on a 2.2 pF tank. The pd bench also runs with the drive on (S3).
      - zin bench, row input_capacitance, both pd states; pd bench third case
-     - open (the 54 fF step remains)
+     - open (the 57 fF step remains)
    * - S5
      - The 5 kohm feedback resistor, multiplied by the input stage's gain, loads the input: 1.9 kohm at ff, 1.32 V, -40 C on the first sizing, and 0.7 kohm after the input stage grew (S6). No row of the PA limits this, but the oscillator's tank (about 300 ohm a side) loses about 30 % of its parallel resistance at 0.7 kohm.
      - medium
@@ -97,7 +97,7 @@ RF bench and the predriver's timing
    * - S6
      - The plan lets a self-biased inverter square the oscillator's 0.3 V sine. Its small-signal gain at 2.4 GHz, driving an equal inverter and 10 fF, is only 0.90 at ss, 1.08 V, 125 C, 0.84 at tt, 1.08 V, -40 C and 0.37 at ss, 1.08 V, -40 C (1.43 at tt, 1.2 V, 27 C), because at 1.08 V its trip point lies near both thresholds. With the wiring of the first layout (41 fF on out0, 38 fF on out1) the chain stopped switching after extraction at all ten 1.08 V and ss, 1.2 V corners of the first full sign-off run.
      - high
-     - The layout was redrawn with shorter input-stage wiring (out0 30 fF, out1 19 fF, drain 137 fF), the input stage is 1.5 times the size of the first squaring stage with the same ratio and so the same trip level, so that it slews into a lighter load, and the predriver taper is 1.5. After extraction ss_1v08_m40c, ss_1v08_27c and ss_1v08_125c now give 4.04, 3.54 and 3.66 dBm. Twice the size gave the same margin but 190 fF of input capacitance; the same size failed at ss_1v08_m40c and ss_1v08_27c. The cost is input capacitance (144.6 fF at ff_1v32_m40c_capwcs after extraction, against 150 fF), a low input resistance (0.7 kohm, see S5) and the input stage's bias current, which holds overall efficiency near 18 %. A stage that amplifies at the slow corner without class-A power is still to be found.
+     - The layout was redrawn with shorter input-stage wiring (out0 30 fF, out1 19 fF, drain 137 fF), the input stage is 1.5 times the size of the first squaring stage with the same ratio and so the same trip level, so that it slews into a lighter load, and the predriver taper is 1.5. After extraction ss_1v08_m40c, ss_1v08_27c and ss_1v08_125c now give 3.72, 3.67 and 3.75 dBm. Twice the size gave the same margin but 190 fF of input capacitance; the same size failed at ss_1v08_m40c and ss_1v08_27c. The cost is input capacitance (145.5 fF at ff_1v32_125c after extraction, against 150 fF), a low input resistance (0.7 kohm, see S5) and the input stage's bias current, which holds overall efficiency near 18 %. A stage that amplifies at the slow corner without class-A power is still to be found.
      - rf bench at every corner on the extracted netlist; zin bench
      - open
    * - S2

@@ -28,6 +28,7 @@ SKEW_FRACTION = 1.0
 FIRST_FRACTION = 1.0
 BALANCED_FRACTION = 1.0
 SLEEP_WIDTH_RATIO = 4.0
+SLEEP_FINGER_UM = 10.0
 INPUT_SLEEP_RATIO = 2.0
 INPUT_PMOS_UM = 4.0
 INPUT_SCALE = 1.5
@@ -206,8 +207,9 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
         add(fast_device)
         add(slow_device)
         length = HEADER_LENGTH_UM if slow == "pmos" else GATE_LENGTH_UM
+        # Sleep devices hold still while the PA runs, so their fingers can be long
         add(transistor(f"{prefix}{'H' if slow == 'pmos' else 'F'}", slow, group, middle, sleep_gate, rail_slow,
-                       sleep_ratio * slow_device.w_um * length / GATE_LENGTH_UM, pre_finger, length))
+                       sleep_ratio * slow_device.w_um * length / GATE_LENGTH_UM, SLEEP_FINGER_UM, length))
         if clamp is not None:
             kind = "nmos" if clamp == "vss" else "pmos"
             gate = "pd" if kind == "nmos" else "pdb"

@@ -13,7 +13,7 @@ This page reports the first sizing, a direct calculation from the design targets
 | Edge factor | 0.85, fixed | `specs/pa_2g4.toml` |
 | Footer drop | 2 % of VDD at the mean NMOS current | `specs/pa_2g4.toml` |
 | Predriver taper | 1.5 | `specs/pa_2g4.toml` |
-| Switch finger width | 5 um (predriver 2.5 um) | `specs/pa_2g4.toml` |
+| Finger width | 5 um for the switches, 2.5 um for the predriver, 10 um for the sleep devices | `specs/pa_2g4.toml`, `photank/pa/sizing.py` |
 | Sleep devices | four times the width of the device they stack with; PMOS headers at L = 0.2 um | `photank/pa/sizing.py` |
 | Input stage | 1.5 times the first squaring stage, same ratio | `photank/pa/sizing.py` |
 | RF, RC | 5 kohm, 2.5 kohm of rppd | `photank/pa/sizing.py` |
@@ -26,32 +26,32 @@ In power-down the chain rests with out0 and out1 high, out2 low, sq high, n1 hel
 
 ## Measured figures
 
-These figures come from `signoff run signoff/pa.toml` on the extracted netlist (Magic's extraction, wiring capacitance only), run at 05:46 on 23 December 2026 on the commit "Input stage 1.5 times the first squaring stage" with the pending list of that time.
+These figures come from `signoff run signoff/pa.toml` on the extracted netlist (Magic's extraction, wiring capacitance only), run at 06:33 on 23 December 2026 on the commit "Long fingers for the sleep devices".
 
 | Row | Limit | ss_1v08_125c | tt_1v20_27c | Worst over the corners |
 |---|---|---|---|---|
-| Output power | at least 3 dBm | 3.66 dBm | 6.21 dBm | 3.54 dBm at ss_1v08_27c |
-| Drain efficiency | at least 45 % | 49.1 % | 55.5 % | 48.6 % at ss_1v08_125c_capwcs |
-| Overall efficiency | at least 35 % | 17.6 % | 22.2 % | 17.4 % at ss_1v08_125c_capbcs (missed) |
-| HD3 | at most -25 dBc | -38.9 dBc | -32.6 dBc | -30.8 dBc at ff_1v32_m40c_capbcs |
-| Output power methods | at most 0.1 dB | 1.6e-7 dB | 8.2e-11 dB | 3.6e-5 dB at ss_1v08_m40c |
-| Power-down current | at most 1 uA | 0.12 / 0.88 uA | not a row corner | 4.19 uA at ff_1v32_125c (missed) |
-| Input capacitance | at most 150 fF | 94 fF | 107 fF | 144.6 fF at ff_1v32_m40c_capwcs |
-| Area | at most 40000 um^2 | | | 29658 um^2 |
+| Output power | at least 3 dBm | 3.75 dBm | 6.22 dBm | 3.67 dBm at ss_1v08_27c |
+| Drain efficiency | at least 45 % | 49.3 % | 55.4 % | 48.8 % at ss_1v08_125c_capwcs |
+| Overall efficiency | at least 35 % | 17.9 % | 22.3 % | 17.7 % at ss_1v08_125c_capbcs (missed) |
+| HD3 | at most -25 dBc | -37.7 dBc | -32.5 dBc | -30.7 dBc at ff_1v32_m40c_capbcs |
+| Output power methods | at most 0.1 dB | 3.6e-8 dB | 9.2e-8 dB | 3.3e-5 dB at ss_1v08_m40c |
+| Power-down current | at most 1 uA | 0.13 / 0.51 uA | not a row corner | 4.27 uA at ff_1v32_125c (missed) |
+| Input capacitance | at most 150 fF | 94 / 86 fF | 106 / 87 fF | 145.5 fF at ff_1v32_125c |
+| Area | at most 40000 um^2 | | | 21152 um^2 |
 | Drain efficiency over mismatch | at least 45 % | | 20 seeds | 55.3 % |
-| HD3 over mismatch | at most -25 dBc | | 20 seeds | -32.4 dBc |
+| HD3 over mismatch | at most -25 dBc | | 20 seeds | -32.1 dBc |
 
-The power-down current is given with the input held low and with pd asserted while the drive runs. At ss_1v08_125c the output stage draws 4.73 mW and the predriver 8.48 mW, so the predriver, not the switches, holds overall efficiency down.
+The power-down current is given with the input held low and with pd asserted while the drive runs; the input capacitance running and powered down. At ss_1v08_125c the output stage draws 4.81 mW and the predriver 8.48 mW, so the predriver, not the switches, holds overall efficiency down.
 
 ## Budgets
 
 | Item | Budget | Measured |
 |---|---|---|
-| PA rf bench on the extracted netlist, one corner | 10 s | 124 s (tt_1v20_27c, one core, during the sign-off run above) |
-| `signoff run signoff/pa.toml` | | 16 min 16 s on 8 cores, 121 CPU-minutes (the run above) |
+| PA rf bench on the extracted netlist, one corner | 10 s | 66 s (tt_1v20_27c, one core, during the sign-off run above); 57 s alone |
+| `signoff run signoff/pa.toml` | | 9 min 6 s on 8 cores, 66 CPU-minutes (the run above) |
 | CI on a clean clone (`bash .ci/run`) | 45 min on 2 cores | 17 min 31 s on 8 cores, 127 CPU-minutes (clean clone of commit "Pending rows with measured figures, first-sizing report and review table", 06:04 on 23 December 2026); on 2 cores that is over 60 min, so the 2-core budget is not met |
-| Macro area | 30000 um^2 | 29658 um^2 |
-| Power-down current at ff, 1.32 V, 125 C | 0.85 uA target | 3.14 uA (input low), 4.19 uA (drive on) |
+| Macro area | 30000 um^2 | 21152 um^2 |
+| Power-down current at ff, 1.32 V, 125 C | 0.85 uA target | 3.27 uA (input low), 4.27 uA (drive on) |
 | Supply drop across the footer at the mean current | 2 % of VDD | 2 % by construction of the sizing |
 
-The rf bench runs 24 periods on the extracted netlist, which holds 779 to 1200 single-finger devices, so one run takes about two minutes. The 10 s budget was set for 12 periods on a merged netlist and is not met.
+The rf bench runs 24 periods on the extracted netlist, which holds one device for each of the 722 fingers, so one run takes about a minute. The sleep devices use 10 um fingers because they hold still while the PA runs, which halved the finger count and the run time. The 10 s budget was set for 12 periods and is not met.
