@@ -59,7 +59,6 @@ class Sizing:
     network: dict
     devices: list[Device]
     predicted: dict = field(default_factory=dict)
-    notes: list[str] = field(default_factory=list)
 
     def device(self, name: str) -> Device:
         for device in self.devices:
@@ -81,8 +80,7 @@ def load_sizing(path: str | Path) -> Sizing:
         data = json.loads(path.read_text())
         parts = [Device(**d) for d in data["devices"]]
         return Sizing(cell=data["cell"], ports=tuple(data["ports"]), design_point=data["design_point"],
-                      network=data["network"], devices=parts, predicted=data.get("predicted", {}),
-                      notes=data.get("notes", []))
+                      network=data["network"], devices=parts, predicted=data.get("predicted", {}))
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: not a sizing file ({error})") from None
 
@@ -142,7 +140,6 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     vdd = spec.design_vdd
     omega = 2 * math.pi * spec.frequency
     finger = spec.finger_width_um
-    notes: list[str] = []
 
     # Network for the target power
     target_power = 1e-3 * 10 ** (spec.target_pout_dbm / 10)
@@ -277,7 +274,7 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
         "edge_factor": spec.edge_factor,
     }
     sizing = Sizing(CELL, PORTS, {"process": spec.design_process, "vdd_v": vdd, "temp_c": spec.design_temp},
-                    network, parts, notes=notes)
+                    network, parts)
     sizing.predicted = predict(sizing, spec, table)
     return sizing
 

@@ -26,7 +26,7 @@ In power-down the chain rests with out0 and out1 high, out2 low, sq high, n1 hel
 
 ## Measured figures
 
-These figures come from `signoff run signoff/pa.toml` on the extracted netlist (Magic's extraction, wiring capacitance only), run at 06:33 on 23 December 2026 on the commit "Long fingers for the sleep devices".
+These figures come from `signoff run signoff/pa.toml` on the extracted netlist (Magic's extraction, wiring capacitance only), run at 06:33 on 23 December 2026 on the sources of the commit "Long fingers for the sleep devices".
 
 | Row | Limit | ss_1v08_125c | tt_1v20_27c | Worst over the corners |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The power-down current is given with the input held low and with pd asserted whi
 |---|---|---|
 | PA rf bench on the extracted netlist, one corner | 10 s | 66 s (tt_1v20_27c, one core, during the sign-off run above); 57 s alone |
 | `signoff run signoff/pa.toml` | | 9 min 6 s on 8 cores, 66 CPU-minutes (the run above) |
-| CI on a clean clone (`bash .ci/run`) | 45 min on 2 cores | 17 min 31 s on 8 cores, 127 CPU-minutes (clean clone of commit "Pending rows with measured figures, first-sizing report and review table", 06:04 on 23 December 2026); on 2 cores that is over 60 min, so the 2-core budget is not met |
+| CI on a clean clone (`bash .ci/run`) | 45 min on 2 cores | 9 min 53 s on 8 cores, 70 CPU-minutes (clean clone of commit "Long fingers for the sleep devices", 06:34 on 23 December 2026); on 2 cores about 35 min, not measured |
 | Macro area | 30000 um^2 | 21152 um^2 |
 | Power-down current at ff, 1.32 V, 125 C | 0.85 uA target | 3.27 uA (input low), 4.27 uA (drive on) |
 | Supply drop across the footer at the mean current | 2 % of VDD | 2 % by construction of the sizing |
