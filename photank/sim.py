@@ -10,6 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from photank.devices import kit_spiceinit
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
@@ -34,10 +36,10 @@ class Corner:
 
 
 def kit_models() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (root / "models" / "cornerMOSlv.lib").is_file():
-        raise SimulationError(f"{root}: the kit's ngspice models are missing")
-    return root
+    try:
+        return kit_spiceinit().parent
+    except RuntimeError as error:
+        raise SimulationError(str(error)) from None
 
 
 def header(corner: Corner, params: dict[str, float]) -> str:

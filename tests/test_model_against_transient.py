@@ -1,12 +1,12 @@
 """Sizing model against the rf transient"""
 
+from pathlib import Path
+
 import pytest
 
 from photank.pa import netlist, sizing
 from photank.sim import Corner, run_bench
 from photank.spec import load_pa_spec
-
-from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 

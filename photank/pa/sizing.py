@@ -176,9 +176,9 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
 
     parts: list[Device] = []
     add = parts.append
-    add(transistor("MP", "pmos", "output", "drain", "gate_p", "vdd", w_mp, finger))
-    add(transistor("MN", "nmos", "output", "drain", "gate_n", "foot", w_mn, finger))
-    add(transistor("MF", "nmos", "output", "foot", "pdb", "vss", w_mf, finger))
+    mp = transistor("MP", "pmos", "output", "drain", "gate_p", "vdd", w_mp, finger)
+    mn = transistor("MN", "nmos", "output", "drain", "gate_n", "foot", w_mn, finger)
+    parts += [mp, mn, transistor("MF", "nmos", "output", "foot", "pdb", "vss", w_mf, finger)]
 
     # Hold the drain at vdd in power-down so that MN and MF stand in series across the supply
     add(transistor("MU", "pmos", "output", "drain", "pdb", "vdd", PULLUP_UM, finger / 2))
@@ -188,6 +188,7 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     taper = spec.predriver_taper
     cg = {"nmos": nmos["cg_ff_per_um"], "pmos": pmos["cg_ff_per_um"]}
     mobility = pmos["ron_ohm_um"] / nmos["ron_ohm_um"]
+
     def stage(prefix: str, group: str, source: str, out: str, fast: str, load_ff: float, slow_fraction: float,
               clamp: str | None = None, least_um: float = 0.5, sleep_ratio: float = SLEEP_WIDTH_RATIO) -> float:
         """Add one inverter whose slow side is stacked with a wider sleep device; return its input capacitance."""
@@ -213,9 +214,12 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
             add(transistor(f"{prefix}C", kind, group, out, gate, clamp, SMALL_FINGER_UM, SMALL_FINGER_UM))
         return cg[fast] * fast_device.w_um + cg[slow] * slow_device.w_um
 
+    def width(name: str) -> float:
+        return next(device.w_um for device in parts if device.name == name)
+
     # gate_n falls fast and rises late; gate_p rises fast and falls late
-    c_n2 = stage("MN2", "predriver_n", "n1", "gate_n", "nmos", cg["nmos"] * parts[1].w_um, SKEW_FRACTION)
-    c_p2 = stage("MP2", "predriver_p", "p1", "gate_p", "pmos", cg["pmos"] * parts[0].w_um, SKEW_FRACTION)
+    c_n2 = stage("MN2", "predriver_n", "n1", "gate_n", "nmos", cg["nmos"] * mn.w_um, SKEW_FRACTION)
+    c_p2 = stage("MP2", "predriver_p", "p1", "gate_p", "pmos", cg["pmos"] * mp.w_um, SKEW_FRACTION)
     # The footer of N1 is the one sleep device alone in its path, so it stays narrow
     c_n1 = stage("MN1", "predriver_n", "sq", "n1", "pmos", c_n2, FIRST_FRACTION, clamp="vdd_drv", sleep_ratio=1.0)
     c_p1 = stage("MP1", "predriver_p", "sq", "p1", "nmos", c_p2, FIRST_FRACTION)
@@ -227,11 +231,10 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     # INV1 repeats the input stage so that both trip at the same level
     c_i1 = stage("MI1", "squaring", "out0", "out1", "pmos", c_i2, BALANCED_FRACTION, clamp="vdd_drv",
                  least_um=INPUT_PMOS_UM, sleep_ratio=INPUT_SLEEP_RATIO)
-    w_i1p, w_i1n, w_i1f = parts[-4].w_um, parts[-3].w_um, parts[-2].w_um
 
     # Self-biased input stage; its footer also stops the current that the running oscillator would drive
     # It is INV1 scaled up, with the same trip level, so that its output slews fast enough into INV1
-    w_i0p, w_i0n, w_i0f = (INPUT_SCALE * width for width in (w_i1p, w_i1n, w_i1f))
+    w_i0p, w_i0n, w_i0f = (INPUT_SCALE * width(name) for name in ("MI1P", "MI1N", "MI1F"))
     add(transistor("MI0P", "pmos", "input", "out0", "inb", "vdd_drv", w_i0p, pre_finger))
     add(transistor("MI0N", "nmos", "input", "out0", "inb", "i0s", w_i0n, pre_finger))
     add(transistor("MI0F", "nmos", "input", "i0s", "pdb", "vss", w_i0f, pre_finger))
@@ -250,9 +253,9 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     add(transistor("MDP", "pmos", "powerdown", "pdb", "pd", "vdd_drv", SMALL_FINGER_UM, SMALL_FINGER_UM))
 
     # Series and shunt capacitors of the network
-    add(mim("CS", "network", "drain", "lx", c_series))
-    if c_shunt > 0:
-        add(mim("CP", "network", "rfout", "vss", c_shunt))
+    cs = mim("CS", "network", "drain", "lx", c_series)
+    cp = mim("CP", "network", "rfout", "vss", c_shunt) if c_shunt > 0 else None
+    parts += [cs] + ([cp] if cp else [])
 
     network = {
         "frequency_hz": spec.frequency,
@@ -262,8 +265,8 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
         "inductor_q": spec.inductor_q,
         "lf_h": inductance,
         "lf_series_ohm": r_inductor,
-        "cs_f": mim_capacitance(parts[-2] if c_shunt > 0 else parts[-1]),
-        "cp_f": mim_capacitance(parts[-1]) if c_shunt > 0 else 0.0,
+        "cs_f": mim_capacitance(cs),
+        "cp_f": mim_capacitance(cp) if cp else 0.0,
         "cs_target_f": c_series,
         "cp_target_f": c_shunt,
         "x_match_ohm": x_match,
@@ -297,7 +300,7 @@ def predict(sizing: Sizing, spec: PaSpec, table: list[dict]) -> dict:
     # Switched gate and drain charge of every predriver stage
     switched = 0.0
     for device in sizing.devices:
-        if device.kind not in ("nmos", "pmos") or device.name in ("MF",):
+        if device.kind not in ("nmos", "pmos"):
             continue
         # Sleep devices and clamps hold still; their drains sit on stack nodes that hardly move
         if device.pins["g"] in ("pd", "pdb"):
