@@ -53,7 +53,7 @@ class Window:
     start: float
 
 
-def read_waveforms(path):
+def read_waveforms(path, names=COLUMNS):
     path = Path(path)
     try:
         text = path.read_text()
@@ -96,7 +96,7 @@ def read_waveforms(path):
     if duplicates:
         raise MeasureError(
             f"{path}: line {header_line}: column named twice: {', '.join(duplicates)}")
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in names if name not in header]
     if missing:
         raise MeasureError(
             f"{path}: line {header_line}: header lacks {', '.join(missing)}"
@@ -115,7 +115,7 @@ def read_waveforms(path):
         raise MeasureError(
             f"{path}: line {line_numbers[bad]}: time {table[bad, 0]:.12g} does not increase")
 
-    columns = {name: table[:, header.index(name)] for name in COLUMNS}
+    columns = {name: table[:, header.index(name)] for name in names}
     return Record(path, columns)
 
 
@@ -197,22 +197,55 @@ def harmonic_powers(voltage, periods, load_ohm):
     return amplitudes, powers
 
 
+def native_window(record, window):
+    """Cut the record to the window on its own time points, adding the two edge points by interpolation."""
+    time = record.columns[TIME]
+    start = window.start
+    end = start + window.periods / window.frequency
+
+    # A record short by up to the window tolerance ends before the window; np.interp then
+    # holds the last row for the end point, as it does for the resample
+    inside = (time > start) & (time < end)
+    cut = {TIME: np.concatenate(([start], time[inside], [end]))}
+    for name, values in record.columns.items():
+        if name != TIME:
+            edges = np.interp([start, end], time, values)
+            cut[name] = np.concatenate((edges[:1], values[inside], edges[1:]))
+    return cut
+
+
+def quadrature_phasor(time, values, frequency):
+    """Amplitude and phase of the fundamental by trapezoid integration against cos and sin."""
+    phase = 2.0 * math.pi * frequency * (time - time[0])
+    duration = float(time[-1] - time[0])
+    cosine = float(np.trapezoid(values * np.cos(phase), time))
+    sine = float(np.trapezoid(values * np.sin(phase), time))
+    return 2.0 * complex(cosine, -sine) / duration
+
+
 def supply_power(voltage, current):
     # Deliver positive power: an ngspice source that feeds the circuit shows a negative current
     return 0.0 - float(np.mean(voltage * current))
 
 
-def rf_figures(samples, window, load_ohm, path):
+def rf_figures(samples, native, window, load_ohm, path):
     amplitudes, powers = harmonic_powers(samples[LOAD_VOLTAGE], window.periods, load_ohm)
     fundamental = powers[1]
     if amplitudes[1] == 0.0:
         raise MeasureError(f"{path}: load voltage has no fundamental")
 
-    vi_power = float(np.mean(samples[LOAD_VOLTAGE] * samples[LOAD_CURRENT]))
-    if vi_power <= 0.0:
-        raise MeasureError(
-            f"{path}: mean of {LOAD_VOLTAGE}*{LOAD_CURRENT} is {vi_power:.6g} W, not positive;"
-            " the load current must flow from rfout into the load")
+    # Second method on the native time points
+    time = native[TIME]
+    voltage_phasor = quadrature_phasor(time, native[LOAD_VOLTAGE], window.frequency)
+    current_phasor = quadrature_phasor(time, native[LOAD_CURRENT], window.frequency)
+    quadrature_power = 0.5 * (voltage_phasor * current_phasor.conjugate()).real
+    vi_power = float(np.trapezoid(native[LOAD_VOLTAGE] * native[LOAD_CURRENT], time)
+                     / (time[-1] - time[0]))
+    for name, power in (("fundamental power of", quadrature_power), ("mean of", vi_power)):
+        if power <= 0.0:
+            raise MeasureError(
+                f"{path}: {name} {LOAD_VOLTAGE}*{LOAD_CURRENT} is {power:.6g} W, not positive;"
+                " the load current must flow from rfout into the load")
 
     stage = supply_power(samples[STAGE_VOLTAGE], samples[STAGE_CURRENT])
     driver = supply_power(samples[DRIVER_VOLTAGE], samples[DRIVER_CURRENT])
@@ -228,7 +261,8 @@ def rf_figures(samples, window, load_ohm, path):
         "drain_efficiency_pct": 100.0 * fundamental / stage,
         "overall_efficiency_pct": 100.0 * fundamental / (stage + driver),
         "hd3_dbc": 20.0 * math.log10(amplitudes[3] / amplitudes[1]),
-        "pout_method_delta_db": abs(10.0 * math.log10(float(np.sum(powers)) / vi_power)),
+        "pout_method_delta_db": abs(10.0 * math.log10(fundamental / quadrature_power)),
+        "pout_total_delta_db": abs(10.0 * math.log10(float(np.sum(powers)) / vi_power)),
         "output_stage_power_mw": 1e3 * stage,
         "predriver_power_mw": 1e3 * driver,
     }
@@ -248,7 +282,7 @@ def measure_rf(path, frequency, load_ohm, periods=DEFAULT_PERIODS):
     window = check_window(record, frequency, periods)
     samples = resample(record, window)
     mismatch = check_periodic(record.path, samples[LOAD_VOLTAGE], window)
-    figures = rf_figures(samples, window, load_ohm, record.path)
+    figures = rf_figures(samples, native_window(record, window), window, load_ohm, record.path)
 
     print(f"measure rf: {record.path}: {window.periods} periods,"
           f" {window.points_per_period} points per period,"

@@ -20,7 +20,8 @@ PERIOD = 1.0 / FREQUENCY
 LOAD = 50.0
 SAMPLES_PER_PERIOD = 400
 FIGURES = ("pout_dbm", "drain_efficiency_pct", "overall_efficiency_pct", "hd3_dbc",
-           "pout_method_delta_db", "output_stage_power_mw", "predriver_power_mw")
+           "pout_method_delta_db", "pout_total_delta_db", "output_stage_power_mw",
+           "predriver_power_mw")
 FIGURE_LINE = re.compile(r"^\s*\w+\s*=", re.MULTILINE)
 
 A1, A3, A5 = 0.8, 0.08, 0.03
@@ -134,14 +135,113 @@ def test_harmonic_powers_sum_to_the_mean_square():
 
 # Power by two methods
 
+def test_methods_agree_on_an_unshifted_record(tmp_path, capsys):
+    figures = measured(capsys, standard_wave(tmp_path / "rf_wave.txt"))
+    assert figures["pout_method_delta_db"] < 1e-3
+    assert figures["pout_total_delta_db"] < 1e-3
+
+
 @pytest.mark.parametrize("scale", [1.1, 0.9])
 def test_method_delta_follows_a_scaled_load_current(tmp_path, capsys, scale):
     time = sample_times(5)
     voltage = harmonic_voltage(time)
     path = write_wave(tmp_path / "rf_wave.txt", time, voltage, current=scale * voltage / LOAD)
     figures = measured(capsys, path)
-    assert figures["pout_method_delta_db"] == pytest.approx(abs(10 * math.log10(scale)), abs=1e-3)
+    expected = abs(10 * math.log10(scale))
+    print(f"expected {expected:.6g} dB from both methods")
+    assert figures["pout_method_delta_db"] == pytest.approx(expected, abs=1e-3)
+    assert figures["pout_total_delta_db"] == pytest.approx(expected, abs=1e-3)
     assert figures["pout_method_delta_db"] > 0.4
+
+
+@pytest.mark.parametrize("shift", [1 / 16, -1 / 16], ids=["lagging", "leading"])
+def test_method_delta_follows_a_shifted_load_current(tmp_path, capsys, shift):
+    time = sample_times(5)
+    current = harmonic_voltage(time - shift * PERIOD) / LOAD
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time), current=current)
+    figures = measured(capsys, path)
+
+    # The fundamental loses cos(22.5 deg); harmonic k of the v*i mean loses cos(k 22.5 deg)
+    angle = 2 * math.pi * shift
+    expected = -10 * math.log10(math.cos(angle))
+    total = sum(amplitude**2 for amplitude in (A1, A3, A5))
+    shifted_total = sum(amplitude**2 * math.cos(k * angle)
+                        for k, amplitude in ((1, A1), (3, A3), (5, A5)))
+    expected_total = 10 * math.log10(total / shifted_total)
+    print(f"expected {expected:.6g} dB fundamental, {expected_total:.6g} dB total")
+    assert expected == pytest.approx(0.344, abs=1e-3)
+    assert figures["pout_method_delta_db"] == pytest.approx(expected, abs=1e-3)
+    assert figures["pout_total_delta_db"] == pytest.approx(expected_total, abs=1e-3)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(6.4), abs=1e-3)
+
+
+def test_quadrature_matches_hand_calculation(tmp_path, capsys):
+    # v = 0.8 cos(wt) + 0.08 cos(3wt) and i = 0.012 cos(wt - 30 deg), which is not v/50
+    time = sample_times(5)
+    phase = 2 * math.pi * FREQUENCY * (time - time[0])
+    voltage = 0.8 * np.cos(phase) + 0.08 * np.cos(3 * phase)
+    current = 0.012 * np.cos(phase - math.radians(30))
+
+    # 0.5 * 0.8 * 0.012 * cos 30 = 4.15692 mW against 0.8^2 / 100 = 6.4 mW from the FFT
+    # and (0.8^2 + 0.08^2) / 100 = 6.464 mW for all harmonics
+    figures = measured(capsys, write_wave(tmp_path / "rf_wave.txt", time, voltage, current=current))
+    assert figures["pout_dbm"] == pytest.approx(8.0618, abs=1e-3)
+    assert figures["pout_method_delta_db"] == pytest.approx(1.8741, abs=1e-3)
+    assert figures["pout_total_delta_db"] == pytest.approx(1.9173, abs=1e-3)
+
+    voltage_phasor = measure.quadrature_phasor(time, voltage, FREQUENCY)
+    current_phasor = measure.quadrature_phasor(time, current, FREQUENCY)
+    print(f"V1 {voltage_phasor:.6g} V, I1 {current_phasor:.6g} A")
+    assert voltage_phasor == pytest.approx(0.8, abs=1e-9)
+    assert abs(current_phasor) == pytest.approx(0.012, abs=1e-9)
+    assert math.degrees(np.angle(current_phasor)) == pytest.approx(-30.0, abs=1e-6)
+
+
+def uneven_times(seed=7):
+    # Steps of 0.6 to 1.4 times T/400 from 0.37 step before the window, then one onto its end
+    step = PERIOD / SAMPLES_PER_PERIOD
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.6, 1.4, size=3 * SAMPLES_PER_PERIOD * 5)
+    time = 7 * PERIOD - 0.37 * step + np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < 12 * PERIOD - 0.5 * step]
+    return np.append(time, 12 * PERIOD)
+
+
+def agreement_bound_db(time):
+    """Worst-case method delta for the harmonic voltage from the trapezoid and interpolation error terms."""
+    omega = 2 * math.pi * FREQUENCY
+    step = float(np.diff(time).max())
+    harmonics = ((1, A1), (3, A3), (5, A5))
+
+    # Linear interpolation misses v by at most h^2/8 max|v''|
+    interpolation = step**2 / 8 * omega**2 * sum(k**2 * amplitude for k, amplitude in harmonics)
+
+    # The FFT of the resample then misses A1 by twice that
+    fft = 2 * interpolation / A1
+
+    # The trapezoid misses the integral of v cos by h^2 T/12 max|(v cos)''| and the two edge
+    # points add h/2 times their interpolation error; cos and sin combine by root two
+    product = omega**2 * sum((k**2 + 1) * amplitude for k, amplitude in harmonics)
+    window = 5 * PERIOD
+    component = 2 / window * (step**2 * window / 12 * product + step * interpolation)
+    quadrature = math.sqrt(2) * component / A1
+
+    return max(20 * math.log10((1 + fft) / (1 - quadrature)),
+               20 * math.log10((1 + quadrature) / (1 - fft)))
+
+
+def test_methods_agree_on_an_uneven_time_axis(tmp_path, capsys):
+    time = uneven_times()
+    steps = np.diff(time)
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
+    figures = measured(capsys, path)
+    bound = agreement_bound_db(time)
+    print(f"{len(time)} rows, steps {steps.min() / PERIOD:.4g} to {steps.max() / PERIOD:.4g} periods;"
+          f" method delta {figures['pout_method_delta_db']:.3g} dB, bound {bound:.3g} dB")
+    assert steps.max() / steps.min() > 2
+    assert bound < 0.02
+    assert figures["pout_method_delta_db"] <= bound
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(6.4), abs=bound)
 
 
 def test_reversed_load_current_is_refused(tmp_path, capsys):
@@ -149,6 +249,32 @@ def test_reversed_load_current_is_refused(tmp_path, capsys):
     voltage = harmonic_voltage(time)
     path = write_wave(tmp_path / "rf_wave.txt", time, voltage, current=-voltage / LOAD)
     assert_refused(capsys, path, "not positive")
+
+
+@pytest.mark.parametrize("degrees, passes", [(89.0, True), (91.0, False)])
+def test_load_current_a_quarter_period_out_is_the_limit(tmp_path, capsys, degrees, passes):
+    time = sample_times(5)
+    current = harmonic_voltage(time - degrees / 360 * PERIOD) / LOAD
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time), current=current)
+    if passes:
+        figures = measured(capsys, path)
+        expected = -10 * math.log10(math.cos(math.radians(degrees)))
+        assert figures["pout_method_delta_db"] == pytest.approx(expected, abs=0.01)
+    else:
+        assert_refused(capsys, path, "fundamental power of v(rfout)*i(vload) is -", "not positive")
+
+
+@pytest.mark.parametrize("negative", ["fundamental", "mean"])
+def test_fundamental_and_mean_power_are_each_refused(tmp_path, capsys, negative):
+    # A third harmonic current of 150 times the voltage's over 50 ohm outweighs
+    # a fundamental current against the voltage, or the reverse
+    time = sample_times(5)
+    phase = 2 * math.pi * FREQUENCY * (time - 7 * PERIOD)
+    sign = -1 if negative == "fundamental" else 1
+    current = sign * (A1 * np.sin(phase) - 150 * A3 * np.sin(3 * phase)) / LOAD
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time), current=current)
+    words = {"fundamental": "fundamental power of", "mean": "mean of"}
+    assert_refused(capsys, path, f"{words[negative]} v(rfout)*i(vload) is -", "not positive")
 
 
 # Window
@@ -167,12 +293,16 @@ def test_window_one_sample_short_is_refused(tmp_path, capsys, end):
     assert_refused(capsys, path, "short of the 5 whole periods")
 
 
-def test_lead_in_before_the_window_is_left_out(tmp_path, capsys):
-    time = sample_times(5 + 7 / SAMPLES_PER_PERIOD) - 7 * PERIOD / SAMPLES_PER_PERIOD
-    voltage = harmonic_voltage(time) * np.where(time < 0, 3.0, 1.0)
+@pytest.mark.parametrize("lead", [7, 130])
+def test_lead_in_before_the_window_is_left_out(tmp_path, capsys, lead):
+    # Triple the voltage and current over a lead-in of a few samples or a third of a period
+    time = sample_times(5 + lead / SAMPLES_PER_PERIOD) - lead * PERIOD / SAMPLES_PER_PERIOD
+    voltage = harmonic_voltage(time) * np.where(time < 7 * PERIOD, 3.0, 1.0)
     path = write_wave(tmp_path / "rf_wave.txt", time, voltage)
     figures = measured(capsys, path)
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(6.4), abs=1e-3)
+    assert figures["pout_method_delta_db"] < 1e-3
+    assert figures["pout_total_delta_db"] < 1e-3
 
 
 def test_window_of_four_and_a_half_periods_is_refused(tmp_path, capsys):
@@ -203,6 +333,49 @@ def test_coarse_samples_are_refused(tmp_path, capsys):
     time = 7 * PERIOD + np.arange(5 * 16 + 1) * (PERIOD / 16)
     path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
     assert_refused(capsys, path, "coarser")
+
+
+def coarse_stretch_times(divisor, end, count=4):
+    """T/400 steps over the window but for a stretch of count steps of T/divisor at one end."""
+    stretch = count * PERIOD / divisor
+    fine = SAMPLES_PER_PERIOD * 5
+    if end == "start":
+        coarse = 7 * PERIOD + np.arange(count) * (PERIOD / divisor)
+        return np.concatenate((coarse, np.linspace(7 * PERIOD + stretch, 12 * PERIOD, fine)))
+    coarse = 12 * PERIOD - np.arange(count + 1)[::-1] * (PERIOD / divisor)
+    return np.concatenate((np.linspace(7 * PERIOD, 12 * PERIOD - stretch, fine), coarse[1:]))
+
+
+@pytest.mark.parametrize("end", ["start", "end"])
+@pytest.mark.parametrize("divisor, passes", [(33, True), (31, False)])
+def test_a_short_coarse_stretch_sets_the_largest_interval(tmp_path, capsys, end, divisor, passes):
+    assert measure.MIN_SAMPLES_PER_PERIOD == 32
+    time = coarse_stretch_times(divisor, end)
+    steps = np.diff(time)
+    assert int(np.sum(steps > PERIOD / 100)) == 4
+    assert steps.max() == pytest.approx(PERIOD / divisor, rel=1e-9)
+    assert np.median(steps) < PERIOD / 390
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
+    if passes:
+        measured(capsys, path)
+    else:
+        assert_refused(capsys, path, "coarser than 32 samples per period")
+    print(f"4 steps of T/{PERIOD / steps.max():.4g} at the {end}, median T/{PERIOD / np.median(steps):.4g}")
+
+
+@pytest.mark.parametrize("rows, enough", [(33, True), (32, False)])
+def test_row_count_limit_is_33(tmp_path, capsys, rows, enough):
+    # Two periods at T/16 hold 33 rows, enough rows but too coarse
+    assert measure.MIN_ROWS == 33
+    time = 7 * PERIOD + np.arange(rows) * (PERIOD / 16)
+    path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
+    code, out, err = run_main(capsys, path, "--periods", "2")
+    print(err.strip())
+    assert code != 0 and not FIGURE_LINE.search(out)
+    if enough:
+        assert "data rows" not in err and "coarser" in err
+    else:
+        assert "32 data rows, at least 33 needed" in err
 
 
 # Periodicity
@@ -345,7 +518,8 @@ STAGE_OHM = 20.0
 DRIVER_OHM = 200.0
 
 
-def square_wave_deck(tstart):
+def square_wave_deck(tstart, interp=True):
+    options = ".options interp" if interp else "* ngspice's own time points"
     return f"""square wave through series RLC into 50 ohm
 Vdd vdd 0 {VDD}
 Rdd vdd 0 {STAGE_OHM}
@@ -357,7 +531,7 @@ Ls n1 n2 {INDUCTANCE}
 Cs n2 rfout {CAPACITANCE:.15e}
 Vload rfout load 0
 Rload load 0 {LOAD}
-.options interp
+{options}
 .tran {TSTEP} {12 * PERIOD:.15e} {tstart:.15e}
 .control
 set num_threads=1
@@ -371,10 +545,10 @@ wrdata rf_wave.txt v(rfout) i(vload) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
 """
 
 
-def run_square_wave_deck(folder, tstart):
+def run_square_wave_deck(folder, tstart, interp=True):
     ngspice = shutil.which("ngspice")
     assert ngspice is not None, "ngspice is not on PATH"
-    (folder / "square.sp").write_text(square_wave_deck(tstart))
+    (folder / "square.sp").write_text(square_wave_deck(tstart, interp))
     result = subprocess.run([ngspice, "-b", "square.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -408,7 +582,29 @@ def test_ngspice_square_wave_matches_the_linear_circuit(tmp_path):
     assert figures["drain_efficiency_pct"] == pytest.approx(100 * fundamental / stage, rel=0.025)
     assert figures["overall_efficiency_pct"] == pytest.approx(
         100 * fundamental / (stage + driver), rel=0.025)
-    assert figures["pout_method_delta_db"] < 0.01
+
+    # The FFT reads a linear resample of the 1 ps record, which lowers a sine's amplitude by
+    # about (omega tstep)^2 / 12, 1.6e-4 dB in power; the quadrature reads the record itself
+    resample_loss = -10 * math.log10(1 - (2 * math.pi * FREQUENCY * TSTEP) ** 2 / 6)
+    print(f"resample loss {resample_loss:.3g} dB, method delta {figures['pout_method_delta_db']:.3g} dB")
+    assert figures["pout_method_delta_db"] < 1e-3
+    assert figures["pout_total_delta_db"] < 1e-3
+
+
+def test_ngspice_own_time_points_give_the_same_power(tmp_path):
+    run_square_wave_deck(tmp_path, 7 * PERIOD - TSTEP, interp=False)
+    time = np.loadtxt(tmp_path / "rf_wave.txt", skiprows=1)[:, 0]
+    steps = np.diff(time)
+    result = run_module([], ROOT, signoff_dir=tmp_path)
+    print(f"{len(time)} rows, steps {steps.min():.3g} to {steps.max():.3g} s")
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    assert steps.max() / steps.min() > 5
+    figures = parse_figures(result.stdout)
+    assert figures["pout_method_delta_db"] < 1e-3
+    assert figures["pout_total_delta_db"] < 1e-3
+    fundamental = load_voltage_amplitude(1) ** 2 / (2 * LOAD)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(fundamental / 1e-3), abs=0.1)
 
 
 def test_ngspice_window_starting_on_a_period_is_one_sample_short(tmp_path):
