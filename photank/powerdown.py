@@ -1,0 +1,125 @@
+"""Power-down current with the drive on"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from photank.measure import MeasureError, read_waveforms
+
+WAVE_FILE = "pd_wave.txt"
+
+TIME = "time"
+STAGE_CURRENT = "i(vdd)"
+DRIVER_CURRENT = "i(vdrv)"
+NODES = ("v(xdut.inb)", "v(xdut.gate_n)", "v(xdut.gate_p)")
+COLUMNS = (TIME, *NODES, "v(vdd)", STAGE_CURRENT, "v(vdd_drv)", DRIVER_CURRENT)
+
+# Whole periods averaged, and as many before them to judge settling
+DEFAULT_PERIODS = 5
+
+# Largest change of a node's mean between the two windows
+SETTLING_LIMIT_V = 1e-3
+
+# Largest time step the bench may take
+MAX_STEP_S = 2e-12
+STEP_TOLERANCE = 1e-6
+
+
+def window_mean(time, values, start, stop):
+    """Trapezoid mean over [start, stop] on the record's own time points."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside],
+                              [np.interp(stop, time, values)]))
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def measure_pd(path, frequency, periods=DEFAULT_PERIODS):
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"frequency {frequency} Hz is not positive")
+    if periods < 1:
+        raise MeasureError(f"{periods} periods asked for; at least one is needed")
+
+    record = read_waveforms(path, COLUMNS)
+    time = record.columns[TIME]
+    period = 1.0 / frequency
+    stop = float(time[-1])
+    middle = stop - periods * period
+    start = stop - 2 * periods * period
+    if start < float(time[0]):
+        raise MeasureError(
+            f"{record.path}: record of {stop - float(time[0]):.6g} s is shorter than the"
+            f" {2 * periods} whole periods needed to judge settling")
+
+    # Check the step over both windows
+    steps = np.diff(time[time >= start - MAX_STEP_S])
+    largest = float(steps.max())
+    if largest > MAX_STEP_S * (1 + STEP_TOLERANCE):
+        raise MeasureError(
+            f"{record.path}: time step up to {largest:.3g} s, above the {MAX_STEP_S:.3g} s allowed")
+
+    # Judge settling on the node voltages
+    drifts = {}
+    for node in NODES:
+        values = record.columns[node]
+        drifts[node] = abs(window_mean(time, values, middle, stop) - window_mean(time, values, start, middle))
+    worst = max(drifts, key=drifts.get)
+    if drifts[worst] > SETTLING_LIMIT_V:
+        raise MeasureError(
+            f"{record.path}: mean of {worst} moved by {1e3 * drifts[worst]:.3g} mV between the last two"
+            f" windows of {periods} periods (limit {1e3 * SETTLING_LIMIT_V:g} mV); still settling")
+
+    # Deliver positive current: an ngspice source that feeds the circuit shows a negative one
+    stage = -window_mean(time, record.columns[STAGE_CURRENT], middle, stop)
+    driver = -window_mean(time, record.columns[DRIVER_CURRENT], middle, stop)
+    figures = {
+        "supply_current_ua": 1e6 * (stage + driver),
+        "stage_current_ua": 1e6 * stage,
+        "driver_current_ua": 1e6 * driver,
+        "gate_n_running_v": window_mean(time, record.columns["v(xdut.gate_n)"], middle, stop),
+        "gate_p_running_v": window_mean(time, record.columns["v(xdut.gate_p)"], middle, stop),
+        "settling_mv": 1e3 * drifts[worst],
+    }
+    print(f"measure pd: {record.path}: {periods} periods after {periods} more, largest step"
+          f" {largest:.3g} s, {worst} moved {1e3 * drifts[worst]:.3g} mV", file=sys.stderr)
+    return figures
+
+
+def wave_path(given):
+    if given is not None:
+        return Path(given)
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) / WAVE_FILE if folder else Path(WAVE_FILE)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python3 -m photank.powerdown",
+        description="Print the power-down supply current with the drive on, from the pd bench's waveforms.")
+    parser.add_argument("--file", help=f"waveform file (default $SIGNOFF_DIR/{WAVE_FILE})")
+    parser.add_argument("--frequency", type=float, default=2.4e9, help="drive frequency in Hz")
+    parser.add_argument("--periods", type=int, default=DEFAULT_PERIODS,
+                        help="whole periods averaged, after as many more that judge settling")
+    arguments = parser.parse_args(argv)
+
+    try:
+        figures = measure_pd(wave_path(arguments.file), arguments.frequency, arguments.periods)
+    except MeasureError as error:
+        print(f"measure pd: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure pd: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
