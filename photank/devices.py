@@ -166,6 +166,9 @@ def characterise(process, vdd, temp):
             )
         except FileNotFoundError:
             raise RuntimeError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"ngspice on the unit-device deck point.cir for {process} {vdd:g} V {temp:g} C "
+                               f"did not finish within its {RUN_TIMEOUT_S:g} s time-out") from None
         output = result.stdout + result.stderr
         if result.returncode != 0:
             tail = "\n".join(output.splitlines()[-20:])

@@ -2,35 +2,82 @@
 
 from __future__ import annotations
 
+import math
+from dataclasses import dataclass
+
 from photank.pa.sizing import Sizing, mim_capacitance, rppd_resistance
 from photank.spec import PaSpec
 
 
+class ReportError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Target:
+    name: str
+    model_key: str | None
+    spec_field: str
+    sense: str
+    unit: str
+
+
+TARGETS = (
+    Target("output power", "pout_dbm", "target_pout_dbm", "min", "dBm"),
+    Target("drain efficiency", "drain_efficiency_pct", "target_drain_efficiency", "min", "%"),
+    Target("overall efficiency", "overall_efficiency_pct", "target_overall_efficiency", "min", "%"),
+    Target("HD3", "hd3_dbc", "target_hd3_dbc", "max", "dBc"),
+    Target("power-down current", None, "target_powerdown_ua", "max", "uA"),
+    Target("area", None, "target_area_mm2", "max", "mm^2"),
+)
+
+
+def model_figure(sizing: Sizing, key: str, name: str) -> float:
+    """Return one figure of the model, refusing one that is missing or not a finite number."""
+    if key not in sizing.predicted:
+        raise ReportError(f"the sizing's model gives no {name} figure ({key})")
+    value = sizing.predicted[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError(f"the sizing's model gives {name} ({key}) as {value!r}, not a finite number")
+    return float(value)
+
+
+def bound(target: Target, spec: PaSpec) -> str:
+    limit = getattr(spec, target.spec_field)
+    return f"{'at least' if target.sense == 'min' else 'at most'} {limit:g} {target.unit}"
+
+
 def target_misses(sizing: Sizing, spec: PaSpec) -> list[str]:
-    predicted = sizing.predicted
-    rows = [
-        ("output power", predicted["pout_dbm"], spec.target_pout_dbm, "min", "dBm"),
-        ("drain efficiency", predicted["drain_efficiency_pct"], spec.target_drain_efficiency, "min", "%"),
-        ("overall efficiency", predicted["overall_efficiency_pct"], spec.target_overall_efficiency, "min", "%"),
-        ("HD3", predicted["hd3_dbc"], spec.target_hd3_dbc, "max", "dBc"),
-    ]
     misses = []
-    for name, value, target, sense, unit in rows:
-        if (sense == "min" and value < target) or (sense == "max" and value > target):
-            misses.append(f"{name}: {value:.2f} {unit} against a target of {target:g} {unit}")
+    for target in TARGETS:
+        if target.model_key is None:
+            continue
+        value = model_figure(sizing, target.model_key, target.name)
+        limit = getattr(spec, target.spec_field)
+        if (target.sense == "min" and value < limit) or (target.sense == "max" and value > limit):
+            misses.append(f"{target.name}: {value:.2f} {target.unit} against a target of {limit:g} {target.unit}")
     return misses
+
+
+def unmodelled_targets(spec: PaSpec) -> list[str]:
+    return [f"{target.name}: {bound(target, spec)}" for target in TARGETS if target.model_key is None]
 
 
 def sizing_report(sizing: Sizing, spec: PaSpec) -> str:
     point = sizing.design_point
     net = sizing.network
-    predicted = sizing.predicted
     lines = [
         f"# Sizing report for {sizing.cell}",
         "",
         f"Written by `photank size pa --spec {spec.path}`. The design point is {point['process']}, "
         f"{point['vdd_v']:g} V, {point['temp_c']:g} C. The figures below come from the equation core, "
-        "not from a simulation.",
+        "not from a simulation. The model takes the switch gates as full-swing; the benches drive the input "
+        f"with {spec.drive_amplitude:g} V amplitude.",
+        "",
+        f"The grid ({', '.join(spec.processes)}; {', '.join(f'{vdd:g}' for vdd in spec.supplies)} V; "
+        f"{', '.join(f'{temp:g}' for temp in spec.temperatures)} C) and the supply candidates "
+        f"({', '.join(f'{vdd:g}' for vdd in spec.supply_candidates)} V at each grid process and temperature) "
+        "were checked against the device table when the specification was loaded.",
         "",
         "## Network",
         "",
@@ -48,18 +95,24 @@ def sizing_report(sizing: Sizing, spec: PaSpec) -> str:
         "",
         "| Figure | Model | Target |",
         "|---|---|---|",
-        f"| Output power | {predicted['pout_dbm']:.2f} dBm | {spec.target_pout_dbm:g} dBm |",
-        f"| Drain efficiency | {predicted['drain_efficiency_pct']:.1f} % | {spec.target_drain_efficiency:g} % |",
-        f"| Overall efficiency | {predicted['overall_efficiency_pct']:.1f} % | "
-        f"{spec.target_overall_efficiency:g} % |",
-        f"| HD3 | {predicted['hd3_dbc']:.1f} dBc | {spec.target_hd3_dbc:g} dBc |",
-        f"| Predriver power | {predicted['predriver_mw']:.2f} mW | |",
-        f"| Switched charge per um of switch | {predicted['switched_charge_ff_per_um']:.2f} fF/um | |",
+    ]
+    for target in TARGETS:
+        model = "not modelled"
+        if target.model_key is not None:
+            model = f"{model_figure(sizing, target.model_key, target.name):.2f} {target.unit}"
+        lines.append(f"| {target.name[0].upper() + target.name[1:]} | {model} | {bound(target, spec)} |")
+    lines += [
+        f"| Predriver power | {model_figure(sizing, 'predriver_mw', 'predriver power'):.2f} mW | |",
+        f"| Switched charge per um of switch | "
+        f"{model_figure(sizing, 'switched_charge_ff_per_um', 'switched charge'):.2f} fF/um | |",
         "",
     ]
     misses = target_misses(sizing, spec)
     lines += ["## Targets missed", ""]
-    lines += [f"- {miss}" for miss in misses] if misses else ["The model meets every target at the design point."]
+    lines += [f"- {miss}" for miss in misses] if misses else ["The model meets every target it has a figure for."]
+    lines += ["", "## Targets not modelled", "",
+              "The equation core gives no figure for these; sign-off measures them.", ""]
+    lines += [f"- {target}" for target in unmodelled_targets(spec)]
     lines += ["", "## Devices", "", "| Device | Kind | Group | Size | Nets |", "|---|---|---|---|---|"]
     for device in sizing.devices:
         if device.kind in ("nmos", "pmos"):
