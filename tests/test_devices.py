@@ -1,12 +1,25 @@
 """Unit device table"""
 
+import math
+import os
 import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
 from photank import devices
 
 KEYS = devices.QUANTITIES
+CASES = Path(__file__).resolve().parent / "cases" / "devices"
+CAPACITANCE_DECK = "small_signal_capacitance.cir"
+CAPACITANCE_STEPS = 48
+CAPACITANCE_COLUMNS = (
+    ("sg13_lv_nmos", "cg_ff_per_um"),
+    ("sg13_lv_pmos", "cg_ff_per_um"),
+    ("sg13_lv_nmos", "cd_ff_per_um"),
+    ("sg13_lv_pmos", "cd_ff_per_um"),
+)
 
 
 def committed_lines():
@@ -172,3 +185,114 @@ def test_main_rejects_no_workers(tmp_path, capsys):
     assert devices.main(["--output", str(tmp_path / "table.csv"), "--workers", "0"]) == 1
     assert "workers" in capsys.readouterr().err
     assert not (tmp_path / "table.csv").exists()
+
+
+def run_capacitance_deck(folder, process, vdd, temp):
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
+    shutil.copy(devices.kit_spiceinit(), folder / ".spiceinit")
+    shutil.copy(CASES / CAPACITANCE_DECK, folder / CAPACITANCE_DECK)
+    point = [
+        f".lib cornerMOSlv.lib mos_{process}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g} steps={CAPACITANCE_STEPS}",
+        f".param width={devices.WIDTH_UM:g}u length={devices.LENGTH_UM:g}u fingers={devices.FINGERS}",
+    ]
+    write_lines(folder / "point.inc", point)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    print(f"devices: ngspice {CAPACITANCE_DECK} at {process} {vdd:g} V {temp:g} C, {CAPACITANCE_STEPS + 1} bias points")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", CAPACITANCE_DECK],
+            cwd=folder,
+            env=environment,
+            capture_output=True,
+            text=True,
+            timeout=devices.RUN_TIMEOUT_S,
+        )
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice did not finish {CAPACITANCE_DECK} within {devices.RUN_TIMEOUT_S} s")
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output[-2000:]
+    return output
+
+
+def capacitance_points(text, vdd, steps):
+    points = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] != ["photank", "point"]:
+            continue
+        if len(fields) != 2 + 1 + len(CAPACITANCE_COLUMNS):
+            raise ValueError(f"unreadable bias point: {line.strip()}")
+        try:
+            points.append([float(field) for field in fields[2:]])
+        except ValueError:
+            raise ValueError(f"unreadable bias point: {line.strip()}") from None
+    if len(points) != steps + 1:
+        raise ValueError(f"expected {steps + 1} bias points, found {len(points)}")
+    for index, point in enumerate(points):
+        expected = vdd * index / steps
+        if not math.isclose(point[0], expected, rel_tol=1e-5, abs_tol=1e-9):
+            raise ValueError(f"bias point {index} is at {point[0]:g} V, not {expected:g} V")
+        if not all(math.isfinite(value) and value > 0 for value in point[1:]):
+            raise ValueError(f"capacitance at {point[0]:g} V is not positive: {point[1:]}")
+    return points
+
+
+def mean_capacitance_ff_per_um(points, column, vdd):
+    # Integrate C over bias by the trapezoid rule, which gives the charge from 0 to vdd
+    charge = sum(0.5 * (low[column] + high[column]) * (high[0] - low[0]) for low, high in zip(points, points[1:]))
+    return charge / vdd / devices.WIDTH_UM * 1e15
+
+
+def test_small_signal_capacitance_matches_the_table(tmp_path):
+    process, vdd, temp = "tt", 1.2, 27.0
+    output = run_capacitance_deck(tmp_path, process, vdd, temp)
+    points = capacitance_points(output, vdd, CAPACITANCE_STEPS)
+    for column, (device, key) in enumerate(CAPACITANCE_COLUMNS, start=1):
+        other = next(name for name in devices.DEVICES if name != device)
+        figure = mean_capacitance_ff_per_um(points, column, vdd)
+        committed = devices.lookup(device, process, vdd, temp)[key]
+        swapped = devices.lookup(other, process, vdd, temp)[key]
+        print(
+            f"devices: {device} {key} small-signal {figure:.5g}, table {committed:.5g} "
+            f"({figure / committed - 1:+.2%}); {other} table {swapped:.5g}"
+        )
+        assert figure == pytest.approx(committed, rel=0.05)
+        assert figure != pytest.approx(swapped, rel=0.05)
+        assert figure != pytest.approx(2 * committed, rel=0.05)
+        assert figure != pytest.approx(0.5 * committed, rel=0.05)
+
+
+def synthetic_points(vdd=1.2, steps=4):
+    lines = ["Circuit: * small-signal gate and drain capacitance over bias"]
+    for index in range(steps + 1):
+        bias = vdd * index / steps
+        lines.append(f"photank point {bias:g} 1e-14 {1e-14 + 1e-14 * bias:g} 6e-15 5e-15")
+    return lines
+
+
+def test_capacitance_trapezoid_numbers():
+    points = capacitance_points("\n".join(synthetic_points()), 1.2, 4)
+    print(f"devices: synthetic points give {mean_capacitance_ff_per_um(points, 2, 1.2):.6f} fF/um")
+    assert mean_capacitance_ff_per_um(points, 1, 1.2) == pytest.approx(1.0)
+    assert mean_capacitance_ff_per_um(points, 2, 1.2) == pytest.approx(1.6)
+    assert mean_capacitance_ff_per_um(points, 4, 1.2) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize(
+    "garble, message",
+    [
+        (lambda lines: lines[:-1], "expected 5 bias points, found 4"),
+        (lambda lines: lines[:1], "found 0"),
+        (lambda lines: lines + [lines[-1]], "found 6"),
+        (lambda lines: lines[:2] + ["photank point 0.3 1e-14 abc 6e-15 5e-15"] + lines[3:], "unreadable"),
+        (lambda lines: lines[:2] + ["photank point 0.3 1e-14 1e-14 6e-15"] + lines[3:], "unreadable"),
+        (lambda lines: lines[:2] + ["photank point 0.3 1e-14 -1e-14 6e-15 5e-15"] + lines[3:], "not positive"),
+        (lambda lines: lines[:2] + ["photank point 0.3 1e-14 1e-14 nan 5e-15"] + lines[3:], "not positive"),
+        (lambda lines: lines[:1] + lines[2:3] + lines[1:2] + lines[3:], "bias point 0"),
+    ],
+)
+def test_garbled_capacitance_output_fails(garble, message):
+    with pytest.raises(ValueError, match=message):
+        capacitance_points("\n".join(garble(synthetic_points())), 1.2, 4)

@@ -39,6 +39,17 @@ def fundamental_load_power(values, r_load):
     return (a1**2 + b1**2) / (2.0 * r_load)
 
 
+def third_harmonic_load_power(values, r_load):
+    a3 = 2.0 / WINDOW * values["vcos3_integral"]
+    b3 = 2.0 / WINDOW * values["vsin3_integral"]
+    return (a3**2 + b3**2) / (2.0 * r_load)
+
+
+def trapezoid_harmonic_factor(order, edge):
+    x = math.pi * order * edge / PERIOD
+    return math.sin(x) / x
+
+
 def test_load_power_numbers():
     assert equations.load_power(1.2, 50.0) == pytest.approx(2 * 1.44 / (math.pi**2 * 50))
     assert equations.load_power(1.0, 2.0 / math.pi**2) == pytest.approx(1.0)
@@ -147,6 +158,7 @@ def test_harmonic_model_against_ngspice(tmp_path):
     r_presented = 25.0
     loaded_q = 1.2
     r_switch = 5.0
+    edge = 1e-12
     omega = 2 * math.pi * FREQUENCY
     x_series, c_shunt = equations.l_section(r_presented, r_load, FREQUENCY)
     x_res = loaded_q * r_presented
@@ -168,6 +180,7 @@ def test_harmonic_model_against_ngspice(tmp_path):
             "r_series": equations.inductor_resistance(net),
             "cp": net.cp,
             "r_load": r_load,
+            "edge": edge,
         },
     )
     simulated = fundamental_load_power(values, r_load)
@@ -181,6 +194,17 @@ def test_harmonic_model_against_ngspice(tmp_path):
     )
     assert abs(error_db) < 0.2
     assert abs(supply_error) < 0.02
+
+    # Keep the deck's edges short. The model scales every harmonic by one
+    # edge_factor, so its hd3 is that of a sharp square wave.
+    edge_db = 20 * math.log10(trapezoid_harmonic_factor(3, edge) / trapezoid_harmonic_factor(1, edge))
+    hd3_simulated = 10 * math.log10(third_harmonic_load_power(values, r_load) / simulated)
+    print(
+        f"equations: L-section hd3 ngspice {hd3_simulated:.3f} dBc, model {model['hd3_dbc']:.3f} dBc "
+        f"({model['hd3_dbc'] - hd3_simulated:+.3f} dB); {edge * 1e12:g} ps edges move hd3 by {edge_db:+.4f} dB"
+    )
+    assert abs(edge_db) < 0.01
+    assert abs(model["hd3_dbc"] - hd3_simulated) < 0.5
 
 
 @pytest.mark.parametrize(
