@@ -163,7 +163,26 @@ def load_sizing(path):
             if finger < PCELL_FINGER_LIMIT and not on_grid:
                 fail(f"{device['name']}: finger width {finger:.4f} um is under {PCELL_FINGER_LIMIT} um "
                      f"and off the 10 nm grid")
+    check_switch_gates(path, devices)
     return ports, devices
+
+
+def check_switch_gates(path, devices):
+    # Check that each switch on drain that the power-down nets do not hold off has the gate net of
+    # its kind, which the predriver drives and which the labels and wire figures name
+    gate_nets = {"pmos": "gate_p", "nmos": "gate_n"}
+    for device in devices.values():
+        pins = device["pins"]
+        kind = device["kind"]
+        if device["group"] != "output" or kind not in gate_nets or "drain" not in (pins.get("d"), pins.get("s")):
+            continue
+        gate = pins.get("g")
+        if gate is None:
+            fail(f"{path}: device {device['name']} has no gate pin g")
+        held_off = (kind == "pmos" and gate == POWERDOWN_BAR) or (kind == "nmos" and gate == POWERDOWN_NET)
+        if not held_off and gate != gate_nets[kind]:
+            fail(f"{path}: device {device['name']}, the {kind} switch on drain, has its gate pin g on {gate}; "
+                 f"it must be on {gate_nets[kind]}")
 
 
 class Canvas:

@@ -1,0 +1,301 @@
+"""Current density check tests"""
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from photank.pa import current_density
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "pa_vmcd.py"
+SPEC = ROOT / "specs" / "pa_2g4.toml"
+CS_VIAS = "via3 drain->cs"
+STRAP = "topmetal1 drain->cs strap"
+LINE = re.compile(r"^(?P<name>[^:]+): (?P<text>.*): (?P<verdict>ok|short)$")
+
+# Edits a copy of the GDS inside KLayout: keeps `keep` of the Via3 under the Cs TopVia1 array,
+# narrows the Cs TopMetal1 strap to a neck of `neck` um between the plate and that array, cuts a
+# notch `depth` um deep into the top edge of the Metal2 box under the vdd pin, or drops every TopVia1.
+EDIT = """
+import klayout.db as db
+layout = db.Layout(True)
+layout.read(source)
+top = layout.top_cells()[0]
+via3 = top.shapes(layout.layer(49, 0))
+topvia1 = top.shapes(layout.layer(125, 0))
+topmetal1 = top.shapes(layout.layer(126, 0))
+array = db.Box()
+for shape in topvia1.each():
+    array += shape.bbox()
+if mode == "via3":
+    stack = array.enlarged(1000, 1000)
+    found = [shape for shape in via3.each() if stack.contains(shape.bbox().center())]
+    print(f"edit: {len(found)} Via3 under the TopVia1 array, keeping {keep}")
+    for shape in found[int(keep):]:
+        via3.erase(shape)
+elif mode == "neck":
+    strap = [shape for shape in topmetal1.each() if shape.bbox().overlaps(array)][0]
+    box = strap.bbox()
+    plates = []
+    for instance in top.each_inst():
+        if instance.cell.name.split("$")[0] == "cmim":
+            region = db.Region(instance.cell.begin_shapes_rec(layout.layer(126, 0))).transformed(instance.cplx_trans)
+            if region.bbox().overlaps(box):
+                plates.append(region.bbox())
+    plate_top = max(plate.top for plate in plates)
+    middle = (plate_top + array.bottom) // 2
+    low, high = middle - 250, middle + 250
+    width = int(round(float(neck) / layout.dbu))
+    centre = box.center().x
+    print(f"edit: strap {box}, plate top {plate_top}, array bottom {array.bottom}, neck {width} dbu")
+    topmetal1.erase(strap)
+    topmetal1.insert(db.Box(box.left, box.bottom, box.right, low))
+    topmetal1.insert(db.Box(box.left, high, box.right, box.top))
+    topmetal1.insert(db.Box(centre - width // 2, low, centre + width // 2, high))
+elif mode == "notch":
+    metal2 = top.shapes(layout.layer(10, 0))
+    pin = [shape.bbox() for shape in top.shapes(layout.layer(10, 2)).each() if shape.is_box()]
+    texts = [shape.text for shape in top.shapes(layout.layer(10, 2)).each() if shape.is_text()]
+    pin = [box for box in pin if any(text.string == "vdd" and box.contains(text.trans.disp) for text in texts)][0]
+    bus = max((shape for shape in metal2.each() if shape.bbox().contains(pin.center())), key=lambda shape: shape.bbox().width())
+    box = bus.bbox()
+    notch = db.Box(box.center().x - 100, box.top - int(round(float(depth) / layout.dbu)), box.center().x + 100, box.top)
+    print(f"edit: vdd bus {box}, notch {notch}")
+    metal2.erase(bus)
+    metal2.insert(db.Region(box) - db.Region(notch))
+elif mode == "no_topvia1":
+    print(f"edit: dropping {topvia1.size()} TopVia1")
+    topvia1.clear()
+layout.write(target)
+"""
+
+
+def kit_environment():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    return dict(os.environ, KLAYOUT_PATH=str(kit), PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
+
+
+def klayout():
+    path = shutil.which("klayout")
+    assert path, "klayout is not on PATH"
+    return path
+
+
+def check(gds):
+    print(f"running the current density check on {gds}")
+    result = subprocess.run([sys.executable, "-m", "photank.pa.current_density", str(gds)],
+                            capture_output=True, text=True, timeout=600)
+    print(result.stdout)
+    print(result.stderr)
+    items = {}
+    for line in result.stdout.splitlines():
+        match = LINE.match(line)
+        if match:
+            items[match["name"]] = (match["text"], match["verdict"])
+    margins = [line for line in result.stdout.splitlines() if line.startswith("current_density_margin = ")]
+    return result, items, margins
+
+
+def edit(folder, source, name, **settings):
+    script = folder / "edit.py"
+    script.write_text(EDIT)
+    target = folder / name
+    command = [klayout(), "-zz", "-r", str(script), "-rd", f"source={source}", "-rd", f"target={target}"]
+    for key, value in settings.items():
+        command += ["-rd", f"{key}={value}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    return target
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("current_density")
+    print(f"running photank size pa on {SPEC.name} in {folder}")
+    command = [sys.executable, "-m", "photank.cli", "size", "pa", "--spec", str(SPEC), "--out", str(folder)]
+    sized = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+    assert sized.returncode == 0, sized.stderr
+    gds = folder / "pa_vmcd.gds"
+    print(f"running {SCRIPT.name}")
+    laid = subprocess.run([klayout(), "-zz", "-r", str(SCRIPT), "-rd", f"sizing={folder / 'sizing.json'}",
+                           "-rd", f"output={gds}"], env=kit_environment(), capture_output=True, text=True, timeout=600)
+    print(laid.stdout)
+    assert laid.returncode == 0, laid.stderr
+    figures = dict(line.split(": ", 1)[1].split(" = ") for line in laid.stdout.splitlines() if " = " in line)
+    result, items, margins = check(gds)
+    return {"folder": folder, "gds": gds, "sizing": json.loads((folder / "sizing.json").read_text()),
+            "figures": figures, "result": result, "items": items, "margins": margins}
+
+
+def count(text):
+    return int(text.split(" ", 1)[0])
+
+
+@pytest.mark.xfail(strict=True, reason="the MP strips leave the active area on 0.23 um of Metal2 (0.60 mA) and the "
+                   "MN strips on 2 x 0.26 um of Metal2 and Metal3 (1.20 mA), short of their peak shares of 0.67 mA "
+                   "and 1.25 mA; current_density_margin = 0.900")
+def test_real_layout_meets_the_limits(drawn):
+    assert drawn["result"].returncode == 0
+
+
+def test_real_layout_reports_every_item(drawn):
+    assert drawn["result"].returncode in (0, 1), drawn["result"].stderr
+    names = set(drawn["items"])
+    for switch, nets in (("MP", ("vdd", "drain")), ("MN", ("drain", "foot")), ("MF", ("foot", "vss"))):
+        for net in nets:
+            for level in ("cont", "via1"):
+                assert f"{level} {switch} {net} strips" in names
+            assert any(name.endswith(f" {switch} {net} strips") and name.startswith("metal") for name in names)
+    for net in ("vdd", "drain", "foot", "vss"):
+        assert any(name.endswith(f" {net} bus") and name.startswith("metal") for name in names), f"no {net} bus"
+
+    # The MP strips run into the vdd bus on Metal2 alone, so its Metal3 hangs on the Via2 between
+    assert "via2 vdd bus" in names
+    for name in (CS_VIAS, "via4 drain->cs", "topvia1 drain->cs", STRAP):
+        assert name in names
+    assert len(drawn["margins"]) == 1
+    print(f"measured {drawn['margins'][0]}")
+    margin, named = re.match(r"current_density_margin = (\S+) \((.+)\)$", drawn["margins"][0]).groups()
+    assert float(margin) > 0
+    assert named in names
+    assert (drawn["items"][named][1] == "short") == (float(margin) < 1)
+
+
+def test_via_need_matches_hand_calculation(drawn):
+    # 20 mA through Via3 at 0.4 mA a via needs 50 vias
+    text, _ = drawn["items"][CS_VIAS]
+    need = math.ceil(20.0 / 0.4)
+    print(f"{CS_VIAS}: {text}; 20 mA / 0.4 mA = {need} vias")
+    assert need == 50
+    assert f"need {need} at 20.00 mA" in text
+
+    # An inner strip of MP carries two of its fingers' shares of 20 mA
+    fingers = [device["ng"] for device in drawn["sizing"]["devices"] if device["name"] == "MP"][0]
+    share = 20.0 * 2 / fingers
+    text, _ = drawn["items"]["via1 MP vdd strips"]
+    print(f"via1 MP vdd strips: {text}; {fingers} fingers, {share:.3f} mA a strip")
+    assert f"at {share:.2f} mA" in text
+    assert f"need {math.ceil(share / 0.4)} " in text
+
+    # The bus is bus_width_um wide on Metal2 and on Metal3, at 2 mA/um on each
+    width = float(drawn["figures"]["bus_width_um"])
+    text, _ = drawn["items"]["metal2+metal3 vdd bus"]
+    print(f"metal2+metal3 vdd bus: {text}; layout bus_width_um = {width}")
+    assert text.startswith(f"{2 * width:.3f} um carries {2 * 2.0 * width:.2f} mA")
+
+
+@pytest.mark.parametrize("keep", [49, 50, 51])
+def test_cs_vias_just_past_the_need(drawn, tmp_path, keep):
+    assert count(drawn["items"][CS_VIAS][0]) > 51
+    gds = edit(tmp_path, drawn["gds"], "cut.gds", mode="via3", keep=keep)
+    result, items, _ = check(gds)
+    text, verdict = items[CS_VIAS]
+    assert count(text) == keep
+    if keep < 50:
+        assert verdict == "short"
+        assert result.returncode == 1
+        assert CS_VIAS in result.stderr
+    else:
+        assert verdict == "ok"
+        assert result.returncode in (0, 1)
+        assert CS_VIAS not in result.stderr
+
+
+@pytest.mark.parametrize("neck, verdict", [(1.33, "short"), (1.34, "ok")])
+def test_cs_strap_just_past_the_need(drawn, tmp_path, neck, verdict):
+    # 20 mA in TopMetal1 at 15 mA/um needs 1.333 um
+    gds = edit(tmp_path, drawn["gds"], "neck.gds", mode="neck", neck=neck)
+    result, items, _ = check(gds)
+    text, found = items[STRAP]
+    print(f"{STRAP}: {text}")
+    assert text.startswith(f"{neck:.3f} um carries {15.0 * neck:.2f} mA")
+    assert found == verdict
+    if verdict == "short":
+        assert result.returncode == 1
+        assert STRAP in result.stderr
+    else:
+        assert result.returncode in (0, 1)
+        assert STRAP not in result.stderr
+
+
+def test_vdd_bus_just_past_the_need(drawn, tmp_path):
+    # The real bus carries 2 x 5 um at 2 mA/um, exactly 20 mA; a 5 nm notch leaves it short
+    name = "metal2+metal3 vdd bus"
+    text, verdict = drawn["items"][name]
+    assert text.startswith("10.000 um carries 20.00 mA") and verdict == "ok"
+    gds = edit(tmp_path, drawn["gds"], "notch.gds", mode="notch", depth=0.005)
+    result, items, _ = check(gds)
+    text, verdict = items[name]
+    print(f"{name}: {text}")
+    assert text.startswith("9.995 um carries 19.99 mA")
+    assert verdict == "short"
+    assert result.returncode == 1
+    assert name in result.stderr
+
+
+def test_cs_without_topvia1_fails(drawn, tmp_path):
+    gds = edit(tmp_path, drawn["gds"], "open.gds", mode="no_topvia1")
+    result, items, margins = check(gds)
+    assert result.returncode == 2
+    assert "cap_cmim plates on drain" in result.stderr
+    assert not margins
+
+
+def test_missing_gds_fails(tmp_path):
+    result, _, margins = check(tmp_path / "absent.gds")
+    assert result.returncode == 2
+    assert "no such GDS file" in result.stderr
+    assert not margins
+
+
+def test_garbled_gds_fails(drawn, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(drawn["gds"].read_bytes()[:100000])
+    result, _, margins = check(garbled)
+    assert result.returncode == 2
+    assert "cannot read" in result.stderr
+    assert not margins
+
+
+def test_least_margin_in_both_orders(capsys):
+    wide = current_density.via_item("via3 wide", "via3", 100, 20.0)
+    narrow = current_density.via_item("via4 narrow", "via4", 60, 20.0)
+    print(f"margins {wide.margin:.3f} and {narrow.margin:.3f}")
+    for items in ([wide, narrow], [narrow, wide]):
+        assert current_density.least(items) is narrow
+        short = current_density.report(items)
+        assert short == []
+        assert capsys.readouterr().out.splitlines()[-1] == "current_density_margin = 1.200 (via4 narrow)"
+
+
+def test_item_just_past_its_limit():
+    below = current_density.via_item("via3 below", "via3", 49, 20.0)
+    at = current_density.via_item("via3 at", "via3", 50, 20.0)
+    print(below.line())
+    print(at.line())
+    assert below.short and not at.short
+    assert below.line() == "via3 below: 49 vias, need 50 at 20.00 mA: short"
+    assert current_density.report([at, below]) == [below]
+
+
+@pytest.mark.parametrize("layer, width, capacity", [
+    ("metal1", 0.16, 0.36), ("metal1", 0.36, 0.36), ("metal1", 0.40, 0.40),
+    ("metal2", 0.20, 0.6), ("metal2", 0.30, 0.6), ("metal2", 0.31, 0.62), ("metal5", 5.0, 10.0),
+    ("topmetal1", 1.0, 15.0),
+])
+def test_line_capacity_follows_the_table(layer, width, capacity):
+    assert current_density.line_capacity(layer, width) == pytest.approx(capacity)
+
+
+def test_no_items_fails():
+    with pytest.raises(current_density.CheckError):
+        current_density.least([])
