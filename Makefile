@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(BIN):$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all pa ci venv test devices size-pa layout-pa signoff-pa extract-pa clean
+.PHONY: all pa ci venv test devices size-pa layout-pa current-density-pa signoff-pa extract-pa clean
 
 all: pa
 
@@ -31,6 +31,10 @@ build/pa/pa_vmcd.gds: build/pa/sizing.json layout/pa_vmcd.py | venv
 	$(BIN)/photank layout pa
 
 layout-pa: build/pa/pa_vmcd.gds
+
+# The project's own check; signoff judges no current density
+current-density-pa: build/pa/pa_vmcd.gds
+	$(BIN)/python -m photank.pa.current_density build/pa/pa_vmcd.gds
 
 # Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN lists pending rows
 signoff-pa: build/pa/pa_vmcd.gds

@@ -24,14 +24,16 @@ let stage_current_ua = -i(vdd) * 1e6
 let driver_current_ua = -i(vdrv) * 1e6
 let gate_n_v = v(xdut.gate_n)
 let gate_p_v = v(xdut.gate_p)
+let drain_v = v(xdut.drain)
 echo "supply_current_ua = $&supply_current_ua"
 echo "stage_current_ua = $&stage_current_ua"
 echo "driver_current_ua = $&driver_current_ua"
 echo "gate_n_v = $&gate_n_v"
 echo "gate_p_v = $&gate_p_v"
+echo "drain_v = $&drain_v"
 
 * pd high, oscillator running, from the same operating point
-* The input node settles in a few times CC (RF + RC), about 2.6 ns; photank.powerdown
+* The input node settles in a few times CC (RF + RC), about 2.6 ns; the measurement
 * refuses the record unless its node voltages agree over the last two windows.
 tran 2p 16n 0 2p
 set wr_singlescale

@@ -290,16 +290,18 @@ def measure_rf(path, frequency, load_ohm, periods=DEFAULT_PERIODS):
     return figures
 
 
-def wave_path(given):
+def wave_path(given, name=WAVE_FILE):
     if given is not None:
         return Path(given)
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
-        return Path(folder) / WAVE_FILE
-    return Path(WAVE_FILE)
+        return Path(folder) / name
+    return Path(name)
 
 
 def main(argv=None) -> int:
+    from photank import powerdown
+
     parser = argparse.ArgumentParser(
         prog="python3 -m photank.measure",
         description="Print figures measured from a bench's waveform file.")
@@ -311,13 +313,23 @@ def main(argv=None) -> int:
     rf.add_argument("--load-ohm", type=float, default=50.0, help="load resistance in ohm")
     rf.add_argument("--periods", type=int, default=DEFAULT_PERIODS,
                     help="whole periods at the end of the record to measure")
+    pd = commands.add_parser(
+        "pd", help=f"power-down current with the drive on, from the pd bench's {powerdown.WAVE_FILE}")
+    pd.add_argument("--file", help=f"waveform file (default $SIGNOFF_DIR/{powerdown.WAVE_FILE})")
+    pd.add_argument("--frequency", type=float, default=2.4e9, help="drive frequency in Hz")
+    pd.add_argument("--periods", type=int, default=powerdown.DEFAULT_PERIODS,
+                    help="whole periods averaged, after as many more that judge settling")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = measure_rf(wave_path(arguments.file), arguments.frequency, arguments.load_ohm,
-                             arguments.periods)
+        if arguments.command == "rf":
+            figures = measure_rf(wave_path(arguments.file), arguments.frequency, arguments.load_ohm,
+                                 arguments.periods)
+        else:
+            figures = powerdown.measure_pd(wave_path(arguments.file, powerdown.WAVE_FILE), arguments.frequency,
+                                           arguments.periods)
     except MeasureError as error:
-        print(f"measure rf: {error}", file=sys.stderr)
+        print(f"measure {arguments.command}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():

@@ -1,10 +1,7 @@
 """Power-down current with the drive on"""
 
-import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -84,42 +81,9 @@ def measure_pd(path, frequency, periods=DEFAULT_PERIODS):
         "gate_p_running_v": window_mean(time, record.columns["v(xdut.gate_p)"], middle, stop),
         "settling_mv": 1e3 * drifts[worst],
     }
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasureError(f"{record.path}: figures not finite: {', '.join(bad)}")
     print(f"measure pd: {record.path}: {periods} periods after {periods} more, largest step"
           f" {largest:.3g} s, {worst} moved {1e3 * drifts[worst]:.3g} mV", file=sys.stderr)
     return figures
-
-
-def wave_path(given):
-    if given is not None:
-        return Path(given)
-    folder = os.environ.get("SIGNOFF_DIR")
-    return Path(folder) / WAVE_FILE if folder else Path(WAVE_FILE)
-
-
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python3 -m photank.powerdown",
-        description="Print the power-down supply current with the drive on, from the pd bench's waveforms.")
-    parser.add_argument("--file", help=f"waveform file (default $SIGNOFF_DIR/{WAVE_FILE})")
-    parser.add_argument("--frequency", type=float, default=2.4e9, help="drive frequency in Hz")
-    parser.add_argument("--periods", type=int, default=DEFAULT_PERIODS,
-                        help="whole periods averaged, after as many more that judge settling")
-    arguments = parser.parse_args(argv)
-
-    try:
-        figures = measure_pd(wave_path(arguments.file), arguments.frequency, arguments.periods)
-    except MeasureError as error:
-        print(f"measure pd: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"measure pd: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from photank import powerdown
+from photank import measure, powerdown
 
 FREQUENCY = 2.4e9
 PERIOD = 1.0 / FREQUENCY
@@ -37,7 +37,7 @@ def write_wave(path, time, nodes=None, stage=None, driver=None, drop=None):
 
 
 def measured(capsys, path):
-    code = powerdown.main(["--file", str(path)])
+    code = measure.main(["pd", "--file", str(path)])
     captured = capsys.readouterr()
     print(captured.out + captured.err)
     assert code == 0, captured.err
@@ -45,7 +45,7 @@ def measured(capsys, path):
 
 
 def refused(capsys, path, *words):
-    code = powerdown.main(["--file", str(path)])
+    code = measure.main(["pd", "--file", str(path)])
     captured = capsys.readouterr()
     print(captured.err)
     assert code != 0

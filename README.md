@@ -27,6 +27,8 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | `photank size pa --spec specs/pa_2g4.toml` | `build/pa/sizing.json`, `build/pa/pa_vmcd.spice`, `build/pa/offchip.spice`, `build/pa/sizing_report.md` |
 | `photank layout pa` | `build/pa/pa_vmcd.gds`, drawn by `layout/pa_vmcd.py` in KLayout |
 | `python3 -m photank.measure rf` | the rf figures, from the waveforms that `benches/pa_rf.sp` writes |
+| `python3 -m photank.measure pd` | the power-down current with the drive on, from the waveforms that `benches/pa_pd.sp` writes |
+| `make current-density-pa` | the current-density figures of the drawn high-current path, from `build/pa/pa_vmcd.gds` |
 | `signoff run signoff/pa.toml` | the sign-off report in `build/signoff/pa/` |
 | `signoff extract signoff/pa.toml` | `build/extracted/pa_vmcd.spice` |
 
