@@ -19,26 +19,15 @@ set num_threads=1
 
 * pd high, oscillator at rest
 op
-let supply_current_ua = -(i(vdd) + i(vdrv)) * 1e6
-let stage_current_ua = -i(vdd) * 1e6
-let driver_current_ua = -i(vdrv) * 1e6
-let gate_n_v = v(xdut.gate_n)
-let gate_p_v = v(xdut.gate_p)
-let drain_v = v(xdut.drain)
-echo "supply_current_ua = $&supply_current_ua"
-echo "stage_current_ua = $&stage_current_ua"
-echo "driver_current_ua = $&driver_current_ua"
-echo "gate_n_v = $&gate_n_v"
-echo "gate_p_v = $&gate_p_v"
-echo "drain_v = $&drain_v"
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata pd_op.txt i(vdd) i(vdrv) v(xdut.gate_n) v(xdut.gate_p) v(xdut.drain)
 
 * pd high, oscillator running, from the same operating point
 * The input node settles in a few times CC (RF + RC), about 2.6 ns; the measurement
 * refuses the record unless its node voltages agree over the last two windows.
 tran 2p 16n 0 2p
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
 wrdata pd_wave.txt v(xdut.inb) v(xdut.gate_n) v(xdut.gate_p) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
 .endc
 .end

@@ -290,13 +290,13 @@ def measure_rf(path, frequency, load_ohm, periods=DEFAULT_PERIODS):
     return figures
 
 
-def wave_path(given, name=WAVE_FILE):
+def wave_path(given):
     if given is not None:
         return Path(given)
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
-        return Path(folder) / name
-    return Path(name)
+        return Path(folder) / WAVE_FILE
+    return Path(WAVE_FILE)
 
 
 def main(argv=None) -> int:
@@ -314,8 +314,9 @@ def main(argv=None) -> int:
     rf.add_argument("--periods", type=int, default=DEFAULT_PERIODS,
                     help="whole periods at the end of the record to measure")
     pd = commands.add_parser(
-        "pd", help=f"power-down current with the drive on, from the pd bench's {powerdown.WAVE_FILE}")
-    pd.add_argument("--file", help=f"waveform file (default $SIGNOFF_DIR/{powerdown.WAVE_FILE})")
+        "pd", help=f"power-down current at the operating point and with the drive on, from the pd bench's"
+                   f" {powerdown.OPERATING_POINT_FILE} and {powerdown.WAVE_FILE}")
+    pd.add_argument("--folder", help="folder of the pd bench's files (default $SIGNOFF_DIR, else the current one)")
     pd.add_argument("--frequency", type=float, default=2.4e9, help="drive frequency in Hz")
     pd.add_argument("--periods", type=int, default=powerdown.DEFAULT_PERIODS,
                     help="whole periods averaged, after as many more that judge settling")
@@ -323,16 +324,16 @@ def main(argv=None) -> int:
 
     try:
         if arguments.command == "rf":
-            figures = measure_rf(wave_path(arguments.file), arguments.frequency, arguments.load_ohm,
-                                 arguments.periods)
+            figures = list(measure_rf(wave_path(arguments.file), arguments.frequency, arguments.load_ohm,
+                                      arguments.periods).items())
         else:
-            figures = powerdown.measure_pd(wave_path(arguments.file, powerdown.WAVE_FILE), arguments.frequency,
-                                           arguments.periods)
+            folder = arguments.folder or os.environ.get("SIGNOFF_DIR") or "."
+            figures = powerdown.measure_pd(folder, arguments.frequency, arguments.periods)
     except MeasureError as error:
         print(f"measure {arguments.command}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
+    for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -2,18 +2,21 @@
 
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from photank.measure import MeasureError, read_waveforms
 
 WAVE_FILE = "pd_wave.txt"
+OPERATING_POINT_FILE = "pd_op.txt"
 
 TIME = "time"
 STAGE_CURRENT = "i(vdd)"
 DRIVER_CURRENT = "i(vdrv)"
 NODES = ("v(xdut.inb)", "v(xdut.gate_n)", "v(xdut.gate_p)")
 COLUMNS = (TIME, *NODES, "v(vdd)", STAGE_CURRENT, "v(vdd_drv)", DRIVER_CURRENT)
+OPERATING_POINT = (STAGE_CURRENT, DRIVER_CURRENT, "v(xdut.gate_n)", "v(xdut.gate_p)", "v(xdut.drain)")
 
 # Whole periods averaged, and as many before them to judge settling
 DEFAULT_PERIODS = 5
@@ -35,7 +38,60 @@ def window_mean(time, values, start, stop):
     return float(np.trapezoid(samples, points) / (stop - start))
 
 
-def measure_pd(path, frequency, periods=DEFAULT_PERIODS):
+def read_operating_point(path):
+    """Read the one row that ngspice's wrdata writes after an operating point."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: {len(lines)} lines, a header and one row needed")
+
+    header, row = [name.lower() for name in lines[0]], lines[1]
+    if len(row) != len(header):
+        raise MeasureError(f"{path}: line 2: {len(row)} values where the header names {len(header)}")
+    missing = [name for name in OPERATING_POINT if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: line 1: header lacks {', '.join(missing)}")
+    values = {}
+    for name in OPERATING_POINT:
+        text = row[header.index(name)]
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: line 2: '{text}' is not a number") from None
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{path}: line 2: {name} is not finite")
+    return values
+
+
+def operating_point_figures(path):
+    values = read_operating_point(path)
+
+    # Deliver positive current: an ngspice source that feeds the circuit shows a negative one
+    stage = -values[STAGE_CURRENT]
+    driver = -values[DRIVER_CURRENT]
+    return [
+        ("supply_current_ua", 1e6 * (stage + driver)),
+        ("stage_current_ua", 1e6 * stage),
+        ("driver_current_ua", 1e6 * driver),
+        ("gate_n_v", values["v(xdut.gate_n)"]),
+        ("gate_p_v", values["v(xdut.gate_p)"]),
+        ("drain_v", values["v(xdut.drain)"]),
+    ]
+
+
+def measure_pd(folder, frequency, periods=DEFAULT_PERIODS):
+    """Figures of the operating point with pd high, then of the settled drive-on window."""
+    folder = Path(folder)
+    return operating_point_figures(folder / OPERATING_POINT_FILE) + running_figures(
+        folder / WAVE_FILE, frequency, periods)
+
+
+def running_figures(path, frequency, periods=DEFAULT_PERIODS):
     if not (math.isfinite(frequency) and frequency > 0):
         raise MeasureError(f"frequency {frequency} Hz is not positive")
     if periods < 1:
@@ -70,18 +126,17 @@ def measure_pd(path, frequency, periods=DEFAULT_PERIODS):
             f"{record.path}: mean of {worst} moved by {1e3 * drifts[worst]:.3g} mV between the last two"
             f" windows of {periods} periods (limit {1e3 * SETTLING_LIMIT_V:g} mV); still settling")
 
-    # Deliver positive current: an ngspice source that feeds the circuit shows a negative one
     stage = -window_mean(time, record.columns[STAGE_CURRENT], middle, stop)
     driver = -window_mean(time, record.columns[DRIVER_CURRENT], middle, stop)
-    figures = {
-        "supply_current_ua": 1e6 * (stage + driver),
-        "stage_current_ua": 1e6 * stage,
-        "driver_current_ua": 1e6 * driver,
-        "gate_n_running_v": window_mean(time, record.columns["v(xdut.gate_n)"], middle, stop),
-        "gate_p_running_v": window_mean(time, record.columns["v(xdut.gate_p)"], middle, stop),
-        "settling_mv": 1e3 * drifts[worst],
-    }
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    figures = [
+        ("supply_current_ua", 1e6 * (stage + driver)),
+        ("stage_running_ua", 1e6 * stage),
+        ("driver_running_ua", 1e6 * driver),
+        ("gate_n_running_v", window_mean(time, record.columns["v(xdut.gate_n)"], middle, stop)),
+        ("gate_p_running_v", window_mean(time, record.columns["v(xdut.gate_p)"], middle, stop)),
+        ("settling_mv", 1e3 * drifts[worst]),
+    ]
+    bad = [name for name, value in figures if not math.isfinite(value)]
     if bad:
         raise MeasureError(f"{record.path}: figures not finite: {', '.join(bad)}")
     print(f"measure pd: {record.path}: {periods} periods after {periods} more, largest step"

@@ -36,16 +36,49 @@ def write_wave(path, time, nodes=None, stage=None, driver=None, drop=None):
     return path
 
 
+OP_STAGE_UA = 0.2
+OP_DRIVER_UA = 0.4
+OP_COLUMNS = ("v(xdut.drain)", "i(vdd)", "i(vdrv)", "v(xdut.gate_n)", "v(xdut.gate_p)")
+
+
+def write_operating_point(folder, values=None, drop=None, rows=1):
+    values = {"v(xdut.drain)": 1.32, "i(vdd)": -OP_STAGE_UA * 1e-6, "i(vdrv)": -OP_DRIVER_UA * 1e-6,
+              "v(xdut.gate_n)": 1e-5, "v(xdut.gate_p)": 1.32, **(values or {})}
+    names = ["v(vdd)"] + [name for name in OP_COLUMNS if name != drop]
+
+    # Write as ngspice's wrdata does after an operating point, with the first vector as its scale
+    lines = [" " + "".join(f"{name:<20}" for name in names)]
+    row = [1.32] + [values[name] for name in names[1:]]
+    lines += [" " + "".join(f"{value: .12e} " if isinstance(value, float) else f"{value} " for value in row)] * rows
+    path = folder / "pd_op.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_folder(path):
+    folder = path.parent
+    if not (folder / "pd_op.txt").exists():
+        write_operating_point(folder)
+    return folder
+
+
+def printed_pairs(text):
+    return [(line.split(" = ")[0], float(line.split(" = ")[1])) for line in text.splitlines()]
+
+
 def measured(capsys, path):
-    code = measure.main(["pd", "--file", str(path)])
+    code = measure.main(["pd", "--folder", str(run_folder(path))])
     captured = capsys.readouterr()
     print(captured.out + captured.err)
     assert code == 0, captured.err
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in captured.out.splitlines()}
+    pairs = printed_pairs(captured.out)
+    assert [name for name, _ in pairs][:6] == ["supply_current_ua", "stage_current_ua", "driver_current_ua",
+                                               "gate_n_v", "gate_p_v", "drain_v"]
+    return dict(pairs[6:])
 
 
 def refused(capsys, path, *words):
-    code = measure.main(["pd", "--file", str(path)])
+    code = measure.main(["pd", "--folder", str(run_folder(path))])
     captured = capsys.readouterr()
     print(captured.err)
     assert code != 0
@@ -59,8 +92,8 @@ def refused(capsys, path, *words):
 
 def test_steady_currents_add_up(tmp_path, capsys):
     figures = measured(capsys, write_wave(tmp_path / "pd_wave.txt", record_time()))
-    assert figures["stage_current_ua"] == pytest.approx(STAGE_UA, rel=1e-9)
-    assert figures["driver_current_ua"] == pytest.approx(DRIVER_UA, rel=1e-9)
+    assert figures["stage_running_ua"] == pytest.approx(STAGE_UA, rel=1e-9)
+    assert figures["driver_running_ua"] == pytest.approx(DRIVER_UA, rel=1e-9)
     assert figures["supply_current_ua"] == pytest.approx(STAGE_UA + DRIVER_UA, rel=1e-9)
     assert figures["settling_mv"] == pytest.approx(0.0, abs=1e-9)
 
@@ -71,7 +104,7 @@ def test_current_ripple_averages_over_whole_periods(tmp_path, capsys):
     ripple = 1e-4 * np.sin(2 * math.pi * FREQUENCY * time + 0.3) + 3e-4 * np.sin(4 * math.pi * FREQUENCY * time)
     stage = -(STAGE_UA * 1e-6 + ripple)
     figures = measured(capsys, write_wave(tmp_path / "pd_wave.txt", time, stage=stage))
-    assert figures["stage_current_ua"] == pytest.approx(STAGE_UA, abs=0.01)
+    assert figures["stage_running_ua"] == pytest.approx(STAGE_UA, abs=0.01)
 
 
 def test_uneven_steps_give_the_trapezoid_mean(tmp_path, capsys):
@@ -83,7 +116,7 @@ def test_uneven_steps_give_the_trapezoid_mean(tmp_path, capsys):
     slope = 1e-7 / 16e-9
     figures = measured(capsys, write_wave(tmp_path / "pd_wave.txt", time, stage=-slope * time))
     middle = time[-1] - 2.5 * PERIOD
-    assert figures["stage_current_ua"] == pytest.approx(1e6 * slope * middle, rel=1e-6)
+    assert figures["stage_running_ua"] == pytest.approx(1e6 * slope * middle, rel=1e-6)
 
 
 def test_gate_means_are_reported(tmp_path, capsys):
@@ -126,7 +159,7 @@ def test_settling_current_alone_does_not_refuse(tmp_path, capsys):
     time = record_time()
     stage = -(STAGE_UA * 1e-6) * (1 + time / time[-1])
     figures = measured(capsys, write_wave(tmp_path / "pd_wave.txt", time, stage=stage))
-    assert figures["stage_current_ua"] > 1.8 * STAGE_UA
+    assert figures["stage_running_ua"] > 1.8 * STAGE_UA
 
 
 # Time step
@@ -157,7 +190,41 @@ def test_record_shorter_than_two_windows_is_refused(tmp_path, capsys):
 
 
 def test_missing_file_is_refused(tmp_path, capsys):
-    refused(capsys, tmp_path / "pd_wave.txt", "file not found")
+    refused(capsys, tmp_path / "pd_wave.txt", "pd_wave.txt: file not found")
+
+
+# Operating point
+
+def test_operating_point_figures_come_first(tmp_path, capsys):
+    write_operating_point(tmp_path, {"v(xdut.drain)": 1.25})
+    write_wave(tmp_path / "pd_wave.txt", record_time())
+    assert measure.main(["pd", "--folder", str(tmp_path)]) == 0
+    pairs = printed_pairs(capsys.readouterr().out)
+    print(pairs)
+    assert pairs[0] == ("supply_current_ua", pytest.approx(OP_STAGE_UA + OP_DRIVER_UA, rel=1e-9))
+    assert pairs[1] == ("stage_current_ua", pytest.approx(OP_STAGE_UA, rel=1e-9))
+    assert pairs[2] == ("driver_current_ua", pytest.approx(OP_DRIVER_UA, rel=1e-9))
+    assert pairs[5] == ("drain_v", pytest.approx(1.25))
+    assert pairs[6] == ("supply_current_ua", pytest.approx(STAGE_UA + DRIVER_UA, rel=1e-9))
+
+
+def test_missing_operating_point_is_refused(tmp_path, capsys):
+    write_wave(tmp_path / "pd_wave.txt", record_time())
+    code = measure.main(["pd", "--folder", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code != 0 and " = " not in captured.out
+    assert "pd_op.txt: file not found" in captured.err
+
+
+@pytest.mark.parametrize("damage, words", [
+    (dict(drop="i(vdrv)"), "header lacks i(vdrv)"),
+    (dict(rows=2), "3 lines"),
+    (dict(values={"i(vdd)": "-2.0e-7x"}), "'-2.0e-7x' is not a number"),
+    (dict(values={"v(xdut.drain)": "nan"}), "v(xdut.drain) is not finite"),
+], ids=["missing_column", "two_rows", "garbled", "not_finite"])
+def test_broken_operating_point_is_refused(tmp_path, capsys, damage, words):
+    write_operating_point(tmp_path, **damage)
+    refused(capsys, write_wave(tmp_path / "pd_wave.txt", record_time()), words)
 
 
 @pytest.mark.parametrize("column", ["i(vdrv)", "v(xdut.inb)"])
