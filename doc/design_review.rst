@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-This table holds every finding against the plan of pa_vmcd and vco_lc, with the case that shows it, its severity, the fix and the test or run that covers it. The plan's own review (R1 to R10) is kept by the plan and is not repeated here. Rows D1 to D9 come from a second review of the changed plan, which was given only the specification's limits and the changed plan and which worked the cases with hand calculations and single-block ngspice runs at one corner. Rows S1 to S6 were found while the first sizing was simulated. Rows C1 to C3 are the cases of a second reading of the plan. C2 was checked by simulation of the PA; C1 and C3 concern the oscillator, which is not built, and were worked through by calculation only.
+This table holds every finding against the plan of pa_vmcd and vco_lc, with the case that shows it, its severity, the fix and the test or run that covers it. The plan's own review (R1 to R10) is kept by the plan and is not repeated here. Rows D1 to D9 come from a second review of the changed plan, which was given only the specification's limits and the changed plan and which worked the cases with hand calculations and single-block ngspice runs at one corner. Rows S1 to S6 were found while the first sizing was simulated. Rows C1 to C3 are the cases of a second reading of the plan. C2 was checked by simulation of the PA; C1 and C3 concern the oscillator, which is not built, and were worked through by calculation only. Rows E1 and E2 were found when pa_vmcd was first extracted with wire resistance and when a drawn fault survived every check.
 
-The figures below were measured with ``signoff sim signoff/pa.toml BENCH --schematic`` on the schematic of the sizing named in the row, or, where a row says after extraction, in the full ``signoff run signoff/pa.toml`` of the final first sizing.
+The figures below were measured with ``signoff sim signoff/pa.toml BENCH --schematic`` on the schematic of the sizing named in the row, or, where a row says after extraction, in the full ``signoff run signoff/pa.toml`` of the final first sizing. Where a row says after R and C extraction, the figure comes from the sign-off run inside ``.ci/run`` on a clean clone of commit 3c8fc11 (08:48 to 09:07 on 23 December 2026), which extracts wire resistance and capacitance (``parasitics = "rc"``); after C extraction means the earlier runs, which extracted capacitance only.
 
 Status is one of fixed, open (listed in ``signoff/pending``) or not built yet (the rule is written into the block's description and the case is on the pending list).
 
@@ -41,8 +41,8 @@ Power-down and input stage
    * - D4
      - After pd rises while the PA runs, the floating drain keeps the output-stage leakage above 1 uA for about 1.6 us.
      - medium
-     - A small PMOS MU (gate pdb) holds the drain at vdd in power-down, so MN and MF stand in series across the supply.
-     - pd bench, third case (pd asserted while the PA runs, current averaged 80 to 100 ns)
+     - A small PMOS MU (gate pdb) holds the drain at vdd in power-down, so MN and MF stand in series across the supply. The pd bench no longer simulates the entry into power-down, because a transient cannot reach the settled leakage (F1 of the plan's review). It takes the current from an operating point with pd high, where it prints drain_v and the output stage's current apart: after R and C extraction the drain sits at vdd and the output stage draws 0.41 uA at ff_1v32_125c.
+     - pd bench, operating point with pd high (drain_v, stage_current_ua) at the eleven 125 C corners
      - fixed
    * - D8
      - The input stage's share of 0.05 uA is already used by a 4 um PMOS header (43 nA) and the pdb inverter (15 nA).
@@ -53,9 +53,9 @@ Power-down and input stage
    * - S3
      - In power-down the oscillator's sine pulls rfb below vss and turns on the NMOS of the feedback transmission gate, so current flows from vdd_drv through MI0P and RF into the input. Measured at ff_1v32_125c: 4.0 uA with a 0.5 V drive against 1.87 uA with the input held low.
      - high
-     - The pd clamp now acts on rfb through RF (2.5 kohm of rppd to a pd-gated NMOS), which holds rfb within 0.17 V of vss. The same case then drew 2.23 uA on the schematic, the rest being the static leakage of D2. On the final first sizing after extraction it draws 4.27 uA against 3.27 uA with the input held low, because the input stage grew (S6).
-     - pd bench, third case
-     - open (1.05 uA of the difference remains)
+     - The pd clamp now acts on rfb through RF (2.5 kohm of rppd to a pd-gated NMOS), which holds rfb within 0.17 V of vss. The same case then drew 2.23 uA on the schematic, the rest being the static leakage of D2. The pd bench now starts the drive-on case from the operating point with pd high, drives the input with the oscillator's largest swing (0.7 V), steps at most 2 ps and averages the current over the last 5 whole periods of 16 ns, once the means of inb, gate_n and gate_p agree within 1 mV with those of the 5 periods before. After R and C extraction at ff_1v32_125c the drive-on case draws 3.62 uA against 3.27 uA in the operating point (inb settled to 0.011 mV), and at tt_1v32_125c 1.01 uA against 0.80 uA. The earlier figure of 4.27 uA came from a 20 ps step and two current windows.
+     - pd bench, drive-on case at the eleven 125 C corners
+     - open (0.35 uA of the difference remains at ff_1v32_125c)
    * - S4
      - In power-down the input node is held near vss while the oscillator keeps swinging it, so MI0P's gate-source voltage reaches vdd plus the amplitude. Measured at ff_1v32_125c with a 0.5 V drive: inb swings from -0.435 V to 0.436 V, so MI0P sees 1.76 V against the kit's 1.5 V.
      - high
@@ -65,11 +65,11 @@ Power-down and input stage
    * - C2
      - With pd high a low-resistance clamp would ground the coupling capacitor's far plate, so that the oscillator would see the whole coupling capacitor and jump in frequency when the PA wakes.
      - medium
-     - The clamp acts through RF and RC (7.5 kohm in all), far above the coupling capacitor's reactance, and the zin bench measures both states. After extraction cin_ff is 83.5 to 145.5 fF running and 86 to 91 fF powered down. The grounded-plate jump is gone, but the running input stage's Miller capacitance still makes a step of up to 57 fF (ff_1v32_125c), about 15 MHz on a 2.2 pF tank. The pd bench also runs with the drive on (S3).
+     - The clamp acts through RF and RC (7.5 kohm in all), far above the coupling capacitor's reactance, and the zin bench measures both states. After R and C extraction cin_ff is 81.0 to 125.0 fF running and 82.9 to 90.2 fF powered down (after C extraction it was 83.5 to 145.5 fF and 86 to 91 fF). The grounded-plate jump is gone, but the running input stage's Miller capacitance still makes a step of up to 35.6 fF (ff_1v32_27c; 57 fF after C extraction), about 10 MHz on a 2.2 pF tank. The pd bench also runs with the drive on (S3).
      - zin bench, row input_capacitance, both pd states; pd bench third case
-     - open (the 57 fF step remains)
+     - open (the 35.6 fF step remains)
    * - S5
-     - The 5 kohm feedback resistor, multiplied by the input stage's gain, loads the input: 1.9 kohm at ff, 1.32 V, -40 C on the first sizing, and 0.7 kohm after the input stage grew (S6). No row of the PA limits this, but the oscillator's tank (about 300 ohm a side) loses about 30 % of its parallel resistance at 0.7 kohm.
+     - The 5 kohm feedback resistor, multiplied by the input stage's gain, loads the input: 1.9 kohm at ff, 1.32 V, -40 C on the first sizing, and 0.7 kohm after the input stage grew (S6). After R and C extraction the running input resistance is 0.79 to 2.43 kohm (least at ff_1v32_m40c_capwcs) and 7.0 to 7.3 kohm powered down. No row of the PA limits this, but the oscillator's tank (about 300 ohm a side) loses about 30 % of its parallel resistance at 0.7 kohm.
      - medium
      - The oscillator's sizing must count the PA's input resistance with its capacitance; a larger RF needs a faster bias loop (S1).
      - zin bench prints rin_running_kohm and rin_powerdown_kohm
@@ -97,7 +97,7 @@ RF bench and the predriver's timing
    * - S6
      - The plan lets a self-biased inverter square the oscillator's 0.3 V sine. Its small-signal gain at 2.4 GHz, driving an equal inverter and 10 fF, is only 0.90 at ss, 1.08 V, 125 C, 0.84 at tt, 1.08 V, -40 C and 0.37 at ss, 1.08 V, -40 C (1.43 at tt, 1.2 V, 27 C), because at 1.08 V its trip point lies near both thresholds. With the wiring of the first layout (41 fF on out0, 38 fF on out1) the chain stopped switching after extraction at all ten 1.08 V and ss, 1.2 V corners of the first full sign-off run.
      - high
-     - The layout was redrawn with shorter input-stage wiring (out0 30 fF, out1 19 fF, drain 137 fF), the input stage is 1.5 times the size of the first squaring stage with the same ratio and so the same trip level, so that it slews into a lighter load, and the predriver taper is 1.5. After extraction ss_1v08_m40c, ss_1v08_27c and ss_1v08_125c now give 3.72, 3.67 and 3.75 dBm. Twice the size gave the same margin but 190 fF of input capacitance; the same size failed at ss_1v08_m40c and ss_1v08_27c. The cost is input capacitance (145.5 fF at ff_1v32_125c after extraction, against 150 fF), a low input resistance (0.7 kohm, see S5) and the input stage's bias current, which holds overall efficiency near 18 %. A stage that amplifies at the slow corner without class-A power is still to be found.
+     - The layout was redrawn with shorter input-stage wiring (out0 30 fF, out1 19 fF, drain 137 fF), the input stage is 1.5 times the size of the first squaring stage with the same ratio and so the same trip level, so that it slews into a lighter load, and the predriver taper is 1.5. After C extraction ss_1v08_m40c, ss_1v08_27c and ss_1v08_125c now give 3.72, 3.67 and 3.75 dBm; after R and C extraction they stop again (E1). Twice the size gave the same margin but 190 fF of input capacitance; the same size failed at ss_1v08_m40c and ss_1v08_27c. The cost is input capacitance (145.5 fF at ff_1v32_125c after extraction, against 150 fF), a low input resistance (0.7 kohm, see S5) and the input stage's bias current, which holds overall efficiency near 18 %. A stage that amplifies at the slow corner without class-A power is still to be found.
      - rf bench at every corner on the extracted netlist; zin bench
      - open
    * - S2
@@ -106,6 +106,34 @@ RF bench and the predriver's timing
      - INV1 repeats the input stage (same devices, same footer), so both trip at the same level; a third squaring stage restores the edges before the split.
      - rf bench at ss_1v08_m40c and ss_1v08_125c
      - fixed
+
+R and C extraction and the drawn path
+-------------------------------------
+
+The probes of E1 ran the rf bench at ss_1v08_125c, 24 periods from the operating point, on the netlist that signoff extracts from the first layout with C only and with R and C, and wrote v(xdut.NET) for the chain's nets. The duty cycle is the time above VDD/2 over periods 18 to 23. A group of nets was then shorted in the R and C netlist by setting its wire resistors to 1 mohm, one group at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - With wire resistance extracted, the chain stops at the slow, low-supply corners. After R and C extraction the rf runs at ss_1v08_m40c, ss_1v08_27c, ss_1v08_125c and its two MIM and poly crossings give no figure, because their records still change from period to period after 24 periods (by 2.3 to 95.6 % of the peak). Read without that check, ss_1v08_125c gives -4.3 dBm and 4.4 % overall efficiency, and tt_1v08_m40c, which passes the check, gives -0.7 dBm. The probes at ss_1v08_125c show why. The input stage and the first two squaring stages behave as with C alone (out0 0.24 to 0.96 V against 0.19 to 1.00 V), but the duty cycle of sq rises from 51 to 60 %, p1 is high 35 % of the period against 49 %, and gate_p falls only to 0.33 V (C alone: -0.04 V) and stays high 75 % of the period. MP therefore conducts briefly and weakly, and drain is above VDD/2 for 12 % of the period against 58 %. gate_n is almost unchanged. With the wire resistors of the sleep stacks' inner nets (n2s, p2s, n1s, p1s, i0s to i3s) shorted, the R and C netlist switches as with C alone (sq 52 %, gate_p down to -0.03 V, drain 68 %). Shorting the supplies' wiring (vss, vdd_drv, pd, pdb) recovers only part (gate_p down to 0.13 V), and shorting the chain's signal nets, the switch gates or the output path changes little or nothing. Between each stage's signal devices and its sleep devices the extracted wiring is 5.3 to 17.4 ohm (9.1 ohm on p1s, 7.3 ohm on p2s), and every slow edge of the chain passes through it. The chain had no margin at 1.08 V already (S6), so this resistance tips it.
+     - high
+     - Keep sleep devices out of the signal stages' edges: the front end and the restoring stages on a virtual supply and ground behind one shared header and footer, stacked sleep devices only on the final drivers, and each final driver's inner stack net drawn short and wide. This is the front end and chain of the changed plan, which is not built yet.
+     - rf bench at every corner on the R and C netlist
+     - open (rows output_power, drain_efficiency, overall_efficiency, hd3 and output_power_methods pending)
+   * - E2
+     - A fault planted on a copy of the layout removed one of the 420 Via3 between the drain bus and the Cs strap, and every check passed, because signoff judges no current density and the project had no check of its own.
+     - medium
+     - The project's own check ``photank.pa.current_density`` reads the GDS, finds MP, MN, MF and Cs by their nets, and compares the contacts, vias and metal widths of the path from vdd through MP, drain, MN, foot and MF to vss, and from drain to Cs, with the maximum current densities of the SG13G2 process specification (section 2.15, 11 years at 105 C) at the peak current of 20 mA. The drain to Cs path has 420 Via3 against the 50 needed, so one via less stays within the limit and is rightly not a fault. The check finds that the MP strips leave the active area on 0.23 um of Metal2, rated for 0.60 mA, against 0.67 mA (margin 0.90), that the MN strips have a margin of 0.96, and that the vdd, drain, foot and vss buses sit exactly at their limit (10 um of Metal2 and Metal3 for 20 mA).
+     - tests/test_current_density.py (the real layout's case is a listed miss); ``make current-density-pa``
+     - open (row photank:layout:current_density pending)
 
 Oscillator
 ----------
@@ -141,7 +169,7 @@ The oscillator vco_lc is not built yet. The rules below are written into its des
      - osc bench at all 31 corners with amplitude_v and soa_peak_v
      - not built yet
    * - C3
-     - Every oscillator row is simulated with exactly 150 fF on each output, while the PA's input capacitance has only an upper limit. Measured on the PA's schematic it is 14.9 to 19.3 fF, so the real chain carries about 130 fF less per side than the benches assume and runs about 3 % higher in frequency.
+     - Every oscillator row is simulated with exactly 150 fF on each output, while the PA's input capacitance has only an upper limit. After R and C extraction of the first layout it is 81.0 to 125.0 fF running and 82.9 to 90.2 fF powered down, and on the schematic it reaches 154.2 fF at ff_1v32_m40c (``signoff sim signoff/pa.toml zin --corner ff_1v32_m40c --schematic``). The real chain therefore carries up to about 69 fF less per side than the benches assume and runs up to about 1.6 % higher in frequency on a 2.2 pF tank, and the load moves with the PA's corner and state.
      - high
      - The oscillator's tuning range must cover the real load as well as the specification's 150 fF, and a bench must run the oscillator into the extracted PA. Padding inside vco_lc to 150 fF was considered and rejected, because every vco row is specified at cload = 150 fF and padding would count the load twice (D7).
      - an own bench of vco_lc into the extracted pa_vmcd, and tune bench at cload = 150f

@@ -26,32 +26,34 @@ In power-down the chain rests with out0 and out1 high, out2 low, sq high, n1 hel
 
 ## Measured figures
 
-These figures come from `signoff run signoff/pa.toml` on the extracted netlist (Magic's extraction, wiring capacitance only), run at 06:33 on 23 December 2026 on the sources of the commit "Long fingers for the sleep devices".
+These figures come from the sign-off run inside `.ci/run` on a clean clone of commit 3c8fc11 (08:48 to 09:07 on 23 December 2026), which extracts wire resistance and capacitance with Magic (`parasitics = "rc"` in `signoff/pa.toml`). The column after C extraction repeats the worst figures of the earlier run on the sources of the commit "Long fingers for the sleep devices", which extracted capacitance only.
 
-| Row | Limit | ss_1v08_125c | tt_1v20_27c | Worst over the corners |
-|---|---|---|---|---|
-| Output power | at least 3 dBm | 3.75 dBm | 6.22 dBm | 3.67 dBm at ss_1v08_27c |
-| Drain efficiency | at least 45 % | 49.3 % | 55.4 % | 48.8 % at ss_1v08_125c_capwcs |
-| Overall efficiency | at least 35 % | 17.9 % | 22.3 % | 17.7 % at ss_1v08_125c_capbcs (missed) |
-| HD3 | at most -25 dBc | -37.7 dBc | -32.5 dBc | -30.7 dBc at ff_1v32_m40c_capbcs |
-| Output power methods | at most 0.1 dB | 3.6e-8 dB | 9.2e-8 dB | 3.3e-5 dB at ss_1v08_m40c |
-| Power-down current | at most 1 uA | 0.13 / 0.51 uA | not a row corner | 4.27 uA at ff_1v32_125c (missed) |
-| Input capacitance | at most 150 fF | 94 / 86 fF | 106 / 87 fF | 145.5 fF at ff_1v32_125c |
-| Area | at most 40000 um^2 | | | 21152 um^2 |
-| Drain efficiency over mismatch | at least 45 % | | 20 seeds | 55.3 % |
-| HD3 over mismatch | at most -25 dBc | | 20 seeds | -32.1 dBc |
+| Row | Limit | ss_1v08_125c | tt_1v20_27c | Worst over the corners | Worst after C extraction |
+|---|---|---|---|---|---|
+| Output power | at least 3 dBm | no figure | 5.43 dBm | no figure at the five ss_1v08 corners; -0.71 dBm at tt_1v08_m40c (missed) | 3.67 dBm |
+| Drain efficiency | at least 45 % | no figure | 54.2 % | 32.5 % at tt_1v08_m40c (missed) | 48.8 % |
+| Overall efficiency | at least 35 % | no figure | 20.6 % | 8.5 % at tt_1v08_m40c (missed) | 17.7 % |
+| HD3 | at most -25 dBc | no figure | -37.1 dBc | -25.9 dBc at tt_1v08_m40c | -30.7 dBc |
+| Output power methods | at most 0.1 dB | no figure | 0.0040 dB | 0.0041 dB | 3.3e-5 dB, by an arithmetic that could not disagree |
+| Power-down current | at most 1 uA | 0.13 / 0.27 uA | not a row corner | 3.62 uA at ff_1v32_125c (missed) | 4.27 uA |
+| Input capacitance | at most 150 fF | 88.9 / 84.9 fF | 100.4 / 86.7 fF | 125.0 fF at ff_1v32_m40c_capwcs | 145.5 fF |
+| Area | at most 40000 um^2 | | | 21152 um^2 | 21152 um^2 |
+| Drain efficiency over mismatch | at least 45 % | | 20 seeds | 53.9 % | 55.3 % |
+| HD3 over mismatch | at most -25 dBc | | 20 seeds | -36.8 dBc | -32.1 dBc |
 
-The power-down current is given with the input held low and with pd asserted while the drive runs; the input capacitance running and powered down. At ss_1v08_125c the output stage draws 4.81 mW and the predriver 8.48 mW, so the predriver, not the switches, holds overall efficiency down.
+At the five ss_1v08 corners (ss_1v08_m40c, ss_1v08_27c, ss_1v08_125c and its two MIM and poly crossings) the chain stops or flickers, and the measurement refuses the records because their last and first kept periods differ by 2.3 to 95.6 % of the peak. Read without that check, ss_1v08_125c gives -4.3 dBm, 22.0 % drain efficiency and 4.4 % overall efficiency. The cause is the wiring resistance of the sleep stacks' inner nets (design review, row E1).
+
+The power-down current is given in the operating point with pd high and with the oscillator driving 0.7 V into the sleeping PA. At ff_1v32_125c the output stage draws 0.41 uA and the predriver 2.87 uA in the operating point (3.21 uA with the drive on). The input capacitance is given running and powered down. The output-power methods now compare the FFT's fundamental with the fundamental of v and i taken by quadrature on ngspice's own time points, so they no longer agree by construction. Their 0.004 dB is the linear resampling of a 5 ps record before the FFT.
 
 ## Budgets
 
 | Item | Budget | Measured |
 |---|---|---|
-| PA rf bench on the extracted netlist, one corner | 10 s | 66 s (tt_1v20_27c, one core, during the sign-off run above); 57 s alone |
-| `signoff run signoff/pa.toml` | | 9 min 6 s on 8 cores, 66 CPU-minutes (the run above) |
-| CI on a clean clone (`bash .ci/run`) | 45 min on 2 cores | 9 min 53 s on 8 cores, 70 CPU-minutes (clean clone of commit "Long fingers for the sleep devices", 06:34 on 23 December 2026); on 2 cores about 35 min, not measured |
+| PA rf bench on the R and C extracted netlist, one corner | 60 s on one core | 65 s (64.9 s of CPU) at tt_1v20_27c, alone on the machine but for one other ngspice run; 92 s on average inside the sign-off run above |
+| `signoff run signoff/pa.toml` | | 18 min on 8 cores in the run above (spec check 1072 s): 51 rf runs of 92 s, 11 pd runs of 270 s and 31 zin runs of 13 s on average |
+| CI on a clean clone (`bash .ci/run`) | 60 min on the machine that runs it | 18 min 30 s on 8 cores and 134 CPU-minutes (the run above); on 2 cores about 70 min, estimated from the CPU time and not measured |
 | Macro area | 30000 um^2 | 21152 um^2 |
-| Power-down current at ff, 1.32 V, 125 C | 0.85 uA target | 3.27 uA (input low), 4.27 uA (drive on) |
+| Power-down current at ff, 1.32 V, 125 C | 0.85 uA target | 3.27 uA (operating point), 3.62 uA (drive on) |
 | Supply drop across the footer at the mean current | 2 % of VDD | 2 % by construction of the sizing |
 
-The rf bench runs 24 periods on the extracted netlist, which holds one device for each of the 722 fingers, so one run takes about a minute. The sleep devices use 10 um fingers because they hold still while the PA runs, which halved the finger count and the run time. The 10 s budget was set for 12 periods and is not met.
+The rf bench runs 24 periods on the extracted netlist, which holds one device for each of the 722 fingers and 7600 wire resistors, so one run takes about a minute. The pd bench's drive-on case steps at most 2 ps over 16 ns, which makes it the longest run of the sign-off.

@@ -13,4 +13,4 @@ vco_lc is the NMOS cross-coupled LC oscillator that drives pa_vmcd. It is not bu
 
 ## Load
 
-Every oscillator row is specified at cload = 150 fF on each output. The PA's input capacitance is far lower (14.9 to 19.3 fF on the first PA sizing), and its input also loads the tank with 1.9 to 5.8 kohm in parallel. The oscillator is therefore signed off at cload = 150 fF, its tuning range must also cover the real chain (about 3 % higher in frequency), and an own bench runs it into the extracted pa_vmcd. No padding capacitance is placed inside vco_lc, because the benches already add the specification's 150 fF.
+Every oscillator row is specified at cload = 150 fF on each output. After R and C extraction of the first layout the PA's input presents 81 to 125 fF running and 83 to 90 fF powered down, with 0.79 to 2.4 kohm in parallel while it runs, and its schematic reaches 154 fF at ff_1v32_m40c (design review, rows C2, C3 and S5). The real load therefore lies below the specification's 150 fF at most corners, by up to about 69 fF per side (about 1.6 % higher in frequency on a 2.2 pF tank), and steps by up to 36 fF when the PA sleeps. The oscillator is signed off at cload = 150 fF, its tuning range must also cover the real chain, and an own bench runs it into the extracted pa_vmcd. No padding capacitance is placed inside vco_lc, because the benches already add the specification's 150 fF.
