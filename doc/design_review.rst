@@ -3,7 +3,7 @@ Design review findings
 
 This table holds every finding against the plan of pa_vmcd and vco_lc, with the case that shows it, its severity, the fix and the test or run that covers it. The plan's own review (R1 to R10) is kept by the plan and is not repeated here. Rows D1 to D9 come from a second review of the changed plan, which was given only the specification's limits and the changed plan and which worked the cases with hand calculations and single-block ngspice runs at one corner. Rows S1 to S6 were found while the first sizing was simulated. Rows C1 to C3 are the cases of a second reading of the plan. C2 was checked by simulation of the PA; C1 and C3 concern the oscillator, which is not built, and were worked through by calculation only. Rows E1 and E2 were found when pa_vmcd was first extracted with wire resistance and when a drawn fault survived every check.
 
-The figures below were measured with ``signoff sim signoff/pa.toml BENCH --schematic`` on the schematic of the sizing named in the row, or, where a row says after extraction, in the full ``signoff run signoff/pa.toml`` of the final first sizing. Where a row says after R and C extraction, the figure comes from the sign-off run inside ``.ci/run`` on a clean clone of commit 3c8fc11 (08:48 to 09:07 on 23 December 2026), which extracts wire resistance and capacitance (``parasitics = "rc"``); after C extraction means the earlier runs, which extracted capacitance only.
+The figures below were measured with ``signoff sim signoff/pa.toml BENCH --schematic`` on the schematic of the sizing named in the row, or, where a row says after extraction, in the full ``signoff run signoff/pa.toml`` of the final first sizing. Where a row says after R and C extraction, the figure comes from the sign-off run inside ``.ci/run`` on a clean clone of commit 2b63120 (09:13 to 09:34 on 23 December 2026), which extracts wire resistance and capacitance (``parasitics = "rc"``); after C extraction means the earlier runs, which extracted capacitance only.
 
 Status is one of fixed, open (listed in ``signoff/pending``) or not built yet (the rule is written into the block's description and the case is on the pending list).
 
@@ -65,7 +65,7 @@ Power-down and input stage
    * - C2
      - With pd high a low-resistance clamp would ground the coupling capacitor's far plate, so that the oscillator would see the whole coupling capacitor and jump in frequency when the PA wakes.
      - medium
-     - The clamp acts through RF and RC (7.5 kohm in all), far above the coupling capacitor's reactance, and the zin bench measures both states. After R and C extraction cin_ff is 81.0 to 125.0 fF running and 82.9 to 90.2 fF powered down (after C extraction it was 83.5 to 145.5 fF and 86 to 91 fF). The grounded-plate jump is gone, but the running input stage's Miller capacitance still makes a step of up to 35.6 fF (ff_1v32_27c; 57 fF after C extraction), about 10 MHz on a 2.2 pF tank. The pd bench also runs with the drive on (S3).
+     - The clamp acts through RF and RC (7.5 kohm in all), far above the coupling capacitor's reactance, and the zin bench measures both states. After R and C extraction cin_ff is 81.0 to 125.1 fF running and 82.9 to 90.2 fF powered down (after C extraction it was 83.5 to 145.5 fF and 86 to 91 fF). The grounded-plate jump is gone, but the running input stage's Miller capacitance still makes a step of up to 35.6 fF (ff_1v32_27c; 57 fF after C extraction), about 10 MHz on a 2.2 pF tank. The pd bench also runs with the drive on (S3).
      - zin bench, row input_capacitance, both pd states; pd bench third case
      - open (the 35.6 fF step remains)
    * - S5
@@ -169,7 +169,7 @@ The oscillator vco_lc is not built yet. The rules below are written into its des
      - osc bench at all 31 corners with amplitude_v and soa_peak_v
      - not built yet
    * - C3
-     - Every oscillator row is simulated with exactly 150 fF on each output, while the PA's input capacitance has only an upper limit. After R and C extraction of the first layout it is 81.0 to 125.0 fF running and 82.9 to 90.2 fF powered down, and on the schematic it reaches 154.2 fF at ff_1v32_m40c (``signoff sim signoff/pa.toml zin --corner ff_1v32_m40c --schematic``). The real chain therefore carries up to about 69 fF less per side than the benches assume and runs up to about 1.6 % higher in frequency on a 2.2 pF tank, and the load moves with the PA's corner and state.
+     - Every oscillator row is simulated with exactly 150 fF on each output, while the PA's input capacitance has only an upper limit. After R and C extraction of the first layout it is 81.0 to 125.1 fF running and 82.9 to 90.2 fF powered down, and on the schematic it reaches 154.2 fF at ff_1v32_m40c (``signoff sim signoff/pa.toml zin --corner ff_1v32_m40c --schematic``). The real chain therefore carries up to about 69 fF less per side than the benches assume and runs up to about 1.6 % higher in frequency on a 2.2 pF tank, and the load moves with the PA's corner and state.
      - high
      - The oscillator's tuning range must cover the real load as well as the specification's 150 fF, and a bench must run the oscillator into the extracted PA. Padding inside vco_lc to 150 fF was considered and rejected, because every vco row is specified at cload = 150 fF and padding would count the load twice (D7).
      - an own bench of vco_lc into the extracted pa_vmcd, and tune bench at cload = 150f

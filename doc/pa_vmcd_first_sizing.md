@@ -26,7 +26,7 @@ In power-down the chain rests with out0 and out1 high, out2 low, sq high, n1 hel
 
 ## Measured figures
 
-These figures come from the sign-off run inside `.ci/run` on a clean clone of commit 3c8fc11 (08:48 to 09:07 on 23 December 2026), which extracts wire resistance and capacitance with Magic (`parasitics = "rc"` in `signoff/pa.toml`). The column after C extraction repeats the worst figures of the earlier run on the sources of the commit "Long fingers for the sleep devices", which extracted capacitance only.
+These figures come from the sign-off run inside `.ci/run` on a clean clone of commit 2b63120 (09:13 to 09:34 on 23 December 2026), which extracts wire resistance and capacitance with Magic (`parasitics = "rc"` in `signoff/pa.toml`). The column after C extraction repeats the worst figures of the earlier run on the sources of the commit "Long fingers for the sleep devices", which extracted capacitance only.
 
 | Row | Limit | ss_1v08_125c | tt_1v20_27c | Worst over the corners | Worst after C extraction |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ These figures come from the sign-off run inside `.ci/run` on a clean clone of co
 | HD3 | at most -25 dBc | no figure | -37.1 dBc | -25.9 dBc at tt_1v08_m40c | -30.7 dBc |
 | Output power methods | at most 0.1 dB | no figure | 0.0040 dB | 0.0041 dB | 3.3e-5 dB, by an arithmetic that could not disagree |
 | Power-down current | at most 1 uA | 0.13 / 0.27 uA | not a row corner | 3.62 uA at ff_1v32_125c (missed) | 4.27 uA |
-| Input capacitance | at most 150 fF | 88.9 / 84.9 fF | 100.4 / 86.7 fF | 125.0 fF at ff_1v32_m40c_capwcs | 145.5 fF |
+| Input capacitance | at most 150 fF | 88.9 / 84.9 fF | 100.4 / 86.7 fF | 125.1 fF at ff_1v32_m40c_capwcs | 145.5 fF |
 | Area | at most 40000 um^2 | | | 21152 um^2 | 21152 um^2 |
 | Drain efficiency over mismatch | at least 45 % | | 20 seeds | 53.9 % | 55.3 % |
 | HD3 over mismatch | at most -25 dBc | | 20 seeds | -36.8 dBc | -32.1 dBc |
@@ -49,9 +49,9 @@ The power-down current is given in the operating point with pd high and with the
 
 | Item | Budget | Measured |
 |---|---|---|
-| PA rf bench on the R and C extracted netlist, one corner | 60 s on one core | 65 s (64.9 s of CPU) at tt_1v20_27c, alone on the machine but for one other ngspice run; 92 s on average inside the sign-off run above |
-| `signoff run signoff/pa.toml` | | 18 min on 8 cores in the run above (spec check 1072 s): 51 rf runs of 92 s, 11 pd runs of 270 s and 31 zin runs of 13 s on average |
-| CI on a clean clone (`bash .ci/run`) | 60 min on the machine that runs it | 18 min 30 s on 8 cores and 134 CPU-minutes (the run above); on 2 cores about 70 min, estimated from the CPU time and not measured |
+| PA rf bench on the R and C extracted netlist, one corner | 60 s on one core | 65 s (64.9 s of CPU) at tt_1v20_27c, the run folder of the clean-clone run of commit 3c8fc11 (same layout) rerun with one other ngspice run on the machine; 96 s on average inside the sign-off run above |
+| `signoff run signoff/pa.toml` | | 19 min on 8 cores in the run above (spec check 1146 s): 51 rf runs of 96 s, 11 pd runs of 317 s and 31 zin runs of 12 s on average |
+| CI on a clean clone (`bash .ci/run`) | 60 min on the machine that runs it | 20 min 21 s on 8 cores and 148 CPU-minutes (the run above); on 2 cores about 75 min, estimated from the CPU time and not measured |
 | Macro area | 30000 um^2 | 21152 um^2 |
 | Power-down current at ff, 1.32 V, 125 C | 0.85 uA target | 3.27 uA (operating point), 3.62 uA (drive on) |
 | Supply drop across the footer at the mean current | 2 % of VDD | 2 % by construction of the sizing |
