@@ -96,32 +96,23 @@ def _lacking_devices(table: list[dict], process: str, vdd: float, temp: float) -
 
 def check_table_points(spec: PaSpec, table: list[dict], source: str = "the device table") -> None:
     """Refuse a design point, grid point or supply candidate that the device table has no rows for."""
-    lacking = _lacking_devices(table, spec.design_process, spec.design_vdd, spec.design_temp)
-    if lacking:
-        raise SpecError(f"{spec.path}: the design point grid.design_process/design_vdd_v/design_temp_c "
-                        f"{spec.design_process} {spec.design_vdd:g} V {spec.design_temp:g} C has no "
-                        f"{lacking[0]} row in {source}")
-    for process in spec.processes:
-        for vdd in spec.supplies:
-            for temp in spec.temperatures:
-                lacking = _lacking_devices(table, process, vdd, temp)
-                if lacking:
-                    raise SpecError(f"{spec.path}: grid point {process} {vdd:g} V {temp:g} C "
-                                    f"(grid.process, grid.vdd_v, grid.temp_c) has no {lacking[0]} row in {source}")
+    points = [(f"the design point grid.design_process/design_vdd_v/design_temp_c {spec.design_process} "
+               f"{spec.design_vdd:g} V {spec.design_temp:g} C", spec.design_process, spec.design_vdd, spec.design_temp)]
+    points += [(f"grid point {process} {vdd:g} V {temp:g} C (grid.process, grid.vdd_v, grid.temp_c)", process, vdd, temp)
+               for process in spec.processes for vdd in spec.supplies for temp in spec.temperatures]
 
     # Supply candidates at every grid process and temperature
-    for i, vdd in enumerate(spec.supply_candidates):
-        for process in spec.processes:
-            for temp in spec.temperatures:
-                lacking = _lacking_devices(table, process, vdd, temp)
-                if lacking:
-                    raise SpecError(f"{spec.path}: operation.supply_candidates_v[{i}] = {vdd:g} V has no "
-                                    f"{lacking[0]} row at {process} {temp:g} C in {source}")
+    points += [(f"operation.supply_candidates_v[{i}] = {vdd:g} V at {process} {temp:g} C", process, vdd, temp)
+               for i, vdd in enumerate(spec.supply_candidates)
+               for process in spec.processes for temp in spec.temperatures]
+
+    for label, process, vdd, temp in points:
+        lacking = _lacking_devices(table, process, vdd, temp)
+        if lacking:
+            raise SpecError(f"{spec.path}: {label} has no {lacking[0]} row in {source}")
 
 
-def load_pa_spec(path: str | Path, table: list[dict] | None = None) -> PaSpec:
-    """Load and check a PA specification, including its points against the device table (the committed one
-    unless a table is given)."""
+def load_pa_spec(path: str | Path) -> PaSpec:
     path = Path(path)
     if not path.is_file():
         raise SpecError(f"{path}: specification file not found")
@@ -154,7 +145,7 @@ def load_pa_spec(path: str | Path, table: list[dict] | None = None) -> PaSpec:
     if presented > load_ohm:
         raise SpecError(f"{path}: first_sizing.presented_resistance_ohm {presented} exceeds operation.load_ohm")
 
-    spec = PaSpec(
+    return PaSpec(
         path=path,
         frequency=_number(path, "operation.frequency_hz", operation["frequency_hz"], low=1e8, high=1e11),
         load_ohm=load_ohm,
@@ -186,13 +177,3 @@ def load_pa_spec(path: str | Path, table: list[dict] | None = None) -> PaSpec:
         predriver_taper=_number(path, "first_sizing.predriver_taper", first["predriver_taper"], low=1.5, high=10),
         finger_width_um=_number(path, "first_sizing.finger_width_um", first["finger_width_um"], low=0.5, high=10),
     )
-
-    source = "the given device table"
-    if table is None:
-        source = f"the device table {devices.DEFAULT_TABLE}"
-        try:
-            table = devices.load_table()
-        except (OSError, ValueError) as error:
-            raise SpecError(f"{path}: cannot check against the device table: {error}") from None
-    check_table_points(spec, table, source)
-    return spec

@@ -105,6 +105,19 @@ def test_bad_spec_writes_nothing(tmp_path):
     assert not out.exists()
 
 
+def test_supply_candidate_without_table_rows_writes_nothing(tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(SPEC.read_text().replace("supply_candidates_v = [1.2]", "supply_candidates_v = [1.2, 1.25]"))
+    out = tmp_path / "out"
+    result = subprocess.run([sys.executable, "-m", "photank.cli", "size", "pa", "--spec", str(bad),
+                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "operation.supply_candidates_v[1] = 1.25 V" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not out.exists()
+
+
 def test_sizing_round_trips_through_json(sized, tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text(sized.to_json())

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from photank import devices
-from photank.spec import SpecError, load_pa_spec
+from photank.pa import sizing
+from photank.spec import SpecError, check_table_points, load_pa_spec
 
 SPEC = Path(__file__).resolve().parent.parent / "specs" / "pa_2g4.toml"
 
@@ -171,9 +172,10 @@ def test_point_without_a_device_table_row_is_refused(tmp_path, old, new, key):
     path = edited(tmp_path, old, new)
     if "design_vdd_v" in new:
         path.write_text(path.read_text().replace("vdd_v = [1.08, 1.2, 1.32]", "vdd_v = [1.08, 1.2, 1.25, 1.32]"))
+    spec = load_pa_spec(path)
     print(f"spec: {new.strip()!r} against the committed device table, expecting {key}")
     with pytest.raises(SpecError, match=key):
-        load_pa_spec(path)
+        sizing.size_pa(spec)
 
 
 def test_grid_point_missing_from_a_given_table_is_named():
@@ -182,20 +184,22 @@ def test_grid_point_missing_from_a_given_table_is_named():
                                           and row["vdd_v"] == 1.32 and row["temp_c"] == 125)]
     print(f"spec: table of {len(short)} rows without sg13_lv_pmos ff 1.32 V 125 C")
     assert len(short) == len(table) - 1
+    spec = load_pa_spec(SPEC)
     with pytest.raises(SpecError, match=r"grid point ff 1\.32 V 125 C .* no sg13_lv_pmos row"):
-        load_pa_spec(SPEC, table=short)
-    assert load_pa_spec(SPEC, table=table).supplies == (1.08, 1.2, 1.32)
+        check_table_points(spec, short)
+    check_table_points(spec, table)
 
 
 def test_garbled_device_table_fails(tmp_path, monkeypatch):
     garbled = tmp_path / "devices.csv"
     garbled.write_text("device,process\n")
     monkeypatch.setattr(devices, "DEFAULT_TABLE", garbled)
+    spec = load_pa_spec(SPEC)
     with pytest.raises(SpecError, match="device table"):
-        load_pa_spec(SPEC)
+        sizing.size_pa(spec)
     monkeypatch.setattr(devices, "DEFAULT_TABLE", tmp_path / "absent.csv")
     with pytest.raises(SpecError, match="device table"):
-        load_pa_spec(SPEC)
+        sizing.size_pa(spec)
 
 
 def test_garbled_toml_fails(tmp_path):

@@ -77,7 +77,7 @@ def sizing_report(sizing: Sizing, spec: PaSpec) -> str:
         f"The grid ({', '.join(spec.processes)}; {', '.join(f'{vdd:g}' for vdd in spec.supplies)} V; "
         f"{', '.join(f'{temp:g}' for temp in spec.temperatures)} C) and the supply candidates "
         f"({', '.join(f'{vdd:g}' for vdd in spec.supply_candidates)} V at each grid process and temperature) "
-        "were checked against the device table when the specification was loaded.",
+        "were checked against the device table when the design was sized.",
         "",
         "## Network",
         "",

@@ -8,7 +8,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from photank import devices, equations
-from photank.spec import PaSpec
+from photank.spec import PaSpec, SpecError, check_table_points
 
 CELL = "pa_vmcd"
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -133,7 +133,14 @@ def unit(table: list[dict], kind: str, process: str, vdd: float, temp: float) ->
 
 
 def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
-    table = table if table is not None else devices.load_table()
+    source = "the given device table"
+    if table is None:
+        source = f"the device table {devices.DEFAULT_TABLE}"
+        try:
+            table = devices.load_table()
+        except (OSError, ValueError) as error:
+            raise SpecError(f"{spec.path}: cannot read the device table: {error}") from None
+    check_table_points(spec, table, source)
     corner = (spec.design_process, spec.design_vdd, spec.design_temp)
     nmos = unit(table, "nmos", *corner)
     pmos = unit(table, "pmos", *corner)
