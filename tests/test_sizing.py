@@ -94,26 +94,19 @@ def test_offchip_inductor_equals_sizing(tmp_path):
     assert (tmp_path / "pa_vmcd.spice").is_file() and (tmp_path / "sizing_report.md").is_file()
 
 
-def test_bad_spec_writes_nothing(tmp_path):
+@pytest.mark.parametrize("old, new, words", [
+    ("load_ohm = 50.0", "load_ohm = -1.0", "operation.load_ohm"),
+    ("supply_candidates_v = [1.2]", "supply_candidates_v = [1.2, 1.25]", "operation.supply_candidates_v[1] = 1.25 V"),
+], ids=["bad_value", "candidate_without_table_rows"])
+def test_bad_spec_writes_nothing(tmp_path, old, new, words):
     bad = tmp_path / "bad.toml"
-    bad.write_text(SPEC.read_text().replace("load_ohm = 50.0", "load_ohm = -1.0"))
-    out = tmp_path / "out"
-    result = subprocess.run([sys.executable, "-m", "photank.cli", "size", "pa", "--spec", str(bad),
-                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "operation.load_ohm" in result.stderr
-    assert not out.exists()
-
-
-def test_supply_candidate_without_table_rows_writes_nothing(tmp_path):
-    bad = tmp_path / "bad.toml"
-    bad.write_text(SPEC.read_text().replace("supply_candidates_v = [1.2]", "supply_candidates_v = [1.2, 1.25]"))
+    bad.write_text(SPEC.read_text().replace(old, new))
     out = tmp_path / "out"
     result = subprocess.run([sys.executable, "-m", "photank.cli", "size", "pa", "--spec", str(bad),
                              "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     print(result.stderr)
     assert result.returncode != 0
-    assert "operation.supply_candidates_v[1] = 1.25 V" in result.stderr
+    assert words in result.stderr
     assert "Traceback" not in result.stderr
     assert not out.exists()
 
