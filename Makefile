@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(BIN):$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all pa ci venv test devices size-pa layout-pa current-density-pa signoff-pa extract-pa clean
+.PHONY: all pa ci venv test devices size-pa stages-pa layout-pa current-density-pa signoff-pa extract-pa clean
 
 all: pa
 
@@ -26,6 +26,10 @@ build/pa/sizing.json: specs/pa_2g4.toml photank/data/sg13g2_devices.csv $(wildca
 	$(BIN)/photank size pa --spec specs/pa_2g4.toml
 
 size-pa: build/pa/sizing.json
+
+# Each predriver stage's power on its own supply, on the schematic alone
+stages-pa: build/pa/sizing.json
+	$(BIN)/photank stages pa
 
 build/pa/pa_vmcd.gds: build/pa/sizing.json layout/pa_vmcd.py | venv
 	$(BIN)/photank layout pa

@@ -22,12 +22,12 @@ op
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata pd_op.txt i(vdd) i(vdrv) v(xdut.gate_n) v(xdut.gate_p) v(xdut.drain)
+wrdata pd_op.txt i(vdd) i(vdrv) v(xdut.gate_n) v(xdut.gate_p) v(xdut.drain) v(xdut.gn) v(xdut.gp) v(xdut.vddv) v(xdut.vssv)
 
 * pd high, oscillator running, from the same operating point
-* The input node settles in a few times CC (RF + RC), about 2.6 ns; the measurement
+* The coupled gates settle in a few times CC RG, about 6 ns; the measurement
 * refuses the record unless its node voltages agree over the last two windows.
 tran 2p 16n 0 2p
-wrdata pd_wave.txt v(xdut.inb) v(xdut.gate_n) v(xdut.gate_p) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
+wrdata pd_wave.txt v(xdut.gn) v(xdut.gp) v(xdut.vddv) v(xdut.vssv) v(xdut.gate_n) v(xdut.gate_p) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
 .endc
 .end

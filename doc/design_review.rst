@@ -125,15 +125,104 @@ The probes of E1 ran the rf bench at ss_1v08_125c, 24 periods from the operating
    * - E1
      - With wire resistance extracted, the chain stops at the slow, low-supply corners. After R and C extraction the rf runs at ss_1v08_m40c, ss_1v08_27c, ss_1v08_125c and its two MIM and poly crossings give no figure, because their records still change from period to period after 24 periods (by 2.3 to 95.6 % of the peak). Read without that check, ss_1v08_125c gives -4.3 dBm and 4.4 % overall efficiency, and tt_1v08_m40c, which passes the check, gives -0.7 dBm. The probes at ss_1v08_125c show why. The input stage and the first two squaring stages behave as with C alone (out0 0.24 to 0.96 V against 0.19 to 1.00 V), but the duty cycle of sq rises from 51 to 60 %, p1 is high 35 % of the period against 49 %, and gate_p falls only to 0.33 V (C alone: -0.04 V) and stays high 75 % of the period. MP therefore conducts briefly and weakly, and drain is above VDD/2 for 12 % of the period against 58 %. gate_n is almost unchanged. With the wire resistors of the sleep stacks' inner nets (n2s, p2s, n1s, p1s, i0s to i3s) shorted, the R and C netlist switches as with C alone (sq 52 %, gate_p down to -0.03 V, drain 68 %). Shorting the supplies' wiring (vss, vdd_drv, pd, pdb) recovers only part (gate_p down to 0.13 V), and shorting the chain's signal nets, the switch gates or the output path changes little or nothing. Between each stage's signal devices and its sleep devices the extracted wiring is 5.3 to 17.4 ohm (9.1 ohm on p1s, 7.3 ohm on p2s), and every slow edge of the chain passes through it. The chain had no margin at 1.08 V already (S6), so this resistance tips it.
      - high
-     - Keep sleep devices out of the signal stages' edges: the front end and the restoring stages on a virtual supply and ground behind one shared header and footer, stacked sleep devices only on the final drivers, and each final driver's inner stack net drawn short and wide. This is the front end and chain of the changed plan, which is not built yet.
+     - Keep sleep devices out of the signal stages' edges: the front end and the restoring stages on a virtual supply and ground behind one shared header and footer, stacked sleep devices only on the final drivers, and each final driver's inner stack net drawn short and wide. This is now built; the slow 1.08 V corners still give no figure after R and C extraction, for the reason of E3.
      - rf bench at every corner on the R and C netlist
-     - open (rows output_power, drain_efficiency, overall_efficiency, hd3 and output_power_methods pending)
+     - fixed (the rows stay open under E3)
    * - E2
      - A fault planted on a copy of the layout removed one of the 420 Via3 between the drain bus and the Cs strap, and every check passed, because signoff judges no current density and the project had no check of its own.
      - medium
      - The project's own check ``photank.pa.current_density`` reads the GDS, finds MP, MN, MF and Cs by their nets, and compares the contacts, vias and metal widths of the path from vdd through MP, drain, MN, foot and MF to vss, and from drain to Cs, with the maximum current densities of the SG13G2 process specification (section 2.15, 11 years at 105 C) at the peak current of 20 mA. The drain to Cs path has 420 Via3 against the 50 needed, so one via less stays within the limit and is rightly not a fault. The check finds that the MP strips leave the active area on 0.23 um of Metal2, rated for 0.60 mA, against 0.67 mA (margin 0.90), that the MN strips have a margin of 0.96, and that the vdd, drain, foot and vss buses sit exactly at their limit (10 um of Metal2 and Metal3 for 20 mA).
      - tests/test_current_density.py (the real layout's case is a listed miss); ``make current-density-pa``
      - open (row photank:layout:current_density pending)
+
+Front end, short chain and power-down of the changed plan
+--------------------------------------------------------
+
+The changed plan (a front end within 0.3 mW, a short chain, the front end and restoring stages on virtual rails, a mid-supply clamp of the input in power-down) was reviewed once more against the specification's limits alone. The review worked cases with hand calculations and with single-block ngspice decks at the named corners, with stand-in sizes for the chain. Rows G1 to G7 are its findings. Row E3 was found when the built design was first extracted with R and C. The figures of the built design come from ``signoff sim``-equivalent runs of the project's benches on the schematic (``photank.sim.run_bench``) unless the row says after R and C extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - An input stage whose current is mirrored from an rppd reference spreads its current with (VDD - Vgs) / R and the rppd corners, 2.4 times against the 1.67 times that the two front-end budgets allow. The reviewer's version drew 0.605 mW at ff_1v32_m40c_capbcs and stopped the chain at ss_1v08_125c_capwcs. The project's own version (a self-biased inverter with an rppd-mirrored NMOS tail and a 1 pF tail capacitor) drew 0.79 mW at ff_1v32_125c and stopped the chain at ss_1v08_m40c on the schematic.
+     - high
+     - The front end is the split-bias inverter instead; the mirrored stage is recorded as the rejected topology in the page on the front end of pa_vmcd.
+     - rf bench at every corner; stage power bench (``photank stages pa``)
+     - fixed
+   * - G2
+     - A tail current source in a 1.08 V inverter stack is left in triode at ss_1v08_m40c (14 mV across it), where the two gate voltages alone take 1.03 V.
+     - high
+     - No tail source in any stacked stage; the split-bias inverter has none.
+     - rf bench at ss_1v08_m40c
+     - fixed
+   * - G3
+     - The plan's 36.0 % budget adds only the front end to the study's output stage with an ideal square at sq, but the restoring stages cost 0.42 mW at ss_1v08_125c, which gives 34.3 %.
+     - high
+     - The budget is counted stage by stage from a run with one source per stage. At ss_1v08_125c on the schematic the front end draws 0.12 mW, the restoring stages 0.82 mW and the final drivers 1.94 mW.
+     - ``photank stages pa``; row overall_efficiency
+     - open (row overall_efficiency pending, attempt record 1)
+   * - G4
+     - The split-bias inverter sits near the 2 kohm input-resistance row (1.94 kohm at ff_1v32_m40c for the reviewer's sizes, from the devices' own Miller charge).
+     - medium
+     - The own row input_resistance (zin.rin_running_kohm, at least 2 kohm) is in the sign-off configuration. The built front end gives 3.0 to 4.7 kohm on the schematic.
+     - zin bench, row input_resistance
+     - see the row's figure after R and C extraction in signoff/pending
+   * - G5
+     - A shared header and footer sized for the front end's current alone drop 8.4 % of VDD across the restoring stages.
+     - medium
+     - The sizing takes the mean current of every stage on the virtual rails from its switched charge and sizes the header and footer for 2 % of VDD at that current.
+     - rf bench at ss_1v08_125c
+     - fixed
+   * - G6
+     - A resistive divider for the mid-supply clamp within the 0.05 uA share needs 26 Mohm of rppd, about 46000 um^2.
+     - medium
+     - A stack of long diode-connected devices (two PMOS over three NMOS, L = 10 um) gives 0.43 to 0.58 V at the 125 C corners and draws 68 nA at ff_1v32_125c (single-deck runs of the stack). In power-down the gate-bias resistors switch from the references to this level; its 200 fF capacitor keeps the drive off it.
+     - pd bench, gn_v and gp_v in the operating point
+     - fixed
+   * - G7
+     - The plan gives 8.6 nA/um for an off NMOS at ff, 1.32 V, 125 C; the kit gives 10.4 (PMOS 12.5, two NMOS in series 2.24). An NMOS at L = 0.2 um leaks more, 30 nA/um, and at 0.3 um 51 nA/um.
+     - low
+     - The device table's figures are used; NMOS sleep devices stay at the least length, PMOS headers at 0.2 um.
+     - device table
+     - fixed
+   * - E3
+     - After R and C extraction the split-bias front end no longer restores the chain at the 1.08 V slow corners. In the sign-off run of the first drawing the rf records of the five ss_1v08 corners, tt_1v08_m40c, tt_1v08_125c and ss_1v20_125c change from period to period by 2.2 to 33 % of the peak. Probed at ss_1v08_125c, the front end, r1 and r2 switch, but r2 is high 68 % of the period and never falls below 0.28 V, so gate_n and gate_p stay under 0.47 V and MP is on all period. Shorting every group of wire resistors in turn changes nothing; on the schematic, 25 fF more on sq alone stops the chain, and removing it restores 2.56 mW out, so the front end's output edge is the limit. On the schematic with wiring capacitors added (sq and r1 25 fF, r2 60 fF, gate_n 60 fF, gate_p 80 fF), neither a front end 1.4 to 2 times larger, 300 fF coupling capacitors, a higher rest current nor restoring stages at a taper of 2 recovered ss_1v08_125c.
+     - high
+     - Not found in this issue. The front end must keep its output edge with the extracted load of sq at 1.08 V.
+     - rf bench at every corner on the R and C netlist
+     - open (rows output_power, drain_efficiency, overall_efficiency, hd3, output_power_methods pending)
+
+How F1 to F5 of the plan's review are covered:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - What the design does
+     - Covered by
+   * - F1
+     - The pd bench takes the current from an operating point with pd high, starts the drive-on case from it and judges settling on the coupled gates gn and gp, the virtual rails and the switch gates.
+     - pd bench at the eleven 125 C corners (``photank.measure pd``), tests/test_powerdown.py
+   * - F2
+     - In power-down the gate-bias resistors (40 kohm on each gate, far above the 440 ohm of each coupling capacitor) switch to the mid-supply level of G6, so gn and gp sit at 0.43 to 0.58 V and keep the oscillator's swing. The device-voltage check that must read it is not built.
+     - pd bench (gn_v, gp_v); ``photank.soa`` not built (row photank:soa:pa_vmcd)
+   * - F3
+     - The stage power bench prints each group's power-down current apart, from a copy of the design with a source on each sleep device's supply pin.
+     - ``photank stages pa`` (build/pa/stages.md)
+   * - F4
+     - The front end draws 0.12 mW at ss_1v08_125c and 0.21 mW at ff_1v32_125c on the schematic.
+     - ``photank stages pa``; row photank:budget:front_end until every corner and the mismatch seeds are run
+   * - F5
+     - The own row input_resistance holds the running input to at least 2 kohm.
+     - zin bench, row input_resistance
 
 Oscillator
 ----------

@@ -99,11 +99,28 @@ TRUNK_WIDTH = 0.5
 TRUNK_CLEARANCE = 0.5
 STRAP_WIDTH = 2.0
 STRAP_SPACING = 1.0
-STRAP_ZONE = 2 * STRAP_WIDTH + STRAP_SPACING + 1.0
+STRAP_COUNT = 4
+STRAP_ZONE = STRAP_COUNT * STRAP_WIDTH + (STRAP_COUNT - 1) * STRAP_SPACING + 1.0
+VIRTUAL_RAIL_WIDTH = RAIL_WIDTH
+VIRTUAL_RAIL_GAP = METAL_HUGE_SPACING
+LOCAL_BAR_WIDTH = 2.0
+LOCAL_BAR_LAYERS = ("Metal2", "Metal3")
+THROUGH_LAYERS = ("Metal2", "Metal3")
+DECAP_GAP = 1.5
+DECAP_TAB = 3.0
+LANDING = 1.7                        # TM1.a 1.64 and a TopVia1 with TV1.d on each side
+FOOT_GAP = 0.6
+
+# Gates at least this long lie under the resistor bank (NMOS) or after the capacitors (PMOS), so
+# that they do not stretch the signal rows
+LONG_GATE_LENGTH = 1.0
 LOWER_BUSES = ("drain", "vss")
 UPPER_BUSES = ("vdd", "foot")
 SUPPLIES = ("vss", "vdd_drv", "vdd")
-GROUP_ORDER = ("predriver_p", "predriver_n", "powerdown", "squaring", "input")
+TRUE_RAILS = {"nmos": "vss", "pmos": "vdd_drv"}
+RAILS_GROUP = "rails"
+FRONT_END_GROUP = "front_end"
+GROUP_ORDER = ("predriver", "powerdown", "rails", "front_end")
 CELL = "pa_vmcd"
 
 
@@ -410,6 +427,10 @@ class Channel:
             elif pin["side"] == "above":
                 canvas.box("Metal4", x1, y1, x2, pin["y"])
                 canvas.vias("Via3", x1, y1, x2, y2)
+            elif pin["side"] == "strap":
+                canvas.box("Metal4", x1, y1, x2, y2)
+                canvas.vias("Via3", x1, y1, x2, y2)
+                canvas.vias("Via4", x1, y1, x2, y2)
             else:
                 canvas.vias("Via3", x1, y1, x2, y2)
 
@@ -417,13 +438,17 @@ class Channel:
 class Row:
     """Predriver transistors in one row, gates and signal strips facing the channel."""
 
-    def __init__(self, canvas, devices, rail, below_channel):
+    def __init__(self, canvas, devices, rail, below_channel, through=None, local=()):
         self.canvas = canvas
         self.devices = devices
         self.rail = rail
+        self.through = through
+        self.local = set(local)
         self.below_channel = below_channel
         self.placed = []
         self.right = 0.0
+        self.bar = None
+        self.through_edge = None
 
     @staticmethod
     def footprint(device):
@@ -525,6 +550,29 @@ class Row:
                                rail_edge - sign * RAIL_OVERLAP)
                     continue
                 canvas.box("Metal1", strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
+
+                # Take a stacked inner net straight to the wide bar beside the row
+                if net in self.local:
+                    if dry:
+                        continue
+                    bar_far = self.bar[0] if self.below_channel else self.bar[1]
+                    canvas.vias("Via1", strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
+                    canvas.box("Metal2", strip_x - STRIP / 2, min(near, bar_far), strip_x + STRIP / 2,
+                               max(near, bar_far))
+                    continue
+
+                # Take the true supply of a header or footer over the virtual rail to the tap bar
+                if net == self.through:
+                    if dry:
+                        continue
+                    for level, layer in enumerate(THROUGH_LAYERS):
+                        canvas.vias(VIAS[level], strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
+                        if layer == THROUGH_LAYERS[-1]:
+                            canvas.box(layer, strip_x - STRIP / 2, min(near, self.through_edge), strip_x + STRIP / 2,
+                                       max(near, self.through_edge))
+                        else:
+                            canvas.box(layer, strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
+                    continue
                 if self.below_channel:
                     canvas.vias("Via1", strip_x - STRIP / 2, y_low, strip_x + STRIP / 2, y_high)
                     channel.add(net, strip_x, y_low, "below")
@@ -536,70 +584,172 @@ class Row:
                     channel.add(net, strip_x, y_high, "above")
 
 
-class Resistors:
-    """The rppd resistors of a tier, lying along the NMOS row, each lower one shifted right."""
+class Bank:
+    """The rppd resistors of a tier, lying along the NMOS row, each lower one shifted right; under them
+    the long NMOS in one row, and over them the capacitors whose bottom plate is on the true low rail."""
 
     SHIFT = 1.0
     GAP = 0.5
 
-    def __init__(self, canvas, specs):
+    def __init__(self, canvas, specs, long_nmos=(), capacitors=(), rail=None, through=None):
         self.canvas = canvas
         self.items = [(spec, Device(canvas, spec)) for spec in specs]
+        self.foot = Row(canvas, list(long_nmos), rail, True, through)
+        self.capacitors = [(spec, Device(canvas, spec)) for spec in capacitors]
         self.x = 0.0
+        self.rail_edge = None
+        self.rail_span = None
+        self.rail_layer = None
+        self.arrange()
+
+    def arrange(self):
+        # Put each Metal2 stub of the long NMOS and of the capacitor landings one stub pitch clear of
+        # the resistor stubs, which climb past them to the channel
+        pitch = STRIP + METALN_SPACING
+        blocked = [pin[5] for pin in self.pins(0.0)]
+        self.foot_places = []
+        x = 0.0
+        for device in self.foot.devices:
+            pad_offset, width = Row.footprint(device)
+            stubs = [centre - device.active.left for index, centre in enumerate(device.strips)
+                     if strip_net(device, index) not in (self.foot.rail, self.foot.through)] + [pad_offset]
+            while any(abs(x + stub - other) < pitch - 1e-6 for stub in stubs for other in blocked):
+                x = snap(x + GRID)
+            self.foot_places.append((device, x, pad_offset, width))
+            blocked += [x + stub for stub in stubs]
+            x = snap_up(x + width)
+
+        # Capacitors past the resistor ends on the left, each with its top plate landing on the right
+        clearance = STRIP / 2 + METALN_WIDE_SPACING
+        self.cap_places = []
+        x = snap_up(len(self.items) * self.SHIFT)
+        for spec, device in self.capacitors:
+            plate = spec["w"] + 2 * MIM_METAL5_ENCLOSURE
+            while True:
+                landing = snap_up(x + plate + METAL_HUGE_SPACING)
+                if not any(landing - clearance < other < landing + LANDING + clearance for other in blocked):
+                    break
+                x = snap(x + GRID)
+            self.cap_places.append((spec, device, x, landing))
+            x = snap_up(landing + LANDING + DECAP_GAP)
 
     def pitch(self):
         return max(device.bbox.width() for _, device in self.items) + self.GAP
 
     def width(self):
-        if not self.items:
-            return 0.0
-        return snap_up(max(device.bbox.height() for _, device in self.items) + self.SHIFT * (len(self.items) - 1))
+        ends = [0.0]
+        if self.items:
+            ends.append(max(device.bbox.height() for _, device in self.items) + self.SHIFT * (len(self.items) - 1))
+        ends += [x + width for _, x, _, width in self.foot_places]
+        ends += [landing + LANDING for _, _, _, landing in self.cap_places]
+        return snap_up(max(ends))
+
+    def resistor_height(self):
+        return len(self.items) * self.pitch() - self.GAP if self.items else 0.0
+
+    def foot_drop(self):
+        # From the top edge of the bank down to the top of the long NMOS, clear of the resistors by
+        # their gate pads
+        return snap_up(self.resistor_height() + FOOT_GAP + Row.pad_depth()) if self.items else 0.0
 
     def height(self):
-        return len(self.items) * self.pitch() - self.GAP if self.items else 0.0
+        heights = [self.resistor_height()]
+        if self.foot.devices:
+            heights.append(self.foot_drop() + self.foot.height())
+        heights += [spec["l"] + 2 * MIM_METAL5_ENCLOSURE for spec, _ in self.capacitors]
+        return max(heights)
 
     def pins(self, edge):
         result = []
         for index, (spec, device) in enumerate(self.items):
-            origin_x = self.x + index * self.SHIFT + device.bbox.top
-            origin_y = edge - index * self.pitch() - device.bbox.right
-            pads = sorted(device.pads, key=lambda box: box.bottom)
-            for pin, box in zip(("plus", "minus"), pads):
-                x1, x2 = origin_x - box.top, origin_x - box.bottom
+            # Turn the resistor clockwise to lie along the row, PLUS on the left
+            box = device.bbox
+            origin_x = self.x + index * self.SHIFT - box.bottom
+            origin_y = edge - index * self.pitch() + box.left
+            pads = sorted(device.pads, key=lambda pad: pad.bottom)
+            for pin, pad in zip(("plus", "minus"), pads):
+                x1, x2 = origin_x + pad.bottom, origin_x + pad.top
                 result.append((spec, device, origin_x, origin_y, pin, (x1 + x2) / 2,
-                               origin_y + box.left, origin_y + box.right))
+                               origin_y - pad.right, origin_y - pad.left))
         return result
 
     def draw(self, channel, edge, dry=False):
         canvas = DryCanvas() if dry else self.canvas
         for spec, device, origin_x, origin_y, pin, x, y1, y2 in self.pins(edge):
-            # Rotate the resistor to lie along the row; PLUS ends up on the right.
             if pin == "plus":
-                canvas.place(device.pcell, origin_x, origin_y, rotation=1)
+                canvas.place(device.pcell, origin_x, origin_y, rotation=3)
             canvas.box("Metal1", x - STRIP / 2, y1, x + STRIP / 2, y2)
             canvas.vias("Via1", x - STRIP / 2, y1, x + STRIP / 2, y2)
             channel.add(spec["pins"][pin], x, y1, "below")
 
+        # Long NMOS, drawn as a row of their own
+        self.foot.placed = [(device, self.x + x, pad_offset, width) for device, x, pad_offset, width in self.foot_places]
+        if self.foot.placed:
+            self.foot.draw(channel, edge - self.foot_drop(), 0.0 if dry else self.rail_edge, dry)
+
+        for spec, device, x, landing in self.cap_places:
+            mim_x = self.x + x + MIM_METAL5_ENCLOSURE
+            mim_y = edge - MIM_METAL5_ENCLOSURE - spec["l"]
+            plate = device.plate
+            top = mim_y + plate.top
+            left = self.x + landing
+            channel.add(spec["pins"]["plus"], left + LANDING / 2, top, "below")
+            if dry:
+                continue
+            canvas.place(device.pcell, mim_x, mim_y)
+
+            # Top plate: a TopMetal1 tab to the landing, a stack down to its Metal2 stub
+            canvas.box("TopMetal1", mim_x + plate.right - 1.0, top - LANDING, left + LANDING, top)
+            canvas.stack(left, top - LANDING, left + LANDING, top, "Metal2", "Metal5")
+            canvas.vias("TopVia1", left, top - LANDING, left + LANDING, top)
+
+            # Bottom plate: a Metal5 tab down to the true low rail
+            tab_low = self.x + x + 1.0
+            rail_low, rail_high = self.rail_span
+            canvas.box("Metal5", tab_low, rail_low, tab_low + DECAP_TAB, mim_y - MIM_METAL5_ENCLOSURE + 1.0)
+            canvas.stack(tab_low, rail_low, tab_low + DECAP_TAB, rail_high, self.rail_layer, "Metal5")
+
 
 class Tier:
-    """NMOS row with its vss rail, channel, PMOS row with its vdd_drv rail."""
+    """NMOS row on its low rail, channel, PMOS row on its high rail; the rails are the true supplies
+    or the virtual rails, which then run inside the tap rings of the true supplies."""
 
-    def __init__(self, canvas):
+    def __init__(self, canvas, virtual=None):
         self.canvas = canvas
+        self.virtual = virtual
+        self.n_rail = virtual["nmos"] if virtual else TRUE_RAILS["nmos"]
+        self.p_rail = virtual["pmos"] if virtual else TRUE_RAILS["pmos"]
         self.groups = []
         self.nmos = []
         self.pmos = []
         self.resistors = []
-        self.capacitor = None
+        self.capacitors = []
+        self.locals = []
 
-    def estimate(self, nmos, pmos, resistors, capacitor):
-        nrow = Row(self.canvas, self.nmos + nmos, "vss", True).width()
-        nrow += Resistors(self.canvas, self.resistors + resistors).width() if self.resistors + resistors else 0.0
-        prow = Row(self.canvas, self.pmos + pmos, "vdd_drv", False).width()
-        cap = capacitor or self.capacitor
-        if cap:
+    def estimate(self, nmos, pmos, resistors, capacitors):
+        resistors = self.resistors + resistors
+        nmos, long_nmos, capacitors, level = bank_parts(self.nmos + nmos, resistors, self.capacitors + capacitors)
+        nrow = Row(self.canvas, nmos, self.n_rail, True).width()
+        nrow += Bank(self.canvas, resistors, long_nmos, level, self.n_rail).width() if resistors else 0.0
+        prow = Row(self.canvas, self.pmos + pmos, self.p_rail, False).width()
+        for cap in capacitors:
             prow += cap["w"] + 2 * MIM_METAL5_ENCLOSURE + 3.0
         return max(nrow, prow)
+
+
+def long_gate(device):
+    return device.spec["l"] >= LONG_GATE_LENGTH
+
+
+def bank_parts(nmos, resistors, capacitors):
+    """Split the NMOS and capacitors of a tier with resistors between its rows and its bank: the long
+    NMOS go under the resistors and the capacitors to the true low rail over them."""
+    if not resistors:
+        return nmos, [], capacitors, []
+    long_nmos = [device for device in nmos if long_gate(device)]
+    level = [spec for spec in capacitors if spec["pins"]["minus"] == TRUE_RAILS["nmos"]]
+    return ([device for device in nmos if device not in long_nmos], long_nmos,
+            [spec for spec in capacitors if spec not in level], level)
 
 
 def wide_sleeper(device):
@@ -796,33 +946,53 @@ def draw_output_stage(canvas, stage, active_bottom, bus_bottom, upper_bus_bottom
     return stage
 
 
-def stages(devices, gate_nets):
+def virtual_rails(devices):
+    """The nets that the header and footer of the rails group switch, by the kind of device."""
+    found = {}
+    for spec in devices.values():
+        if spec["group"] != RAILS_GROUP or spec["kind"] not in TRUE_RAILS:
+            continue
+        nets = {spec["pins"]["d"], spec["pins"]["s"]}
+        if TRUE_RAILS[spec["kind"]] not in nets or len(nets - set(SUPPLIES)) != 1:
+            fail(f"{spec['name']} of the {RAILS_GROUP} group must join {TRUE_RAILS[spec['kind']]} to one virtual rail")
+        found[spec["kind"]] = (nets - set(SUPPLIES)).pop()
+    if not found:
+        return None
+    if set(found) != set(TRUE_RAILS):
+        fail(f"the {RAILS_GROUP} group needs one PMOS header and one NMOS footer")
+    return found
+
+
+def stages(devices, gate_nets, rails):
     """Channel-connected predriver blocks, numbered by the gates between them and the switches."""
     names = [name for name, spec in devices.items() if spec["group"] not in ("output", "network")]
     transistors = [name for name in names if devices[name]["kind"] in ("nmos", "pmos")]
-    owner = {name: name for name in transistors}
+    owner = {name: name for name in names}
 
     def find(name):
         while owner[name] != name:
             name = owner[name]
         return name
 
-    # Join transistors that share a source or drain net other than a supply
+    # Join transistors that share a source or drain net other than a rail, and resistors in chains
     first_on_net = {}
-    for name in transistors:
-        for pin in ("d", "s"):
+    resistors = [name for name in names if devices[name]["kind"] == "rppd"]
+    for name in transistors + resistors:
+        pins = ("d", "s") if name in transistors else ("plus", "minus")
+        for pin in pins:
             net = devices[name]["pins"][pin]
-            if net in SUPPLIES:
+            if net in rails:
                 continue
-            if net in first_on_net:
-                owner[find(name)] = find(first_on_net[net])
+            key = (name in transistors, net)
+            if key in first_on_net:
+                owner[find(name)] = find(first_on_net[key])
             else:
-                first_on_net[net] = name
+                first_on_net[key] = name
     blocks = {}
     for name in transistors:
         blocks.setdefault(find(name), []).append(name)
     blocks = list(blocks.values())
-    outputs = [{devices[name]["pins"][pin] for name in block for pin in ("d", "s")} - set(SUPPLIES)
+    outputs = [{devices[name]["pins"][pin] for name in block for pin in ("d", "s")} - set(rails)
                for block in blocks]
     inputs = [{devices[name]["pins"]["g"] for name in block} for block in blocks]
 
@@ -841,15 +1011,22 @@ def stages(devices, gate_nets):
     for index in range(len(blocks)):
         depth.setdefault(index, level)
 
-    # Resistors and the coupling capacitor go with the deepest block that shares a net with them
-    for name in names:
-        if devices[name]["kind"] in ("nmos", "pmos"):
+    # Resistor chains and capacitors go with the deepest block that shares a net with them; a
+    # capacitor between two rails decouples them and goes with no block
+    chains = {}
+    for name in resistors:
+        chains.setdefault(find(name), []).append(name)
+    parts = list(chains.values()) + [[name] for name in names if devices[name]["kind"] == "cmim"]
+    decaps = []
+    for part in parts:
+        nets = set().union(*(set(devices[name]["pins"].values()) for name in part)) - set(rails)
+        if devices[part[0]]["kind"] == "cmim" and not nets:
+            decaps += part
             continue
-        nets = set(devices[name]["pins"].values()) - set(SUPPLIES)
         sharing = [index for index in range(len(blocks)) if nets & (outputs[index] | inputs[index])]
         if not sharing:
-            fail(f"{name} shares no net with a predriver transistor")
-        blocks[max(sharing, key=lambda index: depth[index])].append(name)
+            fail(f"{', '.join(part)} shares no net with a predriver transistor")
+        blocks[max(sharing, key=lambda index: depth[index])].extend(part)
 
     def rank(index):
         group = devices[blocks[index][0]]["group"]
@@ -857,12 +1034,21 @@ def stages(devices, gate_nets):
                 names.index(blocks[index][0]))
 
     order = sorted(range(len(blocks)), key=rank)
-    return [blocks[index] for index in order], [depth[index] for index in order]
+    return [blocks[index] for index in order], [depth[index] for index in order], decaps
 
 
-def pack_tiers(canvas, mos, devices, gate_nets, limit):
-    """Fill tiers block by block, the drivers of the switch gates first and the input stage last."""
-    blocks, depths = stages(devices, gate_nets)
+def pack_tiers(canvas, mos, devices, gate_nets, limit, virtual):
+    """Fill tiers block by block: the drivers of the switch gates on the true rails first, then the
+    stages on the virtual rails with their header and footer, and the front end last and farthest."""
+    rails = set(SUPPLIES) | set(virtual.values() if virtual else ())
+    blocks, depths, decaps = stages(devices, gate_nets, rails)
+
+    def on_virtual(block):
+        return virtual is not None and any(devices[name]["pins"][pin] in virtual.values() for name in block
+                                           if devices[name]["kind"] in TRUE_RAILS for pin in ("d", "s"))
+
+    def front(block):
+        return any(devices[name]["group"] == FRONT_END_GROUP for name in block)
 
     # Widen the tiers so that all drivers of the switch gates share the first one
     first = Tier(canvas)
@@ -870,27 +1056,88 @@ def pack_tiers(canvas, mos, devices, gate_nets, limit):
         if depth == 0:
             first.nmos += [mos[name] for name in block if devices[name]["kind"] == "nmos"]
             first.pmos += [mos[name] for name in block if devices[name]["kind"] == "pmos"]
-    limit = max(limit, first.estimate([], [], [], None))
-    tiers = [Tier(canvas)]
-    for block in blocks:
-        nmos = [mos[name] for name in block if devices[name]["kind"] == "nmos"]
-        pmos = [mos[name] for name in block if devices[name]["kind"] == "pmos"]
-        resistors = [devices[name] for name in block if devices[name]["kind"] == "rppd"]
-        capacitors = [devices[name] for name in block if devices[name]["kind"] == "cmim"]
-        if len(capacitors) > 1:
-            fail(f"{', '.join(spec['name'] for spec in capacitors)} would share one place in a tier")
-        capacitor = capacitors[0] if capacitors else None
-        tier = tiers[-1]
-        crowded = capacitor is not None and tier.capacitor is not None
-        if tier.groups and (crowded or tier.estimate(nmos, pmos, resistors, capacitor) > limit):
-            tier = Tier(canvas)
-            tiers.append(tier)
-        tier.groups.append(devices[block[0]]["group"])
-        tier.nmos += nmos
-        tier.pmos += pmos
-        tier.resistors += resistors
-        tier.capacitor = tier.capacitor or capacitor
-    return tiers
+    limit = max(limit, first.estimate([], [], [], []))
+    for block, depth in zip(blocks, depths):
+        if depth == 0 and on_virtual(block):
+            fail(f"{', '.join(block)} drives a switch gate from a virtual rail")
+
+    sections = [[block for block in blocks if not on_virtual(block)],
+                [block for block in blocks if on_virtual(block) and not front(block)],
+                [block for block in blocks if on_virtual(block) and front(block)]]
+    tiers = []
+    for index, section in enumerate(sections):
+        fresh = True
+        for block in section:
+            nmos = [mos[name] for name in block if devices[name]["kind"] == "nmos"]
+            pmos = [mos[name] for name in block if devices[name]["kind"] == "pmos"]
+            resistors = [devices[name] for name in block if devices[name]["kind"] == "rppd"]
+            capacitors = [devices[name] for name in block if devices[name]["kind"] == "cmim"]
+            if fresh or tiers[-1].estimate(nmos, pmos, resistors, capacitors) > limit:
+                tiers.append(Tier(canvas, virtual if index else None))
+                fresh = False
+            tier = tiers[-1]
+            tier.groups.append(devices[block[0]]["group"])
+            tier.nmos += nmos
+            tier.pmos += pmos
+            tier.resistors += resistors
+            tier.capacitors += capacitors
+    return tiers, [devices[name] for name in decaps]
+
+
+def local_nets(devices):
+    """Inner stack nets: a source or drain net of exactly two transistors and of no other pin, one a
+    wide power-down device."""
+    users = {}
+    touched = {}
+    for name, spec in devices.items():
+        for pin, net in spec["pins"].items():
+            if pin not in ("b", "bulk"):
+                touched.setdefault(net, set()).add(name)
+        if spec["kind"] in TRUE_RAILS and spec["group"] not in ("output", RAILS_GROUP):
+            for pin in ("d", "s"):
+                users.setdefault(spec["pins"][pin], []).append(name)
+    found = {}
+    for net, names in users.items():
+        if net in SUPPLIES or len(names) != 2 or devices[names[0]]["kind"] != devices[names[1]]["kind"]:
+            continue
+        if touched[net] != set(names) or any(devices[name]["pins"]["g"] == net for name in names):
+            continue
+        sleepers = [name for name in names if devices[name]["pins"]["g"] in (POWERDOWN_NET, POWERDOWN_BAR)
+                    and devices[name]["w"] > SLEEPER_WIDTH]
+        if len(sleepers) == 1:
+            found[net] = names
+    return found
+
+
+def row_order(devices, columns, local):
+    """Devices in the order of the gate columns that they drive, each sleeper beside the device it stacks
+    with, then the long devices."""
+    named = {device.name: device for device in devices}
+    partner = {}
+    for pair in local.values():
+        if all(name in named for name in pair):
+            sleepers = [name for name in pair if wide_sleeper(named[name])]
+            if len(sleepers) == 1:
+                partner[sleepers[0]] = [name for name in pair if name != sleepers[0]][0]
+
+    def target(device):
+        nets = {device.pins["d"], device.pins["s"]}
+        found = [x for net, x in columns if net in nets]
+        return min(found) if found else math.inf
+
+    main = sorted((device for device in devices if device.name not in partner and not wide_sleeper(device)
+                   and not long_gate(device)), key=lambda device: (target(device), device.name))
+    order = list(main)
+
+    # Put each sleeper on the outer side of its partner, away from the other drivers
+    for sleeper, name in sorted(partner.items()):
+        position = [device.name for device in order].index(name)
+        outer = position + 1 if position >= (len(main) - 1) / 2 else position
+        order.insert(outer, named[sleeper])
+    order += sorted((device for device in devices if long_gate(device) and not wide_sleeper(device)
+                     and device.name not in partner), key=lambda device: device.name)
+    order += [device for device in devices if wide_sleeper(device) and device.name not in partner]
+    return order
 
 
 def build(ports, devices, output_path):
@@ -905,7 +1152,9 @@ def build(ports, devices, output_path):
     switches = [mos[name] for name in mos if devices[name]["group"] == "output"]
     series = capacitor_on(devices, "lx")
     shunt = capacitor_on(devices, "rfout")
-    coupling = capacitor_on(devices, "in")
+    coupling = [spec for spec in devices.values() if spec["kind"] == "cmim" and "in" in spec["pins"].values()]
+    if not coupling:
+        fail("no cap_cmim on net in")
     if series["pins"]["plus"] != "drain" or "vss" not in shunt["pins"].values():
         fail("Cs must run from drain (top plate) to lx and Cp from rfout (top plate) to vss")
 
@@ -958,16 +1207,38 @@ def build(ports, devices, output_path):
 
     # Predriver tiers, placed along x first
     print("pa_vmcd layout: predriver and input stage")
+    virtual = virtual_rails(devices)
+    local = local_nets(devices)
     limit = max(stage["right"] - 2 * STRAP_ZONE, 40.0)
-    tiers = pack_tiers(canvas, mos, devices, [column["net"] for column in stage["columns"]], limit)
-    if not any(tier.capacitor is coupling for tier in tiers):
-        fail(f"the coupling capacitor {coupling['name']} is outside the predriver groups")
+    gate_columns = [(column["net"], column["x"]) for column in stage["columns"]]
+    tiers, decaps = pack_tiers(canvas, mos, devices, [net for net, _ in gate_columns], limit, virtual)
+    for spec in coupling:
+        if not any(spec is cap for tier in tiers for cap in tier.capacitors):
+            fail(f"the coupling capacitor {spec['name']} is outside the predriver groups")
     for tier in tiers:
-        tier.nmos = sorted(tier.nmos, key=wide_sleeper)
-        tier.pmos = sorted(tier.pmos, key=wide_sleeper)
-        tier.nrow = Row(canvas, tier.nmos, "vss", True)
-        tier.prow = Row(canvas, tier.pmos, "vdd_drv", False)
-        tier.bank = Resistors(canvas, tier.resistors)
+        tier.nmos = row_order(tier.nmos, gate_columns, local)
+        tier.pmos = row_order(tier.pmos, gate_columns, local)
+        tier.nmos, long_nmos, tier.capacitors, level = bank_parts(tier.nmos, tier.resistors, tier.capacitors)
+        names = {kind: {device.name for device in row} for kind, row in (("nmos", tier.nmos), ("pmos", tier.pmos))}
+        through = TRUE_RAILS if tier.virtual else {"nmos": None, "pmos": None}
+        tier.nrow = Row(canvas, tier.nmos, tier.n_rail, True, through["nmos"],
+                        [net for net, pair in local.items() if set(pair) <= names["nmos"]])
+        tier.prow = Row(canvas, tier.pmos, tier.p_rail, False, through["pmos"],
+                        [net for net, pair in local.items() if set(pair) <= names["pmos"]])
+        tier.bank = Bank(canvas, tier.resistors, long_nmos, level, tier.n_rail, through["nmos"])
+
+    # Supply straps at the left edge: the true supplies, then the virtual rails
+    strap_nets = list(TRUE_RAILS.values()) + ([virtual["nmos"], virtual["pmos"]] if virtual else [])
+    straps = {}
+    for index, net in enumerate(strap_nets):
+        x1 = index * (STRAP_WIDTH + STRAP_SPACING)
+        straps[net] = (x1, x1 + STRAP_WIDTH)
+
+    def strap_pins(channel):
+        # Take a rail net that a channel holds, such as a bias resistor end, along its track to its strap
+        for net in sorted(channel.nets() & set(straps)):
+            x1, x2 = straps[net]
+            channel.add(net, (x1 + x2) / 2, 0.0, "strap", width=STRAP_WIDTH)
 
     # Find which tiers each net reaches, before the rows have their places
     widths = {column["net"]: COLUMN_WIDTH for column in stage["columns"]}
@@ -979,8 +1250,8 @@ def build(ports, devices, output_path):
         tier.nrow.draw(trial, 0.0, 0.0, dry=True)
         tier.prow.draw(trial, 0.0, 0.0, dry=True)
         tier.bank.draw(trial, 0.0, dry=True)
-        if tier.capacitor:
-            trial.add(tier.capacitor["pins"]["minus"], 0.0, 0.0, "above")
+        for spec in tier.capacitors:
+            trial.add(spec["pins"]["minus"], 0.0, 0.0, "above")
         for net in trial.nets():
             presence.setdefault(net, set()).add(index)
 
@@ -1004,7 +1275,7 @@ def build(ports, devices, output_path):
     slot = row_start + TRUNK_CLEARANCE
     # Put the trunks that climb highest nearest the edge, so that the upper tiers start further left
     for net in sorted(presence, key=lambda name: (-max(presence[name]), min(presence[name]), name)):
-        if net in trunks or len(presence[net]) < 2:
+        if net in trunks or net in straps or len(presence[net]) < 2:
             continue
         vertical = {"net": net, "x": snap_up(slot + TRUNK_WIDTH / 2), "width": TRUNK_WIDTH, "low": None,
                     "tiers": sorted(presence[net]), "reach": max(presence[net])}
@@ -1025,72 +1296,136 @@ def build(ports, devices, output_path):
             # Stretch the first substrate ring over the NMOS switches for the vss straps
             tier.n_right = max(tier.n_right, stage["n_ring_right"] - RING_WIDTH)
         cap_end = 0.0
-        if tier.capacitor:
-            # Put the capacitor inside the PMOS row, after its signal devices and before the wide
-            # power-down devices, so that its bottom plate lies next to the input it drives.
-            lead = Row(canvas, [device for device in tier.pmos if not wide_sleeper(device)], "vdd_drv", False)
+        tier.cap_places = []
+        if tier.capacitors:
+            # Put the capacitors inside the PMOS row, after its signal devices and before the wide
+            # power-down devices, so that their bottom plates lie next to the inputs they drive.
+            lead = Row(canvas, [device for device in tier.pmos if not wide_sleeper(device) and not long_gate(device)],
+                       tier.p_rail, False)
             cap_x = snap_up(lead.place(row_start, reserved) + DEVICE_GAP)
-            while True:
-                span = (cap_x, cap_x + tier.capacitor["w"] + 2 * MIM_METAL5_ENCLOSURE)
-                clash = overlaps(span[0], span[1], reserved)
-                if not clash:
-                    break
-                cap_x = snap_up(min(clash)[1])
-            cap_end = snap_up(span[1] + DEVICE_GAP)
-            tier.prow.place(row_start, reserved + [(cap_x, cap_end)])
-            tier.cap_x = cap_x
-            tier.cap_stub = cap_x + MIM_METAL5_ENCLOSURE + 0.5
+            first_x = None
+            for spec in tier.capacitors:
+                while True:
+                    span = (cap_x, cap_x + spec["w"] + 2 * MIM_METAL5_ENCLOSURE)
+                    clash = overlaps(span[0], span[1], reserved)
+                    if not clash:
+                        break
+                    cap_x = snap_up(min(clash)[1])
+                first_x = cap_x if first_x is None else first_x
+                tier.cap_places.append((spec, cap_x, cap_x + MIM_METAL5_ENCLOSURE + 0.5))
+                cap_x = snap_up(span[1] + DEVICE_GAP)
+            cap_end = cap_x
+            tier.prow.place(row_start, reserved + [(first_x, cap_end)])
         tier.p_right = snap_up(max(tier.prow.right, row_start + 2.0, cap_end) + DEVICE_GAP)
         trial = Channel(widths)
         tier.nrow.draw(trial, 0.0, 0.0, dry=True)
         tier.prow.draw(trial, 0.0, 0.0, dry=True)
         tier.bank.draw(trial, 0.0, dry=True)
-        if tier.capacitor:
-            trial.add(tier.capacitor["pins"]["minus"], tier.cap_stub, 0.0, "above")
+        for spec, _, stub in tier.cap_places:
+            trial.add(spec["pins"]["minus"], stub, 0.0, "above")
         for vertical in verticals:
             if tiers.index(tier) in vertical["tiers"]:
                 trial.add(vertical["net"], vertical["x"], 0.0, "tap", width=vertical["width"])
+        strap_pins(trial)
         # Keep the n-well ring's nBuLay clear of the NMOS row even for a nearly empty channel
         tier.channel_height = max(trial.assign(0.0), NBULAY_NACTIV_SPACING + NBULAY_PACTIV_SPACING)
 
-    # Stack the tiers in y
-    y = snap_up(upper_bus_top + TIER_GAP)
-    for tier in tiers:
+    # Decoupling capacitors to the right of the virtual tiers, between their outer rails
+    virtual_tiers = [tier for tier in tiers if tier.virtual]
+    if decaps and not virtual_tiers:
+        fail(f"{', '.join(spec['name'] for spec in decaps)} decouple rails that no tier uses")
+    decap_x = 0.0
+    if virtual_tiers:
+        decap_x = snap_up(max(max(tier.n_right, tier.p_right) for tier in virtual_tiers) + RING_WIDTH
+                          + NWELL_TIE_ENCLOSURE + DECAP_GAP)
+    decap_height = max([spec["l"] + 2 * MIM_METAL5_ENCLOSURE for spec in decaps] + [0.0])
+
+    def stack_tier(tier, y):
         tier.rail = y
-        tier.nedge = snap_up(y + RAIL_WIDTH + ROW_GAP + max(tier.nrow.height(), tier.bank.height()))
+        floor = y + RAIL_WIDTH
+        if tier.virtual:
+            tier.n_band = snap_up(floor + VIRTUAL_RAIL_GAP)
+            floor = tier.n_band + VIRTUAL_RAIL_WIDTH
+        tier.n_floor = floor
+        base = floor
+        if tier.nrow.local:
+            tier.nrow.bar = (snap_up(floor + ROW_GAP), snap_up(floor + ROW_GAP) + LOCAL_BAR_WIDTH)
+            base = tier.nrow.bar[1]
+        tier.nrow.through_edge = y + RAIL_WIDTH / 2
+        tier.bank.foot.through_edge = tier.nrow.through_edge
+        tier.bank.rail_edge = floor
+        tier.bank.rail_span = (y + RAIL_INSET, y + RAIL_WIDTH - RAIL_INSET)
+        tier.bank.rail_layer = THROUGH_LAYERS[-1] if tier.virtual else "Metal2"
+        tier.nedge = snap_up(base + ROW_GAP + max(tier.nrow.height(), tier.bank.height()))
         tier.nbar = snap_up(tier.nedge + Row.pad_depth() + BAR_GAP)
         tier.channel_bottom = tier.nbar + RING_WIDTH + CHANNEL_MARGIN
         tier.pbar = snap_up(tier.channel_bottom + tier.channel_height + CHANNEL_MARGIN)
         tier.pedge = snap_up(tier.pbar + RING_WIDTH + BAR_GAP + Row.pad_depth())
-        tier.prail = snap_up(tier.pedge + tier.prow.height() + ROW_GAP)
+        ceiling = tier.pedge + tier.prow.height()
+        if tier.prow.local:
+            tier.prow.bar = (snap_up(ceiling + ROW_GAP), snap_up(ceiling + ROW_GAP) + LOCAL_BAR_WIDTH)
+            ceiling = tier.prow.bar[1]
+        tier.p_floor = snap_up(ceiling + ROW_GAP)
+        tier.prail = tier.p_floor
+        if tier.virtual:
+            tier.p_band = tier.p_floor
+            tier.prail = snap_up(tier.p_band + VIRTUAL_RAIL_WIDTH + VIRTUAL_RAIL_GAP)
+        tier.prow.through_edge = tier.prail + RAIL_WIDTH / 2
         tier.top = tier.prail + RAIL_WIDTH
-        y = tier.top + NWELL_TIE_ENCLOSURE + NBULAY_PACTIV_SPACING + TIER_GAP
-        if tier.capacitor:
+        following = tier.top + NWELL_TIE_ENCLOSURE + NBULAY_PACTIV_SPACING + TIER_GAP
+        for spec, cap_x, _ in tier.cap_places:
             tier.cap_y = tier.pbar + RING_WIDTH + MIM_METAL5_ENCLOSURE
-            y = max(y, snap_up(tier.cap_y + tier.capacitor["l"] + MIM_METAL5_ENCLOSURE + TIER_GAP))
+            following = max(following, snap_up(tier.cap_y + spec["l"] + MIM_METAL5_ENCLOSURE + TIER_GAP))
+        return following
+
+    # Stack the tiers in y; raise the last virtual tier until its outer rails clear the decoupling capacitors
+    y = snap_up(upper_bus_top + TIER_GAP)
+    for tier in tiers:
+        following = stack_tier(tier, y)
+        if decaps and tier is virtual_tiers[-1]:
+            lower = virtual_tiers[0]
+            tier.decap_bottom = snap_up(lower.n_band + VIRTUAL_RAIL_WIDTH + DECAP_GAP)
+            needed = tier.decap_bottom + decap_height + DECAP_GAP
+            if tier.p_band < needed:
+                if tier is lower:
+                    tier.channel_height += snap_up(needed - tier.p_band)
+                    following = stack_tier(tier, y)
+                else:
+                    following = stack_tier(tier, snap_up(y + needed - tier.p_band))
+        y = following
 
     # Draw the tiers
     for index, tier in enumerate(tiers):
         channel = Channel(widths)
-        tier.nrow.draw(channel, tier.nedge, tier.rail + RAIL_WIDTH)
-        tier.prow.draw(channel, tier.pedge, tier.prail)
+        tier.nrow.draw(channel, tier.nedge, tier.n_floor)
+        tier.prow.draw(channel, tier.pedge, tier.p_floor)
         tier.bank.draw(channel, tier.nedge)
-        if tier.capacitor:
-            spec = tier.capacitor
-            mim_x = tier.cap_x + MIM_METAL5_ENCLOSURE
+        for spec, _, x, _ in tier.bank.cap_places:
+            figures[f"{spec['name']}_at_um"] = (f"{round(tier.bank.x + x, 2)}, "
+                                                f"{round(tier.nedge - spec['l'] - 2 * MIM_METAL5_ENCLOSURE, 2)}")
+        tier.cap_pins = []
+        for spec, cap_x, stub in tier.cap_places:
+            mim_x = cap_x + MIM_METAL5_ENCLOSURE
             device = Device(canvas, spec)
             canvas.place(device.pcell, mim_x, tier.cap_y)
             tab = tier.pbar
-            canvas.box("Metal5", tier.cap_stub - STRIP / 2, tab, tier.cap_stub + STRIP / 2,
-                       tier.cap_y - MIM_METAL5_ENCLOSURE + 0.1)
-            canvas.vias("Via4", tier.cap_stub - STRIP / 2, tab, tier.cap_stub + STRIP / 2, tab + STRIP)
-            channel.add(spec["pins"]["minus"], tier.cap_stub, tab + STRIP, "above")
+            canvas.box("Metal5", stub - STRIP / 2, tab, stub + STRIP / 2, tier.cap_y - MIM_METAL5_ENCLOSURE + 0.1)
+            canvas.vias("Via4", stub - STRIP / 2, tab, stub + STRIP / 2, tab + STRIP)
+            channel.add(spec["pins"]["minus"], stub, tab + STRIP, "above")
             plate = device.plate
-            tier.cap_pin = (mim_x + plate.left + 0.1, tier.cap_y + plate.bottom + 0.1,
-                            mim_x + plate.right - 0.1, tier.cap_y + plate.top - 0.1)
+            tier.cap_pins.append((spec, (mim_x + plate.left + 0.1, tier.cap_y + plate.bottom + 0.1,
+                                         mim_x + plate.right - 0.1, tier.cap_y + plate.top - 0.1)))
+
+        # Join the top plates of the capacitors of one net on TopMetal1
+        for (spec, first), (other, second) in zip(tier.cap_pins, tier.cap_pins[1:]):
+            if spec["pins"]["plus"] != other["pins"]["plus"]:
+                fail(f"{spec['name']} and {other['name']} share a tier but not their top plate net")
+            middle = (first[1] + first[3]) / 2
+            canvas.box("TopMetal1", first[2] - 1.0, middle - 2.0, second[0] + 1.0, middle + 2.0)
         for vertical in verticals:
             if index in vertical["tiers"]:
                 channel.add(vertical["net"], vertical["x"], 0.0, "tap", width=vertical["width"])
+        strap_pins(channel)
         channel.assign(tier.channel_bottom)
         if channel.top > tier.channel_bottom + tier.channel_height + 1e-6:
             fail("a channel grew between sizing and drawing")
@@ -1107,12 +1442,37 @@ def build(ports, devices, output_path):
         if tier.prow.placed:
             canvas.box("pSD", row_start - PSD_PACTIV_ENCLOSURE, tier.pedge - Row.pad_depth() - 0.1, tier.prow.right,
                        tier.pedge + tier.prow.height() + PSD_SPACING)
-        for y1, x2 in ((tier.rail, tier.n_right + RING_WIDTH), (tier.prail, tier.p_right + RING_WIDTH)):
+        tier.rails = {}
+        for y1, x2, net in ((tier.rail, tier.n_right + RING_WIDTH, tier.nrow.through or tier.n_rail),
+                            (tier.prail, tier.p_right + RING_WIDTH, tier.prow.through or tier.p_rail)):
             y2 = y1 + RAIL_WIDTH - RAIL_INSET
             y1 = y1 + RAIL_INSET
             canvas.box("Metal1", 0.0, y1, STRAP_ZONE + NWELL_TIE_ENCLOSURE + 0.5, y2)
             canvas.box("Metal2", 0.0, y1, x2 - RAIL_INSET, y2)
             canvas.vias("Via1", STRAP_ZONE + NWELL_TIE_ENCLOSURE + 0.3, y1, x2 - 0.3, y2)
+            if tier.virtual:
+                # Carry the current of the header or footer along the tap bar on Metal3 as well
+                canvas.box("Metal3", STRAP_ZONE + NWELL_TIE_ENCLOSURE, y1, x2 - RAIL_INSET, y2)
+                canvas.vias("Via2", STRAP_ZONE + NWELL_TIE_ENCLOSURE + 0.3, y1, x2 - 0.3, y2)
+            tier.rails[net] = (y1, y2, x2 - RAIL_INSET)
+        if tier.virtual:
+            inner_left = STRAP_ZONE + NWELL_TIE_ENCLOSURE + RING_WIDTH + VIRTUAL_RAIL_GAP
+            for y1, x2, net in ((tier.n_band, tier.n_right, tier.n_rail), (tier.p_band, tier.p_right, tier.p_rail)):
+                y2 = y1 + VIRTUAL_RAIL_WIDTH
+                canvas.box("Metal1", inner_left, y1, x2 - VIRTUAL_RAIL_GAP, y2)
+                canvas.box("Metal2", 0.0, y1, x2 - VIRTUAL_RAIL_GAP, y2)
+                canvas.vias("Via1", inner_left, y1, x2 - VIRTUAL_RAIL_GAP, y2)
+                tier.rails[net] = (y1, y2, x2 - VIRTUAL_RAIL_GAP)
+        for row in (tier.nrow, tier.prow):
+            for net in sorted(row.local):
+                spans = [(x, x + width) for device, x, _, width in row.placed if net in device.pins.values()]
+                low, high = min(span[0] for span in spans), max(span[1] for span in spans)
+                for layer in LOCAL_BAR_LAYERS:
+                    canvas.box(layer, low, row.bar[0], high, row.bar[1])
+                for level in range(1, len(LOCAL_BAR_LAYERS)):
+                    canvas.vias(VIAS[level], low, row.bar[0], high, row.bar[1])
+                figures[f"{net}_bar_um"] = f"{round(high - low, 2)} x {LOCAL_BAR_WIDTH}"
+                tier.locals.append((net, low, row.bar[0], high, row.bar[1]))
 
     # Verticals on Metal4
     for vertical in verticals:
@@ -1124,12 +1484,51 @@ def build(ports, devices, output_path):
         vertical["box"] = (vertical["x"] - half, low, vertical["x"] + half, high)
 
     # Supply straps on Metal5 at the left edge join the rails of all tiers
-    straps = {"vss": (0.0, STRAP_WIDTH), "vdd_drv": (STRAP_WIDTH + STRAP_SPACING, 2 * STRAP_WIDTH + STRAP_SPACING)}
     for net, (x1, x2) in straps.items():
-        rails = [tier.rail if net == "vss" else tier.prail for tier in tiers]
-        canvas.box("Metal5", x1, min(rails), x2, max(rails) + RAIL_WIDTH)
-        for rail in rails:
-            canvas.stack(x1, rail + RAIL_INSET, x2, rail + RAIL_WIDTH - RAIL_INSET, "Metal2", "Metal5")
+        spans = [(tier.rails[net][0], tier.rails[net][1]) for tier in tiers if net in tier.rails]
+        for tier in tiers:
+            if net in tier.channel.track:
+                centre, width = tier.channel.track[net]
+                spans.append((centre - width / 2, centre + width / 2))
+        if not spans:
+            continue
+        canvas.box("Metal5", x1, min(span[0] for span in spans), x2, max(span[1] for span in spans))
+        for tier in tiers:
+            if net in tier.rails:
+                y1, y2, _ = tier.rails[net]
+                canvas.stack(x1, y1, x2, y2, "Metal2", "Metal5")
+
+    # Decoupling capacitors: bottom plates down to the lower rails of the first virtual tier, top plates
+    # up to the upper rails of the last one
+    for spec in decaps:
+        lower, upper = virtual_tiers[0], virtual_tiers[-1]
+        low_net, high_net = spec["pins"]["minus"], spec["pins"]["plus"]
+        if low_net not in (lower.n_rail, TRUE_RAILS["nmos"]) or high_net not in (upper.p_rail, TRUE_RAILS["pmos"]):
+            fail(f"{spec['name']} must run from a low rail (bottom plate) to a high rail (top plate)")
+        device = Device(canvas, spec)
+        mim_x = decap_x + MIM_METAL5_ENCLOSURE
+        mim_y = upper.decap_bottom + MIM_METAL5_ENCLOSURE
+        canvas.place(device.pcell, mim_x, mim_y)
+        right = decap_x + spec["w"] + 2 * MIM_METAL5_ENCLOSURE
+        tab_low, tab_high = decap_x + 1.0, right - 1.0
+
+        # Bottom plate: a Metal5 tab down to its rail, which runs on under the capacitors
+        y1, y2, end = lower.rails[low_net]
+        canvas.box("Metal2", end - 1.0, y1, tab_high, y2)
+        canvas.box("Metal5", tab_low, y1, tab_high, upper.decap_bottom + 1.0)
+        canvas.stack(tab_low, y1, tab_high, y2, "Metal2", "Metal5")
+
+        # Top plate: a TopMetal1 tab up past the bottom plate to its rail, then down to Metal2
+        y1, y2, end = upper.rails[high_net]
+        plate = device.plate
+        centre = snap(mim_x + (plate.left + plate.right) / 2)
+        half = min(spec["w"] / 2 - 2.0, SLIT_FREE_WIDTH / 2 - 1.0, 10.0)
+        canvas.box("Metal2", end - 1.0, y1, centre + half, y2)
+        canvas.box("TopMetal1", centre - half, mim_y + plate.top - 1.0, centre + half, y2)
+        canvas.stack(centre - half, y1, centre + half, y2, "Metal2", "Metal5")
+        canvas.vias("TopVia1", centre - half, y1, centre + half, y2)
+        figures[f"{spec['name']}_at_um"] = f"{round(decap_x, 2)}, {round(upper.decap_bottom, 2)}"
+        decap_x = snap_up(right + DECAP_GAP)
 
     # Tie the first tier's vss rail to the switch ring on Metal1
     first = tiers[0]
@@ -1142,8 +1541,14 @@ def build(ports, devices, output_path):
 
     # Labels: ports with pins, the inner nets drain, gate_n and gate_p as text
     print("pa_vmcd layout: labels")
-    captop = [tier for tier in tiers if tier.capacitor]
-    canvas.label("TopMetal1", coupling["pins"]["plus"], *captop[0].cap_pin, pin=True)
+    plates = [box for tier in tiers for spec, box in tier.cap_pins if spec is coupling[0]]
+    canvas.label("TopMetal1", "in", *plates[0], pin=True)
+    for tier in tiers:
+        for net, (y1, y2, x2) in tier.rails.items():
+            if virtual and net in virtual.values():
+                canvas.label("Metal2", net, x2 - 2.0, y1, x2 - 1.0, y2, pin=False)
+        for net, x1, y1, x2, y2 in tier.locals:
+            canvas.label("Metal2", net, x1, y1, x1 + 1.0, y2, pin=False)
     pd_vertical = [vertical for vertical in verticals if vertical["net"] == "pd"]
     if pd_vertical:
         x1, y1, x2, y2 = pd_vertical[0]["box"]
@@ -1160,8 +1565,8 @@ def build(ports, devices, output_path):
     vss = buses["vss"]
     canvas.label("Metal2", "vss", vss[2] - 1.0, vss[1], vss[2], vss[3], pin=True)
     x1, x2 = straps["vdd_drv"]
-    rail = tiers[0].prail
-    canvas.label("Metal5", "vdd_drv", x1, rail, x2, rail + RAIL_WIDTH, pin=True)
+    y1, y2, _ = tiers[0].rails["vdd_drv"]
+    canvas.label("Metal5", "vdd_drv", x1, y1, x2, y2, pin=True)
     drain = buses["drain"]
     canvas.label("Metal2", "drain", drain[0] + 1.0, drain[1], drain[0] + 2.0, drain[3], pin=False)
     for column in stage["columns"]:
@@ -1183,6 +1588,11 @@ def build(ports, devices, output_path):
         tier = tiers[min(vertical["tiers"])]
         low, high = tier.channel.spans[net]
         figures[f"{net}_wire_um"] = round((high - low) + (vertical["box"][3] - vertical["box"][1]), 1)
+    for spec in coupling:
+        net = spec["pins"]["minus"]
+        tier = [tier for tier in tiers if net in tier.channel.spans][0]
+        low, high = tier.channel.spans[net]
+        figures[f"{net}_track_um"] = round(high - low, 1)
     # Drop the PCell variants that were made only to measure a split
     for cell in list(layout.top_cells()):
         if cell.cell_index() != top.cell_index():

@@ -90,6 +90,34 @@ def layout_pa(sizing_path: Path, gds_path: Path) -> None:
     click.echo(f"wrote {gds_path}")
 
 
+@main.group()
+def stages() -> None:
+    """Run a block's stage-by-stage power bench."""
+
+
+@stages.command("pa")
+@click.option("--corners", default="ss_1v08_125c,ss_1v08_m40c,ff_1v32_125c", show_default=True,
+              help="comma-separated corner names as in signoff/pa.limits.toml")
+@click.option("--build", "build_dir", type=click.Path(path_type=Path), default=Path("build/pa"), show_default=True)
+@click.option("--workers", type=int, default=3, show_default=True, help="corners run at once, one ngspice each")
+def stages_pa(corners: str, build_dir: Path, workers: int) -> None:
+    """Each predriver stage's power on its own supply, and the power-down currents; writes stages.md."""
+    from photank.pa import stages as stage_bench
+    from photank.sim import SimulationError
+
+    try:
+        chosen = stage_bench.parse_corners(corners)
+        _, _, results = stage_bench.run(build_dir, chosen, workers)
+    except (SimulationError, ValueError, OSError) as error:
+        raise click.ClickException(str(error)) from None
+
+    for name, figures in results.items():
+        click.echo(f"{name}:")
+        for key, value in figures.items():
+            click.echo(f"{key} = {value:.6g}")
+    click.echo(f"wrote {build_dir / 'stages.md'}")
+
+
 @main.command(context_settings={"ignore_unknown_options": True, "allow_extra_args": True})
 @click.argument("args", nargs=-1, type=click.UNPROCESSED)
 def measure(args: tuple[str, ...]) -> None:

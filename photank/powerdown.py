@@ -14,9 +14,11 @@ OPERATING_POINT_FILE = "pd_op.txt"
 TIME = "time"
 STAGE_CURRENT = "i(vdd)"
 DRIVER_CURRENT = "i(vdrv)"
-NODES = ("v(xdut.inb)", "v(xdut.gate_n)", "v(xdut.gate_p)")
+# The coupled gates of the front end settle slowest; the virtual rails float behind their sleep devices
+NODES = ("v(xdut.gn)", "v(xdut.gp)", "v(xdut.vddv)", "v(xdut.vssv)", "v(xdut.gate_n)", "v(xdut.gate_p)")
 COLUMNS = (TIME, *NODES, "v(vdd)", STAGE_CURRENT, "v(vdd_drv)", DRIVER_CURRENT)
-OPERATING_POINT = (STAGE_CURRENT, DRIVER_CURRENT, "v(xdut.gate_n)", "v(xdut.gate_p)", "v(xdut.drain)")
+OPERATING_POINT = (STAGE_CURRENT, DRIVER_CURRENT, "v(xdut.gate_n)", "v(xdut.gate_p)", "v(xdut.drain)",
+                   "v(xdut.gn)", "v(xdut.gp)", "v(xdut.vddv)", "v(xdut.vssv)")
 
 # Whole periods averaged, and as many before them to judge settling
 DEFAULT_PERIODS = 5
@@ -81,6 +83,10 @@ def operating_point_figures(path):
         ("gate_n_v", values["v(xdut.gate_n)"]),
         ("gate_p_v", values["v(xdut.gate_p)"]),
         ("drain_v", values["v(xdut.drain)"]),
+        ("gn_v", values["v(xdut.gn)"]),
+        ("gp_v", values["v(xdut.gp)"]),
+        ("vddv_v", values["v(xdut.vddv)"]),
+        ("vssv_v", values["v(xdut.vssv)"]),
     ]
 
 

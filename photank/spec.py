@@ -67,6 +67,8 @@ class PaSpec:
     edge_factor: float
     footer_drop_fraction: float
     predriver_taper: float
+    final_taper: float
+    series_capacitor_scale: float
     finger_width_um: float
 
 
@@ -76,7 +78,7 @@ PA_TABLES = {
     "targets": {"output_power_dbm", "drain_efficiency_pct", "overall_efficiency_pct", "hd3_dbc",
                 "powerdown_current_ua", "area_mm2"},
     "first_sizing": {"presented_resistance_ohm", "loaded_q", "edge_factor", "footer_drop_fraction",
-                     "predriver_taper", "finger_width_um"},
+                     "predriver_taper", "final_taper", "series_capacitor_scale", "finger_width_um"},
 }
 
 
@@ -175,5 +177,8 @@ def load_pa_spec(path: str | Path) -> PaSpec:
         footer_drop_fraction=_number(path, "first_sizing.footer_drop_fraction", first["footer_drop_fraction"],
                                      positive=True, high=0.2),
         predriver_taper=_number(path, "first_sizing.predriver_taper", first["predriver_taper"], low=1.5, high=10),
+        final_taper=_number(path, "first_sizing.final_taper", first["final_taper"], low=1.5, high=10),
+        series_capacitor_scale=_number(path, "first_sizing.series_capacitor_scale", first["series_capacitor_scale"],
+                                       low=0.5, high=2.0),
         finger_width_um=_number(path, "first_sizing.finger_width_um", first["finger_width_um"], low=0.5, high=10),
     )

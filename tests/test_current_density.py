@@ -20,7 +20,7 @@ CS_VIAS = "via3 drain->cs"
 STRAP = "topmetal1 drain->cs strap"
 LINE = re.compile(r"^(?P<name>[^:]+): (?P<text>.*): (?P<verdict>ok|short)$")
 
-# Edits a copy of the GDS inside KLayout: keeps `keep` of the Via3 under the Cs TopVia1 array,
+# Edits a copy of the GDS inside KLayout: keeps `keep` of the Via3 under the Cs TopVia1 array (the largest),
 # narrows the Cs TopMetal1 strap to a neck of `neck` um between the plate and that array, cuts a
 # notch `depth` um deep into the top edge of the Metal2 box under the vdd pin, or drops every TopVia1.
 EDIT = """
@@ -31,9 +31,13 @@ top = layout.top_cells()[0]
 via3 = top.shapes(layout.layer(49, 0))
 topvia1 = top.shapes(layout.layer(125, 0))
 topmetal1 = top.shapes(layout.layer(126, 0))
+# The Cs strap's TopVia1 array is the largest cluster; the decoupling capacitors have small ones
+clusters = db.Region([shape.bbox().enlarged(1000, 1000) for shape in topvia1.each()]).merged()
+largest = max(clusters.each(), key=lambda polygon: sum(1 for shape in topvia1.each() if polygon.inside(shape.bbox().center())))
 array = db.Box()
 for shape in topvia1.each():
-    array += shape.bbox()
+    if largest.inside(shape.bbox().center()):
+        array += shape.bbox()
 if mode == "via3":
     stack = array.enlarged(1000, 1000)
     found = [shape for shape in via3.each() if stack.contains(shape.bbox().center())]
@@ -140,9 +144,9 @@ def count(text):
     return int(text.split(" ", 1)[0])
 
 
-@pytest.mark.xfail(strict=True, reason="the MP strips leave the active area on 0.23 um of Metal2 (0.60 mA) and the "
-                   "MN strips on 2 x 0.26 um of Metal2 and Metal3 (1.20 mA), short of their peak shares of 0.67 mA "
-                   "and 1.25 mA; current_density_margin = 0.900")
+@pytest.mark.xfail(strict=True, reason="the MP strips leave the active area on 0.26 um of Metal2 (0.60 mA) and the "
+                   "MN strips on 0.56 um of Metal2 and Metal3 (1.20 mA), short of their peak shares of 0.71 mA "
+                   "and 1.33 mA; current_density_margin = 0.840")
 def test_real_layout_meets_the_limits(drawn):
     assert drawn["result"].returncode == 0
 

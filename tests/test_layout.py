@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "pa_vmcd.py"
 SPEC = ROOT / "specs" / "pa_2g4.toml"
 PORTS = ("in", "pd", "lx", "rfout", "vdd", "vdd_drv", "vss")
-INNER_NETS = ("drain", "gate_n", "gate_p")
+INNER_NETS = ("drain", "gate_n", "gate_p", "vddv", "vssv", "ns", "ps")
 METAL_LAYERS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1",
                 134: "TopMetal2"}
 PIN_PURPOSE = 2
@@ -157,3 +157,27 @@ def test_switch_gate_on_the_other_gate_net_fails(tmp_path, sizing):
     assert "gate pin g on gate_n" in result.stderr and "must be on gate_p" in result.stderr
     assert "Error" not in result.stderr and "Traceback" not in result.stderr
     assert not gds.exists()
+
+
+def test_header_off_the_true_rail_fails(tmp_path, sizing):
+    data = json.loads(sizing.read_text())
+    header = [device for device in data["devices"] if device["name"] == "MVH"][0]
+    assert header["pins"]["s"] == "vdd_drv"
+    header["pins"]["s"] = "vdd"
+    changed = tmp_path / "sizing.json"
+    changed.write_text(json.dumps(data))
+    gds = tmp_path / "pa_vmcd.gds"
+    result = run_layout(changed, gds)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "MVH of the rails group must join vdd_drv to one virtual rail" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not gds.exists()
+
+
+def test_reports_equal_gate_wires(drawn):
+    figures = dict(line.split(" = ", 1) for line in drawn["stdout"].splitlines() if " = " in line)
+    gate_p = float(figures["pa_vmcd layout: gate_p_wire_um"])
+    gate_n = float(figures["pa_vmcd layout: gate_n_wire_um"])
+    print(f"gate_p wire {gate_p} um, gate_n wire {gate_n} um")
+    assert abs(gate_p - gate_n) <= 0.2 * max(gate_p, gate_n)

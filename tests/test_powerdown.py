@@ -38,12 +38,14 @@ def write_wave(path, time, nodes=None, stage=None, driver=None, drop=None):
 
 OP_STAGE_UA = 0.2
 OP_DRIVER_UA = 0.4
-OP_COLUMNS = ("v(xdut.drain)", "i(vdd)", "i(vdrv)", "v(xdut.gate_n)", "v(xdut.gate_p)")
+OP_COLUMNS = ("v(xdut.drain)", "i(vdd)", "i(vdrv)", "v(xdut.gate_n)", "v(xdut.gate_p)", "v(xdut.gn)",
+              "v(xdut.gp)", "v(xdut.vddv)", "v(xdut.vssv)")
 
 
 def write_operating_point(folder, values=None, drop=None, rows=1):
     values = {"v(xdut.drain)": 1.32, "i(vdd)": -OP_STAGE_UA * 1e-6, "i(vdrv)": -OP_DRIVER_UA * 1e-6,
-              "v(xdut.gate_n)": 1e-5, "v(xdut.gate_p)": 1.32, **(values or {})}
+              "v(xdut.gate_n)": 1e-5, "v(xdut.gate_p)": 1.32, "v(xdut.gn)": 0.61, "v(xdut.gp)": 0.63,
+              "v(xdut.vddv)": 0.65, "v(xdut.vssv)": 0.6, **(values or {})}
     names = ["v(vdd)"] + [name for name in OP_COLUMNS if name != drop]
 
     # Write as ngspice's wrdata does after an operating point, with the first vector as its scale
@@ -137,12 +139,12 @@ def drifting(time, total_v):
 @pytest.mark.parametrize("move_mv, passes", [(0.9, True), (1.1, False)])
 def test_settling_limit_is_one_millivolt(tmp_path, capsys, move_mv, passes):
     time = record_time(length=15 * PERIOD)
-    nodes = {"v(xdut.inb)": drifting(time, 3 * move_mv * 1e-3)}
+    nodes = {"v(xdut.gn)": drifting(time, 3 * move_mv * 1e-3)}
     path = write_wave(tmp_path / "pd_wave.txt", time, nodes=nodes)
     if passes:
         assert measured(capsys, path)["settling_mv"] == pytest.approx(move_mv, rel=1e-3)
     else:
-        refused(capsys, path, "v(xdut.inb)", "still settling")
+        refused(capsys, path, "v(xdut.gn)", "still settling")
 
 
 @pytest.mark.parametrize("first, second", [("v(xdut.gate_n)", "v(xdut.gate_p)"),
@@ -205,7 +207,8 @@ def test_operating_point_figures_come_first(tmp_path, capsys):
     assert pairs[1] == ("stage_current_ua", pytest.approx(OP_STAGE_UA, rel=1e-9))
     assert pairs[2] == ("driver_current_ua", pytest.approx(OP_DRIVER_UA, rel=1e-9))
     assert pairs[5] == ("drain_v", pytest.approx(1.25))
-    assert pairs[6] == ("supply_current_ua", pytest.approx(STAGE_UA + DRIVER_UA, rel=1e-9))
+    assert pairs[6:10] == [("gn_v", 0.61), ("gp_v", 0.63), ("vddv_v", 0.65), ("vssv_v", 0.6)]
+    assert pairs[10] == ("supply_current_ua", pytest.approx(STAGE_UA + DRIVER_UA, rel=1e-9))
 
 
 def test_missing_operating_point_is_refused(tmp_path, capsys):
@@ -227,7 +230,7 @@ def test_broken_operating_point_is_refused(tmp_path, capsys, damage, words):
     refused(capsys, write_wave(tmp_path / "pd_wave.txt", record_time()), words)
 
 
-@pytest.mark.parametrize("column", ["i(vdrv)", "v(xdut.inb)"])
+@pytest.mark.parametrize("column", ["i(vdrv)", "v(xdut.gn)"])
 def test_missing_column_is_refused(tmp_path, capsys, column):
     refused(capsys, write_wave(tmp_path / "pd_wave.txt", record_time(), drop=column), f"header lacks {column}")
 

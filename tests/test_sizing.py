@@ -52,7 +52,8 @@ def test_series_capacitor_resonates_with_the_resonant_part_of_lf(sized):
     net = sized.network
     omega = 2 * math.pi * net["frequency_hz"]
     x_resonant = omega * net["lf_h"] - net["x_match_ohm"]
-    assert 1 / (omega * net["cs_f"]) == pytest.approx(x_resonant, rel=0.01)
+    scale = load_pa_spec(SPEC).series_capacitor_scale
+    assert 1 / (omega * net["cs_f"] / scale) == pytest.approx(x_resonant, rel=0.01)
 
 
 def test_l_section_presents_the_chosen_resistance(sized):
@@ -69,7 +70,7 @@ def test_footer_drop_at_the_mean_nmos_current(sized):
     spec = load_pa_spec(SPEC)
     power = 1e-3 * 10 ** (spec.target_pout_dbm / 10)
     mean_n = math.sqrt(2 * power / net["presented_ohm"]) / math.pi
-    assert net["r_footer_target_ohm"] * mean_n == pytest.approx(0.02 * spec.design_vdd, rel=1e-6)
+    assert net["r_footer_target_ohm"] * mean_n == pytest.approx(spec.footer_drop_fraction * spec.design_vdd, rel=1e-6)
 
 
 def test_netlist_lists_every_device_once_without_multiplier(sized):

@@ -21,18 +21,25 @@ MIM_MIN_SIDE_UM = 5.0
 RPPD_SHEET_OHM = 260.0
 RPPD_CONTACT_OHM_UM = 35.0
 RPPD_WIDTH_UM = 0.5
-FEEDBACK_OHM = 5e3
-CLAMP_OHM = 2.5e3
-COUPLING_TO_INPUT_RATIO = 3.0
-SKEW_FRACTION = 1.0
-FIRST_FRACTION = 1.0
-BALANCED_FRACTION = 1.0
-SLEEP_WIDTH_RATIO = 4.0
+SLEEP_WIDTH_RATIO = 3.0
 SLEEP_FINGER_UM = 10.0
-INPUT_SLEEP_RATIO = 2.0
-INPUT_PMOS_UM = 4.0
-INPUT_SCALE = 1.5
-SWITCH_UM = 1.0
+DRIVER_SKEW = 0.8
+SWITCH_GATE_WIRE_FF = 60.0
+RESTORING_WIRE_FF = 15.0
+RESTORING_STAGES = 2
+RESTORING_TAPER = 3.0
+FRONT_END_LOAD_RATIO = 1.4
+FRONT_END_PMOS_RATIO = 3.3
+FRONT_END_MIRROR_RATIO = 5.0
+REFERENCE_OHM = 60e3
+GATE_BIAS_OHM = 40e3
+RESISTOR_SEGMENT_OHM = 20e3
+COUPLING_F = 150e-15
+RAIL_DECOUPLING_F = 2e-12
+RAIL_DROP_FRACTION = 0.02
+MID_WIDTH_UM = {"pmos": 1.0, "nmos": 0.5}
+MID_LENGTH_UM = 10.0
+MID_CAPACITOR_F = 200e-15
 PULLUP_UM = 2.0
 
 
@@ -115,6 +122,25 @@ def rppd(name: str, group: str, plus: str, minus: str, resistance: float) -> Dev
     return Device(name, "rppd", group, {"plus": plus, "minus": minus, "bulk": "vss"}, RPPD_WIDTH_UM, length)
 
 
+def resistor_chain(name: str, group: str, plus: str, minus: str, resistance: float) -> list[Device]:
+    """Split a long rppd resistor into equal segments in series, so that no segment stretches its row."""
+    count = max(1, math.ceil(resistance / RESISTOR_SEGMENT_OHM - 1e-9))
+    nets = [plus] + [f"{name.lower()}_{index}" for index in range(1, count)] + [minus]
+    return [rppd(f"{name}{index}", group, nets[index], nets[index + 1], resistance / count) for index in range(count)]
+
+
+def rail_current(parts: list[Device], nmos: dict, pmos: dict, vdd: float, frequency: float) -> float:
+    """Mean current of the stages on the virtual rails: the switched charge of each node that they drive."""
+    mos = [part for part in parts if part.kind in ("nmos", "pmos")]
+    table = {"nmos": nmos, "pmos": pmos}
+    outputs = {part.pins["d"] for part in mos if part.pins["s"] in ("vddv", "vssv") and part.pins["g"] != part.pins["d"]}
+    capacitance = 0.0
+    for net in outputs:
+        capacitance += sum(table[part.kind]["cd_ff_per_um"] * part.w_um for part in mos if part.pins["d"] == net)
+        capacitance += sum(table[part.kind]["cg_ff_per_um"] * part.w_um for part in mos if part.pins["g"] == net)
+    return capacitance * 1e-15 * vdd * frequency
+
+
 def rppd_resistance(device: Device) -> float:
     return RPPD_SHEET_OHM * device.l_um / device.w_um + 2 * RPPD_CONTACT_OHM_UM / device.w_um
 
@@ -190,77 +216,107 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     # Hold the drain at vdd in power-down so that MN and MF stand in series across the supply
     add(transistor("MU", "pmos", "output", "drain", "pdb", "vdd", PULLUP_UM, finger / 2))
 
-    # Predriver, tapered back from the switch gates
     pre_finger = finger / 2
-    taper = spec.predriver_taper
     cg = {"nmos": nmos["cg_ff_per_um"], "pmos": pmos["cg_ff_per_um"]}
+    cd = {"nmos": nmos["cd_ff_per_um"], "pmos": pmos["cd_ff_per_um"]}
     mobility = pmos["ron_ohm_um"] / nmos["ron_ohm_um"]
 
-    def stage(prefix: str, group: str, source: str, out: str, fast: str, load_ff: float, slow_fraction: float,
-              clamp: str | None = None, least_um: float = 0.5, sleep_ratio: float = SLEEP_WIDTH_RATIO) -> float:
-        """Add one inverter whose slow side is stacked with a wider sleep device; return its input capacitance."""
-        slow = "pmos" if fast == "nmos" else "nmos"
-        ratio = mobility if slow == "pmos" else 1 / mobility
-        w_fast = max(load_ff / taper / (cg[fast] + slow_fraction * ratio * cg[slow]), least_um)
-        w_slow = slow_fraction * ratio * w_fast
-        rail_fast, rail_slow = ("vss", "vdd_drv") if fast == "nmos" else ("vdd_drv", "vss")
-        sleep_gate = "pd" if slow == "pmos" else "pdb"
-        letter = {"nmos": "N", "pmos": "P"}
-        middle = f"{prefix.lower()[1:]}s"
-        fast_device = transistor(f"{prefix}{letter[fast]}", fast, group, out, source, rail_fast, w_fast, pre_finger)
-        slow_device = transistor(f"{prefix}{letter[slow]}", slow, group, out, source, middle, w_slow, pre_finger)
-        add(fast_device)
-        add(slow_device)
+    def inverter(prefix: str, source: str, out: str, load_ff: float, taper: float, rails: tuple[str, str],
+                 pmos_share: float = 1.0) -> float:
+        """Add one inverter sized for its load at a taper; return its input capacitance in fF."""
+        ratio = pmos_share * mobility
+        w_n = max(load_ff / taper / (cg["nmos"] + ratio * cg["pmos"]), SMALL_FINGER_UM)
+        n = transistor(f"{prefix}N", "nmos", "predriver", out, source, rails[1], w_n, pre_finger)
+        p = transistor(f"{prefix}P", "pmos", "predriver", out, source, rails[0], ratio * w_n, pre_finger)
+        parts.extend((n, p))
+        return cg["nmos"] * n.w_um + cg["pmos"] * p.w_um
+
+    def final_driver(prefix: str, source: str, out: str, load_ff: float, slow: str) -> float:
+        """Add a final driver whose slow side is stacked with a sleep device; return its input capacitance."""
+        fast = "pmos" if slow == "nmos" else "nmos"
+        ratio = mobility * DRIVER_SKEW if slow == "pmos" else 1 / (mobility * DRIVER_SKEW)
+        w_fast = load_ff / spec.final_taper / (cg[fast] + ratio * cg[slow])
+        middle = f"{out.replace('gate_', '')}s"
+        rail = {"nmos": "vss", "pmos": "vdd_drv"}
+        fast_device = transistor(f"{prefix}{fast[0].upper()}", fast, "predriver", out, source, rail[fast],
+                                 w_fast, pre_finger)
+        slow_device = transistor(f"{prefix}{slow[0].upper()}", slow, "predriver", out, source, middle,
+                                 ratio * w_fast, pre_finger)
+        parts.extend((fast_device, slow_device))
+
+        # Sleep device and clamp; the clamp holds the switch gate off while the stack is open
         length = HEADER_LENGTH_UM if slow == "pmos" else GATE_LENGTH_UM
-        # Sleep devices hold still while the PA runs, so their fingers can be long
-        add(transistor(f"{prefix}{'H' if slow == 'pmos' else 'F'}", slow, group, middle, sleep_gate, rail_slow,
-                       sleep_ratio * slow_device.w_um * length / GATE_LENGTH_UM, SLEEP_FINGER_UM, length))
-        if clamp is not None:
-            kind = "nmos" if clamp == "vss" else "pmos"
-            gate = "pd" if kind == "nmos" else "pdb"
-            add(transistor(f"{prefix}C", kind, group, out, gate, clamp, SMALL_FINGER_UM, SMALL_FINGER_UM))
+        sleep_gate, clamp_gate = ("pd", "pd") if slow == "pmos" else ("pdb", "pdb")
+        add(transistor(f"{prefix}{'H' if slow == 'pmos' else 'F'}", slow, "predriver", middle, sleep_gate,
+                       rail[slow], SLEEP_WIDTH_RATIO * slow_device.w_um * length / GATE_LENGTH_UM,
+                       SLEEP_FINGER_UM, length))
+        add(transistor(f"{prefix}C", fast, "predriver", out, clamp_gate, rail[fast], SMALL_FINGER_UM,
+                       SMALL_FINGER_UM))
         return cg[fast] * fast_device.w_um + cg[slow] * slow_device.w_um
 
-    def width(name: str) -> float:
-        return next(device.w_um for device in parts if device.name == name)
+    # Final drivers: gate_n falls fast and rises late, gate_p rises fast and falls late
+    c_n2 = final_driver("MN2", "r2", "gate_n", cg["nmos"] * mn.w_um + SWITCH_GATE_WIRE_FF, "pmos")
+    c_p2 = final_driver("MP2", "r2", "gate_p", cg["pmos"] * mp.w_um + SWITCH_GATE_WIRE_FF, "nmos")
 
-    # gate_n falls fast and rises late; gate_p rises fast and falls late
-    c_n2 = stage("MN2", "predriver_n", "n1", "gate_n", "nmos", cg["nmos"] * mn.w_um, SKEW_FRACTION)
-    c_p2 = stage("MP2", "predriver_p", "p1", "gate_p", "pmos", cg["pmos"] * mp.w_um, SKEW_FRACTION)
-    # The footer of N1 is the one sleep device alone in its path, so it stays narrow
-    c_n1 = stage("MN1", "predriver_n", "sq", "n1", "pmos", c_n2, FIRST_FRACTION, clamp="vdd_drv", sleep_ratio=1.0)
-    c_p1 = stage("MP1", "predriver_p", "sq", "p1", "nmos", c_p2, FIRST_FRACTION)
+    # Restoring stages on the virtual rails
+    virtual = ("vddv", "vssv")
+    load = c_n2 + c_p2
+    nets = ["sq"] + [f"r{index}" for index in range(1, RESTORING_STAGES)] + ["r2"]
+    for index in range(RESTORING_STAGES, 0, -1):
+        load = inverter(f"MR{index}", nets[index - 1], nets[index], load + RESTORING_WIRE_FF, RESTORING_TAPER, virtual)
+    c_r1 = load
 
-    # Squaring stages
-    c_i3 = stage("MI3", "squaring", "out2", "sq", "pmos", c_n1 + c_p1, BALANCED_FRACTION)
-    c_i2 = stage("MI2", "squaring", "out1", "out2", "nmos", c_i3, BALANCED_FRACTION)
+    # Front end: a split-bias inverter whose NMOS and PMOS gates are coupled separately and biased
+    # near threshold by mirrors of two rppd references, so that it rests with little current
+    w_fn = (c_r1 + RESTORING_WIRE_FF) / FRONT_END_LOAD_RATIO / (cg["nmos"] + FRONT_END_PMOS_RATIO * cg["pmos"])
+    front_n = transistor("MFN", "nmos", "front_end", "sq", "gn", "vssv", w_fn, pre_finger)
+    front_p = transistor("MFP", "pmos", "front_end", "sq", "gp", "vddv", FRONT_END_PMOS_RATIO * w_fn, pre_finger)
+    parts += [front_n, front_p]
+    w_ref_n = front_n.w_um / FRONT_END_MIRROR_RATIO
+    add(transistor("MBN", "nmos", "front_end", "bn", "bn", "vssv", w_ref_n, pre_finger))
+    add(transistor("MBP", "pmos", "front_end", "bp", "bp", "vddv", FRONT_END_PMOS_RATIO * w_ref_n, pre_finger))
+    parts.extend(resistor_chain("RBN", "front_end", "vddv", "bn", REFERENCE_OHM))
+    parts.extend(resistor_chain("RBP", "front_end", "bp", "vssv", REFERENCE_OHM))
+    parts.extend(resistor_chain("RGN", "front_end", "gn", "gnb", GATE_BIAS_OHM))
+    parts.extend(resistor_chain("RGP", "front_end", "gp", "gpb", GATE_BIAS_OHM))
 
-    # INV1 repeats the input stage so that both trip at the same level
-    c_i1 = stage("MI1", "squaring", "out0", "out1", "pmos", c_i2, BALANCED_FRACTION, clamp="vdd_drv",
-                 least_um=INPUT_PMOS_UM, sleep_ratio=INPUT_SLEEP_RATIO)
+    # The gate bias follows the references while the PA runs and the mid-supply level in power-down
+    add(transistor("MSN", "nmos", "front_end", "gnb", "pdb", "bn", SMALL_FINGER_UM, SMALL_FINGER_UM))
+    add(transistor("MSP", "pmos", "front_end", "gpb", "pd", "bp", SMALL_FINGER_UM, SMALL_FINGER_UM))
+    add(transistor("MCN", "nmos", "front_end", "gnb", "pd", "mid", SMALL_FINGER_UM, SMALL_FINGER_UM))
+    add(transistor("MCP", "nmos", "front_end", "gpb", "pd", "mid", SMALL_FINGER_UM, SMALL_FINGER_UM))
 
-    # Self-biased input stage; its footer also stops the current that the running oscillator would drive
-    # It is INV1 scaled up, with the same trip level, so that its output slews fast enough into INV1
-    w_i0p, w_i0n, w_i0f = (INPUT_SCALE * width(name) for name in ("MI1P", "MI1N", "MI1F"))
-    add(transistor("MI0P", "pmos", "input", "out0", "inb", "vdd_drv", w_i0p, pre_finger))
-    add(transistor("MI0N", "nmos", "input", "out0", "inb", "i0s", w_i0n, pre_finger))
-    add(transistor("MI0F", "nmos", "input", "i0s", "pdb", "vss", w_i0f, pre_finger))
-    add(rppd("RF", "input", "inb", "rfb", FEEDBACK_OHM))
-    add(transistor("MTN", "nmos", "input", "rfb", "pdb", "out0", SWITCH_UM, pre_finger))
-    add(transistor("MTP", "pmos", "input", "rfb", "pd", "out0", SWITCH_UM, pre_finger))
+    # Mid-supply level: a stack of long diodes, two PMOS over three NMOS, which sits near VDD / 2
+    # while drawing tens of nanoamperes; its capacitor keeps the oscillator's swing off it
+    stack = ["vdd_drv", "mida", "mid", "midb", "midc", "vss"]
+    for index in range(5):
+        kind = "pmos" if index < 2 else "nmos"
+        diode = stack[index + 1] if kind == "pmos" else stack[index]
+        other = stack[index] if kind == "pmos" else stack[index + 1]
+        add(Device(f"MM{index}", kind, "front_end",
+                   {"d": diode, "g": diode, "s": other, "b": "vdd_drv" if kind == "pmos" else "vss"},
+                   MID_WIDTH_UM[kind], MID_LENGTH_UM, 1))
+    add(mim("CM", "front_end", "mid", "vss", MID_CAPACITOR_F))
+    add(mim("CCN", "front_end", "in", "gn", COUPLING_F))
+    add(mim("CCP", "front_end", "in", "gp", COUPLING_F))
 
-    # Clamp through RF so that rfb stays too close to vss for the oscillator to turn MTN on
-    add(rppd("RC", "input", "rfb", "clamp", CLAMP_OHM))
-    add(transistor("MC", "nmos", "input", "clamp", "pd", "vss", SMALL_FINGER_UM, SMALL_FINGER_UM))
-    c_input = (cg["pmos"] * w_i0p + cg["nmos"] * w_i0n) * 1e-15
-    add(mim("CC", "input", "in", "inb", COUPLING_TO_INPUT_RATIO * c_input))
+    # Shared header and footer of the virtual rails, sized for their drop at the mean current
+    mean_current = rail_current(parts, nmos, pmos, vdd, spec.frequency)
+    r_rail = RAIL_DROP_FRACTION * vdd / mean_current
+    add(transistor("MVH", "pmos", "rails", "vddv", "pd", "vdd_drv",
+                   pmos["ron_ohm_um"] * HEADER_LENGTH_UM / GATE_LENGTH_UM / r_rail, SLEEP_FINGER_UM,
+                   HEADER_LENGTH_UM))
+    add(transistor("MVF", "nmos", "rails", "vssv", "pdb", "vss", nmos["ron_ohm_um"] / r_rail, SLEEP_FINGER_UM))
+    add(mim("CVH", "rails", "vddv", "vss", RAIL_DECOUPLING_F))
+    add(mim("CVF", "rails", "vdd_drv", "vssv", RAIL_DECOUPLING_F))
 
     # Power-down inverter
     add(transistor("MDN", "nmos", "powerdown", "pdb", "pd", "vss", SMALL_FINGER_UM, SMALL_FINGER_UM))
     add(transistor("MDP", "pmos", "powerdown", "pdb", "pd", "vdd_drv", SMALL_FINGER_UM, SMALL_FINGER_UM))
 
     # Series and shunt capacitors of the network
-    cs = mim("CS", "network", "drain", "lx", c_series)
+    # A larger Cs leaves the network inductive, so the drain is partly charged before each switch turns on
+    cs = mim("CS", "network", "drain", "lx", spec.series_capacitor_scale * c_series)
     cp = mim("CP", "network", "rfout", "vss", c_shunt) if c_shunt > 0 else None
     parts += [cs] + ([cp] if cp else [])
 
@@ -274,7 +330,8 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
         "lf_series_ohm": r_inductor,
         "cs_f": mim_capacitance(cs),
         "cp_f": mim_capacitance(cp) if cp else 0.0,
-        "cs_target_f": c_series,
+        "cs_target_f": spec.series_capacitor_scale * c_series,
+        "cs_resonant_f": c_series,
         "cp_target_f": c_shunt,
         "x_match_ohm": x_match,
         "x_resonance_ohm": x_resonance,

@@ -28,6 +28,7 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | `photank layout pa` | `build/pa/pa_vmcd.gds`, drawn by `layout/pa_vmcd.py` in KLayout |
 | `python3 -m photank.measure rf` | the rf figures, from the waveforms that `benches/pa_rf.sp` writes |
 | `python3 -m photank.measure pd` | the power-down current with the drive on, from the waveforms that `benches/pa_pd.sp` writes |
+| `photank stages pa` (`make stages-pa`) | `build/pa/stages.md`, each predriver stage's power on its own supply at ss_1v08_125c, ss_1v08_m40c and ff_1v32_125c, and each group's power-down current, on the schematic |
 | `make current-density-pa` | the current-density figures of the drawn high-current path, from `build/pa/pa_vmcd.gds` |
 | `signoff run signoff/pa.toml` | the sign-off report in `build/signoff/pa/` |
 | `signoff extract signoff/pa.toml` | `build/extracted/pa_vmcd.spice` |

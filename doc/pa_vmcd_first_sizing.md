@@ -1,5 +1,7 @@
 # pa_vmcd first sizing
 
+The front end, the chain and the network of this first sizing have since been replaced (see pa_vmcd front end and short chain). The page is kept as the record of the first design's figures.
+
 pa_vmcd is a voltage-mode class-D output stage with its predriver. The input is AC-coupled through the MIM capacitor CC into a self-biased inverter, whose rppd feedback RF holds its input at the trip point. Three squaring inverters follow and split into a gate_n branch (N1, N2) and a gate_p branch (P1, P2). The switches MP and MN, with the footer MF under MN, drive the node `drain`, which reaches the pin `lx` through the series MIM capacitor Cs. The off-macro inductor Lf returns to `rfout`, where the shunt MIM capacitor Cp and the 50 ohm load meet.
 
 This page reports the first sizing, a direct calculation from the design targets, and what it measured. The sizing search replaces it later.

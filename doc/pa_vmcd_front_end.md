@@ -1,0 +1,72 @@
+# pa_vmcd front end and short chain
+
+The input of pa_vmcd is coupled into a split-bias inverter. Its NMOS MFN and its PMOS MFP each have their own coupling capacitor (CCN, CCP, 150 fF) and their own gate bias, so that neither gate sits at the inverter's trip point. Each gate is biased through 40 kohm of rppd from a diode-connected replica (MBN, MBP) fed by 60 kohm of rppd, and the inverter mirrors the replica's current at a ratio of 5. At rest both devices carry only that small current, and the oscillator's 0.3 V sine turns one or the other fully on. The output of the front end is the node `sq`.
+
+Two restoring inverters (MR1, MR2) at a taper of 3 follow and drive the node `r2`. From `r2` the two final drivers step up at a taper of 4 to `gate_n` and `gate_p`. The front end, its references and the restoring stages sit on a virtual supply `vddv` behind the PMOS header MVH and a virtual ground `vssv` behind the NMOS footer MVF. Each rail is decoupled by a 2 pF MIM capacitor (CVH, CVF), and the header and footer are sized for 2 % of VDD at the mean current of the stages behind them. Only the final drivers keep their own sleep devices, stacked with their slow side. The switch footer MF is sized for 0.5 % of VDD at the mean NMOS current. The network presents 36 ohm with a loaded Q of 0.85, and Cs is 1.2 times the value that resonates, so that the network is slightly inductive at 2.4 GHz.
+
+## Power-down
+
+| State | Front end and restoring stages | Final drivers | Output stage |
+|---|---|---|---|
+| Running (pd low) | on vddv and vssv, gates biased from the references | header and footer on | MF on |
+| Power-down (pd high) | rails float behind MVH and MVF; gn and gp biased from the mid-supply level | sleep devices off, MN2C holds gate_n low, MP2C holds gate_p high | MF off, MU holds drain at vdd |
+
+In power-down the switches MSN and MSP open the path from the references to the gate-bias resistors, and MCN and MCP connect the resistors to the net `mid`. A stack of two long diode-connected PMOS over three long diode-connected NMOS (MM0 to MM4, L = 10 um) sets `mid` near half the supply. The oscillator's swing therefore stays on gn and gp around that level, through a resistance far above the coupling capacitors' reactance, and the input load changes little between the two states. The capacitor CM keeps the swing off `mid`.
+
+## Choice of the front end
+
+Two front ends were run on the schematic, each alone into two restoring inverters (10/30 um and 20/60 um) and 225 fF, with its own supply source, a 0.3 V sine at 2.4 GHz through 50 ohm and 24 periods from the operating point. The power is the mean over the last 5 periods.
+
+| Front end | Power at ss_1v08_125c | Power at ff_1v32_125c | Idle at ff_1v32_125c | Duty of r2 | Input resistance |
+|---|---|---|---|---|---|
+| Self-biased inverter 10/30 um with a mirrored NMOS tail (40 um, 20 kohm reference, 1 pF tail capacitor) | 0.235 mW | 0.789 mW | 0.815 mW | 54 to 60 %, stuck high at ss_1v08_m40c | 3.4 to 5.4 kohm |
+| Split-bias inverter 10/36 um, replicas 2/8 um, 60 kohm references | 0.205 mW | 0.362 mW | 0.171 mW | 53.6 to 58.1 % | 2.5 to 3.5 kohm |
+
+The mirrored stage follows its rppd reference, whose current rises with (VDD - Vgs) / R, so it misses the 0.5 mW budget at the fast corner and is too weak at the slow one. The split-bias inverter is used. Its duty cycle follows the balance of the two replicas, which holds within a few points over the corners without a loop, so no duty-cycle loop is built.
+
+## Power stage by stage
+
+`photank stages pa` writes the design with one supply and one ground source for each stage and runs the rf drive at three corners (build/pa/stages.md). The figures below come from that command on the schematic of this design.
+
+| Stage (output net) | ss_1v08_125c | ss_1v08_m40c | ff_1v32_125c |
+|---|---|---|---|
+| Front end (sq) | 0.122 mW | 0.125 mW | 0.211 mW |
+| First restoring stage (r1) | 0.233 mW | 0.239 mW | 0.439 mW |
+| Second restoring stage (r2) | 0.595 mW | 0.611 mW | 1.114 mW |
+| Final driver to gate_n | 0.712 mW | 0.731 mW | 1.260 mW |
+| Final driver to gate_p | 1.225 mW | 1.244 mW | 2.147 mW |
+| Replica bp and the rest of vdd_drv | 0.021 mW | 0.018 mW | 0.040 mW |
+| Predriver stages, sum | 2.898 mW | 2.959 mW | 5.192 mW |
+| Output stage (vdd) | 4.784 mW | 4.590 mW | 9.853 mW |
+| Load | 2.745 mW | 2.966 mW | 5.143 mW |
+
+A test holds one stage of a two-inverter case within 25 % of its hand C VDD^2 f (0.427 mW simulated against 0.392 mW).
+
+The front end's budget is 0.3 mW at ss_1v08_125c and 0.5 mW at every other corner. It has been run at these three corners only.
+
+## Figures after R and C extraction
+
+The sign-off run of this design (`signoff run signoff/pa.toml`, with R and C extraction, on the drawing of 27417 um^2) gave the figures below. DRC, LVS and pex pass.
+
+| Row | Worst figure | Where |
+|---|---|---|
+| Output power | -36.9 dBm (chain stopped); no figure at six corners | ss_1v08_m40c |
+| Drain efficiency | 11.1 % (chain stopped); 48.8 % where the chain runs | ss_1v08_27c, ss_1v20_m40c |
+| Overall efficiency | 24.9 % where the chain runs; at most 36.9 % | ss_1v20_m40c; ss_1v32_m40c |
+| HD3 | -24.6 dBc; -26.9 dBc where the chain runs fully | tt_1v08_m40c; ff_1v32_m40c_capbcs |
+| Output power methods | 0.0043 dB | |
+| Power-down current | 2.34 uA | ff_1v32_125c |
+| Input capacitance | 54.5 fF | ff_1v32_m40c_capwcs |
+| Input resistance (own row) | 3.72 kohm | ss_1v20_m40c |
+| Mismatch, 20 seeds | 3 seeds not periodic; 56.5 % and -27.97 dBc for the other 17 | tt_1v20_27c |
+| Area | 27417 um^2 | |
+
+At the slow 1.08 V corners the chain does not restore after extraction (design review E3). The six corners without a figure are ss_1v08_125c, its two crossings, tt_1v08_27c, tt_1v08_125c and ss_1v20_125c, whose records still change by 2.7 to 15.9 % of the peak after 24 periods.
+
+## Attempt record 1: overall efficiency
+
+**What changed.** The self-biased class-A input stage became the split-bias inverter, the chain of eight stages at a taper of 1.5 became two restoring stages at 3 and final drivers at 4, the sleep devices left every signal stage but the final drivers, the switch footer MF became four times wider, and the network moved from 25 ohm at a loaded Q of 1.2 to 36 ohm at 0.85 with Cs 1.2 times larger.
+
+**Figure before and after.** The first design gave 17.7 % at ss_1v08_125c after C extraction and, after R and C extraction, no figure at the five ss_1v08 corners and at most 23.3 % elsewhere. This design gives 35.4 % at ss_1v08_125c and 35.1 % at worst (ss_1v08_125c_capwcs) over the 31 corners on the schematic (rf bench through `photank.sim.run_bench`), and after R and C extraction at most 36.9 %, 32.4 % at ff_1v32_125c, and no working figure at the slow 1.08 V corners.
+
+**Analysis of the limit.** At ss_1v08_125c on the schematic the load takes 2.75 mW of 4.78 mW in the output stage and 2.90 mW in the predriver. The switch gates and their final drivers alone take 1.94 mW, so with a free front end and free restoring stages the figure would be 2.75 / (4.78 + 1.94) = 40.9 %. The restoring stages cost 0.83 mW, or about 4 points. A search over the final drivers' skew and taper, the front end's ratio and Cs (81 points at four corners) found no point above 35.4 % at ss_1v08_125c on the schematic. Extraction then costs 2 to 4 points where the chain runs (drain efficiency falls from 55 to 67 % to 49 to 62 %), and at 1.08 V the front end's edge fails (E3). The 35 % row is therefore unmet, with 36.9 % as the best figure after extraction and 35.1 % as the worst schematic figure, and it stays in signoff/pending.
