@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(BIN):$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all pa ci venv test devices size-pa stages-pa layout-pa current-density-pa signoff-pa extract-pa clean
+.PHONY: all pa ci venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa extract-pa clean
 
 all: pa
 
@@ -22,10 +22,14 @@ venv: $(BIN)/photank
 devices: venv
 	$(BIN)/photank devices --workers 3
 
-build/pa/sizing.json: specs/pa_2g4.toml photank/data/sg13g2_devices.csv $(wildcard photank/*.py photank/pa/*.py) | venv
+build/pa/sizing.json: specs/pa_2g4.toml photank/data/sg13g2_devices.csv photank/data/pa_fit.csv $(wildcard photank/*.py photank/pa/*.py) | venv
 	$(BIN)/photank size pa --spec specs/pa_2g4.toml
 
 size-pa: build/pa/sizing.json
+
+# Refit the model to the sized schematic; the fit file is committed, so CI does not run this
+fit-pa: build/pa/sizing.json
+	$(BIN)/photank fit pa --workers 3
 
 # Each predriver stage's power on its own supply, on the schematic alone
 stages-pa: build/pa/sizing.json

@@ -27,7 +27,7 @@ wrdata pd_op.txt i(vdd) i(vdrv) v(xdut.gate_n) v(xdut.gate_p) v(xdut.drain) v(xd
 * pd high, oscillator running, from the same operating point
 * The coupled gates settle in a few times CC RG, about 6 ns; the measurement
 * refuses the record unless its node voltages agree over the last two windows.
-tran 2p 16n 0 2p
+tran 2p 12n 0 2p
 wrdata pd_wave.txt v(xdut.gn) v(xdut.gp) v(xdut.vddv) v(xdut.vssv) v(xdut.gate_n) v(xdut.gate_p) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
 .endc
 .end

@@ -15,9 +15,9 @@ Vload sense 0 0
 .control
 set num_threads=1
 
-* 24 periods from the operating point; the measurement takes the last 5
-* The input stage's bias loop needs about 10 periods at the slow corner to settle.
-tran 5p 10n 7.9n 5p
+* 12 periods from the operating point; the measurement takes the last 5
+* The coupled gates gn and gp relax through their 40 kohm bias resistors for several periods.
+tran 5p 5n 2.9n 5p
 
 set wr_singlescale
 set wr_vecnames

@@ -138,7 +138,7 @@ The probes of E1 ran the rf bench at ss_1v08_125c, 24 periods from the operating
 Front end, short chain and power-down of the changed plan
 --------------------------------------------------------
 
-The changed plan (a front end within 0.3 mW, a short chain, the front end and restoring stages on virtual rails, a mid-supply clamp of the input in power-down) was reviewed once more against the specification's limits alone. The review worked cases with hand calculations and with single-block ngspice decks at the named corners, with stand-in sizes for the chain. Rows G1 to G7 are its findings. Row E3 was found when the built design was first extracted with R and C. The figures of the built design come from ``signoff sim``-equivalent runs of the project's benches on the schematic (``photank.sim.run_bench``) unless the row says after R and C extraction.
+The changed plan (a front end within 0.3 mW, a short chain, the front end and restoring stages on virtual rails, a mid-supply clamp of the input in power-down) was reviewed once more against the specification's limits alone. The review worked cases with hand calculations and with single-block ngspice decks at the named corners, with stand-in sizes for the chain. Rows G1 to G7 are its findings. Row E3 was found when the built design was first extracted with R and C, and rows E4 to E6 while the sizing search was built and the chain was closed after extraction. The figures of the built design come from ``signoff sim``-equivalent runs of the project's benches on the schematic (``photank.sim.run_bench``) unless the row says after R and C extraction.
 
 .. list-table::
    :header-rows: 1
@@ -193,11 +193,29 @@ The changed plan (a front end within 0.3 mW, a short chain, the front end and re
      - device table
      - fixed
    * - E3
-     - After R and C extraction the split-bias front end no longer restores the chain at the 1.08 V slow corners. In the sign-off run of the first drawing the rf records of the five ss_1v08 corners, tt_1v08_m40c, tt_1v08_125c and ss_1v20_125c change from period to period by 2.2 to 33 % of the peak. Probed at ss_1v08_125c, the front end, r1 and r2 switch, but r2 is high 68 % of the period and never falls below 0.28 V, so gate_n and gate_p stay under 0.47 V and MP is on all period. Shorting every group of wire resistors in turn changes nothing; on the schematic, 25 fF more on sq alone stops the chain, and removing it restores 2.56 mW out, so the front end's output edge is the limit. On the schematic with wiring capacitors added (sq and r1 25 fF, r2 60 fF, gate_n 60 fF, gate_p 80 fF), neither a front end 1.4 to 2 times larger, 300 fF coupling capacitors, a higher rest current nor restoring stages at a taper of 2 recovered ss_1v08_125c.
+     - After R and C extraction the split-bias front end no longer restores the chain at the 1.08 V slow corners. In the sign-off run of the first drawing the rf records of the five ss_1v08 corners, tt_1v08_m40c, tt_1v08_125c and ss_1v20_125c change from period to period by 2.2 to 33 % of the peak. Probed at ss_1v08_125c, the front end, r1 and r2 switch, but r2 is high 68 % of the period and never falls below 0.28 V, so gate_n and gate_p stay under 0.47 V and MP is on all period. The extracted netlist puts 22.1 fF of wiring on sq against about 38 fF of devices; 22 fF lumped on sq alone on the schematic gives -2.8 dBm at ss_1v08_m40c and -13.1 dBm at ss_1v08_125c, while the same on r1, r2, gn or gp costs under 0.3 dB each. The high time of sq grows from 54 to 59 % and the error grows through MR1 and MR2.
      - high
-     - Not found in this issue. The front end must keep its output edge with the extracted load of sq at 1.08 V.
+     - The references RBN and RBP went from 60 to 20 kohm, which raises the front end's rest current about 2.5 times (8.4 to 20.6 uA per replica at ss_1v08_125c), and the final drivers went from a taper of 4 to 3. After R and C extraction every corner now restores: 2.30 to 3.01 dBm at the ss_1v08 corners and at least 4.11 dBm elsewhere (sign-off run of this design). 20 kohm alone gave 0.9 to 1.7 dBm at the ss_1v08 corners, 15 kohm with a taper of 3 gave 2.9 to 3.2 dBm but 1.93 kohm of input resistance.
      - rf bench at every corner on the R and C netlist
-     - open (rows output_power, drain_efficiency, overall_efficiency, hd3, output_power_methods pending)
+     - open for output power at ss_1v08_125c, its crossings and ss_1v08_m40c (row output_power pending)
+   * - E4
+     - The switches MSN and MSP that join the gate-bias resistors to the replicas while the PA runs are nearly off, because their source sits near 0.55 V and the body effect lifts their threshold to about the gate drive. When the drive starts, gn's mean falls about 20 mV below its bias (the gate capacitance is not linear) and relaxes only through 40 kohm and the switch, about 7 ns, while gnb wanders 20 to 50 mV from bn. Run for 12 periods, the rf record at ss_1v08_125c on the schematic missed the 2 % periodicity test (2.03 %), and after extraction three mismatch seeds failed it even at 24 periods.
+     - medium
+     - With the references at 20 kohm the replica nodes are stiffer, and every corner of the schematic and of the R and C netlist passes at 12 periods (at most 1.67 % after extraction). Removing the switches moved gn and gp in power-down to 0.79 V and left the virtual ground unsettled; transmission gates settled worse after extraction (2.81 % at ss_1v08_125c at 12 periods). The switches stay.
+     - rf bench at 12 periods at every corner and seed; pd bench (gn_v, gp_v)
+     - fixed for the corners; see the mismatch rows in signoff/pending
+   * - E5
+     - The sizing model's edge factor follows the drive and the network. Fitted on the hand sizing at ss_1v08_125c and applied to other points of the search, it put the model 1.0 dB above the transient at R_L' = 25 ohm and 0.4 dB at 32 ohm, and a search point with sleep devices at 1.5 times and a footer for 1.5 % read 35.0 % in the model against 31.2 % in the transient.
+     - high
+     - The fit now also sizes the chosen point for other R_L' values at the design point and fits the slope of the edge factor and of the recovered switching share with R_L' on each side. The chain's candidate lists are narrowed to where the model was seen to hold, and the reasons stand beside the lists in the specification.
+     - tests/test_model_against_transient.py (the chosen point and the same choice at 25 ohm); doc/pa_vmcd_sizing.md
+     - fixed for R_L'; narrowed for the chain
+   * - E6
+     - No candidate of the search brings power-down current at ff_1v32_125c under 1 uA. Ranked by its largest shortfall, the search traded about 4 points of overall efficiency at ss_1v08_125c for a few tenths of a microampere and chose a point that gave 31.2 % in the transient.
+     - medium
+     - Power-down current is ranked after the other rows (``ranked_last`` in the specification's search table), and its row stays pending with its attempt record.
+     - tests/test_search.py (rank with rows ranked last, both orders)
+     - open (row powerdown_current pending)
 
 How F1 to F5 of the plan's review are covered:
 

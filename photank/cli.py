@@ -39,24 +39,70 @@ def size() -> None:
 @click.option("--spec", "spec_path", type=click.Path(path_type=Path), default=Path("specs/pa_2g4.toml"),
               show_default=True)
 @click.option("--out", "out_dir", type=click.Path(path_type=Path), default=Path("build/pa"), show_default=True)
-def size_pa_command(spec_path: Path, out_dir: Path) -> None:
-    """Size pa_vmcd and write sizing.json, the schematic netlist and offchip.spice."""
-    from photank.pa import netlist, report, sizing
+@click.option("--fit", "fit_path", type=click.Path(path_type=Path), default=None,
+              help="model fit from photank fit pa (default photank/data/pa_fit.csv)")
+def size_pa_command(spec_path: Path, out_dir: Path, fit_path: Path | None) -> None:
+    """Search the design space of pa_vmcd and write sizing.json, the schematic netlist and offchip.spice."""
+    from photank.pa import model, netlist, report, search
 
     try:
         spec = load_pa_spec(spec_path)
-        result = sizing.size_pa(spec)
+        fit = model.load_fit(fit_path)
+        result = search.search(spec, fit=fit)
     except (SpecError, ValueError, KeyError) as error:
         raise click.ClickException(str(error)) from None
 
+    sized = result.best.sizing
     out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / "sizing.json").write_text(result.to_json())
-    (out_dir / f"{result.cell}.spice").write_text(netlist.subcircuit(result))
-    (out_dir / "offchip.spice").write_text(netlist.offchip(result))
-    (out_dir / "sizing_report.md").write_text(report.sizing_report(result, spec))
-    click.echo(f"wrote {out_dir}/sizing.json, {result.cell}.spice, offchip.spice and sizing_report.md")
+    (out_dir / "sizing.json").write_text(sized.to_json())
+    (out_dir / f"{sized.cell}.spice").write_text(netlist.subcircuit(sized))
+    (out_dir / "offchip.spice").write_text(netlist.offchip(sized))
+    (out_dir / "sizing_report.md").write_text(report.sizing_report(sized, spec, result))
+    click.echo(f"size pa: {result.evaluations} points in {result.seconds:.2f} s of CPU")
+    click.echo(f"size pa: best point {result.best.choice.label()}")
+    for miss in search.missed_rows(spec, result.best):
+        click.echo(f"size pa: misses {miss}")
+    click.echo(f"wrote {out_dir}/sizing.json, {sized.cell}.spice, offchip.spice and sizing_report.md")
     for key in ("pout_dbm", "drain_efficiency_pct", "overall_efficiency_pct", "hd3_dbc"):
-        click.echo(f"model {key} = {result.predicted[key]:.3f}")
+        value, where = result.best.worst[key]
+        click.echo(f"model worst {key} = {value:.3f} ({where})")
+
+
+@main.group()
+def fit() -> None:
+    """Fit a block's model to transients of its sized schematic."""
+
+
+@fit.command("pa")
+@click.option("--spec", "spec_path", type=click.Path(path_type=Path), default=Path("specs/pa_2g4.toml"),
+              show_default=True)
+@click.option("--build", "build_dir", type=click.Path(path_type=Path), default=Path("build/pa"), show_default=True)
+@click.option("--out", "fit_path", type=click.Path(path_type=Path), default=None,
+              help="fit file to write (default photank/data/pa_fit.csv)")
+@click.option("--workers", type=int, default=3, show_default=True, help="ngspice runs at once")
+def fit_pa_command(spec_path: Path, build_dir: Path, fit_path: Path | None, workers: int) -> None:
+    """Fit the edge factor and recovered switching share at the three worst grid points, and the front end's
+    bias at every grid point; writes the fit file and model_vs_transient.md."""
+    from photank.pa import fit as fitting
+    from photank.pa import model
+    from photank.pa.sizing import load_sizing, read_table
+    from photank.sim import SimulationError
+
+    target = fit_path or model.DEFAULT_FIT
+    try:
+        spec = load_pa_spec(spec_path)
+        prior = model.load_fit(target) if target.is_file() else model.Fit()
+        new, points, bias = fitting.fit_pa(build_dir, spec, prior, workers)
+        sizing = load_sizing(build_dir / "sizing.json")
+        _, scales, leakage = fitting.leakage_shares(sizing, build_dir, read_table(spec), build_dir / "fit" / "leakage")
+        for path, value in scales.items():
+            new.values[f"leakage_{path.replace(' ', '_')}"] = {fitting.LEAKAGE_POINT: value}
+        text = fitting.report(build_dir / "sizing.json", spec, new, prior, points, bias, leakage)
+    except (SpecError, SimulationError, ValueError, OSError, KeyError) as error:
+        raise click.ClickException(str(error)) from None
+    model.write_fit(new, target)
+    (build_dir / "model_vs_transient.md").write_text(text)
+    click.echo(f"wrote {target} and {build_dir / 'model_vs_transient.md'}")
 
 
 @main.group()

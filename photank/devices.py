@@ -19,6 +19,7 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 
 WIDTH_UM = 10.0
 LENGTH_UM = 0.13
+LONG_LENGTH_UM = 0.2
 FINGERS = 2
 RON_VDS = 0.05
 RAMP_START = 10e-12
@@ -35,6 +36,7 @@ COLUMNS = (
     "cd_ff_per_um",
     "ioff_na_per_um",
     "ioff_stack_na_per_um",
+    "ioff_long_na_per_um",
 )
 QUANTITIES = COLUMNS[4:]
 DEFAULT_TABLE = Path(__file__).resolve().parent / "data" / "sg13g2_devices.csv"
@@ -55,6 +57,7 @@ def deck(process, vdd, temp):
     if process not in PROCESSES:
         raise ValueError(f"unknown process corner {process!r}")
     size = f"w={WIDTH_UM:g}u l={LENGTH_UM:g}u ng={FINGERS}"
+    long_size = f"w={WIDTH_UM:g}u l={LONG_LENGTH_UM:g}u ng={FINGERS}"
     ramp = f"pwl(0 0 {RAMP_START:g} 0 {RAMP_START + RAMP_TIME:g} {vdd:g} 1n {vdd:g})"
     start = RAMP_START / 2
     stop = RAMP_START + 1.2 * RAMP_TIME
@@ -84,6 +87,12 @@ def deck(process, vdd, temp):
         f"xsp1 sp vdd mp vdd sg13_lv_pmos {size}",
         f"xsp2 mp vdd vdd vdd sg13_lv_pmos {size}",
         "",
+        "* off leakage of the sleep devices' length",
+        f"vwn wn 0 {vdd:g}",
+        f"xwn wn 0 0 0 sg13_lv_nmos {long_size}",
+        "vwp wp 0 0",
+        f"xwp wp vdd vdd vdd sg13_lv_pmos {long_size}",
+        "",
         "* gate charge with source and drain on the source rail",
         f"vgn gn 0 {ramp}",
         f"xgn 0 gn 0 0 sg13_lv_nmos {size}",
@@ -100,7 +109,7 @@ def deck(process, vdd, temp):
         "set num_threads=1",
         "op",
     ]
-    for name in ("vrn", "vrp", "vln", "vlp", "vsn", "vsp"):
+    for name in ("vrn", "vrp", "vln", "vlp", "vsn", "vsp", "vwn", "vwp"):
         lines += [f"let {name}_i = i({name})", f'echo "photank {name} $&{name}_i"']
     lines.append(f"tran 0.5p {stop + RAMP_TIME:g} 0 0.5p")
     for name in ("vgn", "vgp", "vdn", "vdp"):
@@ -125,7 +134,7 @@ def parse_output(text):
 
 
 def rows_from_values(values, process, vdd, temp):
-    needed = ("vrn", "vrp", "vln", "vlp", "vsn", "vsp", "vgn", "vgp", "vdn", "vdp")
+    needed = ("vrn", "vrp", "vln", "vlp", "vsn", "vsp", "vwn", "vwp", "vgn", "vgp", "vdn", "vdp")
     missing = [name for name in needed if name not in values]
     if missing:
         raise RuntimeError(f"ngspice gave no {', '.join(missing)} for {process} {vdd:g} V {temp:g} C")
@@ -141,6 +150,7 @@ def rows_from_values(values, process, vdd, temp):
             "cd_ff_per_um": abs(values["vd" + suffix]) / vdd / WIDTH_UM * 1e15,
             "ioff_na_per_um": abs(values["vl" + suffix]) / WIDTH_UM * 1e9,
             "ioff_stack_na_per_um": abs(values["vs" + suffix]) / WIDTH_UM * 1e9,
+            "ioff_long_na_per_um": abs(values["vw" + suffix]) / WIDTH_UM * 1e9,
         }
         for name in QUANTITIES:
             if not math.isfinite(row[name]) or row[name] <= 0:

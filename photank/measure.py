@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 WAVE_FILE = "rf_wave.txt"
+LOW_SUPPLY_FILE = "spread_low.txt"
+HIGH_SUPPLY_FILE = "spread_high.txt"
 
 TIME = "time"
 LOAD_VOLTAGE = "v(rfout)"
@@ -290,13 +292,24 @@ def measure_rf(path, frequency, load_ohm, periods=DEFAULT_PERIODS):
     return figures
 
 
-def wave_path(given):
+def measure_spread(low_path, high_path, frequency, load_ohm, periods=DEFAULT_PERIODS):
+    """Output power at the low and the high supply, each record held to the rf bench's checks."""
+    low = measure_rf(low_path, frequency, load_ohm, periods)["pout_dbm"]
+    high = measure_rf(high_path, frequency, load_ohm, periods)["pout_dbm"]
+    return {
+        "pout_low_dbm": low,
+        "pout_high_dbm": high,
+        "pout_spread_db": high - low,
+    }
+
+
+def wave_path(given, name=WAVE_FILE):
     if given is not None:
         return Path(given)
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
-        return Path(folder) / WAVE_FILE
-    return Path(WAVE_FILE)
+        return Path(folder) / name
+    return Path(name)
 
 
 def main(argv=None) -> int:
@@ -313,6 +326,15 @@ def main(argv=None) -> int:
     rf.add_argument("--load-ohm", type=float, default=50.0, help="load resistance in ohm")
     rf.add_argument("--periods", type=int, default=DEFAULT_PERIODS,
                     help="whole periods at the end of the record to measure")
+    spread = commands.add_parser(
+        "spread", help=f"output power at the low and high supply and its spread from the spread bench's"
+                       f" {LOW_SUPPLY_FILE} and {HIGH_SUPPLY_FILE}")
+    spread.add_argument("--low", help=f"low-supply waveform file (default $SIGNOFF_DIR/{LOW_SUPPLY_FILE})")
+    spread.add_argument("--high", help=f"high-supply waveform file (default $SIGNOFF_DIR/{HIGH_SUPPLY_FILE})")
+    spread.add_argument("--frequency", type=float, default=2.4e9, help="carrier in Hz")
+    spread.add_argument("--load-ohm", type=float, default=50.0, help="load resistance in ohm")
+    spread.add_argument("--periods", type=int, default=DEFAULT_PERIODS,
+                        help="whole periods at the end of each record to measure")
     pd = commands.add_parser(
         "pd", help=f"power-down current at the operating point and with the drive on, from the pd bench's"
                    f" {powerdown.OPERATING_POINT_FILE} and {powerdown.WAVE_FILE}")
@@ -326,6 +348,10 @@ def main(argv=None) -> int:
         if arguments.command == "rf":
             figures = list(measure_rf(wave_path(arguments.file), arguments.frequency, arguments.load_ohm,
                                       arguments.periods).items())
+        elif arguments.command == "spread":
+            figures = list(measure_spread(wave_path(arguments.low, LOW_SUPPLY_FILE),
+                                          wave_path(arguments.high, HIGH_SUPPLY_FILE), arguments.frequency,
+                                          arguments.load_ohm, arguments.periods).items())
         else:
             folder = arguments.folder or os.environ.get("SIGNOFF_DIR") or "."
             figures = powerdown.measure_pd(folder, arguments.frequency, arguments.periods)

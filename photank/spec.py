@@ -70,7 +70,25 @@ class PaSpec:
     final_taper: float
     series_capacitor_scale: float
     finger_width_um: float
+    search: tuple[tuple[str, tuple[float, ...]], ...] = ()
+    ranked_last: tuple[str, ...] = ()
 
+
+# Candidate lists of the search, by the sizing parameter that each sets
+SEARCH_KEYS = {
+    "presented_resistance_ohm": ("presented_ohm", 5.0, 50.0),
+    "loaded_q": ("loaded_q", 0.5, 10.0),
+    "series_capacitor_scale": ("cs_scale", 0.5, 2.0),
+    "sizing_output_power_dbm": ("target_pout_dbm", -30.0, 30.0),
+    "switch_ratio": ("switch_ratio", 0.25, 4.0),
+    "final_taper": ("final_taper", 1.5, 10.0),
+    "restoring_stages": ("restoring_stages", 1, 4),
+    "restoring_taper": ("restoring_taper", 1.5, 10.0),
+    "driver_skew": ("driver_skew", 0.3, 1.0),
+    "footer_drop_fraction": ("footer_drop", 0.0005, 0.2),
+    "sleep_width_ratio": ("sleep_ratio", 0.5, 10.0),
+    "rail_drop_fraction": ("rail_drop", 0.002, 0.2),
+}
 
 PA_TABLES = {
     "operation": {"frequency_hz", "load_ohm", "drive_amplitude_v", "inductor_q", "supply_candidates_v"},
@@ -79,7 +97,37 @@ PA_TABLES = {
                 "powerdown_current_ua", "area_mm2"},
     "first_sizing": {"presented_resistance_ohm", "loaded_q", "edge_factor", "footer_drop_fraction",
                      "predriver_taper", "final_taper", "series_capacitor_scale", "finger_width_um"},
+    "search": set(SEARCH_KEYS) | {"ranked_last"},
 }
+
+# Rows of the search's report, by the target that each is held to
+TARGET_ROWS = ("output_power", "drain_efficiency", "overall_efficiency", "hd3", "powerdown_current", "area")
+
+
+def _ranked_last(path: Path, table: dict) -> tuple[str, ...]:
+    rows = table["ranked_last"]
+    if not isinstance(rows, list) or not all(isinstance(row, str) for row in rows):
+        raise SpecError(f"{path}: search.ranked_last must list row names")
+    unknown = [row for row in rows if row not in TARGET_ROWS]
+    if unknown:
+        raise SpecError(f"{path}: search.ranked_last names no row {unknown[0]!r} (rows: {', '.join(TARGET_ROWS)})")
+    if len(rows) >= len(TARGET_ROWS):
+        raise SpecError(f"{path}: search.ranked_last leaves no row to rank first")
+    return tuple(rows)
+
+
+def _search(path: Path, table: dict) -> tuple[tuple[str, tuple[float, ...]], ...]:
+    space = []
+    for key, (name, low, high) in SEARCH_KEYS.items():
+        values = _number_list(path, f"search.{key}", table[key], low=low, high=high)
+        if len(set(values)) != len(values):
+            raise SpecError(f"{path}: search.{key} lists a value twice")
+        if key == "restoring_stages":
+            if any(value != int(value) for value in values):
+                raise SpecError(f"{path}: search.{key} must list whole numbers")
+            values = tuple(int(value) for value in values)
+        space.append((name, values))
+    return tuple(space)
 
 
 def _number_list(path: Path, key: str, value, **limits) -> tuple[float, ...]:
@@ -125,7 +173,7 @@ def load_pa_spec(path: str | Path) -> PaSpec:
     unknown = sorted(set(data) - set(PA_TABLES))
     if unknown:
         raise SpecError(f"{path}: unknown key {unknown[0]}")
-    operation, grid, targets, first = (_table(path, data, name, keys) for name, keys in PA_TABLES.items())
+    operation, grid, targets, first, search = (_table(path, data, name, keys) for name, keys in PA_TABLES.items())
 
     processes = grid["process"]
     if not isinstance(processes, list) or not processes or not all(p in ("tt", "ss", "ff") for p in processes):
@@ -181,4 +229,6 @@ def load_pa_spec(path: str | Path) -> PaSpec:
         series_capacitor_scale=_number(path, "first_sizing.series_capacitor_scale", first["series_capacitor_scale"],
                                        low=0.5, high=2.0),
         finger_width_um=_number(path, "first_sizing.finger_width_um", first["finger_width_um"], low=0.5, high=10),
+        search=_search(path, search),
+        ranked_last=_ranked_last(path, search),
     )

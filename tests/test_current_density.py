@@ -144,9 +144,6 @@ def count(text):
     return int(text.split(" ", 1)[0])
 
 
-@pytest.mark.xfail(strict=True, reason="the MP strips leave the active area on 0.26 um of Metal2 (0.60 mA) and the "
-                   "MN strips on 0.56 um of Metal2 and Metal3 (1.20 mA), short of their peak shares of 0.71 mA "
-                   "and 1.33 mA; current_density_margin = 0.840")
 def test_real_layout_meets_the_limits(drawn):
     assert drawn["result"].returncode == 0
 
@@ -162,8 +159,9 @@ def test_real_layout_reports_every_item(drawn):
     for net in ("vdd", "drain", "foot", "vss"):
         assert any(name.endswith(f" {net} bus") and name.startswith("metal") for name in names), f"no {net} bus"
 
-    # The MP strips run into the vdd bus on Metal2 alone, so its Metal3 hangs on the Via2 between
-    assert "via2 vdd bus" in names
+    # Where the MP strips run into the vdd bus on Metal2 alone, the bus's Metal3 hangs on the Via2 between
+    if "metal2 MP vdd strips" in names:
+        assert "via2 vdd bus" in names
     for name in (CS_VIAS, "via4 drain->cs", "topvia1 drain->cs", STRAP):
         assert name in names
     assert len(drawn["margins"]) == 1

@@ -81,6 +81,15 @@ def test_committed_table_near_anchors(device, process, vdd, temp, key, anchor, t
     assert value == pytest.approx(anchor, rel=tolerance)
 
 
+def test_sleep_length_leakage_senses():
+    # In this kit a 0.2 um NMOS leaks more than a 0.13 um one and a 0.2 um PMOS less
+    nmos = devices.lookup("sg13_lv_nmos", "ff", 1.32, 125)
+    pmos = devices.lookup("sg13_lv_pmos", "ff", 1.32, 125)
+    print(f"devices: at 0.2 um NMOS {nmos['ioff_long_na_per_um']:g} and PMOS {pmos['ioff_long_na_per_um']:g} nA/um")
+    assert nmos["ioff_long_na_per_um"] > 2 * nmos["ioff_na_per_um"]
+    assert pmos["ioff_long_na_per_um"] < 0.5 * pmos["ioff_na_per_um"]
+
+
 def test_stack_leaks_less():
     row = devices.lookup("sg13_lv_nmos", "ff", 1.32, 125)
     ratio = row["ioff_na_per_um"] / row["ioff_stack_na_per_um"]
@@ -149,7 +158,7 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 
 
 def test_missing_measurement_fails():
-    values = {name: 1e-3 for name in ("vrn", "vrp", "vln", "vlp", "vsn", "vsp", "vgn", "vgp", "vdn")}
+    values = {name: 1e-3 for name in ("vrn", "vrp", "vln", "vlp", "vsn", "vsp", "vwn", "vwp", "vgn", "vgp", "vdn")}
     with pytest.raises(RuntimeError, match="vdp"):
         devices.rows_from_values(values, "tt", 1.2, 27.0)
     values["vdp"] = 0.0

@@ -63,7 +63,51 @@ def unmodelled_targets(spec: PaSpec) -> list[str]:
     return [f"{target.name}: {bound(target, spec)}" for target in TARGETS if target.model_key is None]
 
 
-def sizing_report(sizing: Sizing, spec: PaSpec) -> str:
+def search_section(spec: PaSpec, result) -> list[str]:
+    from photank.pa import search
+
+    best = result.best
+    lines = ["## Search", "",
+             f"The search tried {result.evaluations} points of the candidates in the specification's [search] "
+             f"table in {result.seconds:.2f} s of CPU, without a simulator. Each point was modelled at the "
+             f"{len(result.corners)} MOS grid points. The best point has the least largest shortfall against the "
+             "targets, and among equals the highest worst-grid overall efficiency.", "",
+             f"Best point: {best.choice.label()}.", "",
+             "| Row | Worst over the grid | Where | Target | Short by |", "|---|---|---|---|---|"]
+    for row in search.ROWS:
+        value, where = best.worst[row.key]
+        target = getattr(spec, row.spec_field)
+        lines.append(f"| {row.name[0].upper() + row.name[1:]} | {value:.4g} {row.unit} | {where} | "
+                     f"{'at least' if row.sense == 'min' else 'at most'} {target:g} {row.unit} | "
+                     f"{100 * best.shortfalls[row.key]:.1f} % |")
+    misses = search.missed_rows(spec, best)
+    lines += ["", "Rows that the best point misses:", ""]
+    lines += [f"- {miss}" for miss in misses] if misses else ["- none"]
+    sources = sorted({f"{name} ({source})" for figures in result.per_corner.values()
+                      for name, source in figures["sources"].items()})
+    lines += ["", f"Fitted factors used: {', '.join(sources)}.", "",
+              "The four MIM and poly crossings are not modelled; the search takes the MOS corner's figures for them.",
+              "", "### Power-down paths at the hottest corners (device table)", "",
+              "| Corner | " + " | ".join(next(iter(result.per_corner.values()))["powerdown_shares_ua"]) + " | Total |",
+              "|---|" + "---|" * (len(next(iter(result.per_corner.values()))["powerdown_shares_ua"]) + 1)]
+    hottest = max(spec.temperatures)
+    for point, figures in sorted(result.per_corner.items()):
+        if point[2] != hottest:
+            continue
+        shares = figures["powerdown_shares_ua"]
+        lines.append(f"| {search.corner_name(*point)} | " + " | ".join(f"{value:.3f} uA" for value in shares.values())
+                     + f" | {figures['powerdown_ua']:.3f} uA |")
+    lines += ["", "### Model over the grid", "",
+              "| Corner | Output power | Drain efficiency | Overall efficiency | HD3 | Predriver |",
+              "|---|---|---|---|---|---|"]
+    for point, figures in sorted(result.per_corner.items()):
+        lines.append(f"| {search.corner_name(*point)} | {figures['pout_dbm']:.2f} dBm | "
+                     f"{figures['drain_efficiency_pct']:.1f} % | {figures['overall_efficiency_pct']:.1f} % | "
+                     f"{figures['hd3_dbc']:.1f} dBc | {figures['predriver_mw']:.2f} mW |")
+    return lines + [""]
+
+
+def sizing_report(sizing: Sizing, spec: PaSpec, result=None) -> str:
     point = sizing.design_point
     net = sizing.network
     lines = [
@@ -113,6 +157,8 @@ def sizing_report(sizing: Sizing, spec: PaSpec) -> str:
     lines += ["", "## Targets not modelled", "",
               "The equation core gives no figure for these; sign-off measures them.", ""]
     lines += [f"- {target}" for target in unmodelled_targets(spec)]
+    if result is not None:
+        lines += [""] + search_section(spec, result)
     lines += ["", "## Devices", "", "| Device | Kind | Group | Size | Nets |", "|---|---|---|---|---|"]
     for device in sizing.devices:
         if device.kind in ("nmos", "pmos"):

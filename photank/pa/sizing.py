@@ -1,4 +1,4 @@
-"""First sizing of pa_vmcd"""
+"""Sizing of pa_vmcd"""
 
 from __future__ import annotations
 
@@ -31,7 +31,7 @@ RESTORING_TAPER = 3.0
 FRONT_END_LOAD_RATIO = 1.4
 FRONT_END_PMOS_RATIO = 3.3
 FRONT_END_MIRROR_RATIO = 5.0
-REFERENCE_OHM = 60e3
+REFERENCE_OHM = 20e3
 GATE_BIAS_OHM = 40e3
 RESISTOR_SEGMENT_OHM = 20e3
 COUPLING_F = 150e-15
@@ -41,6 +41,38 @@ MID_WIDTH_UM = {"pmos": 1.0, "nmos": 0.5}
 MID_LENGTH_UM = 10.0
 MID_CAPACITOR_F = 200e-15
 PULLUP_UM = 2.0
+
+
+@dataclass(frozen=True)
+class Choice:
+    """One point of the design space: what the search varies"""
+    presented_ohm: float
+    loaded_q: float
+    cs_scale: float
+    target_pout_dbm: float
+    switch_ratio: float
+    final_taper: float
+    restoring_stages: int
+    restoring_taper: float
+    driver_skew: float
+    footer_drop: float
+    supply_v: float
+    sleep_ratio: float = 3.0
+    rail_drop: float = 0.02
+
+    def label(self) -> str:
+        return (f"R_L' {self.presented_ohm:g} ohm, Q {self.loaded_q:g}, Cs x{self.cs_scale:g}, "
+                f"{self.target_pout_dbm:g} dBm, Wp/Wn x{self.switch_ratio:g}, final taper {self.final_taper:g}, "
+                f"{self.restoring_stages} restoring at {self.restoring_taper:g}, skew {self.driver_skew:g}, "
+                f"footer {100 * self.footer_drop:g} %, sleep devices x{self.sleep_ratio:g}, "
+                f"rails {100 * self.rail_drop:g} %, {self.supply_v:g} V")
+
+
+def first_choice(spec: PaSpec) -> Choice:
+    """Return the point that the specification's first_sizing table names."""
+    return Choice(spec.presented_resistance, spec.loaded_q, spec.series_capacitor_scale, spec.target_pout_dbm,
+                  1.0, spec.final_taper, RESTORING_STAGES, RESTORING_TAPER, DRIVER_SKEW, spec.footer_drop_fraction,
+                  spec.supply_candidates[0], SLEEP_WIDTH_RATIO, RAIL_DROP_FRACTION)
 
 
 @dataclass
@@ -66,6 +98,7 @@ class Sizing:
     network: dict
     devices: list[Device]
     predicted: dict = field(default_factory=dict)
+    choice: dict = field(default_factory=dict)
 
     def device(self, name: str) -> Device:
         for device in self.devices:
@@ -87,7 +120,8 @@ def load_sizing(path: str | Path) -> Sizing:
         data = json.loads(path.read_text())
         parts = [Device(**d) for d in data["devices"]]
         return Sizing(cell=data["cell"], ports=tuple(data["ports"]), design_point=data["design_point"],
-                      network=data["network"], devices=parts, predicted=data.get("predicted", {}))
+                      network=data["network"], devices=parts, predicted=data.get("predicted", {}),
+                      choice=data.get("choice", {}))
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: not a sizing file ({error})") from None
 
@@ -158,7 +192,8 @@ def unit(table: list[dict], kind: str, process: str, vdd: float, temp: float) ->
     raise KeyError(f"the device table has no point for {model} at {process}, {vdd:g} V, {temp:g} C")
 
 
-def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
+def read_table(spec: PaSpec, table: list[dict] | None = None) -> list[dict]:
+    """Load the device table unless one is given, and refuse it if it lacks a point that the spec needs."""
     source = "the given device table"
     if table is None:
         source = f"the device table {devices.DEFAULT_TABLE}"
@@ -167,6 +202,14 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
         except (OSError, ValueError) as error:
             raise SpecError(f"{spec.path}: cannot read the device table: {error}") from None
     check_table_points(spec, table, source)
+    return table
+
+
+def size_pa(spec: PaSpec, table: list[dict] | None = None, choice: Choice | None = None,
+            checked: bool = False) -> Sizing:
+    if not checked:
+        table = read_table(spec, table)
+    choice = choice or first_choice(spec)
     corner = (spec.design_process, spec.design_vdd, spec.design_temp)
     nmos = unit(table, "nmos", *corner)
     pmos = unit(table, "pmos", *corner)
@@ -175,31 +218,31 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     finger = spec.finger_width_um
 
     # Network for the target power
-    target_power = 1e-3 * 10 ** (spec.target_pout_dbm / 10)
-    presented = spec.presented_resistance
+    target_power = 1e-3 * 10 ** (choice.target_pout_dbm / 10)
+    presented = choice.presented_ohm
     current = math.sqrt(2 * target_power / presented)
     fundamental = spec.edge_factor * 2 * vdd / math.pi
     r_total = fundamental / current
     x_match, c_shunt = equations.l_section(presented, spec.load_ohm, spec.frequency)
-    x_resonance = spec.loaded_q * r_total
+    x_resonance = choice.loaded_q * r_total
     x_inductor = x_resonance + x_match
     r_inductor = x_inductor / spec.inductor_q
     r_switch = r_total - presented - r_inductor
     if r_switch <= 0:
-        raise ValueError(f"no switch resistance is left for {spec.target_pout_dbm} dBm into {presented} ohm "
-                         f"at loaded Q {spec.loaded_q}")
+        raise ValueError(f"no switch resistance is left for {choice.target_pout_dbm} dBm into {presented} ohm "
+                         f"at loaded Q {choice.loaded_q}")
     c_series = equations.series_resonance(x_resonance, spec.frequency)
     inductance = x_inductor / omega
 
     # Footer from its drop at the mean NMOS current
     mean_n_current = current / math.pi
-    r_footer = spec.footer_drop_fraction * vdd / mean_n_current
+    r_footer = choice.footer_drop * vdd / mean_n_current
     if r_footer >= 2 * r_switch:
         raise ValueError("the footer alone takes the whole switch resistance")
 
-    # Split the rest between MN and MP for the least switched gate charge
+    # Split the rest between MN and MP for the least switched gate charge, then skew it by the switch ratio
     weight_n = nmos["cg_ff_per_um"] * nmos["ron_ohm_um"]
-    weight_p = pmos["cg_ff_per_um"] * pmos["ron_ohm_um"]
+    weight_p = pmos["cg_ff_per_um"] * pmos["ron_ohm_um"] / choice.switch_ratio**2
     left = 2 * r_switch - r_footer
     r_mn = left * math.sqrt(weight_n) / (math.sqrt(weight_n) + math.sqrt(weight_p))
     r_mp = left - r_mn
@@ -234,8 +277,8 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     def final_driver(prefix: str, source: str, out: str, load_ff: float, slow: str) -> float:
         """Add a final driver whose slow side is stacked with a sleep device; return its input capacitance."""
         fast = "pmos" if slow == "nmos" else "nmos"
-        ratio = mobility * DRIVER_SKEW if slow == "pmos" else 1 / (mobility * DRIVER_SKEW)
-        w_fast = load_ff / spec.final_taper / (cg[fast] + ratio * cg[slow])
+        ratio = mobility * choice.driver_skew if slow == "pmos" else 1 / (mobility * choice.driver_skew)
+        w_fast = load_ff / choice.final_taper / (cg[fast] + ratio * cg[slow])
         middle = f"{out.replace('gate_', '')}s"
         rail = {"nmos": "vss", "pmos": "vdd_drv"}
         fast_device = transistor(f"{prefix}{fast[0].upper()}", fast, "predriver", out, source, rail[fast],
@@ -248,7 +291,7 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
         length = HEADER_LENGTH_UM if slow == "pmos" else GATE_LENGTH_UM
         sleep_gate, clamp_gate = ("pd", "pd") if slow == "pmos" else ("pdb", "pdb")
         add(transistor(f"{prefix}{'H' if slow == 'pmos' else 'F'}", slow, "predriver", middle, sleep_gate,
-                       rail[slow], SLEEP_WIDTH_RATIO * slow_device.w_um * length / GATE_LENGTH_UM,
+                       rail[slow], choice.sleep_ratio * slow_device.w_um * length / GATE_LENGTH_UM,
                        SLEEP_FINGER_UM, length))
         add(transistor(f"{prefix}C", fast, "predriver", out, clamp_gate, rail[fast], SMALL_FINGER_UM,
                        SMALL_FINGER_UM))
@@ -261,9 +304,11 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
     # Restoring stages on the virtual rails
     virtual = ("vddv", "vssv")
     load = c_n2 + c_p2
-    nets = ["sq"] + [f"r{index}" for index in range(1, RESTORING_STAGES)] + ["r2"]
-    for index in range(RESTORING_STAGES, 0, -1):
-        load = inverter(f"MR{index}", nets[index - 1], nets[index], load + RESTORING_WIRE_FF, RESTORING_TAPER, virtual)
+    stages = choice.restoring_stages
+    nets = ["sq"] + [f"r{index}" for index in range(1, stages)] + ["r2"]
+    for index in range(stages, 0, -1):
+        load = inverter(f"MR{index}", nets[index - 1], nets[index], load + RESTORING_WIRE_FF, choice.restoring_taper,
+                        virtual)
     c_r1 = load
 
     # Front end: a split-bias inverter whose NMOS and PMOS gates are coupled separately and biased
@@ -302,7 +347,7 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
 
     # Shared header and footer of the virtual rails, sized for their drop at the mean current
     mean_current = rail_current(parts, nmos, pmos, vdd, spec.frequency)
-    r_rail = RAIL_DROP_FRACTION * vdd / mean_current
+    r_rail = choice.rail_drop * vdd / mean_current
     add(transistor("MVH", "pmos", "rails", "vddv", "pd", "vdd_drv",
                    pmos["ron_ohm_um"] * HEADER_LENGTH_UM / GATE_LENGTH_UM / r_rail, SLEEP_FINGER_UM,
                    HEADER_LENGTH_UM))
@@ -316,7 +361,7 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
 
     # Series and shunt capacitors of the network
     # A larger Cs leaves the network inductive, so the drain is partly charged before each switch turns on
-    cs = mim("CS", "network", "drain", "lx", spec.series_capacitor_scale * c_series)
+    cs = mim("CS", "network", "drain", "lx", choice.cs_scale * c_series)
     cp = mim("CP", "network", "rfout", "vss", c_shunt) if c_shunt > 0 else None
     parts += [cs] + ([cp] if cp else [])
 
@@ -324,13 +369,13 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
         "frequency_hz": spec.frequency,
         "load_ohm": spec.load_ohm,
         "presented_ohm": presented,
-        "loaded_q": spec.loaded_q,
+        "loaded_q": choice.loaded_q,
         "inductor_q": spec.inductor_q,
         "lf_h": inductance,
         "lf_series_ohm": r_inductor,
         "cs_f": mim_capacitance(cs),
         "cp_f": mim_capacitance(cp) if cp else 0.0,
-        "cs_target_f": spec.series_capacitor_scale * c_series,
+        "cs_target_f": choice.cs_scale * c_series,
         "cs_resonant_f": c_series,
         "cp_target_f": c_shunt,
         "x_match_ohm": x_match,
@@ -341,7 +386,7 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None) -> Sizing:
         "edge_factor": spec.edge_factor,
     }
     sizing = Sizing(CELL, PORTS, {"process": spec.design_process, "vdd_v": vdd, "temp_c": spec.design_temp},
-                    network, parts)
+                    network, parts, choice=asdict(choice))
     sizing.predicted = predict(sizing, spec, table)
     return sizing
 

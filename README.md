@@ -24,7 +24,9 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | Command | Writes |
 |---|---|
 | `photank devices` | `photank/data/sg13g2_devices.csv`, the unit-device table, from ngspice |
-| `photank size pa --spec specs/pa_2g4.toml` | `build/pa/sizing.json`, `build/pa/pa_vmcd.spice`, `build/pa/offchip.spice`, `build/pa/sizing_report.md` |
+| `photank size pa --spec specs/pa_2g4.toml` | the search over the specification's `[search]` candidates with the model fitted in `photank/data/pa_fit.csv`, then `build/pa/sizing.json`, `build/pa/pa_vmcd.spice`, `build/pa/offchip.spice` and `build/pa/sizing_report.md` (best point, rows missed, search time) |
+| `photank fit pa` (`make fit-pa`) | `photank/data/pa_fit.csv` and `build/pa/model_vs_transient.md`, from rf transients of the sized schematic at three grid points and two more R_L', operating points of the front end at every grid point and the power-down leakage at ff_1v32_125c; run it after a change of the circuit and commit the fit |
+| `python3 -m photank.measure spread` | the supply-spread figures, from the two records that `benches/pa_spread.sp` writes |
 | `photank layout pa` | `build/pa/pa_vmcd.gds`, drawn by `layout/pa_vmcd.py` in KLayout |
 | `python3 -m photank.measure rf` | the rf figures, from the waveforms that `benches/pa_rf.sp` writes |
 | `python3 -m photank.measure pd` | the power-down current with the drive on, from the waveforms that `benches/pa_pd.sp` writes |
@@ -40,4 +42,6 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 ## Documents
 
 - `doc/design_review.rst` lists the design review findings and what covers each.
-- `doc/pa_vmcd_first_sizing.md` reports the first sizing, the measured figures and the budgets.
+- `doc/pa_vmcd_sizing.md` describes the sizing search and its model fit, the figures of the committed design and the attempt records of the unmet rows.
+- `doc/pa_vmcd_front_end.md` describes the split-bias front end, the short chain and the power-down scheme, with the stage-by-stage power and the figures after R and C extraction.
+- `doc/pa_vmcd_first_sizing.md` reports the first sizing, which the two pages above supersede.

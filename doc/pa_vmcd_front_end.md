@@ -1,8 +1,8 @@
 # pa_vmcd front end and short chain
 
-The input of pa_vmcd is coupled into a split-bias inverter. Its NMOS MFN and its PMOS MFP each have their own coupling capacitor (CCN, CCP, 150 fF) and their own gate bias, so that neither gate sits at the inverter's trip point. Each gate is biased through 40 kohm of rppd from a diode-connected replica (MBN, MBP) fed by 60 kohm of rppd, and the inverter mirrors the replica's current at a ratio of 5. At rest both devices carry only that small current, and the oscillator's 0.3 V sine turns one or the other fully on. The output of the front end is the node `sq`.
+The input of pa_vmcd is coupled into a split-bias inverter. Its NMOS MFN and its PMOS MFP each have their own coupling capacitor (CCN, CCP, 150 fF) and their own gate bias, so that neither gate sits at the inverter's trip point. Each gate is biased through 40 kohm of rppd from a diode-connected replica (MBN, MBP) fed by 20 kohm of rppd, and the inverter mirrors the replica's current at a ratio of 5. At rest both devices carry only that small current, and the oscillator's 0.3 V sine turns one or the other fully on. The output of the front end is the node `sq`.
 
-Two restoring inverters (MR1, MR2) at a taper of 3 follow and drive the node `r2`. From `r2` the two final drivers step up at a taper of 4 to `gate_n` and `gate_p`. The front end, its references and the restoring stages sit on a virtual supply `vddv` behind the PMOS header MVH and a virtual ground `vssv` behind the NMOS footer MVF. Each rail is decoupled by a 2 pF MIM capacitor (CVH, CVF), and the header and footer are sized for 2 % of VDD at the mean current of the stages behind them. Only the final drivers keep their own sleep devices, stacked with their slow side. The switch footer MF is sized for 0.5 % of VDD at the mean NMOS current. The network presents 36 ohm with a loaded Q of 0.85, and Cs is 1.2 times the value that resonates, so that the network is slightly inductive at 2.4 GHz.
+Two restoring inverters (MR1, MR2) at a taper of 3 follow and drive the node `r2`. From `r2` the two final drivers step up at a taper of 3 to `gate_n` and `gate_p`. The front end, its references and the restoring stages sit on a virtual supply `vddv` behind the PMOS header MVH and a virtual ground `vssv` behind the NMOS footer MVF. Each rail is decoupled by a 2 pF MIM capacitor (CVH, CVF), and the header and footer are sized for 2 % of VDD at the mean current of the stages behind them. Only the final drivers keep their own sleep devices, stacked with their slow side. The switch footer MF is sized for 0.5 % of VDD at the mean NMOS current. The sizing search (see the page on the pa_vmcd sizing) chose the network: 32 ohm with a loaded Q of 0.7, and Cs 1.1 times the value that resonates, so that the network is slightly inductive at 2.4 GHz.
 
 ## Power-down
 
@@ -26,44 +26,45 @@ The mirrored stage follows its rppd reference, whose current rises with (VDD - V
 
 ## Power stage by stage
 
-`photank stages pa` writes the design with one supply and one ground source for each stage and runs the rf drive at three corners (build/pa/stages.md). The figures below come from that command on the schematic of this design.
+`photank stages pa` writes the design with one supply and one ground source for each stage and runs the rf drive at three corners (build/pa/stages.md). The figures below come from that command on the schematic of the searched sizing.
 
 | Stage (output net) | ss_1v08_125c | ss_1v08_m40c | ff_1v32_125c |
 |---|---|---|---|
-| Front end (sq) | 0.122 mW | 0.125 mW | 0.211 mW |
-| First restoring stage (r1) | 0.233 mW | 0.239 mW | 0.439 mW |
-| Second restoring stage (r2) | 0.595 mW | 0.611 mW | 1.114 mW |
-| Final driver to gate_n | 0.712 mW | 0.731 mW | 1.260 mW |
-| Final driver to gate_p | 1.225 mW | 1.244 mW | 2.147 mW |
-| Replica bp and the rest of vdd_drv | 0.021 mW | 0.018 mW | 0.040 mW |
-| Predriver stages, sum | 2.898 mW | 2.959 mW | 5.192 mW |
-| Output stage (vdd) | 4.784 mW | 4.590 mW | 9.853 mW |
-| Load | 2.745 mW | 2.966 mW | 5.143 mW |
+| Front end (sq) | 0.154 mW | 0.144 mW | 0.282 mW |
+| First restoring stage (r1) | 0.262 mW | 0.268 mW | 0.480 mW |
+| Second restoring stage (r2) | 0.720 mW | 0.735 mW | 1.267 mW |
+| Final driver to gate_n | 0.618 mW | 0.635 mW | 1.107 mW |
+| Final driver to gate_p | 1.048 mW | 1.063 mW | 1.865 mW |
+| Replica bp | 0.028 mW | 0.025 mW | 0.057 mW |
+| Predriver stages, sum | 2.829 mW | 2.869 mW | 5.057 mW |
+| Output stage (vdd) | 4.909 mW | 4.892 mW | 9.664 mW |
+| Load | 2.759 mW | 3.029 mW | 5.468 mW |
 
 A test holds one stage of a two-inverter case within 25 % of its hand C VDD^2 f (0.427 mW simulated against 0.392 mW).
 
-The front end's budget is 0.3 mW at ss_1v08_125c and 0.5 mW at every other corner. It has been run at these three corners only.
+The front end's budget is 0.3 mW at ss_1v08_125c and 0.5 mW at every other corner. With its replica it draws 0.18, 0.17 and 0.34 mW at these three corners. It has been run at these three corners only.
 
 ## Figures after R and C extraction
 
-The sign-off run of this design (`signoff run signoff/pa.toml`, with R and C extraction, on the drawing of 27417 um^2) gave the figures below. DRC, LVS and pex pass.
+The first drawing of this front end stopped the chain after R and C extraction at the slow 1.08 V corners (design review E3), because extraction adds 22 fF of wiring to sq. The references at 20 kohm instead of 60 kohm and the final drivers at a taper of 3 instead of 4 restore it. The sign-off run of the searched sizing (`signoff run signoff/pa.toml` on a snapshot of the working tree, 14 min 33 s on 8 cores, drawing of 27130 um^2) gave the figures below. DRC, LVS and pex pass.
 
 | Row | Worst figure | Where |
 |---|---|---|
-| Output power | -36.9 dBm (chain stopped); no figure at six corners | ss_1v08_m40c |
-| Drain efficiency | 11.1 % (chain stopped); 48.8 % where the chain runs | ss_1v08_27c, ss_1v20_m40c |
-| Overall efficiency | 24.9 % where the chain runs; at most 36.9 % | ss_1v20_m40c; ss_1v32_m40c |
-| HD3 | -24.6 dBc; -26.9 dBc where the chain runs fully | tt_1v08_m40c; ff_1v32_m40c_capbcs |
-| Output power methods | 0.0043 dB | |
-| Power-down current | 2.34 uA | ff_1v32_125c |
-| Input capacitance | 54.5 fF | ff_1v32_m40c_capwcs |
-| Input resistance (own row) | 3.72 kohm | ss_1v20_m40c |
-| Mismatch, 20 seeds | 3 seeds not periodic; 56.5 % and -27.97 dBc for the other 17 | tt_1v20_27c |
-| Area | 27417 um^2 | |
+| Output power | 2.30 dBm; under 3 dBm also at ss_1v08_125c (2.50), ss_1v08_125c_capbcs (2.60) and ss_1v08_m40c (2.97) | ss_1v08_125c_capwcs |
+| Drain efficiency | 46.0 % | ss_1v08_125c_capwcs |
+| Overall efficiency | 26.8 %; at most 38.9 % | ss_1v08_125c_capwcs; tt_1v32_m40c |
+| HD3 | -25.96 dBc | ff_1v32_m40c_capbcs |
+| Output power methods | 0.0042 dB | ss_1v20_125c |
+| Power-down current | 2.47 uA | ff_1v32_125c |
+| Input capacitance | 55.8 fF | ff_1v32_m40c_capbcs |
+| Input resistance (own row) | 2.12 kohm | ff_1v32_m40c_capbcs |
+| Mismatch, 20 seeds | 58.7 % and -27.7 dBc at worst, every seed periodic | tt_1v20_27c |
+| Supply spread (stretch row) | 3.97 dB | ss_1v20_m40c |
+| Area | 27130 um^2 | |
 
-At the slow 1.08 V corners the chain does not restore after extraction (design review E3). The six corners without a figure are ss_1v08_125c, its two crossings, tt_1v08_27c, tt_1v08_125c and ss_1v20_125c, whose records still change by 2.7 to 15.9 % of the peak after 24 periods.
+The rf bench now runs 12 periods, and every corner and seed passes its 2 % periodicity test (at most 1.67 % after extraction).
 
-## Attempt record 1: overall efficiency
+## Attempt record 1: overall efficiency (first drawing of the front end)
 
 **What changed.** The self-biased class-A input stage became the split-bias inverter, the chain of eight stages at a taper of 1.5 became two restoring stages at 3 and final drivers at 4, the sleep devices left every signal stage but the final drivers, the switch footer MF became four times wider, and the network moved from 25 ohm at a loaded Q of 1.2 to 36 ohm at 0.85 with Cs 1.2 times larger.
 
