@@ -8,7 +8,10 @@ import numpy as np
 import pytest
 
 from photank import measure
+from photank.pa import netlist as writer
+from photank.pa import sizing
 from photank.sim import Corner, one_value, run_bench
+from photank.spec import load_pa_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -112,8 +115,11 @@ def test_broken_record_is_refused(tmp_path, capsys, which, damage, words):
 # ngspice
 
 def test_deck_low_supply_is_nine_tenths_of_the_corner(tmp_path):
-    netlist = ROOT / "build" / "pa" / "pa_vmcd.spice"
-    offchip = ROOT / "build" / "pa" / "offchip.spice"
+    sized = sizing.size_pa(load_pa_spec(ROOT / "specs" / "pa_2g4.toml"))
+    netlist = tmp_path / "pa_vmcd.spice"
+    offchip = tmp_path / "offchip.spice"
+    netlist.write_text(writer.subcircuit(sized))
+    offchip.write_text(writer.offchip(sized))
     params = {"vin_amp": 0.3}
 
     # Run the spread deck at 1.2 V and the rf deck at 1.08 V
