@@ -217,6 +217,37 @@ The changed plan (a front end within 0.3 mW, a short chain, the front end and re
      - tests/test_search.py (rank with rows ranked last, both orders)
      - open (row powerdown_current pending)
 
+Rows H1 to H3 come from a fresh review of the changed sizing plan (references at 20 kohm, final drivers at 3, the searched network, power-down current ranked last, 12 periods and 12 ns), which was given only the specification's limits and that plan. The reviewer chose its own stand-in sizes (replicas 1 and 2 um, switches 0.5 um, ideal virtual rails and mid level); the built switches MSN and MSP are 1 um wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - H1
+     - With 20 kohm references the replica nodes sit at 0.709 V (bn) and 0.392 V (bp) at ss 1.08 V -40 C, which leaves MSN and MSP 0.37 and 0.39 V of gate drive: 920 and 444 Mohm (52 and 35 Mohm at 60 kohm). Leaving power-down, gn and gp start from the mid level (0.54 V); after 100 ns r1 swings only 0.93 to 1.16 V and does not switch, after 1 us gn is still 44 mV low. The rf bench cannot see it, because it starts from the running operating point.
+     - high
+     - Transmission gates for MSN and MSP (a PMOS on pd beside MSN, an NMOS on pdb beside MSP): 19 to 27 kohm at both slow corners in the reviewer's decks, and r1 swings fully within 100 ns. Not built: with the bias path closed, the drift of gn through 40 kohm shows within 12 periods (after extraction 2.4 to 2.8 % at the slow 1.08 V corners in an earlier run with transmission gates), so the rf bench would need more periods and CI more time.
+     - a wake-up bench from pd high with the drive on, at ss_1v08_m40c and ff_1v32_125c, holding full-swing switch gates and output power within 0.2 dB of the settled value at 50 ns
+     - open (photank:review:wakeup)
+   * - H2
+     - Ranking power-down current after the other rows lets a point that fails the 1 uA limit beat one that meets it: a point whose other rows fall 4 % short and which draws 4 uA ranks ahead of one whose other rows fall 5 % short and which draws 0.95 uA.
+     - high
+     - Rank points that break a specification limit after those that keep it, for every row, before the shortfall against the targets. The search reads only the targets, not the limits.
+     - tests/test_search.py (the case above, a listed miss)
+     - open (photank:sizing:ranking)
+   * - H3
+     - While running, the gate-bias nets relax with (40 kohm + R_MSN) x about 155 fF: 7 ns at ff 1.32 V 125 C, 18 ns at tt 1.2 V 27 C, 118 ns at ss 1.08 V 125 C. A 5 ns run reports the front end's power low against an 800 ns run: 0.300 against 0.338 mW at tt 1.2 V 27 C and 0.195 against 0.236 mW at ss 1.08 V 125 C in the reviewer's decks, while the 2 % test on the output record passes because the restoring stages square the edge. In power-down MCN is 67 kohm at ss 1.08 V 125 C, so the drive-on case's 12 ns is under one time constant there.
+     - medium
+     - Run at least five time constants of the bias nets, or start from a settled state, and judge settling on the supply currents too. Not built, for the CI time it costs.
+     - a comparison of the 12-period run with an 800 ns run at tt_1v20_27c and ss_1v08_125c, predriver power within 1 %
+     - open (photank:review:bias_settling)
+
 How F1 to F5 of the plan's review are covered:
 
 .. list-table::

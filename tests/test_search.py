@@ -141,3 +141,12 @@ def test_bad_search_table_is_refused(tmp_path, old, new, words):
     bad.write_text(text.replace(old, new))
     with pytest.raises(SpecError, match=words.replace("[", r"\[").replace("]", r"\]")):
         load_pa_spec(bad)
+
+
+@pytest.mark.xfail(strict=True, reason="design review H2: power-down current is ranked after the other rows, so a "
+                   "point that breaks its 1 uA limit can beat one that keeps it; the search reads no limits")
+def test_point_within_the_powerdown_limit_beats_one_beyond_it():
+    # Shortfalls against the 0.85 uA target: 0.95 uA is within the limit, 4 uA far beyond it
+    keeps = evaluation({"a": 0.05, "pd": (0.95 - 0.85) / 0.85}, 34.0, last=("pd",))
+    breaks = evaluation({"a": 0.04, "pd": (4.0 - 0.85) / 0.85}, 34.5, last=("pd",))
+    assert min([keeps, breaks], key=lambda item: item.rank) is keeps

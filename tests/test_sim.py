@@ -1,8 +1,6 @@
 """Bench runs outside sign-off"""
 
 import math
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -95,26 +93,11 @@ def test_one_value_asks_for_exactly_one():
 
 
 @pytest.fixture
-def fake_tools(tmp_path, monkeypatch):
+def fake_tools(tmp_path, fake_ngspice_script):
     """Put a fake kit and a fake ngspice, first on PATH, whose script the test writes."""
-    kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / ".spiceinit").write_text("* fake kit\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     for name in ("bench.sp", "netlist.spice", "offchip.spice"):
         (tmp_path / name).write_text("* fake input\n.end\n")
-
-    def write(script: str) -> Path:
-        path = tools / "ngspice"
-        path.write_text("#!/bin/sh\n" + script + "\n")
-        path.chmod(0o755)
-        assert shutil.which("ngspice") == str(path)
-        return path
-
-    return write
+    return fake_ngspice_script
 
 
 def bench_files(tmp_path):

@@ -2,8 +2,6 @@
 
 import json
 import math
-import os
-import shutil
 from dataclasses import replace
 from pathlib import Path
 
@@ -319,22 +317,12 @@ def test_garbled_figure_fails(value):
 
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
+def fake_ngspice(tmp_path, fake_ngspice_script):
     """A fake kit and a fake ngspice, first on PATH, that prints the text the test gives."""
-    kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / ".spiceinit").write_text("* fake kit\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
 
     def write(text: str, code: int = 0) -> None:
         (tmp_path / "printed.txt").write_text(text)
-        path = tools / "ngspice"
-        path.write_text(f"#!/bin/sh\ncat {tmp_path / 'printed.txt'}\nexit {code}\n")
-        path.chmod(0o755)
-        assert shutil.which("ngspice") == str(path)
+        fake_ngspice_script(f"cat {tmp_path / 'printed.txt'}\nexit {code}")
 
     return write
 

@@ -86,7 +86,7 @@ def search_section(spec: PaSpec, result) -> list[str]:
     sources = sorted({f"{name} ({source})" for figures in result.per_corner.values()
                       for name, source in figures["sources"].items()})
     lines += ["", f"Fitted factors used: {', '.join(sources)}.", "",
-              "The four MIM and poly crossings are not modelled; the search takes the MOS corner's figures for them.",
+              "The search does not evaluate the four MIM and poly crossings.",
               "", "### Power-down paths at the hottest corners (device table)", "",
               "| Corner | " + " | ".join(next(iter(result.per_corner.values()))["powerdown_shares_ua"]) + " | Total |",
               "|---|" + "---|" * (len(next(iter(result.per_corner.values()))["powerdown_shares_ua"]) + 1)]

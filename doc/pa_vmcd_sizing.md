@@ -19,7 +19,7 @@ A grid point without a fit takes the mean of the fitted points of its process. T
 
 ## Search
 
-The network's parameters (R_L', loaded Q, Cs scale, sizing power) are tried in every combination, and from the best three every parameter is moved one candidate at a time while the rank improves. A point is ranked by the largest shortfall against the targets of the rows ranked first, then by that of the rows ranked last, then by the highest worst-grid overall efficiency. Power-down current is ranked last, because no candidate brings it under its 1 uA limit and ranking it first traded about 4 points of overall efficiency at ss_1v08_125c for a few tenths of a microampere.
+The network's parameters (R_L', loaded Q, Cs scale, sizing power) are tried in every combination, and from the best three every parameter is moved one candidate at a time while the rank improves. A point is ranked by the largest shortfall against the targets of the rows ranked first, then by that of the rows ranked last, then by the highest worst-grid overall efficiency. Power-down current is ranked last, because no candidate brings it under its 1 uA limit and ranking it first traded about 4 points of overall efficiency at ss_1v08_125c for a few tenths of a microampere. The rule has a hazard (design review H2): a point beyond the 1 uA limit can rank ahead of one within it, because the search reads the targets and not the limits.
 
 The candidate lists of the chain are narrow, because the fitted edge factor follows the drive and the network.
 
