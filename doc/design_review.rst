@@ -138,7 +138,7 @@ The probes of E1 ran the rf bench at ss_1v08_125c, 24 periods from the operating
 Front end, short chain and power-down of the changed plan
 --------------------------------------------------------
 
-The changed plan (a front end within 0.3 mW, a short chain, the front end and restoring stages on virtual rails, a mid-supply clamp of the input in power-down) was reviewed once more against the specification's limits alone. The review worked cases with hand calculations and with single-block ngspice decks at the named corners, with stand-in sizes for the chain. Rows G1 to G7 are its findings. Row E3 was found when the built design was first extracted with R and C, and rows E4 to E6 while the sizing search was built and the chain was closed after extraction. The figures of the built design come from ``signoff sim``-equivalent runs of the project's benches on the schematic (``photank.sim.run_bench``) unless the row says after R and C extraction.
+The changed plan (a front end within 0.3 mW, a short chain, the front end and restoring stages on virtual rails, a mid-supply clamp of the input in power-down) was given to a fresh reviewer with the specification's limits alone. Rows G1 to G7 are its findings as the session that built the front end recorded them; that reviewer's own report is not kept, so its method (hand calculations and single-block ngspice decks at the named corners, with stand-in sizes for the chain) is stated as recorded, not as read here. Row E3 was found when the built design was first extracted with R and C, and rows E4 to E6 while the sizing search was built and the chain was closed after extraction. The figures of the built design come from runs of the project's benches on the schematic through ``photank.sim.run_bench`` unless the row says after R and C extraction.
 
 .. list-table::
    :header-rows: 1

@@ -6,18 +6,20 @@ from types import SimpleNamespace
 
 import pytest
 
-from photank.pa import report, sizing
+from photank.pa import model, report, search, sizing
 from photank.spec import load_pa_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "pa_2g4.toml"
 
-# Model keys of the targets that the model has a figure for
+# Model keys of the targets, each with its name, the specification's field and its sense
 MODELLED = {
     "pout_dbm": ("output power", "target_pout_dbm", "min"),
     "drain_efficiency_pct": ("drain efficiency", "target_drain_efficiency", "min"),
     "overall_efficiency_pct": ("overall efficiency", "target_overall_efficiency", "min"),
     "hd3_dbc": ("HD3", "target_hd3_dbc", "max"),
+    "powerdown_ua": ("power-down current at 125 C", "target_powerdown_ua", "max"),
+    "area_mm2": ("area", "target_area_mm2", "max"),
 }
 
 
@@ -28,7 +30,7 @@ def spec():
 
 @pytest.fixture(scope="module")
 def sized(spec):
-    return sizing.size_pa(spec)
+    return search.search(spec, fit=model.load_fit()).best.sizing
 
 
 def meeting(spec) -> dict:
@@ -59,7 +61,7 @@ def test_every_miss_is_listed(spec):
     figures = {key: getattr(spec, field) - 5.0 if sense == "min" else getattr(spec, field) + 5.0
                for key, (_, field, sense) in MODELLED.items()}
     misses = report.target_misses(SimpleNamespace(predicted=figures), spec)
-    print(f"report: all four short by 5: {misses}")
+    print(f"report: every target missed: {misses}")
     assert [miss.split(":")[0] for miss in misses] == [name for name, _, _ in MODELLED.values()]
 
 
@@ -94,18 +96,17 @@ def test_real_sizing_edited_to_meet_and_to_miss(spec, sized):
     assert f"- {misses[0]}" in text
 
 
-def test_report_lists_modelled_and_unmodelled_targets(spec, sized):
+def test_report_lists_every_target_with_its_model_figure(spec, sized):
     text = report.sizing_report(sized, spec)
     rows = {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
-    print("\n".join(rows[name] for name in ("Output power", "HD3", "Power-down current", "Area")))
-    assert rows["Power-down current"] == (f"| Power-down current | not modelled | "
-                                          f"at most {spec.target_powerdown_ua:g} uA |")
-    assert rows["Area"] == f"| Area | not modelled | at most {spec.target_area_mm2:g} mm^2 |"
-    assert rows["Output power"] == (f"| Output power | {sized.predicted['pout_dbm']:.2f} dBm | "
+    print("\n".join(rows[name] for name in ("Output power", "HD3", "Power-down current at 125 C", "Area")))
+    assert rows["Power-down current at 125 C"] == (f"| Power-down current at 125 C | {sized.predicted['powerdown_ua']:.4g} uA "
+                                                   f"| at most {spec.target_powerdown_ua:g} uA |")
+    assert rows["Area"] == f"| Area | {sized.predicted['area_mm2']:.4g} mm^2 | at most {spec.target_area_mm2:g} mm^2 |"
+    assert rows["Output power"] == (f"| Output power | {sized.predicted['pout_dbm']:.4g} dBm | "
                                     f"at least {spec.target_pout_dbm:g} dBm |")
     assert rows["HD3"].endswith(f"| at most {spec.target_hd3_dbc:g} dBc |")
-    assert f"- power-down current: at most {spec.target_powerdown_ua:g} uA" in text
-    assert f"- area: at most {spec.target_area_mm2:g} mm^2" in text
+    assert "not modelled" not in text
     assert f"with {spec.drive_amplitude:g} V amplitude" in text
     for miss in report.target_misses(sized, spec):
         assert f"- {miss}" in text

@@ -41,6 +41,8 @@ class Point:
     edge_factor: float
     zvs_raw: float
     hd3_offset_db: float = 0.0
+
+    # Set once the front end's bias is known, so that the scale does not count the bias
     predriver_scale: float = 1.0
 
     @property
@@ -83,11 +85,8 @@ def edge_factor(v_drain: complex, vdd: float, r_switch: float, z_network: comple
 
 def zvs_fraction(sizing: Sizing, figures: dict, vdd: float, edge: float, transient_stage_w: float) -> float:
     """Share of the two discharges per period that the transient's output-stage power shows as recovered."""
-    net = sizing.network
-    network = equations.Network(cs=net["cs_f"], lf=net["lf_h"], cp=net["cp_f"], r_load=net["load_ohm"],
-                                q_inductor=net["inductor_q"], f0=net["frequency_hz"])
-    full = equations.harmonic_model(vdd, figures["r_n_ohm"], figures["r_p_ohm"], network, net["frequency_hz"],
-                                    edge_factor=edge, c_out=figures["c_out_f"])
+    full = equations.harmonic_model(vdd, figures["r_n_ohm"], figures["r_p_ohm"], model.network_of(sizing),
+                                    sizing.network["frequency_hz"], edge_factor=edge, c_out=figures["c_out_f"])
     if full["p_switching_w"] <= 0:
         raise FitError("the model has no switching loss to fit")
     return 1 - (transient_stage_w - full["p_conduction_w"]) / full["p_switching_w"]
@@ -115,10 +114,9 @@ def run_point(sizing: Sizing, build: Path, table: list[dict], spec: PaSpec, poin
     bare = model.Fit(values={"edge_factor": {point: edge}, "zvs_fraction": {point: zvs}})
     unfitted = model.corner_figures(sizing, table, process, vdd, temp, bare, spec.edge_factor)
     offset = transient["hd3_dbc"] - unfitted["hd3_dbc"]
-    scale = transient["predriver_power_mw"] / unfitted["predriver_mw"]
     progress(f"fit: {corner_name(*point)}: edge factor {edge:.4f}, recovered switching share {zvs:.3f}, "
              f"HD3 offset {offset:+.2f} dB")
-    return Point(process, vdd, temp, transient, edge, zvs, offset, scale)
+    return Point(process, vdd, temp, transient, edge, zvs, offset)
 
 
 def run_presented(sizing: Sizing, table: list[dict], spec: PaSpec, presented: float, fit: model.Fit,

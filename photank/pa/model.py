@@ -174,6 +174,12 @@ def switched_charge_ff(sizing: Sizing, nmos: dict, pmos: dict) -> float:
     return switched
 
 
+def network_of(sizing: Sizing) -> equations.Network:
+    net = sizing.network
+    return equations.Network(cs=net["cs_f"], lf=net["lf_h"], cp=net["cp_f"], r_load=net["load_ohm"],
+                             q_inductor=net["inductor_q"], f0=net["frequency_hz"])
+
+
 def front_end_width(sizing: Sizing) -> float:
     return math.fsum(device.w_um for device in sizing.devices if device.name in ("MFN", "MFP"))
 
@@ -189,8 +195,7 @@ def corner_figures(sizing: Sizing, table: list[dict], process: str, vdd: float, 
     c_out = (nmos["cd_ff_per_um"] * mn.w_um + pmos["cd_ff_per_um"] * mp.w_um) * 1e-15
     net = sizing.network
     frequency = net["frequency_hz"]
-    network = equations.Network(cs=net["cs_f"], lf=net["lf_h"], cp=net["cp_f"], r_load=net["load_ohm"],
-                                q_inductor=net["inductor_q"], f0=frequency)
+    network = network_of(sizing)
     edge, edge_source = fit.corner_value("edge_factor", process, vdd, temp, default_edge)
 
     zvs, zvs_source = fit.corner_value("zvs_fraction", process, vdd, temp, 0.0)
@@ -236,3 +241,16 @@ def corner_figures(sizing: Sizing, table: list[dict], process: str, vdd: float, 
         "c_out_f": c_out,
         "z_fundamental": model["z_fundamental"],
     }
+
+
+def design_figures(sizing: Sizing, table: list[dict], process: str, vdd: float, temp: float, fit: Fit,
+                   default_edge: float) -> dict:
+    """The sizing report's figures at the design point: every finite figure of the corner, the area and the
+    switched charge per micrometre of switch."""
+    figures = corner_figures(sizing, table, process, vdd, temp, fit, default_edge)
+    predicted = {key: value for key, value in figures.items() if isinstance(value, float)}
+    switch = sizing.device("MN").w_um + sizing.device("MP").w_um
+    rows = unit(table, "nmos", process, vdd, temp), unit(table, "pmos", process, vdd, temp)
+    predicted["switched_charge_ff_per_um"] = switched_charge_ff(sizing, *rows) / switch
+    predicted["area_mm2"] = area_um2(sizing) * 1e-6
+    return predicted

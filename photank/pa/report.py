@@ -3,8 +3,8 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
 
+from photank.pa import search
 from photank.pa.sizing import Sizing, mim_capacitance, rppd_resistance
 from photank.spec import PaSpec
 
@@ -13,23 +13,8 @@ class ReportError(ValueError):
     pass
 
 
-@dataclass(frozen=True)
-class Target:
-    name: str
-    model_key: str | None
-    spec_field: str
-    sense: str
-    unit: str
-
-
-TARGETS = (
-    Target("output power", "pout_dbm", "target_pout_dbm", "min", "dBm"),
-    Target("drain efficiency", "drain_efficiency_pct", "target_drain_efficiency", "min", "%"),
-    Target("overall efficiency", "overall_efficiency_pct", "target_overall_efficiency", "min", "%"),
-    Target("HD3", "hd3_dbc", "target_hd3_dbc", "max", "dBc"),
-    Target("power-down current", None, "target_powerdown_ua", "max", "uA"),
-    Target("area", None, "target_area_mm2", "max", "mm^2"),
-)
+# The search's rows, each with the model figure that it is held to
+TARGETS = search.ROWS
 
 
 def model_figure(sizing: Sizing, key: str, name: str) -> float:
@@ -42,7 +27,7 @@ def model_figure(sizing: Sizing, key: str, name: str) -> float:
     return float(value)
 
 
-def bound(target: Target, spec: PaSpec) -> str:
+def bound(target: search.Row, spec: PaSpec) -> str:
     limit = getattr(spec, target.spec_field)
     return f"{'at least' if target.sense == 'min' else 'at most'} {limit:g} {target.unit}"
 
@@ -50,22 +35,14 @@ def bound(target: Target, spec: PaSpec) -> str:
 def target_misses(sizing: Sizing, spec: PaSpec) -> list[str]:
     misses = []
     for target in TARGETS:
-        if target.model_key is None:
-            continue
-        value = model_figure(sizing, target.model_key, target.name)
+        value = model_figure(sizing, target.key, target.name)
         limit = getattr(spec, target.spec_field)
         if (target.sense == "min" and value < limit) or (target.sense == "max" and value > limit):
             misses.append(f"{target.name}: {value:.2f} {target.unit} against a target of {limit:g} {target.unit}")
     return misses
 
 
-def unmodelled_targets(spec: PaSpec) -> list[str]:
-    return [f"{target.name}: {bound(target, spec)}" for target in TARGETS if target.model_key is None]
-
-
 def search_section(spec: PaSpec, result) -> list[str]:
-    from photank.pa import search
-
     best = result.best
     lines = ["## Search", "",
              f"The search tried {result.evaluations} points of the candidates in the specification's [search] "
@@ -114,9 +91,9 @@ def sizing_report(sizing: Sizing, spec: PaSpec, result=None) -> str:
         f"# Sizing report for {sizing.cell}",
         "",
         f"Written by `photank size pa --spec {spec.path}`. The design point is {point['process']}, "
-        f"{point['vdd_v']:g} V, {point['temp_c']:g} C. The figures below come from the equation core, "
-        "not from a simulation. The model takes the switch gates as full-swing; the benches drive the input "
-        f"with {spec.drive_amplitude:g} V amplitude.",
+        f"{point['vdd_v']:g} V, {point['temp_c']:g} C. The figures below come from the equation core "
+        "with the factors that photank fit pa fitted to transients, not from a simulation of this sizing. The "
+        f"benches drive the input with {spec.drive_amplitude:g} V amplitude.",
         "",
         f"The grid ({', '.join(spec.processes)}; {', '.join(f'{vdd:g}' for vdd in spec.supplies)} V; "
         f"{', '.join(f'{temp:g}' for temp in spec.temperatures)} C) and the supply candidates "
@@ -141,9 +118,7 @@ def sizing_report(sizing: Sizing, spec: PaSpec, result=None) -> str:
         "|---|---|---|",
     ]
     for target in TARGETS:
-        model = "not modelled"
-        if target.model_key is not None:
-            model = f"{model_figure(sizing, target.model_key, target.name):.2f} {target.unit}"
+        model = f"{model_figure(sizing, target.key, target.name):.4g} {target.unit}"
         lines.append(f"| {target.name[0].upper() + target.name[1:]} | {model} | {bound(target, spec)} |")
     lines += [
         f"| Predriver power | {model_figure(sizing, 'predriver_mw', 'predriver power'):.2f} mW | |",
@@ -152,11 +127,8 @@ def sizing_report(sizing: Sizing, spec: PaSpec, result=None) -> str:
         "",
     ]
     misses = target_misses(sizing, spec)
-    lines += ["## Targets missed", ""]
-    lines += [f"- {miss}" for miss in misses] if misses else ["The model meets every target it has a figure for."]
-    lines += ["", "## Targets not modelled", "",
-              "The equation core gives no figure for these; sign-off measures them.", ""]
-    lines += [f"- {target}" for target in unmodelled_targets(spec)]
+    lines += ["## Targets missed at the design point", ""]
+    lines += [f"- {miss}" for miss in misses] if misses else ["The model meets every target at the design point."]
     if result is not None:
         lines += [""] + search_section(spec, result)
     lines += ["", "## Devices", "", "| Device | Kind | Group | Size | Nets |", "|---|---|---|---|---|"]

@@ -9,6 +9,7 @@ from dataclasses import dataclass, fields, replace
 
 from photank.pa import model
 from photank.pa.sizing import Choice, Sizing, first_choice, read_table, size_pa
+from photank.sim import Corner
 from photank.spec import PaSpec, SpecError
 
 # Parameters of the network searched exhaustively before every parameter is descended one at a time
@@ -74,9 +75,7 @@ class Result:
 
 
 def corner_name(process: str, vdd: float, temp: float) -> str:
-    supply = f"{vdd:.2f}".replace(".", "v")
-    temperature = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-    return f"{process}_{supply}_{temperature}c"
+    return Corner(process, vdd, temp).name
 
 
 def shortfall(row: Row, value: float, target: float) -> float:
@@ -179,18 +178,9 @@ def search(spec: PaSpec, table: list[dict] | None = None, fit: model.Fit | None 
     if best.error:
         raise ValueError(f"no candidate of the search could be sized: {best.error}")
     best, per_corner = evaluate(spec, table, best.choice, fit, keep=True)
-    design = per_corner[(spec.design_process, spec.design_vdd, spec.design_temp)]
-    best.sizing.predicted = {key: value for key, value in design.items()
-                             if isinstance(value, float) and key not in ("z_fundamental",)}
-    best.sizing.predicted["switched_charge_ff_per_um"] = model.switched_charge_ff(
-        best.sizing, *(unit_rows(table, spec))) / (best.sizing.device("MN").w_um + best.sizing.device("MP").w_um)
-    best.sizing.predicted["note"] = "model at the design point with the fitted factors"
+    best.sizing.predicted = model.design_figures(best.sizing, table, spec.design_process, spec.design_vdd,
+                                                 spec.design_temp, fit, spec.edge_factor)
     return Result(best, len(seen), time.process_time() - started, grid(spec), per_corner, fit)
-
-
-def unit_rows(table: list[dict], spec: PaSpec) -> tuple[dict, dict]:
-    point = (spec.design_process, spec.design_vdd, spec.design_temp)
-    return model.unit(table, "nmos", *point), model.unit(table, "pmos", *point)
 
 
 def missed_rows(spec: PaSpec, evaluation: Evaluation) -> list[str]:

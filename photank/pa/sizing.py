@@ -387,49 +387,5 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None, choice: Choice | None
     }
     sizing = Sizing(CELL, PORTS, {"process": spec.design_process, "vdd_v": vdd, "temp_c": spec.design_temp},
                     network, parts, choice=asdict(choice))
-    sizing.predicted = predict(sizing, spec, table)
     return sizing
 
-
-def predict(sizing: Sizing, spec: PaSpec, table: list[dict]) -> dict:
-    point = sizing.design_point
-    nmos = unit(table, "nmos", point["process"], point["vdd_v"], point["temp_c"])
-    pmos = unit(table, "pmos", point["process"], point["vdd_v"], point["temp_c"])
-    vdd = point["vdd_v"]
-    mn, mf, mp = sizing.device("MN"), sizing.device("MF"), sizing.device("MP")
-    r_n = nmos["ron_ohm_um"] / mn.w_um + nmos["ron_ohm_um"] / mf.w_um
-    r_p = pmos["ron_ohm_um"] / mp.w_um
-    c_out = (nmos["cd_ff_per_um"] * mn.w_um + pmos["cd_ff_per_um"] * mp.w_um) * 1e-15
-    net = sizing.network
-    network = equations.Network(cs=net["cs_f"], lf=net["lf_h"], cp=net["cp_f"], r_load=net["load_ohm"],
-                                q_inductor=net["inductor_q"], f0=net["frequency_hz"])
-    model = equations.harmonic_model(vdd, r_n, r_p, network, net["frequency_hz"], edge_factor=net["edge_factor"],
-                                     c_out=c_out)
-
-    # Switched gate and drain charge of every predriver stage
-    switched = 0.0
-    for device in sizing.devices:
-        if device.kind not in ("nmos", "pmos"):
-            continue
-        # Sleep devices and clamps hold still; their drains sit on stack nodes that hardly move
-        if device.pins["g"] in ("pd", "pdb"):
-            continue
-        row = nmos if device.kind == "nmos" else pmos
-        switched += row["cg_ff_per_um"] * device.w_um
-        if device.group != "output":
-            switched += row["cd_ff_per_um"] * device.w_um
-    p_predriver = switched * 1e-15 * vdd**2 * net["frequency_hz"]
-    p_out = model["pout_w"]
-    p_stage = model["p_supply_w"]
-    return {
-        "r_n_ohm": r_n,
-        "r_p_ohm": r_p,
-        "c_out_f": c_out,
-        "pout_dbm": 10 * math.log10(p_out / 1e-3),
-        "drain_efficiency_pct": 100 * p_out / p_stage,
-        "predriver_mw": 1e3 * p_predriver,
-        "overall_efficiency_pct": 100 * p_out / (p_stage + p_predriver),
-        "hd3_dbc": model["hd3_dbc"],
-        "switched_charge_ff_per_um": switched / (mn.w_um + mp.w_um),
-        "note": "model at the design point, without the input stage bias current",
-    }
