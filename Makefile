@@ -6,8 +6,13 @@ BIN := $(VENV)/bin
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+# One thread for NumPy in every measurement that signoff runs beside others
+export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all pa ci venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa extract-pa clean
+# Run the package from this tree, so that a copy of the project (a planted fault) runs its own sources
+PHOTANK := $(BIN)/python -m photank
+
+.PHONY: all pa ci venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa soa-pa extract-pa clean
 
 all: pa
 
@@ -20,23 +25,23 @@ $(BIN)/photank: pyproject.toml
 venv: $(BIN)/photank
 
 devices: venv
-	$(BIN)/photank devices --workers 3
+	$(PHOTANK) devices --workers 3
 
 build/pa/sizing.json: specs/pa_2g4.toml photank/data/sg13g2_devices.csv photank/data/pa_fit.csv $(wildcard photank/*.py photank/pa/*.py) | venv
-	$(BIN)/photank size pa --spec specs/pa_2g4.toml
+	$(PHOTANK) size pa --spec specs/pa_2g4.toml
 
 size-pa: build/pa/sizing.json
 
 # Refit the model to the sized schematic; the fit file is committed, so CI does not run this
 fit-pa: build/pa/sizing.json
-	$(BIN)/photank fit pa --workers 3
+	$(PHOTANK) fit pa --workers 3
 
 # Each predriver stage's power on its own supply, on the schematic alone
 stages-pa: build/pa/sizing.json
-	$(BIN)/photank stages pa
+	$(PHOTANK) stages pa
 
 build/pa/pa_vmcd.gds: build/pa/sizing.json layout/pa_vmcd.py | venv
-	$(BIN)/photank layout pa
+	$(PHOTANK) layout pa
 
 layout-pa: build/pa/pa_vmcd.gds
 
@@ -48,6 +53,10 @@ current-density-pa: build/pa/pa_vmcd.gds
 signoff-pa: build/pa/pa_vmcd.gds
 	signoff run signoff/pa.toml
 
+# The project's own check of device voltages, over the rf and pd runs of the last sign-off
+soa-pa:
+	$(BIN)/python -m photank.soa report build/signoff/pa/spec/rf build/signoff/pa/spec/pd
+
 extract-pa: build/pa/pa_vmcd.gds
 	signoff extract signoff/pa.toml
 
@@ -55,8 +64,10 @@ test: venv
 	$(BIN)/python -m pytest -v tests
 
 pa: signoff-pa
+	$(MAKE) --no-print-directory soa-pa
 
 ci: test signoff-pa
+	$(MAKE) --no-print-directory soa-pa
 
 clean:
 	rm -rf build

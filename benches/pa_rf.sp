@@ -10,7 +10,8 @@ Xlf lx rfout filter_inductor l={lf_value}
 Rload rfout sense 50
 Vload sense 0 0
 
-.options method=gear reltol=1e-4
+* Use KLU, about three times faster than the default solver on the extracted netlist
+.options method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1
@@ -23,5 +24,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata rf_wave.txt v(rfout) i(vload) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
+
+* Every node, for the device-voltage check
+write rf_nodes.raw
 .endc
 .end

@@ -1,11 +1,87 @@
 Design review findings
 ======================
 
-This table holds every finding against the plan of pa_vmcd and vco_lc, with the case that shows it, its severity, the fix and the test or run that covers it. The plan's own review (R1 to R10) is kept by the plan and is not repeated here. Rows D1 to D9 come from a second review of the changed plan, which was given only the specification's limits and the changed plan and which worked the cases with hand calculations and single-block ngspice runs at one corner. Rows S1 to S6 were found while the first sizing was simulated. Rows C1 to C3 are the cases of a second reading of the plan. C2 was checked by simulation of the PA; C1 and C3 concern the oscillator, which is not built, and were worked through by calculation only. Rows E1 and E2 were found when pa_vmcd was first extracted with wire resistance and when a drawn fault survived every check.
+This table holds every finding against the plan of pa_vmcd and vco_lc, with the case that shows it, its severity, the fix and the test or run that covers it. The first section holds the plan's own review (R1 to R10) as a short table, with what now covers each finding. Rows D1 to D9 come from a second review of the changed plan, which was given only the specification's limits and the changed plan and which worked the cases with hand calculations and single-block ngspice runs at one corner. Rows S1 to S6 were found while the first sizing was simulated. Rows C1 to C3 are the cases of a second reading of the plan. C2 was checked by simulation of the PA; C1 and C3 concern the oscillator, which is not built, and were worked through by calculation only. Rows E1 and E2 were found when pa_vmcd was first extracted with wire resistance and when a drawn fault survived every check.
 
-The figures below were measured with ``signoff sim signoff/pa.toml BENCH --schematic`` on the schematic of the sizing named in the row, or, where a row says after extraction, in the full ``signoff run signoff/pa.toml`` of the final first sizing. Where a row says after R and C extraction, the figure comes from the sign-off run inside ``.ci/run`` on a clean clone of commit 2b63120 (09:13 to 09:34 on 23 December 2026), which extracts wire resistance and capacitance (``parasitics = "rc"``); after C extraction means the earlier runs, which extracted capacitance only.
+The figures below were measured with ``signoff sim signoff/pa.toml BENCH --schematic`` on the schematic of the sizing named in the row, or, where a row says after extraction, in the full ``signoff run signoff/pa.toml`` of the final first sizing. Where a row says after R and C extraction, the figure comes from the sign-off run inside ``.ci/run`` on a clean clone of commit 2b63120 (09:13 to 09:34 on 23 December 2026), which extracts wire resistance and capacitance (``parasitics = "rc"``); after C extraction means the earlier runs, which extracted capacitance only. The figures after R and C extraction in rows R1 to R10, S4 and F2 come from the sign-off run inside ``.ci/run`` on a clean clone of the commit that added the R1 to R10 table (24 December 2026); the rows between say which run made theirs.
 
 Status is one of fixed, open (listed in ``signoff/pending``) or not built yet (the rule is written into the block's description and the case is on the pending list).
+
+Review of the architecture
+--------------------------
+
+Rows R1 to R10 are the findings of the review of the architecture, before any design work. The case and the fix are stated as the plan states them, shortened, and the last two columns say what covers each finding in this project now. Where the covering test belongs to a part that is not built yet (the views, the sweep, the oscillator), the row names that part and stays open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 24 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Status
+   * - R1
+     - A loss model fitted to the exploration gave at best 35 to 37 % overall efficiency at ss, 1.08 V, 125 C (34 % with a footer), so a search that kept only points meeting a 38 % target returned nothing.
+     - high
+     - The search ranks every candidate by its largest shortfall against the targets, returns its best point and names the rows it misses, with the footer and the network's detuning among its choices. After R and C extraction the design gives 27.9 % at ss_1v08_125c and 26.8 % at ss_1v08_125c_capwcs, so the row is unmet with its attempt records.
+     - tests/test_search.py (test_impossible_target_still_returns_a_point_and_names_the_row, test_impossible_target_through_the_command); rf bench at ss_1v08_125c after R and C extraction, row overall_efficiency
+     - open (pa:spec:overall_efficiency)
+   * - R2
+     - With the whole predriver behind one sleep footer, the leaking off devices lift the virtual ground to 0.9 to 1 V in power-down, gate_n turns MN on, and MP over MF leak 1.1 to 1.9 uA.
+     - high
+     - Sleep devices per branch, the gate_n branch pulling down to the true vss and the gate_p branch up to the true vdd_drv. After R and C extraction gate_n sits at 22 uV and gate_p at 1.319 V at ff_1v32_125c in the pd bench's operating point.
+     - pd bench at the eleven 125 C corners (gate_n_v, gate_p_v and their running means); tests/test_powerdown.py (test_gate_means_are_reported)
+     - fixed (the row powerdown_current stays open for the leakage of R4)
+   * - R3
+     - Opening the input bias in power-down leaves the input node at its trip point, so the input stage keeps its class-A current, about a hundred times the row, and a bench that holds ``in`` low or high cannot reach that node through the coupling capacitor.
+     - high
+     - The front end sits on virtual rails behind the rails' header and footer, and its gates are switched to a mid-supply level through their bias resistors (F2 of the second round). The pd bench drives the input with the oscillator's largest swing from the power-down operating point (F1 replaced the plan's entry into power-down while running). After R and C extraction that case draws 2.20 uA at ff_1v32_125c against 2.47 uA in the operating point.
+     - pd bench, drive-on case, at the eleven 125 C corners; tests/test_powerdown.py
+     - fixed (the row stays open for the leakage of R4)
+   * - R4
+     - Two stacked off NMOS gain 4.7 times only with the upper gate on a true rail (1.7 times in the exploration's header run), so a footer sized for a 2 % drop leaks 0.4 to 0.66 uA against a 0.2 uA share.
+     - high
+     - Two-device sleep stacks gated from true rails, the footer drop defined at the mean current and searched with MN, shares of 0.5, 0.3 and 0.05 uA. The model's leakage paths from the device table are scaled by their measured ratios. The design still leaks 2.47 uA at ff_1v32_125c after R and C extraction.
+     - pd bench at every 125 C corner; ``photank fit pa`` compares each leakage path of the device table with the pd operating point at ff_1v32_125c (the page on the pa_vmcd sizing, leakage shares)
+     - open (pa:spec:powerdown_current)
+   * - R5
+     - The equation core charged Lf only for the resonance, left out the footer and took the ideal fundamental, and gave 6.6 to 6.9 dBm where ngspice gave 5.1 dBm.
+     - high
+     - Power and efficiency come from the whole network's impedance with the whole of Lf lossy, MF in the NMOS path, the front end's bias counted and an edge factor fitted to transients.
+     - tests/test_model_against_transient.py (search's point and the same choice at 25 ohm, within 0.2 dB and 2 points); tests/test_equations.py (test_load_power_against_ngspice, test_switching_loss_against_ngspice, test_harmonic_model_against_ngspice)
+     - fixed
+   * - R6
+     - The datasheet needs signoff's values and the sweep's CSV, which a clean clone does not have when the views are written, and the sweep would have pushed CI past its budget.
+     - high
+     - The sweep stays out of CI, the rf bench runs 12 periods, the spread bench runs both supplies in one deck, and the rf, pd and spread benches solve with KLU. The CI time is measured on a clean clone and written in each closing note. The order (symbol, LEF and Verilog-A before sign-off, the datasheet after it) belongs to the views part, which is not built.
+     - ``.ci/run`` on a clean clone; the order of ``make ci`` once the views part exists
+     - open (photank:review:ci_order)
+   * - R7
+     - Sizing computes Lf while the benches read a committed model, so a stale value reads 0.6 to 2.9 dB low with nothing to flag it.
+     - medium
+     - ``models/filter_inductor.spice`` holds the model with L as a parameter, the sizing writes the value into ``build/pa/offchip.spice``, and every bench reads that file.
+     - tests/test_sizing.py (test_offchip_inductor_equals_sizing)
+     - fixed
+   * - R8
+     - Without Cs and Cp the Verilog-A model passes DC into the load and reads about 2.3 dBm against 6.9 dBm, and a threshold at vdd_drv / 2 is never crossed by a sine centred at 0 V.
+     - medium
+     - Wrap the behavioural core with the kit's cap_cmim for Cs, Cp and the input coupling, with the threshold at the signal's mean. Not built, because the model belongs to the views part.
+     - the Verilog-A model test of the views part
+     - open (photank:review:veriloga_model)
+   * - R9
+     - After a change of specification and a new layout the sweep would still find the old extracted netlist and label its results as extracted.
+     - medium
+     - Record the hashes of ``sizing.json`` and the GDS beside the extracted netlist and check them before use. Not built, because it belongs to the sweep part.
+     - the sweep test with a changed ``sizing.json``
+     - open (photank:review:stale_extraction)
+   * - R10
+     - In the oscillator the tank nodes reach vdd + A, so a varactor with its well at vtune = 0 V sees 1.72 to 2.1 V and the pair's off device about 1.6 V gate to drain, against the 1.5 V of the kit's model file, and signoff checks no device voltage.
+     - medium
+     - MIM-coupled varactors with a fixed bias, the tail current held inside an amplitude window, and the project's own peak-voltage check. ``photank.soa`` is built and runs on the PA's rf and pd benches. The oscillator and its osc and tune benches belong to the oscillator part.
+     - tests/test_soa.py; ``photank.soa`` in the rf bench (31 corners and 20 seeds) and the pd bench (11 corners), judged by ``make soa-pa``; the osc and tune benches once the oscillator exists
+     - open (photank:review:oscillator_device_voltages)
 
 Power-down and input stage
 --------------------------
@@ -59,9 +135,9 @@ Power-down and input stage
    * - S4
      - In power-down the input node is held near vss while the oscillator keeps swinging it, so MI0P's gate-source voltage reaches vdd plus the amplitude. Measured at ff_1v32_125c with a 0.5 V drive: inb swings from -0.435 V to 0.436 V, so MI0P sees 1.76 V against the kit's 1.5 V.
      - high
-     - Hold inb near mid-supply in power-down (for example by keeping a bias that draws no static current) so that neither input device sees more than 1.5 V. Not done in the first sizing.
-     - photank.soa on the pd bench (not built yet)
-     - open
+     - Hold the input near mid-supply in power-down so that no input device sees more than 1.5 V. The split-bias front end does this (F2): its gates gn and gp switch to the mid-supply level through their bias resistors. After R and C extraction the pd bench's drive-on case gives at most 1.41 V across any terminal pair, at ss_1v32_125c (XMR1N gate to bulk, with sq pumped to 1.41 V), and 1.26 V at the 1.08 V corners (XMFN gate to drain).
+     - ``photank.soa`` on the pd bench's drive-on case at the eleven 125 C corners (``make soa-pa``)
+     - fixed
    * - C2
      - With pd high a low-resistance clamp would ground the coupling capacitor's far plate, so that the oscillator would see the whole coupling capacitor and jump in frequency when the PA wakes.
      - medium
@@ -261,8 +337,8 @@ How F1 to F5 of the plan's review are covered:
      - The pd bench takes the current from an operating point with pd high, starts the drive-on case from it and judges settling on the coupled gates gn and gp, the virtual rails and the switch gates.
      - pd bench at the eleven 125 C corners (``photank.measure pd``), tests/test_powerdown.py
    * - F2
-     - In power-down the gate-bias resistors (40 kohm on each gate, far above the 440 ohm of each coupling capacitor) switch to the mid-supply level of G6, so gn and gp sit at 0.43 to 0.58 V and keep the oscillator's swing. The device-voltage check that must read it is not built.
-     - pd bench (gn_v, gp_v); ``photank.soa`` not built (row photank:soa:pa_vmcd)
+     - In power-down the gate-bias resistors (40 kohm on each gate, far above the 440 ohm of each coupling capacitor) switch to the mid-supply level of G6, so gn and gp sit at 0.43 to 0.58 V and keep the oscillator's swing. After R and C extraction no terminal pair of the drive-on case exceeds 1.41 V (ss_1v32_125c).
+     - pd bench (gn_v, gp_v); ``photank.soa`` on the pd bench's drive-on case (``make soa-pa``)
    * - F3
      - The stage power bench prints each group's power-down current apart, from a copy of the design with a source on each sleep device's supply pin.
      - ``photank stages pa`` (build/pa/stages.md)

@@ -19,6 +19,7 @@ METAL1_CONT_ENDCAP = 0.05            # M1.c1
 METAL1_MIN_AREA = 0.09               # M1.d
 METALN_WIDTH = 0.20                  # M2.a .. M5.a
 METALN_SPACING = 0.21                # M2.b .. M5.b
+TRACK_SPACING = METALN_SPACING       # M3.b, between the predriver channel's tracks
 METALN_WIDE_SPACING = 0.24           # M2.e .. M5.e
 WIDE_LINE = 0.39                     # M2.e .. M5.e width threshold
 METAL_HUGE_SPACING = 0.60            # M1.f, M2.f .. M5.f
@@ -390,7 +391,7 @@ class Channel:
             low, high = spans[net]
             width = self.widths.get(net, STRIP)
             for index, track in enumerate(tracks):
-                space = METALN_WIDE_SPACING if max(width, track["width"]) > WIDE_LINE else METALN_SPACING
+                space = METALN_WIDE_SPACING if max(width, track["width"]) > WIDE_LINE else TRACK_SPACING
                 if track["end"] + space <= low and track["width"] == width:
                     track["end"] = high
                     placement[net] = index
@@ -403,7 +404,7 @@ class Channel:
         previous = 0.0
         for track in tracks:
             if centres:
-                y += METALN_WIDE_SPACING if max(previous, track["width"]) > WIDE_LINE else METALN_SPACING
+                y += METALN_WIDE_SPACING if max(previous, track["width"]) > WIDE_LINE else TRACK_SPACING
             centres.append(snap_up(y + track["width"] / 2))
             y = centres[-1] + track["width"] / 2
             previous = track["width"]
