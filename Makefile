@@ -12,7 +12,7 @@ export OPENBLAS_NUM_THREADS := 1
 # Run the package from this tree, so that a copy of the project (a planted fault) runs its own sources
 PHOTANK := $(BIN)/python -m photank
 
-.PHONY: all pa ci venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa soa-pa extract-pa clean
+.PHONY: all pa vco ci venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa soa-pa size-vco signoff-vco soa-vco extract-pa clean
 
 all: pa
 
@@ -57,6 +57,18 @@ signoff-pa: build/pa/pa_vmcd.gds
 soa-pa:
 	$(BIN)/python -m photank.soa report build/signoff/pa/spec/rf build/signoff/pa/spec/pd
 
+build/vco/sizing.json: specs/vco_2g4.toml $(wildcard photank/data/*.csv) $(wildcard photank/*.py photank/vco/*.py) | venv
+	$(PHOTANK) size vco --spec specs/vco_2g4.toml
+
+size-vco: build/vco/sizing.json
+
+# The oscillator is signed off on its schematic; its layout rows stay pending
+signoff-vco: build/vco/sizing.json
+	signoff run signoff/vco.toml
+
+soa-vco:
+	$(BIN)/python -m photank.soa report build/signoff/vco/spec/osc build/signoff/vco/spec/tune --row photank:soa:vco_lc
+
 extract-pa: build/pa/pa_vmcd.gds
 	signoff extract signoff/pa.toml
 
@@ -66,8 +78,12 @@ test: venv
 pa: signoff-pa
 	$(MAKE) --no-print-directory soa-pa
 
-ci: test signoff-pa
+vco: signoff-vco
+	$(MAKE) --no-print-directory soa-vco
+
+ci: test signoff-pa signoff-vco
 	$(MAKE) --no-print-directory soa-pa
+	$(MAKE) --no-print-directory soa-vco
 
 clean:
 	rm -rf build

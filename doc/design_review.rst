@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-This table holds every finding against the plan of pa_vmcd and vco_lc, with the case that shows it, its severity, the fix and the test or run that covers it. The first section holds the plan's own review (R1 to R10) as a short table, with what now covers each finding. Rows D1 to D9 come from a second review of the changed plan, which was given only the specification's limits and the changed plan and which worked the cases with hand calculations and single-block ngspice runs at one corner. Rows S1 to S6 were found while the first sizing was simulated. Rows C1 to C3 are the cases of a second reading of the plan. C2 was checked by simulation of the PA; C1 and C3 concern the oscillator, which is not built, and were worked through by calculation only. Rows E1 and E2 were found when pa_vmcd was first extracted with wire resistance and when a drawn fault survived every check.
+This table holds every finding against the plan of pa_vmcd and vco_lc, with the case that shows it, its severity, the fix and the test or run that covers it. The first section holds the plan's own review (R1 to R10) as a short table, with what now covers each finding. Rows D1 to D9 come from a second review of the changed plan, which was given only the specification's limits and the changed plan and which worked the cases with hand calculations and single-block ngspice runs at one corner. Rows S1 to S6 were found while the first sizing was simulated. Rows C1 to C3 are the cases of a second reading of the plan. C2 was checked by simulation of the PA; C1 and C3 concern the oscillator and were worked through by calculation only, before it was built. Rows E1 and E2 were found when pa_vmcd was first extracted with wire resistance and when a drawn fault survived every check.
 
-The figures below were measured with ``signoff sim signoff/pa.toml BENCH --schematic`` on the schematic of the sizing named in the row, or, where a row says after extraction, in the full ``signoff run signoff/pa.toml`` of the final first sizing. Where a row says after R and C extraction, the figure comes from the sign-off run inside ``.ci/run`` on a clean clone of commit 2b63120 (09:13 to 09:34 on 23 December 2026), which extracts wire resistance and capacitance (``parasitics = "rc"``); after C extraction means the earlier runs, which extracted capacitance only. The figures after R and C extraction in rows R1 to R10, S4 and F2 come from the sign-off run inside ``.ci/run`` on a clean clone of the commit that added the R1 to R10 table (24 December 2026); the rows between say which run made theirs.
+The figures below were measured with ``signoff sim signoff/pa.toml BENCH --schematic`` on the schematic of the sizing named in the row, or, where a row says after extraction, in the full ``signoff run signoff/pa.toml`` of the final first sizing. Where a row says after R and C extraction, the figure comes from the sign-off run inside ``.ci/run`` on a clean clone of commit 2b63120 (09:13 to 09:34 on 23 December 2026), which extracts wire resistance and capacitance (``parasitics = "rc"``); after C extraction means the earlier runs, which extracted capacitance only. The figures after R and C extraction in rows R1 to R10, S4 and F2 come from the sign-off run inside ``.ci/run`` on a clean clone of commit b3d9bc9 (24 December 2026), which added the R1 to R10 table; the rows between say which run made theirs.
 
 Status is one of fixed, open (listed in ``signoff/pending``) or not built yet (the rule is written into the block's description and the case is on the pending list).
 
@@ -79,9 +79,9 @@ Rows R1 to R10 are the findings of the review of the architecture, before any de
    * - R10
      - In the oscillator the tank nodes reach vdd + A, so a varactor with its well at vtune = 0 V sees 1.72 to 2.1 V and the pair's off device about 1.6 V gate to drain, against the 1.5 V of the kit's model file, and signoff checks no device voltage.
      - medium
-     - MIM-coupled varactors with a fixed bias, the tail current held inside an amplitude window, and the project's own peak-voltage check. ``photank.soa`` is built and runs on the PA's rf and pd benches. The oscillator and its osc and tune benches belong to the oscillator part.
-     - tests/test_soa.py; ``photank.soa`` in the rf bench (31 corners and 20 seeds) and the pd bench (11 corners), judged by ``make soa-pa``; the osc and tune benches once the oscillator exists
-     - open (photank:review:oscillator_device_voltages)
+     - MIM-coupled varactors with a fixed bias, the tail current held inside an amplitude window, and the project's own peak-voltage check. ``photank.soa`` is built and runs on the PA's rf and pd benches and on the oscillator's osc and tune benches. The varactors' drain and source sit on the coupled node and their gates on vg, so the gate never swings.
+     - tests/test_soa.py; ``photank.soa`` in the rf bench (31 corners and 20 seeds) and the pd bench (11 corners), judged by ``make soa-pa``, and in the oscillator's osc and tune benches (31 corners each, at most 1.44 V), judged by ``make soa-vco``
+     - fixed
 
 Power-down and input stage
 --------------------------
@@ -352,7 +352,7 @@ How F1 to F5 of the plan's review are covered:
 Oscillator
 ----------
 
-The oscillator vco_lc is not built yet. The rules below are written into its description, ``doc/vco_lc.md``, and each case stands on the pending list as ``photank:vco:*``.
+vco_lc is sized and signed off on its schematic (``doc/vco_lc.md``). The figures below come from ``signoff run signoff/vco.toml`` on a snapshot of the working tree of the commit that built it, which the sign-off run inside ``.ci/run`` repeats.
 
 .. list-table::
    :header-rows: 1
@@ -368,35 +368,35 @@ The oscillator vco_lc is not built yet. The rules below are written into its des
      - A directly cross-coupled pair has its gates on tank nodes that swing about vdd with the bulk at vss: at 1.2 V and 0.4 V amplitude the gate-bulk voltage is 1.6 V, above the 1.5 V limit, and at 1.32 V only 0.18 V of amplitude would be allowed.
      - high
      - Couple the gates through MIM capacitors and bias them through rppd (see D5 for where the bias must sit), count the coupling loss in the loop gain, and size the amplitude window against every terminal pair.
-     - photank.soa on the osc bench at every 1.32 V corner
-     - not built yet
+     - ``photank.soa`` on the osc and tune benches at all 31 corners (``make soa-vco``): at most 1.44 V, XM2 gate to drain at ff_1v32_m40c_capbcs
+     - fixed
    * - D5
      - With the gates MIM-coupled (divider k) and biased at Vb, the peak gate-drain voltage is vdd + A (1 + k) - Vb and the peak gate-bulk voltage Vb + k A. Their sum does not depend on Vb, so both hold only for A at most 1.68 V / (1 + 2k) at 1.32 V (0.60 V at k = 0.9). A bias divided from vdd that is right at 1.32 V leaves the tail in triode at ss, 1.08 V, -40 C.
      - high
      - A bias of about 0.9 to 1.0 V nearly independent of supply and k of about 0.6 to 0.7, with the pair's gm raised to keep the loop gain.
-     - photank.soa on the osc bench; startup bench at ss_1v08_m40c
-     - not built yet
+     - ``photank.soa`` on the osc and tune benches; startup bench at ss_1v08_m40c (35.1 ns); vb is 0.89 V at tt_1v20_27c from the PTAT and CTAT reference
+     - fixed
    * - D6
      - The rppd-and-diode tail reference spreads the tail current by 1.89 times over the corners, wider than the 1.5 to 1.6 times of the amplitude window.
      - medium
      - A supply-independent reference such as a beta multiplier with rppd, or amplitude control.
-     - osc bench at all 31 corners with amplitude_v and soa_peak_v
-     - not built yet
+     - osc bench at all 31 corners with amplitude_v and soa_peak_v: a PTAT and CTAT reference gives 0.382 to 0.537 V (half the swing), so the stretch row misses at two corners
+     - open (photank:stretch:vco_amplitude)
    * - C3
      - Every oscillator row is simulated with exactly 150 fF on each output, while the PA's input capacitance has only an upper limit. After R and C extraction of the first layout it is 81.0 to 125.1 fF running and 82.9 to 90.2 fF powered down, and on the schematic it reaches 154.2 fF at ff_1v32_m40c (``signoff sim signoff/pa.toml zin --corner ff_1v32_m40c --schematic``). The real chain therefore carries up to about 69 fF less per side than the benches assume and runs up to about 1.6 % higher in frequency on a 2.2 pF tank, and the load moves with the PA's corner and state.
      - high
      - The oscillator's tuning range must cover the real load as well as the specification's 150 fF, and a bench must run the oscillator into the extracted PA. Padding inside vco_lc to 150 fF was considered and rejected, because every vco row is specified at cload = 150 fF and padding would count the load twice (D7).
-     - an own bench of vco_lc into the extracted pa_vmcd, and tune bench at cload = 150f
-     - not built yet
+     - an own bench of vco_lc into the extracted pa_vmcd (not built); tune bench at cload = 150f at all 31 corners (met)
+     - open (photank:vco:pa_load)
    * - D7
      - Padding each oscillator output to 150 fF inside vco_lc while the benches also add cload = 150 fF puts about 295 fF on each side and moves the frequency by about -3.3 %, far outside the frequency row's ±42 MHz.
      - high
      - No padding inside vco_lc; sign off at cload = 150 fF and cover the real load by tuning range.
-     - osc and tune benches at cload = 150f
-     - not built yet
+     - osc and tune benches at cload = 150f; vco_lc holds no padding capacitor
+     - fixed
    * - D9
      - The pair's gate and drain swing in antiphase, so the coupling divider must count the gate-drain capacitance about 2.1 times; an operating-point Cgg overstates the divider, the loop gain and the allowed amplitude.
      - low
      - Compute the divider with Cgs + (1 + 1/k) Cgd, or from a periodic run.
-     - sizing model against the transient's gate-to-drain amplitude ratio, within 5 %
-     - not built yet
+     - sizing model against the transient's gate-to-drain amplitude ratio, within 5 % (not built; the sizing counts Cgd (1 + 1/k) times)
+     - open (photank:vco:divider_check)

@@ -20,14 +20,28 @@ def main() -> None:
     """Size, lay out and sign off 2.4 GHz switched-mode transmit blocks on IHP SG13G2."""
 
 
-@main.command()
+@main.group(invoke_without_command=True)
 @click.option("--output", type=click.Path(path_type=Path), default=None, help="CSV to write")
 @click.option("--workers", type=int, default=os.cpu_count() or 1, show_default=True)
-def devices(output: Path | None, workers: int) -> None:
+@click.pass_context
+def devices(context: click.Context, output: Path | None, workers: int) -> None:
     """Characterise the unit devices with ngspice and write the device table."""
+    if context.invoked_subcommand is not None:
+        return
     from photank import devices as device_table
 
     sys.exit(device_table.main(([] if output is None else ["--output", str(output)]) + ["--workers", str(workers)]))
+
+
+@devices.command("vco")
+@click.option("--output", type=click.Path(path_type=Path), default=None,
+              help="CSV to write (default photank/data/vco_devices.csv)")
+@click.option("--workers", type=int, default=3, show_default=True, help="ngspice runs at once")
+def devices_vco(output: Path | None, workers: int) -> None:
+    """Characterise the small-signal figures of vco_lc's devices with ngspice and write their table."""
+    from photank.vco import devices as vco_table
+
+    sys.exit(vco_table.main(([] if output is None else ["--output", str(output)]) + ["--workers", str(workers)]))
 
 
 @main.group()
@@ -66,6 +80,36 @@ def size_pa_command(spec_path: Path, out_dir: Path, fit_path: Path | None) -> No
     for key in ("pout_dbm", "drain_efficiency_pct", "overall_efficiency_pct", "hd3_dbc"):
         value, where = result.best.worst[key]
         click.echo(f"model worst {key} = {value:.3f} ({where})")
+
+
+@size.command("vco")
+@click.option("--spec", "spec_path", type=click.Path(path_type=Path), default=Path("specs/vco_2g4.toml"),
+              show_default=True)
+@click.option("--out", "out_dir", type=click.Path(path_type=Path), default=Path("build/vco"), show_default=True)
+def size_vco_command(spec_path: Path, out_dir: Path) -> None:
+    """Size vco_lc from its specification and write sizing.json, the schematic netlist, offchip.spice and
+    sizing_report.md."""
+    from photank.vco import netlist, report
+    from photank.vco.sizing import size_vco
+    from photank.vco.spec import load_vco_spec
+
+    try:
+        spec = load_vco_spec(spec_path)
+        sized = size_vco(spec)
+        text = report.sizing_report(sized, spec)
+    except (SpecError, ValueError, KeyError) as error:
+        raise click.ClickException(str(error)) from None
+
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "sizing.json").write_text(sized.to_json())
+    (out_dir / f"{sized.cell}.spice").write_text(netlist.subcircuit(sized))
+    (out_dir / "offchip.spice").write_text(netlist.offchip(sized))
+    (out_dir / "sizing_report.md").write_text(text)
+    click.echo(f"size vco: loop gain {sized.pair['loop_gain_startup']:.2f} at {sized.pair['startup_corner']}, "
+               f"tail {sized.pair['tail_ma_nominal']:.3f} mA, pair {sized.pair['width_um']:g} um")
+    for miss in sized.misses:
+        click.echo(f"size vco: misses {miss}")
+    click.echo(f"wrote {out_dir}/sizing.json, {sized.cell}.spice, offchip.spice and sizing_report.md")
 
 
 @main.group()

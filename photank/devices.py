@@ -159,12 +159,13 @@ def rows_from_values(values, process, vdd, temp):
     return rows
 
 
-def characterise(process, vdd, temp):
+def run_point_deck(text, process, vdd, temp, prefix="photank_devices_"):
+    """Run one characterisation deck with the kit's models in a folder of its own and return ngspice's output."""
     spiceinit = kit_spiceinit()
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with tempfile.TemporaryDirectory(prefix="photank_devices_") as folder:
+    with tempfile.TemporaryDirectory(prefix=prefix) as folder:
         shutil.copy(spiceinit, Path(folder) / ".spiceinit")
-        (Path(folder) / "point.cir").write_text(deck(process, vdd, temp))
+        (Path(folder) / "point.cir").write_text(text)
         try:
             result = subprocess.run(
                 ["ngspice", "-b", "point.cir"],
@@ -177,13 +178,44 @@ def characterise(process, vdd, temp):
         except FileNotFoundError:
             raise RuntimeError("ngspice is not on PATH") from None
         except subprocess.TimeoutExpired:
-            raise RuntimeError(f"ngspice on the unit-device deck point.cir for {process} {vdd:g} V {temp:g} C "
+            raise RuntimeError(f"ngspice on the characterisation deck point.cir for {process} {vdd:g} V {temp:g} C "
                                f"did not finish within its {RUN_TIMEOUT_S:g} s time-out") from None
-        output = result.stdout + result.stderr
-        if result.returncode != 0:
-            tail = "\n".join(output.splitlines()[-20:])
-            raise RuntimeError(f"ngspice failed for {process} {vdd:g} V {temp:g} C:\n{tail}")
-        return rows_from_values(parse_output(output), process, vdd, temp)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        tail = "\n".join(output.splitlines()[-20:])
+        raise RuntimeError(f"ngspice failed for {process} {vdd:g} V {temp:g} C:\n{tail}")
+    return output
+
+
+def characterise(process, vdd, temp):
+    return rows_from_values(parse_output(run_point_deck(deck(process, vdd, temp), process, vdd, temp)),
+                            process, vdd, temp)
+
+
+def characterise_grid(points, characterise_point, workers, label):
+    """Characterise every grid point in parallel ngspice runs, reporting each as it finishes."""
+    if workers < 1:
+        raise ValueError(f"workers must be at least 1, not {workers}")
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(characterise_point, *point): point for point in points}
+        for future in futures:
+            point = futures[future]
+            results[point] = future.result()
+            print(f"{label}: {point[0]} {point[1]:g} V {point[2]:g} C done ({len(results)}/{len(points)})",
+                  flush=True)
+    return results
+
+
+def write_csv(output, header_line, columns, lines):
+    """Write a generated table: its generator line, its header and one line a row."""
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    with open(output, "w", newline="") as handle:
+        handle.write(header_line + "\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(columns)
+        writer.writerows(lines)
 
 
 def grid():
@@ -201,31 +233,13 @@ def format_row(row):
 
 
 def write_table(rows, output):
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    with open(output, "w", newline="") as handle:
-        handle.write(HEADER_LINE + "\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow(format_row(row))
+    write_csv(output, HEADER_LINE, COLUMNS, (format_row(row) for row in rows))
 
 
 def generate(output=DEFAULT_TABLE, workers=3, points=None):
     points = grid() if points is None else list(points)
-    if workers < 1:
-        raise ValueError(f"workers must be at least 1, not {workers}")
     started = time.monotonic()
-    results = {}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(characterise, *point): point for point in points}
-        for future in futures:
-            point = futures[future]
-            results[point] = future.result()
-            print(
-                f"devices: {point[0]} {point[1]:g} V {point[2]:g} C done ({len(results)}/{len(points)})",
-                flush=True,
-            )
+    results = characterise_grid(points, characterise, workers, "devices")
 
     # Order rows by device first so each device reads as one block
     rows = [row for device in DEVICES for point in points for row in results[point] if row["device"] == device]

@@ -107,12 +107,13 @@ def run_command(command: list[str], folder: Path, environment: dict[str, str], t
 
 def run_bench(bench: Path, netlist: Path, offchip: Path, corner: Corner, folder: Path,
               params: dict[str, float] | None = None, post: list[str] | None = None,
-              timeout: float = 600) -> dict[str, list[float]]:
+              timeout: float = 600, models: list[Path] | None = None) -> dict[str, list[float]]:
     """Run one ngspice deck with the kit's models at a corner and return every value it and its post print,
     as a list per name in the order printed (ngspice's first)."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
-    for path in (bench, netlist, offchip):
+    models = [ROOT / "models" / "filter_inductor.spice"] if models is None else list(models)
+    for path in (bench, netlist, offchip, *models):
         if not Path(path).is_file():
             raise SimulationError(f"{path}: file not found")
     folder.mkdir(parents=True, exist_ok=True)
@@ -120,8 +121,7 @@ def run_bench(bench: Path, netlist: Path, offchip: Path, corner: Corner, folder:
 
     # Replace the deck's title line with the corner and its includes
     body = Path(bench).read_text().split("\n", 1)[1]
-    includes = (f".include {ROOT / 'models' / 'filter_inductor.spice'}\n"
-                f".include {Path(offchip).resolve()}\n.include {Path(netlist).resolve()}\n")
+    includes = "".join(f".include {Path(path).resolve()}\n" for path in (*models, offchip, netlist))
     (folder / "run.sp").write_text(header(corner, params or {}) + includes + body)
 
     environment = dict(os.environ, PDK="ihp-sg13g2")

@@ -436,15 +436,40 @@ def device_peaks(devices, waves, raw_path):
     return rows
 
 
-def check_folder(folder, raw_name=RAW_FILE, schematic=None):
+def merge_peaks(records):
+    """Each device's worst pair over several records, from their device_peaks rows."""
+    merged = {}
+    for raw_name, rows in records:
+        for row in rows:
+            row = dict(row, raw=raw_name)
+            kept = merged.get(row["device"])
+            if kept is None:
+                merged[row["device"]] = row
+                continue
+            pairs = {pair: max(kept["pairs"][pair], row["pairs"][pair]) for pair in row["pairs"]}
+            worst = row if row["value"] > kept["value"] else kept
+            merged[row["device"]] = dict(worst, pairs=pairs)
+    return sorted(merged.values(), key=lambda row: -row["value"])
+
+
+def check_folder(folder, raw_names=(RAW_FILE,), schematic=None):
     folder = Path(folder)
+    if isinstance(raw_names, str):
+        raw_names = (raw_names,)
+    if not raw_names:
+        raise SoaError(f"{folder}: no raw file named")
     deck = read_netlist(folder / DECK_FILE, deck=True)
     cells = read_netlist(folder / CELLS_FILE)
     devices = deck_devices(deck, cells)
     by_cell = schematic_devices(schematic) if schematic else None
-    raw_path = folder / raw_name
-    waves = read_raw(raw_path)
-    rows = device_peaks(devices, waves, raw_path)
+    records = []
+    points = []
+    for raw_name in raw_names:
+        raw_path = folder / raw_name
+        waves = read_raw(raw_path)
+        records.append((raw_name, device_peaks(devices, waves, raw_path)))
+        points.append((int(len(waves["time"])), float(waves["time"][0]), float(waves["time"][-1])))
+    rows = merge_peaks(records)
     if by_cell is not None:
         by_name = {device.name: device for device in devices}
         for row in rows:
@@ -452,10 +477,10 @@ def check_folder(folder, raw_name=RAW_FILE, schematic=None):
     return {
         "corner": folder.resolve().name,
         "title": deck.title,
-        "raw": raw_name,
-        "points": int(len(waves["time"])),
-        "start": float(waves["time"][0]),
-        "stop": float(waves["time"][-1]),
+        "raw": list(raw_names),
+        "points": sum(count for count, _, _ in points),
+        "start": min(start for _, start, _ in points),
+        "stop": max(stop for _, _, stop in points),
         "worst": rows[0],
         "devices": rows,
     }
@@ -548,10 +573,12 @@ def report(benches, limit=LIMIT_V, pending=DEFAULT_PENDING, row=DEFAULT_ROW):
     return 1
 
 
-def run(folder, raw_name=RAW_FILE, schematic=None, remove=False):
+def run(folder, raw_names=(RAW_FILE,), schematic=None, remove=False):
     start = clock.process_time()
     folder = Path(folder)
-    result = check_folder(folder, raw_name, schematic)
+    if isinstance(raw_names, str):
+        raw_names = (raw_names,)
+    result = check_folder(folder, raw_names, schematic)
     worst = result["worst"]
     path = folder / RESULT_FILE
     try:
@@ -561,13 +588,14 @@ def run(folder, raw_name=RAW_FILE, schematic=None, remove=False):
     names = f", {candidate_text(worst['schematic'])}" if "schematic" in worst else ""
     count = len(result["devices"])
     print(f"soa: {result['corner']}: worst {worst['device']} ({worst['description']}{names})"
-          f" {worst['pair']} {worst['value']:.6g} V at {worst['time']:.6g} s; {count} device{'s' * (count != 1)},"
+          f" {worst['pair']} {worst['value']:.6g} V at {worst['time']:.6g} s of {worst['raw']}; {count} device{'s' * (count != 1)},"
           f" {result['points']} points, {clock.process_time() - start:.2f} s CPU", file=sys.stderr)
     print(f"soa_peak_v = {worst['value']:.6g}")
 
     # Drop the raw file once judged, because a bench writes every node of the extracted netlist
     if remove:
-        (folder / raw_name).unlink()
+        for raw_name in raw_names:
+            (folder / raw_name).unlink()
     return 0
 
 
@@ -578,7 +606,8 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     single = commands.add_parser("run", help=f"measure one run folder and write its {RESULT_FILE}")
     single.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else the current one)")
-    single.add_argument("--raw", default=RAW_FILE, help="raw file in the folder")
+    single.add_argument("--raw", action="append", help=f"raw file in the folder, once for each record"
+                                                       f" (default {RAW_FILE})")
     single.add_argument("--schematic", help="schematic netlist to name the extracted devices from")
     single.add_argument("--remove", action="store_true", help="delete the raw file after a successful check")
     summary = commands.add_parser("report", help=f"judge the {RESULT_FILE} of every run folder of bench folders")
@@ -591,7 +620,7 @@ def main(argv=None) -> int:
     try:
         if arguments.command == "run":
             folder = arguments.folder or os.environ.get("SIGNOFF_DIR") or "."
-            return run(folder, arguments.raw, arguments.schematic, arguments.remove)
+            return run(folder, arguments.raw or [RAW_FILE], arguments.schematic, arguments.remove)
         return report(arguments.benches, arguments.limit, arguments.pending, arguments.row)
     except SoaError as error:
         print(f"soa {arguments.command}: {error}", file=sys.stderr)

@@ -162,14 +162,19 @@ def check_table_points(spec: PaSpec, table: list[dict], source: str = "the devic
             raise SpecError(f"{spec.path}: {label} has no {lacking[0]} row in {source}")
 
 
-def load_pa_spec(path: str | Path) -> PaSpec:
-    path = Path(path)
+def read_spec_file(path: Path) -> dict:
+    """The tables of a specification file, failing on a missing file or bad TOML."""
     if not path.is_file():
         raise SpecError(f"{path}: specification file not found")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: not valid TOML ({error})") from None
+
+
+def load_pa_spec(path: str | Path) -> PaSpec:
+    path = Path(path)
+    data = read_spec_file(path)
     unknown = sorted(set(data) - set(PA_TABLES))
     if unknown:
         raise SpecError(f"{path}: unknown key {unknown[0]}")

@@ -256,6 +256,28 @@ def test_missing_netlist_fails(tmp_path, capsys, name):
     assert_fails(capsys, folder, f"{name}: file not found")
 
 
+@pytest.mark.parametrize("peaks", [(1.2, 1.35), (1.35, 1.2)])
+def test_two_records_give_the_worst_of_both_in_either_order(tmp_path, capsys, peaks):
+    folder = drain_case(tmp_path / "tt_1v20_27c", peaks[0])
+    (folder / "rf_nodes.raw").rename(folder / "low_nodes.raw")
+    drain_case(tmp_path / "second", peaks[1])
+    (tmp_path / "second" / "rf_nodes.raw").rename(folder / "high_nodes.raw")
+    result = checked(capsys, folder, "--raw", "low_nodes.raw", "--raw", "high_nodes.raw", "--remove")
+    worst = max(peaks)
+    print(f"soa: records at {peaks[0]} and {peaks[1]} V, worst {result['worst']['value']} V")
+    assert result["worst"]["value"] == pytest.approx(worst, abs=1e-12)
+    assert result["worst"]["raw"] == ("low_nodes.raw" if peaks[0] > peaks[1] else "high_nodes.raw")
+    assert result["worst"]["pairs"]["drain-source"] == pytest.approx(worst, abs=1e-12)
+    assert result["raw"] == ["low_nodes.raw", "high_nodes.raw"]
+    assert not (folder / "low_nodes.raw").exists() and not (folder / "high_nodes.raw").exists()
+
+
+def test_second_record_missing_fails(tmp_path, capsys):
+    folder = drain_case(tmp_path / "tt_1v20_27c", 1.2)
+    code, _, err = run_check(capsys, folder, "--raw", "rf_nodes.raw", "--raw", "high_nodes.raw")
+    assert code == 1 and "high_nodes.raw: file not found" in err
+
+
 def test_remove_drops_the_raw_file_only_after_a_check(tmp_path, capsys):
     folder = drain_case(tmp_path / "tt_1v20_27c", 1.25)
     checked(capsys, folder, "--remove")

@@ -1,0 +1,1 @@
+"""Oscillator vco_lc"""

@@ -15,14 +15,14 @@ Two benches write every node voltage of the netlist that signoff simulated into 
 
 The check flattens the deck's instance of pa_vmcd, finds the four terminal nodes of every 1.2 V MOS device, takes the peak of the voltage between each pair over the record, and prints `soa_peak_v` for the worst device. It writes `soa.json` into the run folder, with the worst pair of every device, and deletes the raw file once it has been read. An extracted device (X0 to X404) is named by its model, width and nets, and by the schematic device that has the same model, gate, drain and source pair, bulk and finger width. `make soa-pa` then reads the soa.json of every rf and pd run of the last sign-off, prints one row a corner and the worst device, and fails if the peak is above 1.5 V while `photank:soa:pa_vmcd` is not in `signoff/pending`, or if that row is listed while the peak is met. A missing or unreadable raw file, netlist or soa.json fails the check.
 
-The figures below come from the rf and pd runs of the sign-off, after R and C extraction.
+The figures below come from the rf and pd runs of the sign-off inside `.ci/run` on a clean clone of commit b3d9bc9 (24 December 2026, on 2 cores), after R and C extraction.
 
 | Bench | Peak | Device | Pair | Corner |
 |---|---|---|---|---|
 | rf | 1.36 V | XMN2C, the pd clamp of gate_n | gate-drain, gate_n overshooting the supply | ss_1v32_m40c |
 | pd | 1.41 V | XMR1N, the first restoring stage | gate-bulk, sq pumped above the supply by the oscillator's swing | ss_1v32_125c |
 
-At the 1.08 V corners the pd bench's worst pair is 1.26 V (XMFN gate to drain, ss_1v08_125c_capwcs) and the rf bench's 1.09 to 1.11 V. The rf and pd figures were first made by rerunning the sign-off decks of a snapshot of the working tree with the node record added (`signoff run signoff/pa.toml -j 6` on the snapshot, then ngspice on each run folder), and are made again by every sign-off run.
+At the 1.08 V corners the pd bench's worst pair is 1.26 V (XMFN gate to drain, ss_1v08_125c_capwcs) and the rf bench's 1.09 to 1.11 V. A rerun of the same decks on a snapshot of the working tree before that commit gave the same figures.
 
 What the check does not cover:
 - the first 2.9 ns of the rf bench, where the PA starts from its operating point with the drive already on,
@@ -44,7 +44,7 @@ Each fault is a patch in `tests/faults/` whose first lines say that it is a deli
 | drain_gate_short | drain_gate_short.patch | a Metal1 bridge from MN's first drain strip into its upper gate line | lvs | caught: 28 nets in the layout against 29, drain and gate_n merged |
 | predriver_spacing | predriver_spacing.patch | the predriver channel's Metal3 tracks 0.16 um apart (TRACK_SPACING) | drc | caught: 20 violations of M3.b (0.21 um) |
 
-The results come from `signoff run signoff/pa.toml -j 6` on a snapshot of the working tree that this page was written with (23 December 2026), in which switch_two_fingers was still given as a spec fault and failed as a build that could not draw MN.
+The results come from `signoff run signoff/pa.toml -j 6` on a snapshot of the working tree that this page was written with (23 December 2026), in which switch_two_fingers was still given as a spec fault and failed as a build that could not draw MN. The sign-off run inside `.ci/run` on a clean clone of commit b3d9bc9 gave the same verdicts, with four of the five items caught and tank_cap_quarter_power open.
 
 ## Solver
 
