@@ -159,7 +159,7 @@ def rows_from_values(values, process, vdd, temp):
     return rows
 
 
-def run_point_deck(text, process, vdd, temp, prefix="photank_devices_"):
+def run_point_deck(text, process, vdd, temp, prefix="photank_devices_", what="unit-device deck"):
     """Run one characterisation deck with the kit's models in a folder of its own and return ngspice's output."""
     spiceinit = kit_spiceinit()
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -178,7 +178,7 @@ def run_point_deck(text, process, vdd, temp, prefix="photank_devices_"):
         except FileNotFoundError:
             raise RuntimeError("ngspice is not on PATH") from None
         except subprocess.TimeoutExpired:
-            raise RuntimeError(f"ngspice on the characterisation deck point.cir for {process} {vdd:g} V {temp:g} C "
+            raise RuntimeError(f"ngspice on the {what} point.cir for {process} {vdd:g} V {temp:g} C "
                                f"did not finish within its {RUN_TIMEOUT_S:g} s time-out") from None
     output = result.stdout + result.stderr
     if result.returncode != 0:

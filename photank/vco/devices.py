@@ -157,7 +157,8 @@ def rows_from_run(echoes: dict[str, float], process: str, vdd: float, temp: floa
 
 
 def characterise(process: str, vdd: float, temp: float) -> list[dict]:
-    output = run_point_deck(deck(process, vdd, temp), process, vdd, temp, prefix="photank_vco_devices_")
+    output = run_point_deck(deck(process, vdd, temp), process, vdd, temp, prefix="photank_vco_devices_",
+                            what="small-signal deck")
     return rows_from_run(parse_echoes(output), process, vdd, temp)
 
 
