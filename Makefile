@@ -12,7 +12,7 @@ export OPENBLAS_NUM_THREADS := 1
 # Run the package from this tree, so that a copy of the project (a planted fault) runs its own sources
 PHOTANK := $(BIN)/python -m photank
 
-.PHONY: all pa vco ci venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa soa-pa size-vco signoff-vco soa-vco extract-pa clean
+.PHONY: all pa vco ci venv hdl21-venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa soa-pa size-vco signoff-vco soa-vco extract-pa clean
 
 all: pa
 
@@ -24,10 +24,25 @@ $(BIN)/photank: pyproject.toml
 
 venv: $(BIN)/photank
 
+# hdl21 and ihp-hdl21 pin their own dependencies, so they get a venv of their own. If pip cannot
+# install them, the reason is kept in .venv-hdl21.failed, the plain netlists stand alone and the
+# netlist diff test fails with that reason.
+HDL21_VENV := .venv-hdl21
+HDL21_PACKAGES := hdl21==7.0.0 ihp-hdl21==7.0.0
+
+$(HDL21_VENV)/bin/python:
+	rm -f $(HDL21_VENV).failed
+	$(PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install --quiet $(HDL21_PACKAGES) 2> $(HDL21_VENV).log || \
+	    { echo "pip could not install $(HDL21_PACKAGES): $$(tail -n 1 $(HDL21_VENV).log)" > $(HDL21_VENV).failed; \
+	      rm -rf $(HDL21_VENV); cat $(HDL21_VENV).failed; }
+
+hdl21-venv: $(HDL21_VENV)/bin/python
+
 devices: venv
 	$(PHOTANK) devices --workers 3
 
-build/pa/sizing.json: specs/pa_2g4.toml photank/data/sg13g2_devices.csv photank/data/pa_fit.csv $(wildcard photank/*.py photank/pa/*.py) | venv
+build/pa/sizing.json: specs/pa_2g4.toml photank/data/sg13g2_devices.csv photank/data/pa_fit.csv $(wildcard photank/*.py photank/pa/*.py) | venv hdl21-venv
 	$(PHOTANK) size pa --spec specs/pa_2g4.toml
 
 size-pa: build/pa/sizing.json
@@ -57,7 +72,7 @@ signoff-pa: build/pa/pa_vmcd.gds
 soa-pa:
 	$(BIN)/python -m photank.soa report build/signoff/pa/spec/rf build/signoff/pa/spec/pd
 
-build/vco/sizing.json: specs/vco_2g4.toml $(wildcard photank/data/*.csv) $(wildcard photank/*.py photank/vco/*.py) | venv
+build/vco/sizing.json: specs/vco_2g4.toml $(wildcard photank/data/*.csv) $(wildcard photank/*.py photank/vco/*.py) | venv hdl21-venv
 	$(PHOTANK) size vco --spec specs/vco_2g4.toml
 
 size-vco: build/vco/sizing.json
@@ -72,7 +87,7 @@ soa-vco:
 extract-pa: build/pa/pa_vmcd.gds
 	signoff extract signoff/pa.toml
 
-test: venv
+test: venv hdl21-venv
 	$(BIN)/python -m pytest -v tests
 
 pa: signoff-pa

@@ -352,7 +352,7 @@ How F1 to F5 of the plan's review are covered:
 Oscillator
 ----------
 
-vco_lc is sized and signed off on its schematic (``doc/vco_lc.md``). The figures below come from ``signoff run signoff/vco.toml`` on a snapshot of the working tree of the commit that built it, which the sign-off run inside ``.ci/run`` repeats.
+vco_lc is sized and signed off on its schematic (``doc/vco_lc.md``). The figures below come from ``signoff run signoff/vco.toml`` on a snapshot of the working tree of the commit that built it, which the sign-off run inside ``.ci/run`` on a clean clone of commit b53c0e7 repeated with the same figures.
 
 .. list-table::
    :header-rows: 1

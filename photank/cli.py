@@ -44,6 +44,24 @@ def devices_vco(output: Path | None, workers: int) -> None:
     sys.exit(vco_table.main(([] if output is None else ["--output", str(output)]) + ["--workers", str(workers)]))
 
 
+HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
+HDL21_FAILURE = ROOT / ".venv-hdl21.failed"
+
+
+def write_hdl21(sizing_path: Path, command: str) -> None:
+    """Write the block's Hdl21 module and its SPICE export beside the sizing, in the Hdl21 venv."""
+    if not HDL21_PYTHON.is_file():
+        reason = HDL21_FAILURE.read_text().strip() if HDL21_FAILURE.is_file() else "run make hdl21-venv"
+        click.echo(f"{command}: no {HDL21_PYTHON.relative_to(ROOT)} ({reason}), so the Hdl21 module is not written"
+                   " and the plain netlist stands alone")
+        return
+    result = subprocess.run([str(HDL21_PYTHON), "-m", "photank.hdl21_writer", str(Path(sizing_path).resolve())],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise click.ClickException(f"the Hdl21 writer failed on {sizing_path}: {result.stderr.strip()}")
+    click.echo(result.stdout.strip())
+
+
 @main.group()
 def size() -> None:
     """Size a block from its specification."""
@@ -77,6 +95,7 @@ def size_pa_command(spec_path: Path, out_dir: Path, fit_path: Path | None) -> No
     for miss in search.missed_rows(spec, result.best):
         click.echo(f"size pa: misses {miss}")
     click.echo(f"wrote {out_dir}/sizing.json, {sized.cell}.spice, offchip.spice and sizing_report.md")
+    write_hdl21(out_dir / "sizing.json", "size pa")
     for key in ("pout_dbm", "drain_efficiency_pct", "overall_efficiency_pct", "hd3_dbc"):
         value, where = result.best.worst[key]
         click.echo(f"model worst {key} = {value:.3f} ({where})")
@@ -110,6 +129,7 @@ def size_vco_command(spec_path: Path, out_dir: Path) -> None:
     for miss in sized.misses:
         click.echo(f"size vco: misses {miss}")
     click.echo(f"wrote {out_dir}/sizing.json, {sized.cell}.spice, offchip.spice and sizing_report.md")
+    write_hdl21(out_dir / "sizing.json", "size vco")
 
 
 @main.group()

@@ -10,7 +10,7 @@ PIN_ORDER = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "cmim":
 
 
 def um(value: float) -> str:
-    return f"{value:.4g}u"
+    return f"{value:.6g}u"
 
 
 def device_line(device) -> str:

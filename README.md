@@ -44,8 +44,16 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | `make current-density-pa` | the current-density figures of the drawn high-current path, from `build/pa/pa_vmcd.gds` |
 | `python3 -m photank.soa run` | the peak voltage across every terminal pair of the 1.2 V devices of one rf or pd run (`soa_peak_v`), and its `soa.json`; the rf and pd benches call it in sign-off |
 | `make soa-pa` | the device-voltage verdict over every rf and pd run of the last sign-off, with the worst device and corner |
+| `.venv-hdl21/bin/python -m photank.hdl21_writer build/pa/sizing.json` | `build/pa/pa_vmcd_hdl21.py` and `build/pa/pa_vmcd_hdl21.spice` (the sizing commands run it themselves) |
+| `python3 -m photank.netlist_diff PLAIN HDL21` | every difference between a plain netlist and an Hdl21 export of it |
 | `signoff run signoff/pa.toml` | the sign-off report in `build/signoff/pa/` |
 | `signoff extract signoff/pa.toml` | `build/extracted/pa_vmcd.spice` |
+
+## Hdl21 modules
+
+`photank size pa` and `photank size vco` also write each block as an Hdl21 module built from the same sizing with ihp-hdl21's kit primitives (`build/pa/pa_vmcd_hdl21.py`, `build/vco/vco_lc_hdl21.py`) and export its SPICE netlist beside it (`*_hdl21.spice`). The writer runs in a venv of its own, `.venv-hdl21`, because hdl21 and ihp-hdl21 pin their own dependencies. `make hdl21-venv` makes it with hdl21 7.0.0 and ihp-hdl21 7.0.0 from PyPI, and `make test` and the sizing targets call it. `tests/test_hdl21.py` sizes both blocks, compares each Hdl21 export with the plain netlist device by device (kinds, connections, sizes in SI units and the port order) with `photank.netlist_diff`, and checks that one changed width or net fails that comparison.
+
+If pip cannot install the two packages, the reason is kept in `.venv-hdl21.failed`, the sizing writes the plain netlist alone and says so, and the diff test fails with that reason. Note that ihp-hdl21 writes widths and lengths as bare micrometres, which the kit's ngspice models read as metres, so the Hdl21 export is compared and never simulated; every bench simulates the plain netlist.
 
 ## Tests
 

@@ -58,7 +58,7 @@ The sizing report's expected device voltages (up to 1.61 V at the ss corners) ar
 
 ## Figures on the schematic
 
-From `signoff run signoff/vco.toml` on a snapshot of the working tree (24 December 2026); the start-up times at tt_1v20_27c and ff_1v32_m40c come from `signoff sim signoff/vco.toml startup --corner NAME --schematic` on the same snapshot. The peak device voltage is the worst of the osc run (vtune = vdd / 2) and the tune runs (vtune = 0 and vdd).
+From `signoff run signoff/vco.toml` on a snapshot of the working tree (24 December 2026), which the sign-off run inside `.ci/run` on a clean clone of commit b53c0e7 repeated with the same figures; the start-up times at tt_1v20_27c and ff_1v32_m40c come from `signoff sim signoff/vco.toml startup --corner NAME --schematic` on the same snapshot. The peak device voltage is the worst of the osc run (vtune = vdd / 2) and the tune runs (vtune = 0 and vdd).
 
 | Figure | tt_1v20_27c | ss_1v08_m40c | ff_1v32_m40c | Limit |
 |---|---|---|---|---|
