@@ -12,7 +12,7 @@ export OPENBLAS_NUM_THREADS := 1
 # Run the package from this tree, so that a copy of the project (a planted fault) runs its own sources
 PHOTANK := $(BIN)/python -m photank
 
-.PHONY: all pa vco ci venv hdl21-venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa soa-pa size-vco signoff-vco soa-vco extract-pa clean
+.PHONY: all pa vco ci venv hdl21-venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa soa-pa size-vco signoff-vco soa-vco extract-pa sweep-pa mc sweep-check-pa clean
 
 all: pa
 
@@ -84,8 +84,23 @@ signoff-vco: build/vco/sizing.json
 soa-vco:
 	$(BIN)/python -m photank.soa report build/signoff/vco/spec/osc build/signoff/vco/spec/tune --row photank:soa:vco_lc
 
+# Record the hashes of the sizing and the GDS beside the extracted netlist, so that the sweep uses it
+# only while both still hold
 extract-pa: build/pa/pa_vmcd.gds
 	signoff extract signoff/pa.toml
+	$(PHOTANK) sweep record-extraction
+
+# Characterisation outside CI; the verdict is signoff's
+sweep-pa: extract-pa
+	$(PHOTANK) sweep pa --grid full
+
+N ?= 20
+mc: extract-pa
+	$(PHOTANK) sweep pa --point tt_1v20_27c --benches rf --mc $(N)
+
+# One grid point of the sweep against signoff's figures at the same corner, on the netlist it extracted
+sweep-check-pa: extract-pa
+	$(PHOTANK) sweep pa --point tt_1v20_27c --benches rf --mc 0 --netlist extracted --out build/sweep/check --compare build/signoff/pa/spec/values.csv
 
 test: venv hdl21-venv
 	$(BIN)/python -m pytest -v tests
@@ -97,6 +112,7 @@ vco: signoff-vco
 	$(MAKE) --no-print-directory soa-vco
 
 ci: test signoff-pa signoff-vco
+	$(MAKE) --no-print-directory sweep-check-pa
 	$(MAKE) --no-print-directory soa-pa
 	$(MAKE) --no-print-directory soa-vco
 

@@ -73,9 +73,9 @@ Rows R1 to R10 are the findings of the review of the architecture, before any de
    * - R9
      - After a change of specification and a new layout the sweep would still find the old extracted netlist and label its results as extracted.
      - medium
-     - Record the hashes of ``sizing.json`` and the GDS beside the extracted netlist and check them before use. Not built, because it belongs to the sweep part.
-     - the sweep test with a changed ``sizing.json``
-     - open (photank:review:stale_extraction)
+     - ``make extract-pa`` records the hashes of ``sizing.json`` and the GDS beside the extracted netlist (and refuses a netlist older than either), and the sweep uses it only while both still match, otherwise running the schematic and saying which file changed.
+     - tests/test_sweep.py (test_changed_input_falls_back_to_the_schematic, with a changed ``sizing.json`` and a changed GDS)
+     - fixed
    * - R10
      - In the oscillator the tank nodes reach vdd + A, so a varactor with its well at vtune = 0 V sees 1.72 to 2.1 V and the pair's off device about 1.6 V gate to drain, against the 1.5 V of the kit's model file, and signoff checks no device voltage.
      - medium
@@ -398,5 +398,5 @@ vco_lc is sized and signed off on its schematic (``doc/vco_lc.md``). The figures
      - The pair's gate and drain swing in antiphase, so the coupling divider must count the gate-drain capacitance about 2.1 times; an operating-point Cgg overstates the divider, the loop gain and the allowed amplitude.
      - low
      - Compute the divider with Cgs + (1 + 1/k) Cgd, or from a periodic run.
-     - sizing model against the transient's gate-to-drain amplitude ratio, within 5 % (not built; the sizing counts Cgd (1 + 1/k) times)
+     - tests/test_vco_hand.py (test_coupling_divider_against_the_transient, a listed miss): the sizing counts Cgd (1 + 1/k) times and gives 0.637 at tt_1v20_27c, the transient's ratio of the fundamentals at gate and opposite output is 0.700
      - open (photank:vco:divider_check)

@@ -228,6 +228,81 @@ def stages_pa(corners: str, build_dir: Path, workers: int) -> None:
     click.echo(f"wrote {build_dir / 'stages.md'}")
 
 
+@main.group()
+def sweep() -> None:
+    """Characterise a block over corners and mismatch with ngspice; the sweep passes no verdict."""
+
+
+@sweep.command("pa")
+@click.option("--grid", "grid_name", type=click.Choice(["full", "ci", "crossings"]), default=None,
+              help="full: 27 points; ci: typical and the two worst extremes; crossings: passive and skewed corners")
+@click.option("--point", "points", multiple=True, help="a named point instead of a grid (repeat, or separate by commas)")
+@click.option("--mc", "samples", type=int, default=None,
+              help="mismatch samples of the rf bench at tt_1v20_27c, seeds 1 to N [default 20 with --grid, 0 with"
+                   " --point]")
+@click.option("--workers", type=int, default=os.cpu_count() or 1, show_default=True, help="ngspice runs at once")
+@click.option("--netlist", "netlist_mode", type=click.Choice(["auto", "schematic", "extracted"]), default="auto",
+              show_default=True)
+@click.option("--benches", "bench_names", default="rf,pd,spread", show_default=True)
+@click.option("--out", "out_dir", type=click.Path(path_type=Path), default=Path("build/sweep/pa"), show_default=True)
+@click.option("--compare", "compare_path", type=click.Path(path_type=Path), default=None,
+              help="signoff's spec/values.csv to compare the one point's rf figures with")
+@click.option("--timeout", type=float, default=1200, show_default=True, help="seconds for one ngspice run")
+def sweep_pa(grid_name: str | None, points: tuple[str, ...], samples: int | None, workers: int, netlist_mode: str,
+             bench_names: str, out_dir: Path, compare_path: Path | None, timeout: float) -> None:
+    """Run the rf, pd and spread benches of pa_vmcd over a grid and a Monte Carlo; writes results.csv, plots and
+    summary.md under --out."""
+    from photank import sweep as sweeping
+
+    if (grid_name is None) == (not points):
+        raise click.UsageError("give either --grid or --point")
+    names = [name.strip() for given in points for name in given.split(",")]
+    samples = (20 if grid_name else 0) if samples is None else samples
+    where = f"--grid {grid_name}" if grid_name else " ".join(f"--point {name}" for name in names)
+    command = (f"photank sweep pa {where} --mc {samples} --workers {workers} --netlist {netlist_mode}"
+               f" --benches {bench_names} --out {out_dir}")
+    try:
+        chosen = sweeping.grid(grid_name) if grid_name else sweeping.pick_points(names)
+        benches = sweeping.pick_benches(bench_names)
+        netlist = sweeping.choose_netlist(netlist_mode)
+        click.echo(f"sweep pa: netlist {netlist.label} ({netlist.path}), because {netlist.why}")
+        click.echo(f"sweep pa: {len(chosen)} point{'s' * (len(chosen) != 1)}, benches {bench_names},"
+                   f" {samples} mismatch samples, {workers} workers")
+        outcome = sweeping.sweep(chosen, benches, samples, workers, netlist, out_dir, timeout=timeout,
+                                 command=command)
+    except sweeping.SweepError as error:
+        raise click.ClickException(str(error)) from None
+
+    for result in outcome.failed:
+        click.echo(f"sweep pa: {result.run.folder} failed: {result.reason}")
+    times = outcome.times
+    click.echo(f"sweep pa: {len(outcome.results)} runs, {len(outcome.failed)} failed, wall {times.wall:.1f} s,"
+               f" CPU {times.cpu:.1f} s with children, {times.workers} workers")
+    click.echo(f"wrote {out_dir}/results.csv and summary.md")
+    agree = True
+    if compare_path is not None:
+        try:
+            lines, agree = sweeping.compare_outcome(outcome, compare_path)
+        except sweeping.SweepError as error:
+            lines, agree = [f"compare: {error}"], False
+        for line in lines:
+            click.echo(line)
+    if outcome.failed or not agree:
+        sys.exit(1)
+
+
+@sweep.command("record-extraction")
+def sweep_record_extraction() -> None:
+    """Record the hashes of sizing.json and the GDS beside the extracted netlist of pa_vmcd."""
+    from photank import sweep as sweeping
+
+    try:
+        path = sweeping.record_extraction()
+    except sweeping.SweepError as error:
+        raise click.ClickException(str(error)) from None
+    click.echo(f"wrote {path}")
+
+
 @main.command(context_settings={"ignore_unknown_options": True, "allow_extra_args": True})
 @click.argument("args", nargs=-1, type=click.UNPROCESSED)
 def measure(args: tuple[str, ...]) -> None:

@@ -355,7 +355,8 @@ def main(argv=None) -> int:
         else:
             folder = arguments.folder or os.environ.get("SIGNOFF_DIR") or "."
             figures = powerdown.measure_pd(folder, arguments.frequency, arguments.periods)
-    except MeasureError as error:
+    # Run with -m, this module is __main__, so the error that powerdown raises is the package module's class
+    except (MeasureError, powerdown.MeasureError) as error:
         print(f"measure {arguments.command}: {error}", file=sys.stderr)
         return 1
 

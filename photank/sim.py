@@ -32,6 +32,8 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
+    mismatch: bool = False
+    seed: int | None = None
 
     @property
     def name(self) -> str:
@@ -49,14 +51,17 @@ def kit_models() -> Path:
 
 def header(corner: Corner, params: dict[str, float]) -> str:
     models = kit_models() / "models"
+    section = "_mismatch" if corner.mismatch else ""
     lines = [
         f"* {corner.name}",
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_{corner.res}",
-        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}{section}",
+        f".lib {models}/cornerRES.lib res_{corner.res}{section}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}{section}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ]
+    if corner.seed is not None:
+        lines.append(f".option seed={corner.seed:d}")
     lines += [f".param {name}={value:g}" for name, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -107,9 +112,10 @@ def run_command(command: list[str], folder: Path, environment: dict[str, str], t
 
 def run_bench(bench: Path, netlist: Path, offchip: Path, corner: Corner, folder: Path,
               params: dict[str, float] | None = None, post: list[str] | None = None,
-              timeout: float = 600, models: list[Path] | None = None) -> dict[str, list[float]]:
+              timeout: float = 600, models: list[Path] | None = None,
+              environment: dict[str, str] | None = None) -> dict[str, list[float]]:
     """Run one ngspice deck with the kit's models at a corner and return every value it and its post print,
-    as a list per name in the order printed (ngspice's first)."""
+    as a list per name in the order printed (ngspice's first). environment adds to the process's own."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     models = [ROOT / "models" / "filter_inductor.spice"] if models is None else list(models)
@@ -124,7 +130,7 @@ def run_bench(bench: Path, netlist: Path, offchip: Path, corner: Corner, folder:
     includes = "".join(f".include {Path(path).resolve()}\n" for path in (*models, offchip, netlist))
     (folder / "run.sp").write_text(header(corner, params or {}) + includes + body)
 
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = {**os.environ, "PDK": "ihp-sg13g2", **(environment or {})}
     result = run_command(["ngspice", "-b", "run.sp"], folder, environment, timeout,
                          f"ngspice on {bench} at {corner.name} in {folder}")
     (folder / "run.out").write_text(result.stdout + result.stderr)

@@ -1,11 +1,16 @@
 """Power-down current measurement tests"""
 
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from photank import measure, powerdown
+
+ROOT = Path(__file__).resolve().parent.parent
 
 FREQUENCY = 2.4e9
 PERIOD = 1.0 / FREQUENCY
@@ -241,3 +246,12 @@ def test_garbled_line_is_refused(tmp_path, capsys):
     lines[100] = lines[100].replace("e-", "x-", 1)
     path.write_text("\n".join(lines) + "\n")
     refused(capsys, path, "line 101")
+
+
+def test_module_run_reports_a_refused_record_in_one_line(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "photank.measure", "pd", "--folder", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    assert result.stderr.startswith("measure pd: ") and "file not found" in result.stderr

@@ -18,6 +18,8 @@ TANK_MODEL = ROOT / "models" / "tank_inductor.spice"
 TYPICAL = Corner("tt", 1.2, 27)
 CLOAD_F = 150e-15
 GROWTH_COLUMNS = ("time", "v(outp)", "v(outn)")
+DIVIDER_COLUMNS = ("time", "v(outp)", "v(outn)", "v(xdut.gp)", "v(xdut.gn)")
+DIVIDER_PERIODS = 8
 
 # Envelope range of the growth fit, as fractions of the steady envelope
 GROWTH_LOW = 0.01
@@ -96,6 +98,41 @@ def test_growth_time_constant_against_the_small_signal_pair(sized):
     print(f"envelope growth: 2 C / (gm k - 1 / Rp) = {hand * 1e9:.3f} ns with gm {gm * 1e3:.3f} mS,"
           f" k {tank['coupling_divider']:.3f}, Rp {tank['r_total_ohm']:.1f} ohm; kicked tank {simulated * 1e9:.3f} ns")
     assert simulated == pytest.approx(hand, rel=0.25)
+
+
+def fundamental(time, values, frequency):
+    """Amplitude of the fundamental over the last whole periods of a record."""
+    inside = time >= time[-1] - DIVIDER_PERIODS / frequency
+    time, values = time[inside], values[inside]
+    span = time[-1] - time[0]
+    values = values - np.trapezoid(values, time) / span
+    cosine = np.trapezoid(values * np.cos(2 * math.pi * frequency * time), time)
+    sine = np.trapezoid(values * np.sin(2 * math.pi * frequency * time), time)
+    return 2 * math.hypot(cosine, sine) / span
+
+
+@pytest.mark.xfail(strict=True, reason="design review D9: the transient's gate-to-drain ratio is 0.700 at"
+                                       " tt_1v20_27c against the sizing's divider of 0.637, 9 % apart")
+def test_coupling_divider_against_the_transient(sized):
+    folder, data = sized
+    k = data["tank"]["coupling_divider"]
+    bench(sized, ROOT / "tests" / "cases" / "vco_divider.sp")
+    record = read_waveforms(folder / "vco_divider" / "divider_wave.txt", DIVIDER_COLUMNS)
+    time = record.columns["time"]
+    peaks = envelope_peaks(time, record.columns["v(outp)"] - record.columns["v(outn)"])
+    frequency = 1 / (2 * float(np.median(np.diff(peaks[-2 * DIVIDER_PERIODS:, 0]))))
+    ratios = [fundamental(time, record.columns[gate], frequency) / fundamental(time, record.columns[drain], frequency)
+              for gate, drain in (("v(xdut.gp)", "v(outn)"), ("v(xdut.gn)", "v(outp)"))]
+    print(f"coupling divider: sizing {k:.4f}, transient {ratios[0]:.4f} (gp over outn) and {ratios[1]:.4f}"
+          f" (gn over outp) at {frequency / 1e9:.4f} GHz")
+    for ratio in ratios:
+        assert ratio == pytest.approx(k, rel=0.05)
+
+
+def test_fundamental_of_a_known_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    values = 0.9 + 0.3 * np.sin(2 * math.pi * 2.44e9 * time + 0.4) + 0.05 * np.sin(4 * math.pi * 2.44e9 * time)
+    assert fundamental(time, values, 2.44e9) == pytest.approx(0.3, rel=1e-3)
 
 
 def test_growth_fit_recovers_a_known_time_constant():

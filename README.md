@@ -47,7 +47,14 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | `.venv-hdl21/bin/python -m photank.hdl21_writer build/pa/sizing.json` | `build/pa/pa_vmcd_hdl21.py` and `build/pa/pa_vmcd_hdl21.spice` (the sizing commands run it themselves) |
 | `python3 -m photank.netlist_diff PLAIN HDL21` | every difference between a plain netlist and an Hdl21 export of it |
 | `signoff run signoff/pa.toml` | the sign-off report in `build/signoff/pa/` |
-| `signoff extract signoff/pa.toml` | `build/extracted/pa_vmcd.spice` |
+| `make extract-pa` | `build/extracted/pa_vmcd.spice` from `signoff extract signoff/pa.toml`, and `build/extracted/pa_vmcd.hashes.json`, the hashes of the sizing and the GDS it was extracted from (`photank sweep record-extraction`) |
+| `photank sweep pa --grid full` (`make sweep-pa`) | the rf, pd and spread benches at the 27 grid points and 20 mismatch samples at tt_1v20_27c, in parallel runs (one worker a core by default), into `build/sweep/pa/`: `results.csv`, `summary.md`, `supply.png` and the mismatch histograms; `--grid ci` runs tt_1v20_27c, ss_1v08_125c and ff_1v32_125c, and `--grid crossings` the passive and skewed corners of the crossing study |
+| `make mc N=200` | the rf bench at tt_1v20_27c with N mismatch samples (seeds 1 to N), into `build/sweep/pa/` |
+| `make sweep-check-pa` | the sweep's rf figures at tt_1v20_27c on the netlist that signoff extracts, against signoff's own at that corner; CI runs it after sign-off |
+
+## Sweep and Monte Carlo
+
+The sweep characterises and passes no verdict; the verdict is signoff's. It uses the extracted netlist only while the hashes recorded beside it still match `build/pa/sizing.json` and `build/pa/pa_vmcd.gds`, and otherwise runs the schematic and says why. A run that fails or prints no figure is a failed row with its reason, and the command then exits non-zero. The results of an earlier sweep stay in place until a new one has finished every run. The sweep runs outside CI, which runs its unit tests and `make sweep-check-pa`. `doc/pa_vmcd_sweep.md` gives the sweep's speed and the crossing study.
 
 ## Hdl21 modules
 
@@ -65,5 +72,6 @@ If pip cannot install the two packages, the reason is kept in `.venv-hdl21.faile
 - `doc/pa_vmcd_sizing.md` describes the sizing search and its model fit, the figures of the committed design and the attempt records of the unmet rows.
 - `doc/pa_vmcd_front_end.md` describes the split-bias front end, the short chain and the power-down scheme, with the stage-by-stage power and the figures after R and C extraction.
 - `doc/vco_lc.md` describes the oscillator, its sizing and its figures on the schematic.
+- `doc/pa_vmcd_sweep.md` gives the sweep's speed and the crossing study.
 - `doc/pa_vmcd_checks.md` describes the project's own device-voltage check and the planted faults that signoff's faults check applies.
 - `doc/pa_vmcd_first_sizing.md` reports the first sizing, which the two pages above supersede.

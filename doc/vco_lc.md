@@ -76,7 +76,7 @@ Over all 31 corners the supply current lies between 1.39 and 1.87 mA, and the tu
 ## What is not covered yet
 
 - The sizing counts only the specification's 150 fF per output. The PA's input resistance (at least 2 kohm by its own row) is not counted in the tank, and the own bench of vco_lc into the extracted pa_vmcd and its dummy (design review C3 and F5) is not built.
-- The divider k is computed with the gate-drain capacitance counted (1 + 1/k) times, but it has not been compared with the gate-to-drain amplitude ratio of a transient (D9).
+- The divider k is computed with the gate-drain capacitance counted (1 + 1/k) times and comes out at 0.637 at tt_1v20_27c, but in a transient there the fundamental at each gate is 0.700 of that at the opposite output (`tests/test_vco_hand.py`, a listed miss of design review D9). The sizing's loop gain is therefore low by about that ratio, and the device-voltage window is narrower than the sizing assumes, which the device-voltage check measures directly.
 - Near 1.08 V the channel node of a varactor may swing above the well, which would forward-bias its drain junction at the peaks. This was not measured.
 - There is no layout, so no figure after extraction.
 

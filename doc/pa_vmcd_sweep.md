@@ -1,0 +1,34 @@
+# Sweep, Monte Carlo and crossing study of pa_vmcd
+
+`photank sweep pa` runs the rf, pd and spread benches over the grid and a Monte Carlo at the typical corner, in parallel ngspice runs of one thread each, and writes `build/sweep/pa/results.csv`, `summary.md`, `supply.png` (output power, drain efficiency and overall efficiency against supply, one line per MOS corner and temperature) and a histogram per mismatch figure. It characterises and passes no verdict; the verdict is signoff's. The commands are listed in the README.
+
+## Netlist
+
+The sweep takes `build/extracted/pa_vmcd.spice` only while `build/extracted/pa_vmcd.hashes.json` holds the hashes of the current `build/pa/sizing.json` and `build/pa/pa_vmcd.gds`. `make extract-pa` runs `signoff extract signoff/pa.toml` and then records those hashes, and it refuses a netlist that is older than either file. Otherwise the sweep runs the schematic and prints which file changed or is missing, and every row of `results.csv` names the netlist it ran.
+
+## Speed
+
+SPEED_SECTION
+
+## Crossing study
+
+`photank sweep pa --grid crossings --benches rf,pd --mc 0 --workers 6` ran once on the extracted netlist of commit b53c0e7's sizing (the same GDS as the sign-off runs), on 24 December 2026: 24 runs in 211.5 s of wall time and 1036.6 s of CPU. The points are the MIM and poly corners at bcs and at wcs against ss_1v08_m40c, ff_1v08_125c, ss_1v08_125c and ff_1v32_m40c, and the skewed MOS corners sf and fs at 1.2 V, 27 C and at 1.08 V, 125 C. ss_1v08_m40c and ff_1v08_125c themselves are grid points of sign-off, as are the crossings of ss_1v08_125c and ff_1v32_m40c.
+
+| Point | Output power | Drain efficiency | Overall efficiency | HD3 | Power-down current (operating point, drive on) |
+|---|---|---|---|---|---|
+| ss_1v08_m40c_capbcs | 2.93 dBm | 53.7 % | 30.8 % | -43.5 dBc | not settled |
+| ss_1v08_m40c_capwcs | 2.97 dBm | 52.0 % | 30.4 % | -44.5 dBc | not settled |
+| ff_1v08_125c_capbcs | 4.61 dBm | 54.9 % | 33.8 % | -27.1 dBc | 2.18 uA, 1.91 uA |
+| ff_1v08_125c_capwcs | 4.72 dBm | 54.1 % | 33.9 % | -28.9 dBc | 2.18 uA, 1.88 uA |
+| ss_1v08_125c_capbcs | 2.60 dBm | 49.3 % | 28.5 % | -36.6 dBc | 0.088 uA, 0.077 uA |
+| ss_1v08_125c_capwcs | 2.30 dBm | 46.0 % | 26.8 % | -43.3 dBc | 0.088 uA, 0.077 uA |
+| ff_1v32_m40c_capbcs | 7.24 dBm | 61.1 % | 38.4 % | -26.0 dBc | not settled |
+| ff_1v32_m40c_capwcs | 7.42 dBm | 60.7 % | 38.9 % | -27.8 dBc | not settled |
+| sf_1v20_27c | 5.94 dBm | 60.0 % | 37.3 % | -28.1 dBc | not settled |
+| fs_1v20_27c | 5.80 dBm | 59.3 % | 36.7 % | -27.7 dBc | 0.018 uA, 0.023 uA |
+| sf_1v08_125c | 4.12 dBm | 54.1 % | 33.0 % | -30.4 dBc | 0.33 uA, 0.28 uA |
+| fs_1v08_125c | 4.03 dBm | 53.9 % | 32.8 % | -29.3 dBc | not settled |
+
+The PA switches at every crossing, and drain efficiency and HD3 hold their rows everywhere (the least margins are 46.0 % at ss_1v08_125c_capwcs and -26.0 dBc at ff_1v32_m40c_capbcs). The worst case is ss_1v08_125c_capwcs, already a corner of sign-off, with 2.30 dBm and 26.8 % overall efficiency. The new crossings miss the rows that are already open for the same reasons: output power falls under 3 dBm at ss_1v08_m40c with either passive corner, overall efficiency lies under 35 % at every 1.08 V crossing and skewed corner, and ff_1v08_125c leaks 2.18 uA in power-down with either passive corner, like its own grid point. These points were not added to `signoff/pa.toml`, because they would add CI time without a new row to judge, so they stand in `signoff/pending` as `photank:crossings:pa_vmcd`.
+
+At the cold crossings, at sf_1v20_27c and at fs_1v08_125c the pd bench's drive-on case gives no figure, because a node mean still moves by 1.1 to 11 mV between its last two windows after 12 ns, against the 1 mV that the measurement allows. The specification sets the power-down row at 125 C, and fs_1v08_125c is outside the specification's corners, so no row of sign-off sees it; it stands as `photank:crossings:pd_settling`.
