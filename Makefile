@@ -96,7 +96,7 @@ sweep-pa: extract-pa
 
 N ?= 20
 mc: extract-pa
-	$(PHOTANK) sweep pa --point tt_1v20_27c --benches rf --mc $(N)
+	$(PHOTANK) sweep pa --point tt_1v20_27c --benches rf --mc $(N) --out build/sweep/pa_mc
 
 # One grid point of the sweep against signoff's figures at the same corner, on the netlist it extracted
 sweep-check-pa: extract-pa

@@ -49,7 +49,7 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | `signoff run signoff/pa.toml` | the sign-off report in `build/signoff/pa/` |
 | `make extract-pa` | `build/extracted/pa_vmcd.spice` from `signoff extract signoff/pa.toml`, and `build/extracted/pa_vmcd.hashes.json`, the hashes of the sizing and the GDS it was extracted from (`photank sweep record-extraction`) |
 | `photank sweep pa --grid full` (`make sweep-pa`) | the rf, pd and spread benches at the 27 grid points and 20 mismatch samples at tt_1v20_27c, in parallel runs (one worker a core by default), into `build/sweep/pa/`: `results.csv`, `summary.md`, `supply.png` and the mismatch histograms; `--grid ci` runs tt_1v20_27c, ss_1v08_125c and ff_1v32_125c, and `--grid crossings` the passive and skewed corners of the crossing study |
-| `make mc N=200` | the rf bench at tt_1v20_27c with N mismatch samples (seeds 1 to N), into `build/sweep/pa/` |
+| `make mc N=200` | the rf bench at tt_1v20_27c with N mismatch samples (seeds 1 to N), into `build/sweep/pa_mc/` |
 | `make sweep-check-pa` | the sweep's rf figures at tt_1v20_27c on the netlist that signoff extracts, against signoff's own at that corner; CI runs it after sign-off |
 
 ## Sweep and Monte Carlo

@@ -8,7 +8,36 @@ The sweep takes `build/extracted/pa_vmcd.spice` only while `build/extracted/pa_v
 
 ## Speed
 
-SPEED_SECTION
+The full sweep with 20 mismatch samples is 101 runs (27 points of the rf, pd and spread benches, and 20 rf runs at tt_1v20_27c). It ran twice on this machine (8 cores) on 24 December 2026, both times on the extracted netlist:
+
+| Run | Workers | Wall time | CPU time with children |
+|---|---|---|---|
+| `photank sweep pa --grid full --mc 20 --workers 1` on a snapshot of the working tree before commit 7049567 | 1 | 2776.3 s | 2775.3 s |
+| `make sweep-pa` on a fresh clone of commit 7049567 (the default of one worker a core) | 8 | 353.9 s | 2786.6 s |
+
+The speed-up is 7.84 times on 8 cores, above the aim of 7. The parallel run took 5.9 minutes, so the aim of 5 minutes for the whole set is missed by about 54 s. The pd bench takes most of it (45 to 70 s a run against 10 to 15 s for rf and 20 to 25 s for spread), and the last pd runs to start set the end.
+
+Both runs gave the same figures and the same 14 runs without a figure, so the command exited non-zero both times. At the nine -40 C points and at tt_1v32_27c, ss_1v08_27c and ff_1v20_27c the pd bench's drive-on case has not settled after 12 ns (a node mean still moves by 1.0 to 7.0 mV between its last two windows, against 1 mV), and at ss_1v08_m40c and ss_1v08_27c the spread bench's run at 0.97 V is not periodic (8 and 11 % against 2 %). The specification sets the power-down row at 125 C and the spread row at 1.2 V, and every run there gives a figure. These misses stand in `signoff/pending` as `photank:sweep:grid_failures`.
+
+The 20 mismatch samples at tt_1v20_27c of the parallel run:
+
+| Figure | Mean | Sigma | Worst sample |
+|---|---|---|---|
+| Output power | 5.847 dBm | 0.068 dB | 5.620 dBm |
+| Drain efficiency | 59.55 % | 0.29 points | 58.65 % |
+| Overall efficiency | 36.93 % | 0.29 points | 35.95 % |
+| HD3 | -28.07 dBc | 0.59 dB | -27.66 dBc |
+
+`make mc N=200` on the same fresh clone ran 200 samples in 376.7 s of wall time (2954.4 s of CPU, 8 workers). Seeds 62 and 65 gave no figure, because their load voltage still changed by 2.09 and 2.06 % of its peak over the kept periods (limit 2 %), so the command exited non-zero; this is the slow relaxation of the gate-bias nets of design review H3, and it stands in `signoff/pending` as `photank:sweep:mc_periodicity`. The other 198 samples:
+
+| Figure | Mean | Sigma | Worst sample |
+|---|---|---|---|
+| Output power | 5.859 dBm | 0.045 dB | 5.621 dBm |
+| Drain efficiency | 59.60 % | 0.21 points | 58.66 % |
+| Overall efficiency | 36.98 % | 0.20 points | 35.96 % |
+| HD3 | -27.96 dBc | 0.37 dB | -27.65 dBc |
+
+In CI, `make sweep-check-pa` runs the sweep's rf bench at tt_1v20_27c on the netlist that `signoff extract` writes and compares it with signoff's own figures there. In the CI run of commit 7049567 the two agreed within 0.0003 points of drain efficiency and 0.0001 points of overall efficiency, with output power and HD3 equal to six digits, against tolerances of 0.05 dB and 0.2 points or dB.
 
 ## Crossing study
 
