@@ -61,7 +61,7 @@ build/pa/pa_vmcd.gds: build/pa/sizing.json layout/pa_vmcd.py | venv
 layout-pa: build/pa/pa_vmcd.gds
 
 # The project's own check; signoff judges no current density
-current-density-pa: build/pa/pa_vmcd.gds
+current-density-pa: build/pa/pa_vmcd.gds build/pa/sizing.json
 	$(BIN)/python -m photank.pa.current_density build/pa/pa_vmcd.gds
 
 # Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN lists pending rows
@@ -82,7 +82,7 @@ signoff-vco: build/vco/sizing.json
 	signoff run signoff/vco.toml
 
 soa-vco:
-	$(BIN)/python -m photank.soa report build/signoff/vco/spec/osc build/signoff/vco/spec/tune --row photank:soa:vco_lc
+	$(BIN)/python -m photank.soa report build/signoff/vco/spec/osc build/signoff/vco/spec/startup build/signoff/vco/spec/tune --row photank:soa:vco_lc
 
 # Record the hashes of the sizing and the GDS beside the extracted netlist, so that the sweep uses it
 # only while both still hold

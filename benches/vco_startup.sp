@@ -23,9 +23,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* Run 110 ns, so that a start near the 50 ns limit still leaves the envelope 50 ns to settle
-* after its overshoot; a 4 ps step gives about 100 points a period
-tran 4p 110n 0 4p
+* Run 160 ns, so that the last periods hold the settled envelope, which at ff_1v32_m40c_capbcs
+* still falls by 1 % between 110 and 160 ns. A 5 ps step gives about 80 points a period, more than the
+* 64 that the measurement needs; against 4 ps it saves 7 to 22 % of the CPU time and moves the
+* start-up time by under 0.05 ns and the peak device voltage by under 1 mV.
+tran 5p 160n 0 5p
 wrdata startup_wave.txt v(outp) v(outn) v(en)
+
+* Every node, for the device-voltage check over the whole start-up
+write startup_nodes.raw
 .endc
 .end

@@ -50,8 +50,8 @@ Rows R1 to R10 are the findings of the review of the architecture, before any de
      - The equation core charged Lf only for the resonance, left out the footer and took the ideal fundamental, and gave 6.6 to 6.9 dBm where ngspice gave 5.1 dBm.
      - high
      - Power and efficiency come from the whole network's impedance with the whole of Lf lossy, MF in the NMOS path, the front end's bias counted and an edge factor fitted to transients.
-     - tests/test_model_against_transient.py (search's point and the same choice at 25 ohm, within 0.2 dB and 2 points); tests/test_equations.py (test_load_power_against_ngspice, test_switching_loss_against_ngspice, test_harmonic_model_against_ngspice)
-     - fixed
+     - tests/test_model_against_transient.py (the same choice at 25 ohm, and the searched sizing at the grid points tt_1v20_27c, ss_1v08_m40c and ff_1v32_m40c, which the fit does not run at, within 0.2 dB, 2 points and 1 dB); tests/test_equations.py (test_load_power_against_ngspice, test_switching_loss_against_ngspice, test_harmonic_model_against_ngspice)
+     - fixed; four misses at the unfitted grid points are listed (photank:sizing:model_unfitted_points)
    * - R6
      - The datasheet needs signoff's values and the sweep's CSV, which a clean clone does not have when the views are written, and the sweep would have pushed CI past its budget.
      - high
@@ -79,9 +79,9 @@ Rows R1 to R10 are the findings of the review of the architecture, before any de
    * - R10
      - In the oscillator the tank nodes reach vdd + A, so a varactor with its well at vtune = 0 V sees 1.72 to 2.1 V and the pair's off device about 1.6 V gate to drain, against the 1.5 V of the kit's model file, and signoff checks no device voltage.
      - medium
-     - MIM-coupled varactors with a fixed bias, the tail current held inside an amplitude window, and the project's own peak-voltage check. ``photank.soa`` is built and runs on the PA's rf and pd benches and on the oscillator's osc and tune benches. The varactors' drain and source sit on the coupled node and their gates on vg, so the gate never swings.
-     - tests/test_soa.py; ``photank.soa`` in the rf bench (31 corners and 20 seeds) and the pd bench (11 corners), judged by ``make soa-pa``, and in the oscillator's osc and tune benches (31 corners each, at most 1.44 V), judged by ``make soa-vco``
-     - fixed
+     - MIM-coupled varactors with a fixed bias, the tail current held inside an amplitude window, and the project's own peak-voltage check. ``photank.soa`` is built and runs on the PA's rf and pd benches and on the oscillator's osc, tune and startup benches. The varactors' drain and source sit on the coupled node and their gates on vg, so the gate never swings.
+     - tests/test_soa.py; ``photank.soa`` in the rf bench (31 corners and 20 seeds) and the pd bench (11 corners), judged by ``make soa-pa``, and in the oscillator's osc, tune and startup benches (31 corners each), judged by ``make soa-vco``: at most 1.44 V in steady oscillation, 1.557 V during start-up (K1)
+     - open for the oscillator's start-up (photank:soa:vco_lc)
 
 Power-down and input stage
 --------------------------
@@ -207,9 +207,9 @@ The probes of E1 ran the rf bench at ss_1v08_125c, 24 periods from the operating
    * - E2
      - A fault planted on a copy of the layout removed one of the 420 Via3 between the drain bus and the Cs strap, and every check passed, because signoff judges no current density and the project had no check of its own.
      - medium
-     - The project's own check ``photank.pa.current_density`` reads the GDS, finds MP, MN, MF and Cs by their nets, and compares the contacts, vias and metal widths of the path from vdd through MP, drain, MN, foot and MF to vss, and from drain to Cs, with the maximum current densities of the SG13G2 process specification (section 2.15, 11 years at 105 C) at the peak current of 20 mA. The drain to Cs path has 420 Via3 against the 50 needed, so one via less stays within the limit and is rightly not a fault. The check finds that the MP strips leave the active area on 0.23 um of Metal2, rated for 0.60 mA, against 0.67 mA (margin 0.90), that the MN strips have a margin of 0.96, and that the vdd, drain, foot and vss buses sit exactly at their limit (10 um of Metal2 and Metal3 for 20 mA).
-     - tests/test_current_density.py (the real layout's case is a listed miss); ``make current-density-pa``
-     - open (row photank:layout:current_density pending)
+     - The project's own check ``photank.pa.current_density`` reads the GDS, finds MP, MN, MF and Cs by their nets, and compares the contacts, vias and metal widths of the path from vdd through MP, drain, MN, foot and MF to vss, and from drain to Cs, with the maximum current densities of the SG13G2 process specification (section 2.15, 11 years at 105 C) at the peak current of 20 mA. The drain to Cs path has 420 Via3 against the 50 needed, so one via less stays within the limit and is rightly not a fault. It also checks Cp's path to the vss pin against a bound of 19.13 mA peak (the harmonics of an ideal square drain into the network), so one Via3 under Cp fails it (1 against 48 needed). The check finds that the MP strips leave the active area on 0.23 um of Metal2, rated for 0.60 mA, against 0.67 mA (margin 0.90), that the MN strips have a margin of 0.96, and that the vdd, drain, foot and vss buses sit exactly at their limit (10 um of Metal2 and Metal3 for 20 mA).
+     - tests/test_current_density.py; ``make current-density-pa``
+     - fixed; the vss bus that Cp's current shares with the switches' is listed (photank:layout:vss_bus_shared)
 
 Front end, short chain and power-down of the changed plan
 --------------------------------------------------------
@@ -284,7 +284,7 @@ The changed plan (a front end within 0.3 mW, a short chain, the front end and re
      - The sizing model's edge factor follows the drive and the network. Fitted on the hand sizing at ss_1v08_125c and applied to other points of the search, it put the model 1.0 dB above the transient at R_L' = 25 ohm and 0.4 dB at 32 ohm, and a search point with sleep devices at 1.5 times and a footer for 1.5 % read 35.0 % in the model against 31.2 % in the transient.
      - high
      - The fit now also sizes the chosen point for other R_L' values at the design point and fits the slope of the edge factor and of the recovered switching share with R_L' on each side. The chain's candidate lists are narrowed to where the model was seen to hold, and the reasons stand beside the lists in the specification.
-     - tests/test_model_against_transient.py (the chosen point and the same choice at 25 ohm); doc/pa_vmcd_sizing.md
+     - tests/test_model_against_transient.py (the same choice at 25 ohm and the searched sizing at three grid points that the fit does not run at); doc/pa_vmcd_sizing.md
      - fixed for R_L'; narrowed for the chain
    * - E6
      - No candidate of the search brings power-down current at ff_1v32_125c under 1 uA. Ranked by its largest shortfall, the search traded about 4 points of overall efficiency at ss_1v08_125c for a few tenths of a microampere and chose a point that gave 31.2 % in the transient.
@@ -368,8 +368,8 @@ vco_lc is sized and signed off on its schematic (``doc/vco_lc.md``). The figures
      - A directly cross-coupled pair has its gates on tank nodes that swing about vdd with the bulk at vss: at 1.2 V and 0.4 V amplitude the gate-bulk voltage is 1.6 V, above the 1.5 V limit, and at 1.32 V only 0.18 V of amplitude would be allowed.
      - high
      - Couple the gates through MIM capacitors and bias them through rppd (see D5 for where the bias must sit), count the coupling loss in the loop gain, and size the amplitude window against every terminal pair.
-     - ``photank.soa`` on the osc and tune benches at all 31 corners (``make soa-vco``): at most 1.44 V, XM2 gate to drain at ff_1v32_m40c_capbcs
-     - fixed
+     - ``photank.soa`` on the osc, tune and startup benches at all 31 corners (``make soa-vco``): at most 1.438 V in steady oscillation, but 1.557 V during start-up, XM1 gate to drain at 25.5 ns at ff_1v32_m40c_capbcs (K1)
+     - fixed in steady oscillation; open during start-up (photank:soa:vco_lc)
    * - D5
      - With the gates MIM-coupled (divider k) and biased at Vb, the peak gate-drain voltage is vdd + A (1 + k) - Vb and the peak gate-bulk voltage Vb + k A. Their sum does not depend on Vb, so both hold only for A at most 1.68 V / (1 + 2k) at 1.32 V (0.60 V at k = 0.9). A bias divided from vdd that is right at 1.32 V leaves the tail in triode at ss, 1.08 V, -40 C.
      - high
@@ -400,3 +400,95 @@ vco_lc is sized and signed off on its schematic (``doc/vco_lc.md``). The figures
      - Compute the divider with Cgs + (1 + 1/k) Cgd, or from a periodic run.
      - tests/test_vco_hand.py (test_coupling_divider_against_the_transient, a listed miss): the sizing counts Cgd (1 + 1/k) times and gives 0.637 at tt_1v20_27c, the transient's ratio of the fundamentals at gate and opposite output is 0.700
      - open (photank:vco:divider_check)
+
+Third round of the plan's review
+--------------------------------
+
+Rows J1 to J5 are the findings of the review of the plan's third form (chain timing after extraction, a model fitted to the extracted netlist, a stacked virtual-ground footer, the oscillator's start-up). The failing cases are stated in the plan's review and are not repeated here. Most of the work they ask for belongs to the parts that follow, so the table says what covers each finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 46 36
+
+   * - Finding
+     - Severity
+     - What the design does now
+     - Covered by
+   * - J1
+     - high
+     - The rf bench solves with KLU (about 12 s of CPU on the extracted netlist), and the oscillator's startup bench runs 160 ns at all 31 corners at a 5 ps step, about 18 s of CPU a run (10.5 CPU-minutes for the 31 runs with their post scripts).
+     - the 2-core time of ``.ci/run`` on a clean clone, given with each landing
+   * - J2
+     - high
+     - Not built. Power-down current and overall efficiency both stay pending with their attempt records.
+     - rows powerdown_current and overall_efficiency (pending)
+   * - J3
+     - high
+     - The startup bench now runs 160 ns at every corner and feeds the device-voltage check (K1). The precharge of the pair's gate bias is not built.
+     - ``make soa-vco``; open (photank:soa:vco_lc)
+   * - J4
+     - high
+     - Not built. The switch gates' level, common duty cycle and dead time are not yet figures of the rf bench.
+     - open (pa:spec:gate_* allowed by the locked list, photank:sizing:deadtime)
+   * - J5
+     - medium
+     - Not built. The model is still fitted to the schematic, and its tests hold it at grid points that the fit does not run at (K2).
+     - tests/test_model_against_transient.py; open (photank:sizing:model_unfitted_points)
+
+Repairs after the second review of the project
+----------------------------------------------
+
+Rows K1 to K7 are the cases that a second review of the built project found: a check that did not read the record where the fault sits, model checks that agreed by construction, breaks of the code that no test caught, a fault that survived sign-off, and a new user's first run. The figures of K1 come from ``signoff run signoff/vco.toml`` and ``make soa-vco`` on the working tree of the commit that made the repair, and those of K2 and K3 from ``pytest`` runs of the named tests on the same tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - K1
+     - The device-voltage check read only the osc and tune runs, which start from a settled state. During start-up at ff_1v32_m40c_capbcs the pair device sees 1.557 V gate to drain at 25.5 ns (above 1.5 V from 22.3 to 35.8 ns), because its gate bias is still rising.
+     - high
+     - The startup bench runs 160 ns, writes every node and feeds ``photank.soa`` at all 31 corners through an own stretch row (startup_time_all_corners). The design's fix (J3) belongs to the oscillator's next issue.
+     - ``make soa-vco``; tests/test_vco_startup_soa.py
+     - open (photank:soa:vco_lc)
+   * - K2
+     - The model's tests held it at ss_1v08_125c, where the fit is made, so they agreed by construction (0.004 dB). At grid points the fit does not run at, the model misses by up to 0.245 dB, 2.21 points and 1.39 dB.
+     - medium
+     - The tests hold the model at tt_1v20_27c, ss_1v08_m40c, ff_1v32_m40c and at 25 ohm, and the fitted point is kept only as a check that the fit reproduces itself.
+     - tests/test_model_against_transient.py (four strict xfails)
+     - open (photank:sizing:model_unfitted_points)
+   * - K3
+     - The oscillator's hand frequency check took C with the offset fitted to the same osc run. Without it the hand value is 2.290 GHz against 2.4344 GHz.
+     - medium
+     - C comes from the sizing's modelled parts without the offset (a strict xfail), and a second case takes C from an AC run of the tank (985.7 fF, 2.535 GHz, 4.0 % apart). The growth check takes C and the loss from the AC run too.
+     - tests/test_vco_hand.py
+     - open (photank:sizing:vco_tank_capacitance)
+   * - K4
+     - Breaks of the code passed every test: power-down judged at the coldest temperature, nodes dropped from the pd settling test, four kinds of netlist difference, the current shares of the bus vias inverted and the pins dropped from the bus terminals, every sweep netlist compared with sign-off's layout rows, and the device-voltage limit at exactly 1.5 V.
+     - medium
+     - A case for each break, shown to fail against the break on a copy.
+     - tests/test_search.py, test_powerdown.py, test_netlist_diff.py, test_current_density.py, test_sweep.py, test_soa.py
+     - fixed
+   * - K5
+     - The stage power bench had no second method, and the stage on bn printed exactly 0 because it has no supply pin of its own.
+     - low
+     - At tt_1v20_27c the stages and the rest of vdd_drv (3.869 mW) are held within 5 % of the rf bench's predriver power (3.802 mW), and a stage without a supply pin is printed as not measured.
+     - tests/test_stages.py
+     - fixed
+   * - K6
+     - Of six faults drawn with a fixed seed and planted on copies, RGP1 doubled survived sign-off (input resistance 2.126 against 2.124 kohm). One Via3 under Cp was caught only on drain efficiency's 1-point margin, and MU's gate on pd was refused with the wrong net named.
+     - medium
+     - The sizing checks every rppd bias chain against its design value and the N and P sides against each other, the layout script names each output device's own gate net, and the current-density check judges Cp's path to vss. Two own faults plant the first two cases on every sign-off run.
+     - tests/test_sizing.py, test_layout.py, test_current_density.py; faults bias_chain_doubled and pullup_gate_on_pd in ``signoff/pa.toml``
+     - fixed; thin catches listed in the page on the checks of pa_vmcd
+   * - K7
+     - A new user found no install step, a sweep that failed every run without PDK_ROOT, a ci grid that exits 1 without a word, failure reasons that name a renamed folder, and a 100 MHz specification sized with factors fitted at 2.4 GHz.
+     - low
+     - The README has an install part, PDK_ROOT defaults to /opt/pdk, failure reasons name the final folder, and a specification outside 2.2 to 2.6 GHz is refused.
+     - tests/test_cli.py, test_sweep.py, test_spec.py, test_vco_spec.py
+     - fixed; the ci grid's pd settling is listed (photank:sweep:ci_grid_pd_settling)

@@ -1,6 +1,7 @@
 # pa_vmcd macro layout
 import json
 import math
+import os
 import sys
 
 import klayout.db as db
@@ -53,6 +54,16 @@ JMAX_METALN = 2.0                    # mA/um, JMAXM2 .. JMAXM5
 PEAK_CURRENT = 20.0                  # mA through vdd, the switches, drain and vss
 POWERDOWN_NET = "pd"
 POWERDOWN_BAR = "pdb"
+
+# The gate net of each output-stage device by its role in the design. The switches take the
+# predriver's gate nets; the footer MF and the pull-up MU take pdb, which keeps MF on and MU off
+# while the PA runs and turns MU on to hold drain at vdd in power-down.
+OUTPUT_ROLES = {
+    "MP": ("PMOS switch", "gate_p"),
+    "MN": ("NMOS switch", "gate_n"),
+    "MF": ("footer", POWERDOWN_BAR),
+    "MU": ("power-down pull-up", POWERDOWN_BAR),
+}
 SLEEPER_WIDTH = 20.0
 
 # Hold every switch strip and bus to these limits at the peak current, not the mean. Each
@@ -181,26 +192,45 @@ def load_sizing(path):
             if finger < PCELL_FINGER_LIMIT and not on_grid:
                 fail(f"{device['name']}: finger width {finger:.4f} um is under {PCELL_FINGER_LIMIT} um "
                      f"and off the 10 nm grid")
-    check_switch_gates(path, devices)
+    check_output_gates(path, devices)
+    check_bias_chains(path, devices.values())
     return ports, devices
 
 
-def check_switch_gates(path, devices):
-    # Check that each switch on drain that the power-down nets do not hold off has the gate net of
-    # its kind, which the predriver drives and which the labels and wire figures name
-    gate_nets = {"pmos": "gate_p", "nmos": "gate_n"}
+def check_output_gates(path, devices):
+    # Check that each output-stage device has the gate net of its role, which the predriver or the
+    # power-down inverter drives and which the labels and wire figures name
     for device in devices.values():
-        pins = device["pins"]
-        kind = device["kind"]
-        if device["group"] != "output" or kind not in gate_nets or "drain" not in (pins.get("d"), pins.get("s")):
+        if device["group"] != "output":
             continue
-        gate = pins.get("g")
+        name = device["name"]
+        if name not in OUTPUT_ROLES:
+            fail(f"{path}: device {name} of the output group has no role in the design, which holds "
+                 f"{', '.join(OUTPUT_ROLES)}")
+        role, net = OUTPUT_ROLES[name]
+        gate = device["pins"].get("g")
         if gate is None:
-            fail(f"{path}: device {device['name']} has no gate pin g")
-        held_off = (kind == "pmos" and gate == POWERDOWN_BAR) or (kind == "nmos" and gate == POWERDOWN_NET)
-        if not held_off and gate != gate_nets[kind]:
-            fail(f"{path}: device {device['name']}, the {kind} switch on drain, has its gate pin g on {gate}; "
-                 f"it must be on {gate_nets[kind]}")
+            fail(f"{path}: device {name} has no gate pin g")
+        if gate != net:
+            fail(f"{path}: device {name}, the {role}, has its gate pin g on {gate}; it must be on {net}")
+
+
+def check_bias_chains(path, entries):
+    # Take the rule from the sizing module of this same tree, so that a sizing.json edited by hand
+    # meets the check that photank size pa applies
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    sys.path.insert(0, root)
+    try:
+        from photank.pa.sizing import Device as SizedDevice
+        from photank.pa.sizing import check_bias_chains as check
+    except ImportError as error:
+        fail(f"cannot import the sizing rules from {root}: {error}")
+    parts = [SizedDevice(entry["name"], entry["kind"], entry["group"], entry["pins"], entry["w"], entry["l"],
+                         entry["ng"]) for entry in entries]
+    try:
+        check(parts)
+    except ValueError as error:
+        fail(f"{path}: {error}")
 
 
 class Canvas:

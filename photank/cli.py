@@ -14,10 +14,19 @@ from photank.spec import SpecError, load_pa_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# The folder that holds the kit when PDK_ROOT is not set, as in the Makefile
+DEFAULT_PDK_ROOT = "/opt/pdk"
+
 
 @click.group()
 def main() -> None:
-    """Size, lay out and sign off 2.4 GHz switched-mode transmit blocks on IHP SG13G2."""
+    """Characterise, size, fit, draw and sweep 2.4 GHz switched-mode transmit blocks on IHP SG13G2.
+
+    The signoff tool, not photank, signs them off (signoff run signoff/pa.toml).
+    """
+    # Give every command and the ngspice runs it starts the kit's folder
+    if not os.environ.get("PDK_ROOT"):
+        os.environ["PDK_ROOT"] = DEFAULT_PDK_ROOT
 
 
 @main.group(invoke_without_command=True)
@@ -186,7 +195,7 @@ def layout_pa(sizing_path: Path, gds_path: Path) -> None:
         raise click.ClickException("klayout is not on PATH")
     if not sizing_path.is_file():
         raise click.ClickException(f"{sizing_path}: sizing file not found; run photank size pa first")
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
     kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
     if not kit.is_dir():
         raise click.ClickException(f"{kit}: the kit's KLayout folder is missing")
@@ -264,6 +273,7 @@ def sweep_pa(grid_name: str | None, points: tuple[str, ...], samples: int | None
     try:
         chosen = sweeping.grid(grid_name) if grid_name else sweeping.pick_points(names)
         benches = sweeping.pick_benches(bench_names)
+        sweeping.check_kit()
         netlist = sweeping.choose_netlist(netlist_mode)
         click.echo(f"sweep pa: netlist {netlist.label} ({netlist.path}), because {netlist.why}")
         click.echo(f"sweep pa: {len(chosen)} point{'s' * (len(chosen) != 1)}, benches {bench_names},"

@@ -46,7 +46,7 @@ RUN_TIMEOUT_S = 300
 def kit_spiceinit():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise RuntimeError("PDK_ROOT is not set; the SG13G2 kit is needed to characterise devices")
+        raise RuntimeError("PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2 (/opt/pdk on this machine kind)")
     path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not path.is_file():
         raise RuntimeError(f"kit spiceinit not found: {path}")

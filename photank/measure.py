@@ -9,11 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
+from photank import powerdown, waveform
+from photank.waveform import MIN_SAMPLES_PER_PERIOD, TIME, MeasureError
+
 WAVE_FILE = "rf_wave.txt"
 LOW_SUPPLY_FILE = "spread_low.txt"
 HIGH_SUPPLY_FILE = "spread_high.txt"
 
-TIME = "time"
 LOAD_VOLTAGE = "v(rfout)"
 LOAD_CURRENT = "i(vload)"
 STAGE_VOLTAGE = "v(vdd)"
@@ -29,22 +31,9 @@ WINDOW_TOLERANCE = 0.25
 # Largest first-to-last period difference of the load voltage, as a fraction of its peak.
 PERIODICITY_LIMIT = 0.02
 
-MIN_SAMPLES_PER_PERIOD = 32
-
 # The rf bench keeps the last five periods of its run
 DEFAULT_PERIODS = 5
 MIN_POINTS_PER_PERIOD = 64
-MIN_ROWS = MIN_SAMPLES_PER_PERIOD + 1
-
-
-class MeasureError(Exception):
-    pass
-
-
-@dataclass
-class Record:
-    path: Path
-    columns: dict
 
 
 @dataclass
@@ -56,77 +45,7 @@ class Window:
 
 
 def read_waveforms(path, names=COLUMNS):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read: {error}") from None
-
-    header = None
-    rows = []
-    line_numbers = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-
-        if header is None:
-            header = [field.lower() for field in fields]
-            header_line = number
-            continue
-
-        if len(fields) != len(header):
-            raise MeasureError(
-                f"{path}: line {number}: {len(fields)} values where the header names {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            bad = next(field for field in fields if not _is_float(field))
-            raise MeasureError(f"{path}: line {number}: '{bad}' is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}: line {number}: value is not finite")
-        rows.append(values)
-        line_numbers.append(number)
-
-    if header is None:
-        raise MeasureError(f"{path}: file is empty")
-
-    # Check the header
-    duplicates = sorted({name for name in header if header.count(name) > 1})
-    if duplicates:
-        raise MeasureError(
-            f"{path}: line {header_line}: column named twice: {', '.join(duplicates)}")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(
-            f"{path}: line {header_line}: header lacks {', '.join(missing)}"
-            f" (it names {', '.join(header)})")
-    if header[0] != TIME:
-        raise MeasureError(f"{path}: line {header_line}: first column is '{header[0]}', not time")
-
-    if len(rows) < MIN_ROWS:
-        raise MeasureError(f"{path}: {len(rows)} data rows, at least {MIN_ROWS} needed")
-
-    # Check the time axis
-    table = np.array(rows)
-    steps = np.diff(table[:, 0])
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0)) + 1
-        raise MeasureError(
-            f"{path}: line {line_numbers[bad]}: time {table[bad, 0]:.12g} does not increase")
-
-    columns = {name: table[:, header.index(name)] for name in names}
-    return Record(path, columns)
-
-
-def _is_float(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+    return waveform.read_waveforms(path, names)
 
 
 def check_window(record, frequency, periods):
@@ -226,7 +145,7 @@ def quadrature_phasor(time, values, frequency):
 
 
 def supply_power(voltage, current):
-    # Deliver positive power: an ngspice source that feeds the circuit shows a negative current
+    # Power the source delivers
     return 0.0 - float(np.mean(voltage * current))
 
 
@@ -313,8 +232,6 @@ def wave_path(given, name=WAVE_FILE):
 
 
 def main(argv=None) -> int:
-    from photank import powerdown
-
     parser = argparse.ArgumentParser(
         prog="python3 -m photank.measure",
         description="Print figures measured from a bench's waveform file.")
@@ -355,8 +272,7 @@ def main(argv=None) -> int:
         else:
             folder = arguments.folder or os.environ.get("SIGNOFF_DIR") or "."
             figures = powerdown.measure_pd(folder, arguments.frequency, arguments.periods)
-    # Run with -m, this module is __main__, so the error that powerdown raises is the package module's class
-    except (MeasureError, powerdown.MeasureError) as error:
+    except MeasureError as error:
         print(f"measure {arguments.command}: {error}", file=sys.stderr)
         return 1
 

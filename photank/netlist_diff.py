@@ -3,16 +3,14 @@
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from photank import spice
+
 RELATIVE_TOLERANCE = 1e-9
 LENGTH_PARAMS = {"w", "l"}
-SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6),
-            ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)")
 TERMINAL_NAMES = {
     "sg13_lv_nmos": ("d", "g", "s", "b"),
     "sg13_lv_pmos": ("d", "g", "s", "b"),
@@ -41,95 +39,53 @@ class Subcircuit:
     devices: list = field(default_factory=list)
 
 
-def logical_lines(text: str) -> list:
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip().lower()
-
-        # Drop full-line and inline comments
-        if not line or line.startswith("*"):
-            continue
-        line = re.split(r"\s[$;]|^[$;]", line)[0].strip()
-        if not line:
-            continue
-
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"continuation line before any card: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def si_value(text: str, key: str, bare_micrometres: bool) -> float:
     """Convert a SPICE parameter value to an SI float."""
-    value = text.strip("'\"{}")
-    match = NUMBER.fullmatch(value)
-    if not match:
+    parts = spice.split_number(text.strip("'\"{}"))
+    if parts is None:
         raise NetlistError(f"parameter {key}={text} is not a number")
-    number, suffix = float(match.group(1)), match.group(2)
-    if not suffix:
-        return number * 1e-6 if bare_micrometres and key in LENGTH_PARAMS else number
-
-    # Reject a suffix on the Hdl21 side, where lengths are bare micrometres
+    number, suffix, unit = parts
     if bare_micrometres and key in LENGTH_PARAMS:
-        raise NetlistError(f"parameter {key}={text} has a unit suffix, expected bare micrometres")
-    for name, scale in SUFFIXES:
-        if suffix == name:
-            return number * scale
-    raise NetlistError(f"parameter {key}={text} has an unknown suffix {suffix!r}")
+        if suffix or unit:
+            raise NetlistError(f"parameter {key}={text} has a unit suffix, expected bare micrometres")
+        return number * 1e-6
+    if unit:
+        raise NetlistError(f"parameter {key}={text} has an unknown suffix {suffix + unit!r}")
+    return number * spice.SCALE.get(suffix, 1.0)
 
 
-def element(card: str, hdl21: bool) -> Device:
-    tokens = re.sub(r"\s*=\s*", "=", card).split()
-    name = tokens[0]
-    if not name.startswith("x"):
-        raise NetlistError(f"unsupported element {name!r}, only subcircuit instances are expected")
+def element(card: spice.Instance, hdl21: bool) -> Device:
+    name = card.label.lower()
 
     # Strip the "x" that the vlsirtools netlister puts before every instance name
     if hdl21:
         name = name[1:]
 
-    split = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
-    positional, assignments = tokens[1:split], tokens[split:]
-    if len(positional) < 2 or any("=" not in token for token in assignments):
-        raise NetlistError(f"instance {name} is garbled: {card!r}")
-    params = {}
-    for assignment in assignments:
-        key, value = assignment.split("=", 1)
-        params[key] = si_value(value, key, hdl21)
+    if not card.nodes:
+        raise NetlistError(f"line {card.line}: instance {name} connects no net")
+    params = {key: si_value(value, key, hdl21) for key, value in card.params.items()}
     multiplier = params.pop("m", 1.0)
-    return Device(name, positional[-1], tuple(positional[:-1]), params, multiplier)
+    return Device(name, card.cell, tuple(card.nodes), params, multiplier)
 
 
 def subcircuits(text: str, hdl21: bool) -> dict:
-    found = {}
-    current = None
-    for card in logical_lines(text):
-        tokens = card.split()
-        if tokens[0] == ".subckt":
-            if current is not None:
-                raise NetlistError(f"nested .subckt {tokens[1]} inside {current.name}")
-            if len(tokens) < 2:
-                raise NetlistError("unnamed .subckt")
-            ports = [token for token in tokens[2:] if "=" not in token and token != "params:"]
-            current = Subcircuit(tokens[1], ports)
-        elif tokens[0] == ".ends":
-            if current is None:
-                raise NetlistError(".ends without .subckt")
-            found[current.name] = current
-            current = None
-        elif tokens[0].startswith("."):
-            continue
-        elif current is None:
-            raise NetlistError(f"element outside any .subckt: {card!r}")
-        else:
-            current.devices.append(element(card, hdl21))
-    if current is not None:
-        raise NetlistError(f".subckt {current.name} has no .ends")
-    if not found:
+    try:
+        netlist = spice.read(text)
+    except spice.SpiceError as error:
+        raise NetlistError(str(error)) from None
+    outside = sorted(netlist.elements + [(instance.line, instance.label) for instance in netlist.top])
+    if outside:
+        number, label = outside[0]
+        raise NetlistError(f"line {number}: element {label.lower()!r} outside any .subckt")
+    if not netlist.subcircuits:
         raise NetlistError("no .subckt in netlist")
+    found = {}
+    for name, subcircuit in netlist.subcircuits.items():
+        if subcircuit.elements:
+            number, label = subcircuit.elements[0]
+            raise NetlistError(f"line {number}: unsupported element {label.lower()!r},"
+                               " only subcircuit instances are expected")
+        found[name] = Subcircuit(name, subcircuit.ports, [element(card, hdl21) for card in subcircuit.instances])
     return found
 
 

@@ -6,12 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from photank.measure import MeasureError, read_waveforms
+from photank.waveform import TIME, MeasureError, read_waveforms
 
 WAVE_FILE = "pd_wave.txt"
 OPERATING_POINT_FILE = "pd_op.txt"
 
-TIME = "time"
 STAGE_CURRENT = "i(vdd)"
 DRIVER_CURRENT = "i(vdrv)"
 # The coupled gates of the front end settle slowest; the virtual rails float behind their sleep devices
@@ -73,7 +72,7 @@ def read_operating_point(path):
 def operating_point_figures(path):
     values = read_operating_point(path)
 
-    # Deliver positive current: an ngspice source that feeds the circuit shows a negative one
+    # Currents the sources deliver
     stage = -values[STAGE_CURRENT]
     driver = -values[DRIVER_CURRENT]
     return [

@@ -4,13 +4,15 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 import time as clock
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from photank import spice
+from photank.spice import Instance
 
 # The kit's lv MOS model card (sg13g2_moslv_parm.lib) states only "Maximum drain-source voltage: 1.5".
 # The project holds every terminal pair below to that figure.
@@ -33,11 +35,6 @@ WIDTH_TOLERANCE_M = 5e-9
 
 # Deepest subcircuit nesting followed before a loop is assumed
 MAX_DEPTH = 50
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$")
-EQUALS = re.compile(r"\s*=\s*")
 
 
 class SoaError(Exception):
@@ -159,32 +156,6 @@ def ascii_values(path, data, start, count, points):
 # Netlists
 
 @dataclass
-class Instance:
-    label: str
-    nodes: list
-    cell: str
-    params: dict
-    line: int
-
-
-@dataclass
-class Netlist:
-    path: Path
-    title: str = ""
-    subcircuits: dict = field(default_factory=dict)
-    top: list = field(default_factory=list)
-    includes: list = field(default_factory=list)
-    globals: set = field(default_factory=set)
-
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    instances: list = field(default_factory=list)
-
-
-@dataclass
 class Device:
     label: str
     model: str
@@ -198,11 +169,12 @@ class Device:
         return self.label.lower()
 
     def width_per_finger(self):
-        width = spice_number(self.params.get("w", ""))
-        fingers = spice_number(self.params.get("ng", "1"))
-        if width is None or fingers is None or fingers <= 0:
+        try:
+            width = spice.parse_number(self.params.get("w", ""))
+            fingers = spice.parse_number(self.params.get("ng", "1"))
+        except spice.SpiceError:
             return None
-        return width / fingers
+        return width / fingers if fingers > 0 else None
 
     def describe(self):
         sizes = " ".join(f"{key}={self.params[key]}" for key in ("w", "l", "ng") if key in self.params)
@@ -210,63 +182,10 @@ class Device:
         return f"{self.model} {sizes} {nets}".replace("  ", " ")
 
 
-def spice_number(text):
-    match = NUMBER.match(text.strip().lower())
-    if match is None:
-        return None
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 def base_net(net):
     """Strip the extractor's '__' suffix, which follows the schematic net's name."""
     base = net.split("__")[0]
     return base or net
-
-
-def logical_lines(path, text, deck):
-    lines = []
-    in_control = False
-    for number, raw in enumerate(text.splitlines(), start=1):
-        # Drop the title line, which a deck always has
-        if deck and number == 1:
-            continue
-        line = raw.strip()
-        for marker in (" $ ", ";", "\t$ "):
-            if marker in line:
-                line = line[:line.index(marker)].rstrip()
-        if not line or line.startswith("*"):
-            continue
-        lowered = line.lower()
-        if lowered.startswith(".control"):
-            in_control = True
-            continue
-        if lowered.startswith(".endc"):
-            in_control = False
-            continue
-        if in_control:
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise SoaError(f"{path}: line {number}: continuation line with nothing to continue")
-            lines[-1][1] += " " + line[1:]
-            continue
-        lines.append([number, line])
-    return [(number, EQUALS.sub("=", line)) for number, line in lines]
-
-
-def instance_line(path, number, line):
-    tokens = line.split()
-    positional = []
-    params = {}
-    for token in tokens[1:]:
-        if "=" in token:
-            key, _, value = token.partition("=")
-            params[key.lower()] = value
-        elif token.lower() != "params:" and not params:
-            positional.append(token.lower())
-    if not positional:
-        raise SoaError(f"{path}: line {number}: instance {tokens[0]} names no subcircuit")
-    return Instance(tokens[0], positional[:-1], positional[-1], params, number)
 
 
 def read_netlist(path, deck=False):
@@ -277,33 +196,11 @@ def read_netlist(path, deck=False):
         raise SoaError(f"{path}: file not found") from None
     except (OSError, UnicodeDecodeError) as error:
         raise SoaError(f"{path}: cannot read: {error}") from None
-
-    netlist = Netlist(path, title=text.splitlines()[0].strip() if deck and text.strip() else "")
-    current = None
-    for number, line in logical_lines(path, text, deck):
-        tokens = line.split()
-        word = tokens[0].lower()
-        if word == ".subckt":
-            if current is not None:
-                raise SoaError(f"{path}: line {number}: .subckt inside .subckt {current.name}")
-            if len(tokens) < 2:
-                raise SoaError(f"{path}: line {number}: .subckt without a name")
-            ports = [token.lower() for token in tokens[2:] if "=" not in token and token.lower() != "params:"]
-            current = Subcircuit(tokens[1].lower(), ports)
-            netlist.subcircuits[current.name] = current
-        elif word == ".ends":
-            if current is None:
-                raise SoaError(f"{path}: line {number}: .ends without .subckt")
-            current = None
-        elif word in (".include", ".inc"):
-            netlist.includes.append(" ".join(tokens[1:]).strip("\"'"))
-        elif word == ".global":
-            netlist.globals.update(token.lower() for token in tokens[1:])
-        elif word.startswith("x"):
-            instance = instance_line(path, number, line)
-            (current.instances if current else netlist.top).append(instance)
-    if current is not None:
-        raise SoaError(f"{path}: .subckt {current.name} has no .ends")
+    try:
+        netlist = spice.read(text, title=deck)
+    except spice.SpiceError as error:
+        raise SoaError(f"{path}: {error}") from None
+    netlist.path = path
     return netlist
 
 

@@ -14,6 +14,12 @@ class SpecError(Exception):
     pass
 
 
+# Frequencies where the PA's model, fitted at 2.4 GHz, is used, since its edge factor, recovered share, HD3
+# offset and predriver scale have no frequency term. Across them the drain edges of the rf bench at ss_1v08_125c
+# (schematic) move a trapezoid's fundamental by under 0.5 %; no transient at another frequency was compared.
+PA_FREQUENCY_RANGE_HZ = (2.2e9, 2.6e9)
+
+
 def _number(path: Path, key: str, value, low: float | None = None, high: float | None = None,
             positive: bool = False) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -25,6 +31,15 @@ def _number(path: Path, key: str, value, low: float | None = None, high: float |
     if high is not None and value > high:
         raise SpecError(f"{path}: {key} = {value!r} is above {high}")
     return float(value)
+
+
+def fitted_frequency(path: Path, key: str, value: float, bounds: tuple[float, float], fitted: str) -> float:
+    """Refuse a frequency outside the range where the terms fitted at one frequency hold."""
+    low, high = bounds
+    if not low <= value <= high:
+        raise SpecError(f"{path}: {key} = {value:g} Hz is outside {low / 1e9:g} to {high / 1e9:g} GHz, the range"
+                        f" where {fitted} holds")
+    return value
 
 
 def _table(path: Path, data: dict, name: str, keys: set[str]) -> dict:
@@ -202,7 +217,9 @@ def load_pa_spec(path: str | Path) -> PaSpec:
 
     return PaSpec(
         path=path,
-        frequency=_number(path, "operation.frequency_hz", operation["frequency_hz"], low=1e8, high=1e11),
+        frequency=fitted_frequency(path, "operation.frequency_hz",
+                                   _number(path, "operation.frequency_hz", operation["frequency_hz"]),
+                                   PA_FREQUENCY_RANGE_HZ, "the model fitted at 2.4 GHz"),
         load_ohm=load_ohm,
         drive_amplitude=_number(path, "operation.drive_amplitude_v", operation["drive_amplitude_v"],
                                 positive=True, high=1.5),

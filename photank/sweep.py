@@ -6,6 +6,7 @@ import csv
 import hashlib
 import json
 import math
+import os
 import resource
 import shutil
 import sys
@@ -15,7 +16,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Callable
 
-from photank.sim import ROOT, Corner, SimulationError, run_bench
+from photank.sim import ROOT, Corner, SimulationError, kit_models, run_bench
 
 PROCESSES = ("tt", "ss", "ff")
 SUPPLIES = (1.08, 1.2, 1.32)
@@ -200,6 +201,15 @@ def choose_netlist(mode: str, root: Path = ROOT) -> Netlist:
     if mode == "extracted":
         raise SweepError(f"--netlist extracted cannot be used: {'; '.join(reasons)}")
     return Netlist(root / SCHEMATIC, "schematic", f"the extracted netlist is not used: {'; '.join(reasons)}")
+
+
+def check_kit() -> Path:
+    """Return the kit's ngspice folder, failing with a line that names PDK_ROOT when it is not there."""
+    try:
+        return kit_models()
+    except SimulationError as error:
+        raise SweepError(f"PDK_ROOT={os.environ.get('PDK_ROOT', '')!r} does not lead to the ihp-sg13g2 kit"
+                         f" ({error}); set PDK_ROOT to the folder that holds ihp-sg13g2") from None
 
 
 # Runs
@@ -607,6 +617,13 @@ def fresh_stage(out: Path) -> Path:
     return stage
 
 
+def final_paths(text: str, stage: Path, out: Path) -> str:
+    """Name out instead of the stage in a run's reason, since the stage is renamed to out at the end."""
+    for staged, final in ((stage.resolve(), out.resolve()), (stage, out)):
+        text = text.replace(str(staged), str(final))
+    return text
+
+
 def swap_in(stage: Path, out: Path) -> None:
     old = out.parent / f"{out.name}.old"
     if old.exists():
@@ -649,6 +666,8 @@ def sweep(points: list[Corner], benches: list[Bench], samples: int, workers: int
     results = run_all(runs, workers, lambda run: execute(run, netlist, root, work, timeout, runner),
                       Progress(len(runs)) if progress else None)
     times = Times(time.monotonic() - start_wall, cpu_seconds() - start_cpu, workers)
+
+    results = [replace(result, reason=final_paths(result.reason, stage, out)) for result in results]
 
     mc = [result for result in results if result.run.kind == "mc"]
     summaries = summarise([(result.run.corner.seed, result.figures) for result in mc if result.status == "ok"])

@@ -18,11 +18,17 @@ SCRIPT = ROOT / "layout" / "pa_vmcd.py"
 SPEC = ROOT / "specs" / "pa_2g4.toml"
 CS_VIAS = "via3 drain->cs"
 STRAP = "topmetal1 drain->cs strap"
+CP_VIAS = "via3 cp->vss"
+CP_ITEMS = ("via2 cp->vss", CP_VIAS, "via4 cp->vss", "metal5 cp->vss strap", "metal2+metal3 cp->vss bus")
+CARRIES = re.compile(r"Cp carries (?P<total>\S+) mA peak at 1.32 V, (?P<fundamental>\S+) mA of it at the fundamental")
 LINE = re.compile(r"^(?P<name>[^:]+): (?P<text>.*): (?P<verdict>ok|short)$")
 
 # Edits a copy of the GDS inside KLayout: keeps `keep` of the Via3 under the Cs TopVia1 array (the largest),
 # narrows the Cs TopMetal1 strap to a neck of `neck` um between the plate and that array, cuts a
-# notch `depth` um deep into the top edge of the Metal2 box under the vdd pin, or drops every TopVia1.
+# notch `depth` um deep into the top edge of the Metal2 box under the vdd pin, drops every TopVia1,
+# keeps `keep` of the Via3 under Cp's Metal5 stack, cuts a notch `depth` um deep into the top edge of
+# the vss bus's Metal3 a quarter along it, or cuts one into the bus of `net` on GDS layer `layer`
+# between the pin of `net` and the strip nearest it.
 EDIT = """
 import klayout.db as db
 layout = db.Layout(True)
@@ -77,6 +83,54 @@ elif mode == "notch":
 elif mode == "no_topvia1":
     print(f"edit: dropping {topvia1.size()} TopVia1")
     topvia1.clear()
+elif mode == "cp_via3":
+    # Cp is the MIM whose TopMetal1 plate the rfout pin's strap reaches; its stack is the top cell's
+    # Metal5 that touches its Metal5 bottom plate
+    pins = [shape.bbox() for shape in top.shapes(layout.layer(126, 2)).each() if shape.is_box()]
+    texts = [shape.text for shape in top.shapes(layout.layer(126, 2)).each() if shape.is_text()]
+    pin = [box for box in pins if any(text.string == "rfout" and box.contains(text.trans.disp) for text in texts)][0]
+    strap = [shape.bbox() for shape in topmetal1.each() if shape.bbox().contains(pin.center())][0]
+    bottom = None
+    for instance in top.each_inst():
+        if instance.cell.name.split("$")[0] == "cmim":
+            plate = db.Region(instance.cell.begin_shapes_rec(layout.layer(126, 0))).transformed(instance.cplx_trans)
+            if plate.bbox().overlaps(strap):
+                bottom = db.Region(instance.cell.begin_shapes_rec(layout.layer(67, 0))).transformed(instance.cplx_trans)
+    stack = db.Region(top.shapes(layout.layer(67, 0))).merged().interacting(bottom).bbox()
+    found = [shape for shape in via3.each() if stack.contains(shape.bbox().center())]
+    print(f"edit: {len(found)} Via3 under Cp's stack {stack}, keeping {keep}")
+    for shape in found[int(keep):]:
+        via3.erase(shape)
+elif mode == "vss_metal3":
+    metal3 = top.shapes(layout.layer(30, 0))
+    pin = [shape.bbox() for shape in top.shapes(layout.layer(10, 2)).each() if shape.is_box()]
+    texts = [shape.text for shape in top.shapes(layout.layer(10, 2)).each() if shape.is_text()]
+    pin = [box for box in pin if any(text.string == "vss" and box.contains(text.trans.disp) for text in texts)][0]
+    bus = max((shape for shape in metal3.each() if shape.bbox().contains(pin.center())), key=lambda shape: shape.bbox().width())
+    box = bus.bbox()
+    x = box.left + box.width() // 4
+    notch = db.Box(x - 100, box.top - int(round(float(depth) / layout.dbu)), x + 100, box.top)
+    print(f"edit: vss bus Metal3 {box}, notch {notch}")
+    metal3.erase(bus)
+    metal3.insert(db.Region(box) - db.Region(notch))
+elif mode == "pin_notch":
+    metal = top.shapes(layout.layer(int(layer), 0))
+    metal2 = top.shapes(layout.layer(10, 0))
+    pin = [shape.bbox() for shape in top.shapes(layout.layer(10, 2)).each() if shape.is_box()]
+    texts = [shape.text for shape in top.shapes(layout.layer(10, 2)).each() if shape.is_text()]
+    pin = [box for box in pin if any(text.string == net and box.contains(text.trans.disp) for text in texts)][0]
+    bus = max((shape for shape in metal.each() if shape.bbox().contains(pin.center())), key=lambda shape: shape.bbox().width())
+    box = bus.bbox()
+    # The strips are the narrow Metal2 boxes that reach into the bus's Metal2
+    wide = max((shape.bbox() for shape in metal2.each() if shape.bbox().contains(pin.center())), key=lambda box: box.width())
+    strips = [shape.bbox() for shape in metal2.each() if shape.bbox().width() < 1000 and shape.bbox().touches(wide)
+              and not shape.bbox().overlaps(pin)]
+    nearest = min(strips, key=lambda strip: abs(strip.center().x - pin.center().x))
+    x = (pin.right + nearest.left) // 2 if nearest.left >= pin.right else (nearest.right + pin.left) // 2
+    notch = db.Box(x - 100, box.top - int(round(float(depth) / layout.dbu)), x + 100, box.top)
+    print(f"edit: {net} bus {box} on layer {layer}, pin {pin}, nearest strip {nearest}, notch {notch}")
+    metal.erase(bus)
+    metal.insert(db.Region(box) - db.Region(notch))
 layout.write(target)
 """
 
@@ -93,10 +147,10 @@ def klayout():
     return path
 
 
-def check(gds):
-    print(f"running the current density check on {gds}")
-    result = subprocess.run([sys.executable, "-m", "photank.pa.current_density", str(gds)],
-                            capture_output=True, text=True, timeout=600)
+def check(gds, sizing=None):
+    print(f"running the current density check on {gds} with {sizing or 'the sizing beside it'}")
+    command = [sys.executable, "-m", "photank.pa.current_density", str(gds)] + ([str(sizing)] if sizing else [])
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
     print(result.stdout)
     print(result.stderr)
     items = {}
@@ -199,7 +253,7 @@ def test_via_need_matches_hand_calculation(drawn):
 def test_cs_vias_just_past_the_need(drawn, tmp_path, keep):
     assert count(drawn["items"][CS_VIAS][0]) > 51
     gds = edit(tmp_path, drawn["gds"], "cut.gds", mode="via3", keep=keep)
-    result, items, _ = check(gds)
+    result, items, _ = check(gds, drawn["folder"] / "sizing.json")
     text, verdict = items[CS_VIAS]
     assert count(text) == keep
     if keep < 50:
@@ -216,7 +270,7 @@ def test_cs_vias_just_past_the_need(drawn, tmp_path, keep):
 def test_cs_strap_just_past_the_need(drawn, tmp_path, neck, verdict):
     # 20 mA in TopMetal1 at 15 mA/um needs 1.333 um
     gds = edit(tmp_path, drawn["gds"], "neck.gds", mode="neck", neck=neck)
-    result, items, _ = check(gds)
+    result, items, _ = check(gds, drawn["folder"] / "sizing.json")
     text, found = items[STRAP]
     print(f"{STRAP}: {text}")
     assert text.startswith(f"{neck:.3f} um carries {15.0 * neck:.2f} mA")
@@ -235,7 +289,7 @@ def test_vdd_bus_just_past_the_need(drawn, tmp_path):
     text, verdict = drawn["items"][name]
     assert text.startswith("10.000 um carries 20.00 mA") and verdict == "ok"
     gds = edit(tmp_path, drawn["gds"], "notch.gds", mode="notch", depth=0.005)
-    result, items, _ = check(gds)
+    result, items, _ = check(gds, drawn["folder"] / "sizing.json")
     text, verdict = items[name]
     print(f"{name}: {text}")
     assert text.startswith("9.995 um carries 19.99 mA")
@@ -246,7 +300,7 @@ def test_vdd_bus_just_past_the_need(drawn, tmp_path):
 
 def test_cs_without_topvia1_fails(drawn, tmp_path):
     gds = edit(tmp_path, drawn["gds"], "open.gds", mode="no_topvia1")
-    result, items, margins = check(gds)
+    result, items, margins = check(gds, drawn["folder"] / "sizing.json")
     assert result.returncode == 2
     assert "cap_cmim plates on drain" in result.stderr
     assert not margins
@@ -262,9 +316,108 @@ def test_missing_gds_fails(tmp_path):
 def test_garbled_gds_fails(drawn, tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(drawn["gds"].read_bytes()[:100000])
-    result, _, margins = check(garbled)
+    result, _, margins = check(garbled, drawn["folder"] / "sizing.json")
     assert result.returncode == 2
     assert "cannot read" in result.stderr
+    assert not margins
+
+
+def test_real_layout_reports_the_cp_path(drawn):
+    for name in CP_ITEMS:
+        assert name in drawn["items"], f"no item {name}"
+        print(f"{name}: {drawn['items'][name][0]}")
+        assert drawn["items"][name][1] == "ok"
+
+
+def test_cp_current_matches_hand_calculation(drawn):
+    # The L-section lifts the drain's fundamental, 2 x 1.32 V / pi, by sqrt(R_L / R') at the load and
+    # Cp takes omega Cp times that; each harmonic k from 3 to 11 drives k omega Lf alone
+    network = drawn["sizing"]["network"]
+    omega = 2 * math.pi * network["frequency_hz"]
+    swing = 2 * 1.32 / math.pi * math.sqrt(network["load_ohm"] / network["presented_ohm"])
+    fundamental = 1e3 * omega * network["cp_f"] * swing
+    harmonics = sum(1e3 * 2 * 1.32 / (math.pi * k) / (k * omega * network["lf_h"]) for k in range(3, 13, 2))
+    match = CARRIES.search(drawn["result"].stdout)
+    assert match, "the check reports no Cp current"
+    total, first = float(match["total"]), float(match["fundamental"])
+    print(f"check {total} mA, {first} mA at the fundamental; hand {fundamental + harmonics:.2f} mA, "
+          f"{fundamental:.2f} mA at the fundamental")
+    assert first == pytest.approx(fundamental, rel=0.01)
+    assert total == pytest.approx(fundamental + harmonics, rel=0.05)
+    text, _ = drawn["items"][CP_VIAS]
+    assert f"need {math.ceil(total / 0.4)} at {total:.2f} mA" in text
+
+
+@pytest.mark.parametrize("case", ["one", "one_short", "at_need"])
+def test_cp_vias_just_past_the_need(drawn, tmp_path, case):
+    text, _ = drawn["items"][CP_VIAS]
+    need = int(re.search(r"need (\d+) at", text).group(1))
+    assert count(text) > need
+    keep = {"one": 1, "one_short": need - 1, "at_need": need}[case]
+    gds = edit(tmp_path, drawn["gds"], "cp.gds", mode="cp_via3", keep=keep)
+    result, items, _ = check(gds, drawn["folder"] / "sizing.json")
+    text, verdict = items[CP_VIAS]
+    assert count(text) == keep
+    if keep < need:
+        assert verdict == "short"
+        assert result.returncode == 1
+        assert CP_VIAS in result.stderr
+    else:
+        assert verdict == "ok"
+        assert result.returncode in (0, 1)
+        assert CP_VIAS not in result.stderr
+
+
+def test_vss_bus_via_share_follows_the_layer_widths(drawn, tmp_path):
+    # The MF strips run into the vss bus on Metal2, so the Metal3 carries its share across Via2: half
+    # of 20 mA with both layers 5 um wide, 4/9 of it with the Metal3 narrowed to 4 um
+    text, _ = drawn["items"]["via2 vss bus"]
+    assert "at 10.00 mA" in text
+    gds = edit(tmp_path, drawn["gds"], "share.gds", mode="vss_metal3", depth=1.0)
+    result, items, _ = check(gds, drawn["folder"] / "sizing.json")
+    text, verdict = items["metal2+metal3 vss bus"]
+    print(f"metal2+metal3 vss bus: {text}")
+    assert text.startswith("9.000 um carries 18.00 mA") and verdict == "short"
+    text, _ = items["via2 vss bus"]
+    print(f"via2 vss bus: {text}; 20 mA x 4 / 9 = {20.0 * 4 / 9:.2f} mA")
+    assert f"at {20.0 * 4 / 9:.2f} mA" in text
+    assert result.returncode == 1
+
+
+@pytest.mark.parametrize("layer", [10, 30], ids=["metal2", "metal3"])
+@pytest.mark.parametrize("net", ["vdd", "vss"])
+def test_bus_notch_between_pin_and_strips_fails(drawn, tmp_path, net, layer):
+    # The current passes the pin, so a 5 nm notch between the pin and the nearest strip leaves the bus short
+    name = f"metal2+metal3 {net} bus"
+    gds = edit(tmp_path, drawn["gds"], "pin_notch.gds", mode="pin_notch", net=net, layer=layer, depth=0.005)
+    result, items, _ = check(gds, drawn["folder"] / "sizing.json")
+    text, verdict = items[name]
+    print(f"{name}: {text}")
+    assert text.startswith("9.995 um carries 19.99 mA")
+    assert verdict == "short"
+    assert result.returncode == 1
+    assert name in result.stderr
+
+
+def test_missing_sizing_fails(drawn, tmp_path):
+    result, _, margins = check(drawn["gds"], tmp_path / "absent.json")
+    assert result.returncode == 2
+    assert "no such sizing file" in result.stderr
+    assert not margins
+
+
+@pytest.mark.parametrize("case", ["truncated", "no_cp"])
+def test_garbled_sizing_fails(drawn, tmp_path, case):
+    path = tmp_path / "sizing.json"
+    if case == "truncated":
+        path.write_text(json.dumps(drawn["sizing"])[:-200])
+    else:
+        data = json.loads(json.dumps(drawn["sizing"]))
+        del data["network"]["cp_f"]
+        path.write_text(json.dumps(data))
+    result, _, margins = check(drawn["gds"], path)
+    assert result.returncode == 2
+    assert "not a sizing file" in result.stderr
     assert not margins
 
 

@@ -142,20 +142,54 @@ def test_sizing_without_widths_fails(tmp_path, sizing):
     assert "garbled sizing" in result.stderr
 
 
-def test_switch_gate_on_the_other_gate_net_fails(tmp_path, sizing):
+def edited(tmp_path, sizing, name, change):
     data = json.loads(sizing.read_text())
-    switch = [device for device in data["devices"] if device["name"] == "MP"][0]
-    assert switch["pins"]["g"] == "gate_p"
-    switch["pins"]["g"] = "gate_n"
+    device = [device for device in data["devices"] if device["name"] == name][0]
+    change(device)
     changed = tmp_path / "sizing.json"
     changed.write_text(json.dumps(data))
+    return changed
+
+
+@pytest.mark.parametrize("name, role, net, wrong", [
+    ("MP", "PMOS switch", "gate_p", "gate_n"),
+    ("MN", "NMOS switch", "gate_n", "gate_p"),
+    ("MF", "footer", "pdb", "pd"),
+    ("MU", "power-down pull-up", "pdb", "pd"),
+])
+def test_output_gate_on_another_net_fails(tmp_path, sizing, name, role, net, wrong):
+    data = json.loads(sizing.read_text())
+    assert [device for device in data["devices"] if device["name"] == name][0]["pins"]["g"] == net
+    changed = edited(tmp_path, sizing, name, lambda device: device["pins"].update(g=wrong))
     gds = tmp_path / "pa_vmcd.gds"
     result = run_layout(changed, gds)
     print(result.stderr)
     assert result.returncode != 0
-    assert "device MP" in result.stderr
-    assert "gate pin g on gate_n" in result.stderr and "must be on gate_p" in result.stderr
+    assert f"device {name}, the {role}, has its gate pin g on {wrong}; it must be on {net}" in result.stderr
     assert "Error" not in result.stderr and "Traceback" not in result.stderr
+    assert not gds.exists()
+
+
+def test_output_device_without_a_role_fails(tmp_path, sizing):
+    changed = edited(tmp_path, sizing, "MU", lambda device: device.update(name="MX"))
+    gds = tmp_path / "pa_vmcd.gds"
+    result = run_layout(changed, gds)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "device MX of the output group has no role in the design" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not gds.exists()
+
+
+def test_bias_chain_off_its_value_fails(tmp_path, sizing):
+    # 38 um doubled to 76 um makes RGP1 39.66 kohm, so RGP is 19.9 + 39.66 kohm
+    changed = edited(tmp_path, sizing, "RGP1", lambda device: device.update(l_um=2 * device["l_um"]))
+    gds = tmp_path / "pa_vmcd.gds"
+    result = run_layout(changed, gds)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "the bias chain RGP is 59.560 kohm against its design value of 40.000 kohm" in result.stderr
+    assert "Traceback" not in result.stderr
     assert not gds.exists()
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from photank import measure
+from photank import measure, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -366,7 +366,7 @@ def test_a_short_coarse_stretch_sets_the_largest_interval(tmp_path, capsys, end,
 @pytest.mark.parametrize("rows, enough", [(33, True), (32, False)])
 def test_row_count_limit_is_33(tmp_path, capsys, rows, enough):
     # Two periods at T/16 hold 33 rows, enough rows but too coarse
-    assert measure.MIN_ROWS == 33
+    assert waveform.MIN_ROWS == 33
     time = 7 * PERIOD + np.arange(rows) * (PERIOD / 16)
     path = write_wave(tmp_path / "rf_wave.txt", time, harmonic_voltage(time))
     code, out, err = run_main(capsys, path, "--periods", "2")

@@ -96,3 +96,42 @@ def test_empty_plain_input_raises():
     print("comparing an empty plain netlist")
     with pytest.raises(NetlistError):
         compare("", HDL21)
+
+
+EXTRA_PLAIN = "XMN2 out in vss vss sg13_lv_nmos w=1u l=0.13u\n.ends demo"
+EXTRA_HDL21 = "xXMN2\n+ out in vss vss\n+ sg13_lv_nmos\n+ w='1' l='0.13' m='1'\n\n.ENDS"
+
+
+@pytest.mark.parametrize("side, expected", [("plain", "xmn2: missing in hdl21"), ("hdl21", "xmn2: missing in plain")])
+def test_extra_device_fails(side, expected):
+    print(f"adding xmn2 to {side}")
+    plain = PLAIN.replace(".ends demo", EXTRA_PLAIN) if side == "plain" else PLAIN
+    hdl21 = HDL21.replace(".ENDS", EXTRA_HDL21) if side == "hdl21" else HDL21
+    assert compare(plain, hdl21) == [expected]
+
+
+@pytest.mark.parametrize("side", ["plain", "hdl21"])
+def test_parameter_missing_on_one_side_fails(side):
+    print(f"dropping ng of xmn from {side}")
+    plain = PLAIN.replace("l=0.13u ng=2\nXMP", "l=0.13u\nXMP") if side == "plain" else PLAIN
+    hdl21 = HDL21.replace("ng='2' m='1'\n\nxXMP", "m='1'\n\nxXMP") if side == "hdl21" else HDL21
+    assert (plain, hdl21) != (PLAIN, HDL21)
+    assert compare(plain, hdl21) == [f"xmn: ng missing in {side}"]
+
+
+@pytest.mark.parametrize("side", ["plain", "hdl21"])
+def test_repeated_instance_name_fails(side):
+    print(f"repeating xmn in {side}")
+    plain = PLAIN.replace(".ends demo", "XMN out in vss vss sg13_lv_nmos w=2.11u l=0.13u ng=2\n.ends demo")
+    hdl21 = HDL21.replace(".ENDS", "xXMN\n+ out in vss vss\n+ sg13_lv_nmos\n+ w='2.11' l='0.13' ng='2' m='1'\n\n.ENDS")
+    plain, hdl21 = (plain, HDL21) if side == "plain" else (PLAIN, hdl21)
+    assert compare(plain, hdl21) == [f"xmn: instance name repeated in {side}"]
+
+
+@pytest.mark.parametrize("side, expected", [("plain", "xr: 2 nets in plain, 3 in hdl21"),
+                                            ("hdl21", "xr: 3 nets in plain, 2 in hdl21")])
+def test_different_number_of_nets_fails(side, expected):
+    print(f"dropping the bulk net of xr in {side}")
+    plain = PLAIN.replace("XR out mid vss rppd", "XR out mid rppd") if side == "plain" else PLAIN
+    hdl21 = HDL21.replace("+ out mid vss\n", "+ out mid\n") if side == "hdl21" else HDL21
+    assert compare(plain, hdl21) == [expected]

@@ -17,6 +17,7 @@ PERIOD = 1.0 / FREQUENCY
 STEP = 2e-12
 STAGE_UA = 0.3
 DRIVER_UA = 0.5
+SETTLED_NODES = ("v(xdut.gn)", "v(xdut.gp)", "v(xdut.vddv)", "v(xdut.vssv)", "v(xdut.gate_n)", "v(xdut.gate_p)")
 
 
 def record_time(length=16e-9, step=STEP):
@@ -26,7 +27,7 @@ def record_time(length=16e-9, step=STEP):
 def write_wave(path, time, nodes=None, stage=None, driver=None, drop=None):
     nodes = nodes or {}
     columns = {"time": time}
-    for name in powerdown.NODES:
+    for name in SETTLED_NODES:
         columns[name] = nodes.get(name, np.full_like(time, 0.6))
     columns["v(vdd)"] = np.full_like(time, 1.32)
     columns["i(vdd)"] = -STAGE_UA * 1e-6 * np.ones_like(time) if stage is None else stage
@@ -150,6 +151,27 @@ def test_settling_limit_is_one_millivolt(tmp_path, capsys, move_mv, passes):
         assert measured(capsys, path)["settling_mv"] == pytest.approx(move_mv, rel=1e-3)
     else:
         refused(capsys, path, "v(xdut.gn)", "still settling")
+
+
+@pytest.mark.parametrize("move_mv, passes", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("node", SETTLED_NODES)
+def test_each_node_alone_judges_settling(tmp_path, capsys, node, move_mv, passes):
+    print(f"{node} alone moves {move_mv} mV", file=sys.stderr)
+    time = record_time(length=15 * PERIOD)
+    path = write_wave(tmp_path / "pd_wave.txt", time, nodes={node: drifting(time, 3 * move_mv * 1e-3)})
+    if passes:
+        assert measured(capsys, path)["settling_mv"] == pytest.approx(move_mv, rel=1e-3)
+    else:
+        refused(capsys, path, f"mean of {node} moved by 1.01 mV", "still settling")
+
+
+def test_power_down_reads_no_measure_module():
+    # Import the reader alone, in a fresh interpreter
+    print("importing photank.powerdown")
+    result = subprocess.run([sys.executable, "-c", "import sys, photank.powerdown; print(sorted(sys.modules))"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "'photank.measure'" not in result.stdout
 
 
 @pytest.mark.parametrize("first, second", [("v(xdut.gate_n)", "v(xdut.gate_p)"),

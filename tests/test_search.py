@@ -100,6 +100,28 @@ def test_worst_picks_the_highest_hd3_in_both_orders(values):
     assert search.worst_of(row, figures, corners)[0] == -26.0
 
 
+def leaking(cold_ua, hot_ua):
+    """Model figures with power-down current set by temperature, greatest at ff and 1.32 V."""
+    currents = {-40.0: cold_ua, 27.0: 0.1, 125.0: hot_ua}
+    scale = {"tt": 0.9, "ss": 0.8, "ff": 1.0}
+
+    def figures(sized, table, process, vdd, temp, fit, edge):
+        return {"pout_dbm": 4.0, "drain_efficiency_pct": 50.0, "overall_efficiency_pct": 40.0, "hd3_dbc": -30.0,
+                "powerdown_ua": currents[temp] * scale[process] * vdd / 1.32}
+    return figures
+
+
+@pytest.mark.parametrize("cold, hot", [(2.0, 0.5), (0.5, 2.0)], ids=["cold_leaks_more", "hot_leaks_more"])
+def test_powerdown_current_is_judged_at_the_hottest_temperature(spec, monkeypatch, cold, hot):
+    print(f"power-down current {cold} uA at -40 C, {hot} uA at 125 C")
+    monkeypatch.setattr(search, "size_pa", lambda *arguments, **options: "sized")
+    monkeypatch.setattr(model, "corner_figures", leaking(cold, hot))
+    monkeypatch.setattr(model, "area_um2", lambda sized: 1e5)
+    found = search.evaluate(spec, [], search.first_choice(spec), model.Fit())[0]
+    assert found.worst["powerdown_ua"] == (hot, search.corner_name("ff", 1.32, 125.0))
+    assert (found.shortfalls["powerdown_ua"] > 0) is (hot > spec.target_powerdown_ua)
+
+
 def evaluation(shortfalls, efficiency, last=()):
     worst = {"overall_efficiency_pct": (efficiency, "tt_1v20_27c")}
     return search.Evaluation(None, None, worst, shortfalls, last=last)

@@ -1,5 +1,6 @@
 """First sizing of pa_vmcd"""
 
+import copy
 import json
 import math
 import re
@@ -122,3 +123,119 @@ def test_sizing_round_trips_through_json(sized, tmp_path):
         sizing.load_sizing(path)
     with pytest.raises(FileNotFoundError):
         sizing.load_sizing(tmp_path / "absent.json")
+
+
+def chain(parts, name):
+    return [part for part in parts if part.kind == "rppd" and part.name[:len(name)] == name
+            and part.name[len(name):].isdigit()]
+
+
+def stretched(sized, totals):
+    """A copy of the sizing's devices with each named chain's segments set to sum to its total in ohm."""
+    parts = copy.deepcopy(sized.devices)
+    heads = 2 * sizing.RPPD_CONTACT_OHM_UM / sizing.RPPD_WIDTH_UM
+    for name, total in totals.items():
+        segments = chain(parts, name)
+        for part in segments:
+            part.l_um = (total / len(segments) - heads) * part.w_um / sizing.RPPD_SHEET_OHM
+    return parts
+
+
+def test_committed_bias_chains_pass(sized):
+    # 38 um of 0.5 um rppd at 260 ohm a square and two 35 ohm um heads make 19.9 kohm a segment
+    found = sizing.check_bias_chains(sized.devices)
+    segment = 260.0 * 38.0 / 0.5 + 2 * 35.0 / 0.5
+    print(f"chains {found}; hand {segment:.0f} ohm a segment")
+    assert [part.l_um for part in chain(sized.devices, "RGP")] == [38.0, 38.0]
+    assert found == pytest.approx({"RBN": segment, "RBP": segment, "RGN": 2 * segment, "RGP": 2 * segment})
+
+
+@pytest.mark.parametrize("pair, allowed", [(("RBN", "RBP"), 130.0), (("RGN", "RGP"), 260.0)],
+                         ids=["references", "gates"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("past", [False, True], ids=["inside", "past"])
+def test_chain_just_off_its_value(sized, pair, allowed, sign, past):
+    # Rounding each 0.5 um step of length moves a segment by at most 130 ohm
+    design = sizing.BIAS_CHAINS[pair[0]][2]
+    total = design + sign * (allowed + (1.0 if past else -1.0))
+    parts = stretched(sized, {pair[0]: total, pair[1]: total})
+    print(f"{pair} at {total:.0f} ohm against {design:.0f} ohm")
+    if not past:
+        assert sizing.check_bias_chains(parts)[pair[0]] == pytest.approx(total)
+        return
+    with pytest.raises(ValueError) as error:
+        sizing.check_bias_chains(parts)
+    print(error.value)
+    assert f"the bias chain {pair[0]} is {total / 1e3:.3f} kohm against its design value of {design / 1e3:.3f} kohm" \
+        in str(error.value)
+
+
+@pytest.mark.parametrize("pair", [("RBN", "RBP"), ("RGN", "RGP")], ids=["references", "gates"])
+@pytest.mark.parametrize("larger", ["N", "P"])
+@pytest.mark.parametrize("apart, refused", [(129.0, False), (131.0, True)])
+def test_sides_unequal(sized, pair, larger, apart, refused):
+    design = sizing.BIAS_CHAINS[pair[0]][2]
+    high, low = design + apart / 2, design - apart / 2
+    totals = {pair[0]: high, pair[1]: low} if larger == "N" else {pair[0]: low, pair[1]: high}
+    parts = stretched(sized, totals)
+    print(f"{totals}")
+    if not refused:
+        sizing.check_bias_chains(parts)
+        return
+    with pytest.raises(ValueError) as error:
+        sizing.check_bias_chains(parts)
+    print(error.value)
+    assert (f"{pair[0]} is {totals[pair[0]] / 1e3:.3f} kohm and {pair[1]} is {totals[pair[1]] / 1e3:.3f} kohm"
+            in str(error.value))
+
+
+def test_doubled_segment_fails(sized):
+    parts = copy.deepcopy(sized.devices)
+    chain(parts, "RGP")[1].l_um *= 2
+    # 38 um doubled to 76 um makes RGP1 39.66 kohm, beside RGP0's 19.9 kohm
+    with pytest.raises(ValueError, match=r"the bias chain RGP is 59\.560 kohm against its design value of 40\.000"):
+        sizing.check_bias_chains(parts)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("chain", "the bias chain RGP is missing"),
+    ("segment", "the bias chain RGP ends on rgp_1, not on gpb"),
+    ("parallel", "the bias chain RGP does not run in series from gp to gpb: 2 of its segments meet at gp"),
+    ("shorted", "the bias chain RGP has its segment RGP1 shorted on rgp_1"),
+])
+def test_broken_chain_fails(sized, case, message):
+    parts = copy.deepcopy(sized.devices)
+    if case == "chain":
+        parts = [part for part in parts if part not in chain(parts, "RGP")]
+    elif case == "segment":
+        parts.remove(chain(parts, "RGP")[1])
+    elif case == "parallel":
+        chain(parts, "RGP")[1].pins.update(plus="gp", minus="gpb")
+    else:
+        chain(parts, "RGP")[1].pins.update(minus="rgp_1")
+    with pytest.raises(ValueError) as error:
+        sizing.check_bias_chains(parts)
+    print(error.value)
+    assert message in str(error.value)
+
+
+def test_sizing_refuses_unequal_design_values(monkeypatch):
+    chains = dict(sizing.BIAS_CHAINS, RGP=("gp", "gpb", 60e3))
+    monkeypatch.setattr(sizing, "BIAS_CHAINS", chains)
+    with pytest.raises(ValueError, match="RGN and RGP have design values of 40.000 and 60.000 kohm"):
+        sizing.size_pa(load_pa_spec(SPEC))
+
+
+def test_sizing_refuses_a_stretched_segment(monkeypatch):
+    # Stretch the last gate-bias segment of gp as the sizing lays it out, the way a patched sizing would
+    original = sizing.rppd
+
+    def stretch(name, *arguments):
+        part = original(name, *arguments)
+        if name == "RGP1":
+            part.l_um *= 2
+        return part
+
+    monkeypatch.setattr(sizing, "rppd", stretch)
+    with pytest.raises(ValueError, match="the bias chain RGP is 59.560 kohm"):
+        sizing.size_pa(load_pa_spec(SPEC))

@@ -1,6 +1,7 @@
 """Device voltage check tests"""
 
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -108,6 +109,25 @@ def test_just_past_the_limit(tmp_path, capsys, offset, expected):
     print(earlier.out + earlier.err + captured.out + captured.err)
     assert code == expected
     assert f"soa_peak_v = {peak:.6g}" in captured.out.splitlines()
+
+
+@pytest.mark.parametrize("peak, expected, words", [
+    (soa.LIMIT_V, 0, "soa: met"),
+    (math.nextafter(soa.LIMIT_V, 2.0), 1, "soa: unmet"),
+    (math.nextafter(soa.LIMIT_V, 1.0), 0, "soa: met"),
+], ids=["exactly", "a_hair_above", "a_hair_below"])
+def test_limit_itself_is_met(tmp_path, capsys, peak, expected, words):
+    print(f"soa: drain peak {peak!r} V against {soa.LIMIT_V} V")
+    result = checked(capsys, drain_case(tmp_path / "rf" / "tt_1v20_27c", peak))
+    assert result["worst"]["value"] == peak
+    pending = tmp_path / "pending"
+    pending.write_text("pa:spec:output_power  another row\n")
+    earlier = capsys.readouterr()
+    code = soa.main(["report", str(tmp_path / "rf"), "--pending", str(pending)])
+    captured = capsys.readouterr()
+    print(earlier.out + earlier.err + captured.out + captured.err)
+    assert code == expected
+    assert words in captured.out + captured.err
 
 
 @pytest.mark.parametrize("order", [(1.1, 1.3), (1.3, 1.1)])
@@ -254,6 +274,19 @@ def test_missing_netlist_fails(tmp_path, capsys, name):
     folder = drain_case(tmp_path, 1.0)
     (folder / name).unlink()
     assert_fails(capsys, folder, f"{name}: file not found")
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("cells.spice", ".subckt test_cell vss\n", "", "cells.spice: line 3: .ends without .subckt"),
+    ("cells.spice", "pre_layout=0\n", "pre_layout=0 vss\n", "cells.spice: line 3: instance X0 has 'vss' after its parameters"),
+    ("run.sp", ".lib cornerMOSlv.lib", "+ .lib cornerMOSlv.lib", "run.sp: line 2: continuation line with nothing"),
+], ids=["stray_ends", "token_after_parameters", "continuation_first"])
+def test_unreadable_netlist_fails(tmp_path, capsys, name, old, new, message):
+    folder = drain_case(tmp_path, 1.0)
+    text = (folder / name).read_text()
+    assert old in text
+    (folder / name).write_text(text.replace(old, new, 1))
+    assert_fails(capsys, folder, message)
 
 
 @pytest.mark.parametrize("peaks", [(1.2, 1.35), (1.35, 1.2)])

@@ -1,12 +1,13 @@
 """Specification file"""
 
+import re
 from pathlib import Path
 
 import pytest
 
 from photank import devices
 from photank.pa import sizing
-from photank.spec import SpecError, check_table_points, load_pa_spec
+from photank.spec import PA_FREQUENCY_RANGE_HZ, SpecError, check_table_points, load_pa_spec
 
 SPEC = Path(__file__).resolve().parent.parent / "specs" / "pa_2g4.toml"
 
@@ -73,8 +74,8 @@ def test_bad_value_is_named(tmp_path, old, new, key):
 
 # Each bound the loader checks, with a value just past it
 PAST_BOUNDS = [
-    ("frequency_hz = 2.4e9", "frequency_hz = 0.99e8", "operation.frequency_hz", "below"),
-    ("frequency_hz = 2.4e9", "frequency_hz = 1.01e11", "operation.frequency_hz", "above"),
+    ("frequency_hz = 2.4e9", "frequency_hz = 2.199e9", "operation.frequency_hz", "outside 2.2 to 2.6 GHz"),
+    ("frequency_hz = 2.4e9", "frequency_hz = 2.601e9", "operation.frequency_hz", "outside 2.2 to 2.6 GHz"),
     ("load_ohm = 50.0", "load_ohm = 0.0", "operation.load_ohm", "positive"),
     ("load_ohm = 50.0", "load_ohm = -50.0", "operation.load_ohm", "positive"),
     ("load_ohm = 50.0", "load_ohm = 24.9", "presented_resistance_ohm", "exceeds"),
@@ -135,8 +136,8 @@ def test_value_just_past_a_bound_is_named(tmp_path, old, new, key, kind):
 # Values on a bound, which load; the grid and supply bounds are left out because the device table has no
 # point there
 ON_BOUNDS = [
-    ("frequency_hz = 2.4e9", "frequency_hz = 1e8", "frequency", 1e8),
-    ("frequency_hz = 2.4e9", "frequency_hz = 1e11", "frequency", 1e11),
+    ("frequency_hz = 2.4e9", "frequency_hz = 2.2e9", "frequency", 2.2e9),
+    ("frequency_hz = 2.4e9", "frequency_hz = 2.6e9", "frequency", 2.6e9),
     ("drive_amplitude_v = 0.3", "drive_amplitude_v = 1.5", "drive_amplitude", 1.5),
     ("inductor_q = 10.0", "inductor_q = 1.0", "inductor_q", 1.0),
     ("inductor_q = 10.0", "inductor_q = 1000.0", "inductor_q", 1000.0),
@@ -166,6 +167,23 @@ def test_value_on_a_bound_loads(tmp_path, old, new, field, value):
     spec = load_pa_spec(edited(tmp_path, old, new))
     print(f"spec: {new!r} loads as {field} = {getattr(spec, field)!r}")
     assert getattr(spec, field) == value
+
+
+@pytest.mark.parametrize("frequency, refused", [
+    (1e8, True), (2.199e9, True), (2.201e9, False), (2.599e9, False), (2.601e9, True), (1e11, True),
+])
+def test_frequency_outside_the_fitted_range_is_refused(tmp_path, frequency, refused):
+    path = edited(tmp_path, "frequency_hz = 2.4e9", f"frequency_hz = {frequency!r}")
+    print(f"spec: frequency_hz = {frequency:g}, {'refused' if refused else 'loads'} against"
+          f" {PA_FREQUENCY_RANGE_HZ}")
+    assert PA_FREQUENCY_RANGE_HZ == (2.2e9, 2.6e9)
+    if refused:
+        line = f"operation.frequency_hz = {frequency:g} Hz is outside 2.2 to 2.6 GHz, the range where the model" \
+               " fitted at 2.4 GHz holds"
+        with pytest.raises(SpecError, match=re.escape(line)):
+            load_pa_spec(path)
+    else:
+        assert load_pa_spec(path).frequency == frequency
 
 
 @pytest.mark.parametrize("old, new, key", [

@@ -9,15 +9,16 @@ import pytest
 from click.testing import CliRunner
 
 from photank import cli, devices
-from photank.pa import netlist, sizing, stages
+from photank.pa import model, netlist, search, sizing, stages
 from photank.pa.sizing import Device
-from photank.sim import SimulationError, parse_figures
+from photank.sim import SimulationError, one_value, parse_figures, run_bench
 from photank.spec import load_pa_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "stages"
 CHAIN = CASES / "chain.json"
 INVERTERS = CASES / "two_inverters.json"
+BIAS = CASES / "bias_pair.json"
 TYPICAL = "tt_1v20_27c"
 
 
@@ -239,7 +240,7 @@ def test_garbled_corner_list_fails(text):
 
 def rf_text(split, skip=None):
     lines = [f"stage_{stage.name}_mw          =  {0.1 * (index + 1):e} from=  7.916667e-09 to=  1.000000e-08"
-             for index, stage in enumerate(split.stages)]
+             for index, stage in enumerate(stages.measured(split))]
     lines += ["output_stage_mw     =  2.304723e+00 from=  7.916667e-09 to=  1.000000e-08",
               "vdd_drv_mw          =  1.608401e-05 from=  7.916667e-09 to=  1.000000e-08",
               "load_mw             =  8.104082e-01 from=  7.916667e-09 to=  1.000000e-08",
@@ -248,7 +249,7 @@ def rf_text(split, skip=None):
 
 
 def pd_text(split, senses, skip=None):
-    names = [f"pd_{stage.name}_ua" for stage in split.stages] + ["pd_vdd_ua", "pd_vdd_drv_ua"]
+    names = [f"pd_{stage.name}_ua" for stage in stages.measured(split)] + ["pd_vdd_ua", "pd_vdd_drv_ua"]
     names += [sense.figure for sense in senses]
     lines = [f"{name} = {index + 1:e}" for index, name in enumerate(names)]
     return "\n".join(line for line in lines if skip is None or not line.startswith(skip)) + "\n"
@@ -453,3 +454,99 @@ def test_second_inverter_power_is_c_vdd_squared_f(tmp_path):
           f"with C = {mim * 1e15:.1f} fF MIM + {drains:.2f} fF drains + {gates:.2f} fF gates; "
           f"ratio {simulated_mw / expected_mw:.3f}")
     assert simulated_mw == pytest.approx(expected_mw, rel=0.25)
+
+
+def test_stage_without_a_supply_pin_is_not_measured():
+    case = load(BIAS)
+    split = stages.split_stages(case)
+    supplied = {stage.name: stage.supplied for stage in split.stages}
+    print("supplied:", supplied)
+
+    # MBN sits on vss alone; MBP on vdd_drv alone, one supply pin, is measured
+    assert supplied == {"n1": True, "n2": True, "bn": False, "bp": True}
+    rf = stages.rf_deck(case, split)
+    pd = stages.pd_deck(case, split, stages.sense_pins(case, split))
+    assert "stage_bn_mw" not in rf and "pd_bn_ua" not in pd
+    assert "meas tran stage_bp_mw" in rf and "print pd_bp_ua" in pd
+    figures = stages.rf_figures(parse_figures(rf_text(split), "test"), split, "test")
+    print("rf figures:", figures)
+    assert "stage_bn_mw" not in figures
+    assert figures["stages_total_mw"] == pytest.approx(figures["stage_n1_mw"] + figures["stage_n2_mw"]
+                                                      + figures["stage_bp_mw"])
+
+
+def test_missing_figure_of_a_stage_with_one_supply_pin_fails():
+    case = load(BIAS)
+    split = stages.split_stages(case)
+    with pytest.raises(SimulationError, match="stage_bp_mw was printed 0 times"):
+        stages.rf_figures(parse_figures(rf_text(split, "stage_bp_mw"), "test"), split, "rf at tt")
+    with pytest.raises(SimulationError, match="pd_bp_ua was printed 0 times"):
+        stages.pd_figures(parse_figures(pd_text(split, [], "pd_bp_ua"), "test"), split, [], "pd at tt")
+    print("stage_bp_mw and pd_bp_ua are required")
+
+
+def test_report_prints_a_stage_without_a_supply_pin_as_not_measured(tmp_path, fake_ngspice, capsys):
+    build = tmp_path / "build"
+    case = sized_folder(build, BIAS)
+    split = stages.split_stages(case)
+    senses = stages.sense_pins(case, split)
+    fake_ngspice(rf_text(split) + pd_text(split, senses))
+    _, _, results = stages.run(build, stages.parse_corners(TYPICAL), workers=1)
+    printed = capsys.readouterr().out
+    report = (build / "stages.md").read_text()
+    with capsys.disabled():
+        print("\n" + "\n".join(line for line in report.splitlines() if line.startswith(("| bn", "| bp"))))
+    assert "stage_bn_mw and pd_bn_ua not measured" in printed
+    assert "stage_bn_mw" not in results[TYPICAL] and "pd_bn_ua" not in results[TYPICAL]
+    assert report.count("| bn | not measured |") == 2
+    assert "| bp | 0.300 |" in report and "| bp | 3 |" in report
+
+
+@pytest.fixture(scope="module")
+def searched_run(tmp_path_factory):
+    """The searched sizing, as photank size pa writes it, through the stage bench and the rf bench."""
+    folder = tmp_path_factory.mktemp("searched")
+    build = folder / "build"
+    build.mkdir()
+    spec = load_pa_spec(ROOT / "specs" / "pa_2g4.toml")
+    sized = search.search(spec, fit=model.load_fit()).best.sizing
+    (build / "sizing.json").write_text(sized.to_json())
+    (build / f"{sized.cell}.spice").write_text(netlist.subcircuit(sized))
+    (build / "offchip.spice").write_text(netlist.offchip(sized))
+    corner = stages.parse_corner(TYPICAL)
+    split, _, results = stages.run(build, [(TYPICAL, corner)], workers=1)
+    print(f"rf bench at {TYPICAL} in {folder / 'rf'}")
+    printed = run_bench(ROOT / "benches" / "pa_rf.sp", build / f"{sized.cell}.spice", build / "offchip.spice",
+                        corner, folder / "rf", params={"vin_amp": spec.drive_amplitude},
+                        post=["-m", "photank.measure", "rf"])
+    return spec, build, split, results[TYPICAL], one_value(printed, "predriver_power_mw")
+
+
+def test_stages_and_rest_of_vdd_drv_match_the_rf_bench_predriver_power(searched_run):
+    spec, _, split, figures, bench_mw = searched_run
+    assert spec.drive_amplitude == stages.VIN_AMP
+    staged_mw = figures["stages_total_mw"] + figures["vdd_drv_mw"]
+    print(f"{TYPICAL}: stages {figures['stages_total_mw']:.3f} mW + rest of vdd_drv {figures['vdd_drv_mw']:.3f} mW "
+          f"= {staged_mw:.3f} mW, rf bench predriver {bench_mw:.3f} mW, "
+          f"{100 * (staged_mw / bench_mw - 1):+.2f} %")
+    assert staged_mw == pytest.approx(bench_mw, rel=0.05)
+
+
+def test_rest_of_vdd_drv_is_drawn_from_the_supply(searched_run):
+    # The rest is about 1 % of the predriver's power, too little for the comparison to see its sense
+    _, _, _, figures, _ = searched_run
+    print(f"{TYPICAL}: rest of vdd_drv {figures['vdd_drv_mw']:.4f} mW")
+    assert figures["vdd_drv_mw"] > 0
+
+
+def test_searched_sizing_reports_its_unsupplied_stages_as_not_measured(searched_run):
+    _, build, split, figures, _ = searched_run
+    unsupplied = [stage.name for stage in split.stages if not stage.supplied]
+    print("stages without a supply pin:", unsupplied)
+    assert unsupplied
+    report = (build / "stages.md").read_text()
+    for name in unsupplied:
+        assert f"stage_{name}_mw" not in figures
+        assert report.count(f"| {name} | not measured |") == 2
+    for stage in stages.measured(split):
+        assert figures[f"stage_{stage.name}_mw"] > 0, stage.name

@@ -11,7 +11,7 @@ from click.testing import CliRunner
 
 from photank import cli
 from photank import sweep as sweeping
-from photank.sim import Corner, SimulationError, header
+from photank.sim import Corner, SimulationError, header, kit_models
 
 RF_FIGURES = {"pout_dbm": 5.9, "drain_efficiency_pct": 59.7, "overall_efficiency_pct": 37.1, "hd3_dbc": -27.8}
 VALUES_HEADER = "row,where,value,unit,netlist\n"
@@ -35,6 +35,19 @@ def fake_runner(figures=None, fail=None, interrupt=None):
 
 def netlist_stub(tmp_path):
     return sweeping.Netlist(tmp_path / "pa_vmcd.spice", "extracted", "the test says so")
+
+
+def make_kit(folder):
+    """Make a folder that holds a fake ihp-sg13g2 kit's ngspice start file and return it."""
+    spiceinit = folder / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    spiceinit.parent.mkdir(parents=True)
+    spiceinit.write_text("* fake kit\n")
+    return folder
+
+
+@pytest.fixture
+def fake_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(make_kit(tmp_path / "kit")))
 
 
 def read_rows(path):
@@ -210,7 +223,7 @@ def test_missing_figure_fails_the_run(tmp_path):
     assert empty.results[0].reason == "the bench printed no figure"
 
 
-def test_cli_exits_non_zero_after_writing_a_failed_run(tmp_path, monkeypatch):
+def test_cli_exits_non_zero_after_writing_a_failed_run(tmp_path, monkeypatch, fake_kit):
     monkeypatch.setattr(sweeping, "run_bench", fake_runner(fail="tt_1v20_27c"))
     monkeypatch.setattr(sweeping, "choose_netlist", lambda mode: netlist_stub(tmp_path))
     out = tmp_path / "sweep"
@@ -221,6 +234,74 @@ def test_cli_exits_non_zero_after_writing_a_failed_run(tmp_path, monkeypatch):
     assert "grid/tt_1v20_27c_rf failed: ngspice failed" in result.output
     assert "wall" in result.output and "1 workers" in result.output
     assert read_rows(out / "results.csv")[0]["status"] == "failed"
+
+
+@pytest.mark.parametrize("relative", [False, True])
+def test_failure_reason_names_the_folder_the_run_ends_up_in(tmp_path, monkeypatch, relative):
+    monkeypatch.chdir(tmp_path)
+    out = Path("sweep") if relative else tmp_path / "sweep"
+
+    def fail(bench, netlist, offchip, corner, folder, **options):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.out").write_text("ngspice output\n")
+        raise SimulationError(f"ngspice failed at {corner.name}; see {folder / 'run.out'} and"
+                              f" {folder.resolve() / 'run.out'}")
+
+    outcome = sweeping.sweep([sweeping.TYPICAL], [sweeping.BENCHES["pd"]], 1, 1, netlist_stub(tmp_path), out,
+                             root=tmp_path, runner=fail, progress=False)
+    for result in outcome.results:
+        print(result.run.folder, "->", result.reason)
+    assert len(outcome.failed) == 2
+    for result in outcome.results:
+        named = [word for word in result.reason.split() if word.endswith("run.out")]
+        assert named == [str(out / "work" / result.run.folder / "run.out"),
+                         str((out / "work" / result.run.folder / "run.out").resolve())]
+        assert all(Path(path).is_file() for path in named)
+        assert ".partial" not in result.reason
+    rows = read_rows(out / "results.csv")
+    assert [row["reason"] for row in rows if row["kind"] != "mc_summary"] == \
+        [result.reason for result in outcome.results]
+    summary = (out / "summary.md").read_text()
+    assert ".partial" not in summary and str(out / "work" / "grid" / "tt_1v20_27c_pd" / "run.out") in summary
+
+
+def test_cli_with_pdk_root_unset_runs_on_the_default_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setattr(cli, "DEFAULT_PDK_ROOT", str(make_kit(tmp_path / "kit")))
+    monkeypatch.setattr(sweeping, "choose_netlist", lambda mode: netlist_stub(tmp_path))
+    seen = []
+
+    def run(bench, netlist, offchip, corner, folder, **options):
+        seen.append((os.environ.get("PDK_ROOT"), kit_models()))
+        return fake_runner()(bench, netlist, offchip, corner, folder, **options)
+
+    monkeypatch.setattr(sweeping, "run_bench", run)
+    result = CliRunner().invoke(cli.main, ["sweep", "pa", "--point", "tt_1v20_27c", "--benches", "rf,pd",
+                                           "--out", str(tmp_path / "sweep"), "--workers", "1"])
+    print(result.output)
+    print("runs saw:", seen)
+    assert result.exit_code == 0, result.output
+    assert seen == [(str(tmp_path / "kit"), tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice")] * 2
+
+
+@pytest.mark.parametrize("unset", [True, False])
+def test_cli_without_the_kit_names_pdk_root_and_runs_nothing(tmp_path, monkeypatch, unset):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    if unset:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+        monkeypatch.setattr(cli, "DEFAULT_PDK_ROOT", str(empty))
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(empty))
+        monkeypatch.setattr(cli, "DEFAULT_PDK_ROOT", str(make_kit(tmp_path / "kit")))
+    monkeypatch.setattr(sweeping, "choose_netlist", lambda mode: netlist_stub(tmp_path))
+    calls = []
+    monkeypatch.setattr(sweeping, "run_bench", lambda *arguments, **options: calls.append(arguments))
+    result = CliRunner().invoke(cli.main, ["sweep", "pa", "--grid", "ci", "--out", str(tmp_path / "sweep"),
+                                           "--workers", "1"])
+    print(result.output)
+    assert result.exit_code == 1 and not calls and not (tmp_path / "sweep").exists()
+    assert f"PDK_ROOT='{empty}' does not lead to the ihp-sg13g2 kit" in result.output
 
 
 def test_second_run_keeps_the_first_until_complete(tmp_path, monkeypatch):
@@ -312,11 +393,16 @@ def test_summary_of_one_sample_has_no_sigma():
 
 # Comparison with signoff
 
+SIGNOFF_VALUES = {"output_power": 5.9, "drain_efficiency": 59.7, "overall_efficiency": 37.1, "hd3": -27.8}
+
+
+def values_rows(values, netlist):
+    return "".join(f"{row},tt_1v20_27c vin_amp=0.3,{value},x,{netlist}\n" for row, value in values.items())
+
+
 def values_file(tmp_path, values=None, netlist="layout"):
-    values = values or {"output_power": 5.9, "drain_efficiency": 59.7, "overall_efficiency": 37.1, "hd3": -27.8}
     path = tmp_path / "values.csv"
-    path.write_text(VALUES_HEADER + "".join(f"{row},tt_1v20_27c vin_amp=0.3,{value},x,{netlist}\n"
-                                            for row, value in values.items()))
+    path.write_text(VALUES_HEADER + values_rows(values or SIGNOFF_VALUES, netlist))
     return path
 
 
@@ -348,6 +434,30 @@ def test_compare_fails_on_missing_row_or_other_netlist(tmp_path):
     assert not agree and all("no row" in line for line in lines)
 
 
+@pytest.mark.parametrize("label, own, other", [("schematic", "schematic", "layout"),
+                                               ("extracted", "layout", "schematic")])
+def test_compare_holds_each_netlist_to_signoff_rows_of_the_same_netlist(tmp_path, label, own, other):
+    print(f"sweep on the {label} netlist against signoff's {own} rows")
+    lines, agree = sweeping.compare(RF_FIGURES, values_file(tmp_path, netlist=own), "tt_1v20_27c", label)
+    print("\n".join(lines))
+    assert agree and len(lines) == 4 and all(line.endswith("agrees") for line in lines)
+
+    # Refuse rows of the other netlist alone
+    lines, agree = sweeping.compare(RF_FIGURES, values_file(tmp_path, netlist=other), "tt_1v20_27c", label)
+    print("\n".join(lines))
+    assert not agree and all(f"no row at 'tt_1v20_27c vin_amp=0.3' ({own})" in line for line in lines)
+
+    # Take the own rows when both netlists are listed with other figures, in either order
+    shifted = {"output_power": 4.9, "drain_efficiency": 58.7, "overall_efficiency": 36.1, "hd3": -26.8}
+    for first, second in ((own, other), (other, own)):
+        rows = {own: values_rows(SIGNOFF_VALUES, own), other: values_rows(shifted, other)}
+        path = tmp_path / "values.csv"
+        path.write_text(VALUES_HEADER + rows[first] + rows[second])
+        lines, agree = sweeping.compare(RF_FIGURES, path, "tt_1v20_27c", label)
+        print(f"{first} rows then {second} rows:", lines)
+        assert agree and len(lines) == 4 and not any("DIFFERS" in line for line in lines)
+
+
 def test_compare_fails_on_a_repeated_row_but_reads_past_others(tmp_path):
     path = values_file(tmp_path)
     path.write_text(path.read_text() + "powerdown_current,tt_1v08_125c,0.01,uA,layout\n" * 2)
@@ -377,7 +487,7 @@ def test_garbled_values_fail(tmp_path, text, message):
         sweeping.compare(RF_FIGURES, tmp_path / "none.csv", "tt_1v20_27c", "extracted")
 
 
-def test_cli_compare_fails_when_a_figure_differs(tmp_path, monkeypatch):
+def test_cli_compare_fails_when_a_figure_differs(tmp_path, monkeypatch, fake_kit):
     monkeypatch.setattr(sweeping, "run_bench", fake_runner(dict(RF_FIGURES, hd3_dbc=-27.5)))
     monkeypatch.setattr(sweeping, "choose_netlist", lambda mode: netlist_stub(tmp_path))
     command = ["sweep", "pa", "--point", "tt_1v20_27c", "--benches", "rf", "--mc", "0", "--netlist", "extracted",

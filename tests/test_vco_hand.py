@@ -25,6 +25,10 @@ DIVIDER_PERIODS = 8
 GROWTH_LOW = 0.01
 GROWTH_HIGH = 0.3
 
+# Off-macro tank inductor of models/tank_inductor.spice: Q of 10 at 2.4 GHz, series resistance fixed
+INDUCTOR_Q = 10.0
+INDUCTOR_Q_FREQUENCY = 2.4e9
+
 
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
@@ -46,6 +50,42 @@ def bench(sized, deck, post=None):
 def pair_operating_point(sized):
     """gm of one pair device at the balanced operating point of the typical corner."""
     return one_value(bench(sized, ROOT / "tests" / "cases" / "vco_pair_op.sp"), "gm_s")
+
+
+@pytest.fixture(scope="module")
+def tank_ac(sized):
+    """Capacitance and conductance per side against frequency, from an AC run at the balanced operating point."""
+    printed = bench(sized, ROOT / "tests" / "cases" / "vco_tank_ac.sp")
+    frequencies = np.array(printed["frequency_hz"])
+    assert len(frequencies) >= 2 and np.all(np.diff(frequencies) > 0), f"AC run printed {printed}"
+    return frequencies, np.array(printed["c_side_f"]), np.array(printed["g_side_s"])
+
+
+def unfitted_capacitance(tank):
+    """The sizing's tank capacitance per side from its modelled parts, without the fitted offset."""
+    return tank["cload_f"] + tank["c_drain_f"] + tank["c_coupled_gate_f"] + tank["c_varactor_f"] + 2 * tank["cf_f"]
+
+
+def resonance(inductance, capacitance):
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+
+
+def ac_resonance(inductance, tank_ac):
+    """Frequency where L resonates with the AC run's capacitance, which is read at that frequency."""
+    frequencies, capacitances, _ = tank_ac
+    frequency = float(np.mean(frequencies))
+    for _ in range(5):
+        frequency = resonance(inductance, float(np.interp(frequency, frequencies, capacitances)))
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise AssertionError(f"resonance at {frequency / 1e9:.4f} GHz lies outside the AC run's"
+                             f" {frequencies[0] / 1e9:g} to {frequencies[-1] / 1e9:g} GHz")
+    return frequency
+
+
+def inductor_parallel_resistance(inductance, frequency):
+    series = 2 * math.pi * INDUCTOR_Q_FREQUENCY * inductance / INDUCTOR_Q
+    quality = 2 * math.pi * frequency * inductance / series
+    return series * (1 + quality**2)
 
 
 def envelope_peaks(time, difference):
@@ -73,31 +113,90 @@ def growth_time_constant(peaks):
     return 1.0 / slope
 
 
-def test_frequency_against_the_tank(sized):
+@pytest.fixture(scope="module")
+def growth_record(sized):
+    folder, _ = sized
+    bench(sized, ROOT / "tests" / "cases" / "vco_growth.sp")
+    return folder / "vco_growth" / "growth_wave.txt"
+
+
+@pytest.fixture(scope="module")
+def osc_frequency(sized):
+    printed = bench(sized, ROOT / "benches" / "vco_osc.sp", post=["-m", "photank.vco.measure", "osc"])
+    return one_value(printed, "frequency_ghz") * 1e9
+
+
+# Take C from the sizing's modelled parts and leave out its tank capacitance offset, which was fitted to
+# an osc run of this same sizing
+@pytest.mark.xfail(strict=True, reason="the sizing's tank capacitance without its fitted offset, 1.207 pF a side,"
+                                       " resonates at 2.290 GHz against 2.4344 GHz from the osc bench at"
+                                       " tt_1v20_27c, 6.3 % above the hand value where 5 % is allowed")
+def test_frequency_against_the_tank(sized, osc_frequency):
     _, data = sized
     tank = data["tank"]
-    hand = 1 / (2 * math.pi * math.sqrt(tank["inductance_h"] * tank["capacitance_f"]))
-    printed = bench(sized, ROOT / "benches" / "vco_osc.sp", post=["-m", "photank.vco.measure", "osc"])
-    simulated = one_value(printed, "frequency_ghz") * 1e9
-    print(f"frequency: 1 / (2 pi sqrt(L C)) {hand / 1e9:.4f} GHz, osc bench {simulated / 1e9:.4f} GHz")
-    assert simulated == pytest.approx(hand, rel=0.05)
+    capacitance = unfitted_capacitance(tank)
+    hand = resonance(tank["inductance_h"], capacitance)
+    print(f"frequency: 1 / (2 pi sqrt(L C)) {hand / 1e9:.4f} GHz with the sizing's unfitted"
+          f" {capacitance * 1e15:.1f} fF a side, osc bench {osc_frequency / 1e9:.4f} GHz")
+    assert osc_frequency == pytest.approx(hand, rel=0.05)
+
+
+# Take C from an AC run of the cell with its outputs held at vdd, which counts the small-signal capacitances
+# at the operating point and none of the swing's
+def test_frequency_against_the_small_signal_tank(sized, tank_ac, osc_frequency):
+    _, data = sized
+    inductance = data["tank"]["inductance_h"]
+    hand = ac_resonance(inductance, tank_ac)
+    capacitance = float(np.interp(hand, tank_ac[0], tank_ac[1]))
+    print(f"frequency: 1 / (2 pi sqrt(L C)) {hand / 1e9:.4f} GHz with the AC run's {capacitance * 1e15:.1f} fF"
+          f" a side, osc bench {osc_frequency / 1e9:.4f} GHz")
+    assert osc_frequency == pytest.approx(hand, rel=0.05)
 
 
 # Kick the tank from its balanced operating point, because the osc bench's imbalance forces a large
-# current through the inductors and the startup bench's growth follows the bias as it comes up
-def test_growth_time_constant_against_the_small_signal_pair(sized):
-    folder, data = sized
+# current through the inductors and the startup bench's growth follows the bias as it comes up.
+# C comes from the AC run, as the growth is small-signal. The inductor's loss is taken at the resonance
+# of that C, because the sizing's r_total_ohm holds it at the frequency of its fitted capacitance.
+def test_growth_time_constant_against_the_small_signal_pair(sized, tank_ac, growth_record):
+    _, data = sized
     tank = data["tank"]
     gm = pair_operating_point(sized)
-    net = gm * tank["coupling_divider"] - 1 / tank["r_total_ohm"]
-    hand = 2 * tank["capacitance_f"] / net
-    bench(sized, ROOT / "tests" / "cases" / "vco_growth.sp")
-    record = read_waveforms(folder / "vco_growth" / "growth_wave.txt", GROWTH_COLUMNS)
+    frequency = ac_resonance(tank["inductance_h"], tank_ac)
+    capacitance = float(np.interp(frequency, tank_ac[0], tank_ac[1]))
+
+    # Take the losses other than the tank's inductor and MIM from the sizing, and the inductor's at the
+    # resonance; the fixed MIM's loss, a few uS against about 2 mS, is left out
+    other = 1 / tank["r_total_ohm"] - 1 / tank["rp_tank_ohm"]
+    rp_inductor = inductor_parallel_resistance(tank["inductance_h"], frequency)
+    net = gm * tank["coupling_divider"] - other - 1 / rp_inductor
+    hand = 2 * capacitance / net
+    record = read_waveforms(growth_record, GROWTH_COLUMNS)
     peaks = envelope_peaks(record.columns["time"], record.columns["v(outp)"] - record.columns["v(outn)"])
     simulated = growth_time_constant(peaks)
-    print(f"envelope growth: 2 C / (gm k - 1 / Rp) = {hand * 1e9:.3f} ns with gm {gm * 1e3:.3f} mS,"
-          f" k {tank['coupling_divider']:.3f}, Rp {tank['r_total_ohm']:.1f} ohm; kicked tank {simulated * 1e9:.3f} ns")
+    print(f"envelope growth: 2 C / (gm k - 1 / Rp) = {hand * 1e9:.3f} ns with C {capacitance * 1e15:.1f} fF,"
+          f" gm {gm * 1e3:.3f} mS, k {tank['coupling_divider']:.3f}, inductor Rp {rp_inductor:.1f} ohm at"
+          f" {frequency / 1e9:.4f} GHz and {other * 1e3:.3f} mS of other loss; kicked tank {simulated * 1e9:.3f} ns")
     assert simulated == pytest.approx(hand, rel=0.25)
+
+
+# Take C and the net conductance of a side, pair included, from the AC run, and add the inductor's loss,
+# which the AC run leaves out with the inductors
+def test_growth_time_constant_against_the_ac_admittance(sized, tank_ac, growth_record):
+    _, data = sized
+    inductance = data["tank"]["inductance_h"]
+    frequency = ac_resonance(inductance, tank_ac)
+    capacitance = float(np.interp(frequency, tank_ac[0], tank_ac[1]))
+    conductance = float(np.interp(frequency, tank_ac[0], tank_ac[2]))
+    rp_inductor = inductor_parallel_resistance(inductance, frequency)
+    net = -conductance - 1 / rp_inductor
+    hand = 2 * capacitance / net
+    record = read_waveforms(growth_record, GROWTH_COLUMNS)
+    peaks = envelope_peaks(record.columns["time"], record.columns["v(outp)"] - record.columns["v(outn)"])
+    simulated = growth_time_constant(peaks)
+    print(f"envelope growth: 2 C / (-G - 1 / Rp) = {hand * 1e9:.3f} ns with C {capacitance * 1e15:.1f} fF,"
+          f" G {conductance * 1e3:.3f} mS, inductor Rp {rp_inductor:.1f} ohm at {frequency / 1e9:.4f} GHz;"
+          f" kicked tank {simulated * 1e9:.3f} ns")
+    assert simulated == pytest.approx(hand, rel=0.1)
 
 
 def fundamental(time, values, frequency):
@@ -140,6 +239,27 @@ def test_growth_fit_recovers_a_known_time_constant():
     envelope = np.minimum(1e-4 * np.exp(time / 0.7e-9), 0.5)
     peaks = envelope_peaks(time, envelope * np.sin(2 * math.pi * 2.44e9 * time))
     assert growth_time_constant(peaks) == pytest.approx(0.7e-9, rel=0.02)
+
+
+def test_ac_resonance_of_a_known_capacitance():
+    # 4 nH with 1 pF resonates at 1 / (2 pi sqrt(4e-21)) = 2.5165 GHz
+    frequencies = np.array([2.2e9, 2.4e9, 2.6e9])
+    tank = (frequencies, np.full(3, 1e-12), np.zeros(3))
+    assert ac_resonance(4e-9, tank) == pytest.approx(2.5165e9, rel=1e-4)
+
+
+def test_ac_resonance_outside_the_run_fails():
+    frequencies = np.array([2.2e9, 2.4e9, 2.6e9])
+    tank = (frequencies, np.full(3, 0.5e-12), np.zeros(3))
+    with pytest.raises(AssertionError, match="outside the AC run"):
+        ac_resonance(4e-9, tank)
+
+
+def test_inductor_loss_of_the_model():
+    # Rs = 2 pi 2.4 GHz 4 nH / 10 = 6.032 ohm; at 2.4 GHz Q is 10, so Rp = 101 Rs = 609.2 ohm,
+    # and at 2.64 GHz Q is 11, so Rp = 122 Rs = 735.9 ohm
+    assert inductor_parallel_resistance(4e-9, 2.4e9) == pytest.approx(609.2, rel=1e-3)
+    assert inductor_parallel_resistance(4e-9, 2.64e9) == pytest.approx(735.9, rel=1e-3)
 
 
 def test_growth_fit_without_a_rising_envelope_fails():

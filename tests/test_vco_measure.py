@@ -432,6 +432,20 @@ def test_overshoot_counts_the_first_crossing_of_90_percent(tmp_path, capsys):
     assert startup(capsys, path) == pytest.approx(7.5, abs=0.1)
 
 
+def test_slow_relaxation_over_the_bench_length_counts_from_the_settled_envelope(tmp_path, capsys):
+    # The bench runs 160 ns so that its envelope has settled. A linear rise to 1.2 V at
+    # 10 ns that relaxes to 1 V with a 20 ns time constant reaches 90 % of the settled 1 V at 7.5 ns;
+    # 90 % of the envelope at 50 ns (1.027 V) would give 7.71 ns instead.
+    def envelope(time):
+        rise = 1.2 * (time - START) / 10e-9
+        relax = 1.0 + 0.2 * np.exp(-(time - START - 10e-9) / 20e-9)
+        return np.clip(np.where(time < START + 10e-9, rise, relax), 1e-3, None)
+    periods = round(160e-9 * FREQUENCY)
+    print(f"start-up record of {periods} periods, {periods * PERIOD * 1e9:.1f} ns")
+    path = startup_wave(tmp_path / "startup_wave.txt", envelope, periods=periods)
+    assert startup(capsys, path) == pytest.approx(7.5, abs=0.05)
+
+
 @pytest.mark.parametrize("change, passes", [(0.0049, True), (0.0051, False), (-0.0049, True), (-0.0051, False)])
 def test_startup_steady_tolerance_is_half_a_percent(tmp_path, capsys, change, passes):
     boundary = (STARTUP_PERIODS - PERIODS) * PERIOD
@@ -534,8 +548,8 @@ def test_module_fails_without_figures_when_the_file_is_absent(tmp_path, command,
 DECK_LINES = {
     "vco_osc.sp": ["write osc_nodes.raw", "wrdata osc_wave.txt v(outp) v(outn) i(vdd)",
                    "Vtune vtune 0 {vdd/2}", "Ven en 0 {vdd}"],
-    "vco_startup.sp": ["wrdata startup_wave.txt v(outp) v(outn) v(en)", "Vtune vtune 0 {vdd/2}",
-                       ".ic v(outp)={vdd} v(outn)={vdd-0.001}"],
+    "vco_startup.sp": ["write startup_nodes.raw", "wrdata startup_wave.txt v(outp) v(outn) v(en)",
+                       "Vtune vtune 0 {vdd/2}", ".ic v(outp)={vdd} v(outn)={vdd-0.001}", "tran 5p 160n 0 5p"],
     "vco_tune.sp": ["write tune_low_nodes.raw", "write tune_high_nodes.raw",
                     "wrdata tune_low.txt v(outp) v(outn) i(vdd)", "wrdata tune_high.txt v(outp) v(outn) i(vdd)",
                     ".csparam vtune_high = {vdd}", "alter vtune dc = vtune_high"],

@@ -1,11 +1,12 @@
 """Specification file of vco_lc"""
 
+import re
 from pathlib import Path
 
 import pytest
 
 from photank.spec import SpecError
-from photank.vco.spec import load_vco_spec
+from photank.vco.spec import VCO_FREQUENCY_RANGE_HZ, load_vco_spec
 
 SPEC = Path(__file__).resolve().parent.parent / "specs" / "vco_2g4.toml"
 
@@ -136,3 +137,34 @@ def test_value_on_a_limit_loads(tmp_path, old, new):
     spec = load_vco_spec(edited(tmp_path, old, new))
     print(f"spec: {new!r} loads")
     assert spec.path.is_file()
+
+
+def centred(tmp_path: Path, centre: float) -> Path:
+    """The committed specification moved to another centre, with its band and tuning targets around it."""
+    path = edited(tmp_path, "centre_frequency_hz = 2.442e9", f"centre_frequency_hz = {centre!r}")
+    text = path.read_text()
+    for old, new in (("band_low_hz = 2.4e9", centre - 40e6), ("band_high_hz = 2.4835e9", centre + 40e6),
+                     ("tuning_low_hz = 2.28e9", centre - 160e6), ("tuning_high_hz = 2.57e9", centre + 130e6)):
+        assert old in text, old
+        text = text.replace(old, f"{old.split(' = ')[0]} = {new!r}")
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("centre, refused", [
+    (1e9, True), (2.199e9, True), (2.2e9, False), (2.201e9, False), (2.599e9, False), (2.6e9, False),
+    (2.601e9, True), (1e10, True),
+])
+def test_centre_outside_the_fitted_range_is_refused(tmp_path, centre, refused):
+    path = centred(tmp_path, centre)
+    print(f"spec: centre_frequency_hz = {centre:g}, {'refused' if refused else 'loads'} against"
+          f" {VCO_FREQUENCY_RANGE_HZ}")
+    assert VCO_FREQUENCY_RANGE_HZ == (2.2e9, 2.6e9)
+    if refused:
+        line = f"operation.centre_frequency_hz = {centre:g} Hz is outside 2.2 to 2.6 GHz, the range where the tank" \
+               " capacitance offset fitted at 2.43 GHz holds"
+        with pytest.raises(SpecError, match=re.escape(line)):
+            load_vco_spec(path)
+    else:
+        spec = load_vco_spec(path)
+        assert (spec.band_low, spec.centre_frequency, spec.band_high) == (centre - 40e6, centre, centre + 40e6)

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import json
 import math
 import os
 import shutil
@@ -32,6 +33,12 @@ VIA_LIMITS = {
 
 # The peak current that layout/pa_vmcd.py sizes vdd, the switches, drain, foot and vss for
 PEAK_CURRENT = 20.0
+
+# Cp's current is bounded from the drain's swing at the highest supply that sign-off runs (1.2 V
+# and 10 %), summed over the odd harmonics through the 99th; the harmonics above it add under 0.1 mA
+SUPPLY_MAX = 1.32
+HIGHEST_HARMONIC = 99
+NETWORK_KEYS = ("frequency_hz", "load_ohm", "lf_h", "cs_f", "cp_f")
 
 STACK = ("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5", "topvia1", "topmetal1")
 METALS = STACK[0::2]
@@ -138,22 +145,22 @@ class Drawing:
 
         # Nets over the metal stack, named by the top cell's own text and pin labels; the
         # device cells' pin labels name their terminals, not nets
-        self.l2n = db.LayoutToNetlist(self.top.name, self.dbu)
+        self.extractor = db.LayoutToNetlist(self.top.name, self.dbu)
         for name in STACK:
-            self.l2n.register(self.regions[name], name)
-            self.l2n.connect(self.regions[name])
+            self.extractor.register(self.regions[name], name)
+            self.extractor.connect(self.regions[name])
         for lower, upper in zip(STACK, STACK[1:]):
-            self.l2n.connect(self.regions[lower], self.regions[upper])
+            self.extractor.connect(self.regions[lower], self.regions[upper])
         for name in METALS:
             for purpose in (PIN_PURPOSE, TEXT_PURPOSE):
                 labels = self.top.begin_shapes_rec(layout.layer(GDS_LAYERS[name], purpose))
                 labels.max_depth = 0
                 texts = db.Texts(labels)
                 if not texts.is_empty():
-                    self.l2n.register(texts, f"{name}_{purpose}")
-                    self.l2n.connect(self.regions[name], texts)
-        self.l2n.extract_netlist()
-        self.circuit = self.l2n.netlist().circuit_by_name(self.top.name)
+                    self.extractor.register(texts, f"{name}_{purpose}")
+                    self.extractor.connect(self.regions[name], texts)
+        self.extractor.extract_netlist()
+        self.circuit = self.extractor.netlist().circuit_by_name(self.top.name)
         self.cache = {}
         self.devices = self.read_devices()
 
@@ -169,17 +176,18 @@ class Drawing:
     def shapes(self, net, layer):
         key = (net.cluster_id, layer)
         if key not in self.cache:
-            self.cache[key] = self.l2n.shapes_of_net(net, self.regions[layer], True).merged()
+            self.cache[key] = self.extractor.shapes_of_net(net, self.regions[layer], True).merged()
         return self.cache[key]
 
     def probe(self, layer, point):
-        return self.l2n.probe_net(self.regions[layer], point)
+        return self.extractor.probe_net(self.regions[layer], point)
 
     def um(self, value):
         return value * self.dbu
 
     def pins(self, net):
-        """The pin boxes of a net that the top cell draws on any metal, where the current enters."""
+        """The pin boxes of a net that the top cell draws on any metal, where the current enters, as
+        (layer, box)."""
         found = []
         for name in METALS:
             for shape in self.top.shapes(self.layout.layer(GDS_LAYERS[name], PIN_PURPOSE)).each():
@@ -188,7 +196,7 @@ class Drawing:
                 box = shape.bbox()
                 probed = self.probe(name, box.center())
                 if probed is not None and probed.cluster_id == net.cluster_id:
-                    found.append(box)
+                    found.append((name, box))
         return found
 
     def placed(self, cell, trans, layer):
@@ -204,7 +212,8 @@ class Drawing:
                 continue
             for trans in instance.cell_inst.each_cplx_trans():
                 if kind == "cmim":
-                    devices.append(Capacitor(self.placed(instance.cell, trans, "topmetal1")))
+                    devices.append(Capacitor(self.placed(instance.cell, trans, "topmetal1"),
+                                             self.placed(instance.cell, trans, "metal5")))
                     continue
                 activ = self.placed(instance.cell, trans, "activ")
                 gates = self.placed(instance.cell, trans, "gatpoly") & activ
@@ -241,10 +250,11 @@ class Transistor:
 
 
 class Capacitor:
-    """A kit MIM cell with its TopMetal1 plate."""
+    """A kit MIM cell with its TopMetal1 top plate and Metal5 bottom plate."""
 
-    def __init__(self, plate):
+    def __init__(self, plate, bottom):
         self.plate = plate
+        self.bottom = bottom
 
 
 def widths_across(drawing, net, layers, box):
@@ -324,7 +334,7 @@ def bus_polygons(drawing, net, exits):
     return fed, stacked
 
 
-def narrowest(drawing, regions, name, axis, start, end, across):
+def narrowest(drawing, regions, name, axis, start, end, across, need=PEAK_CURRENT):
     """The least capacity over the lines across `axis` from start to end that cut the regions."""
     db = drawing.db
     positions = {start}
@@ -342,7 +352,7 @@ def narrowest(drawing, regions, name, axis, start, end, across):
             cut = db.Region(db.Box(across[0], value, across[1], value + 1))
         widths = [(layer, drawing.um(polygon.area())) for layer, region in regions.items()
                   for polygon in (region & cut).each()]
-        item = wire_item(name, widths, PEAK_CURRENT)
+        item = wire_item(name, widths, need)
         if best is None or item.capacity < best[0].capacity:
             best = (item, widths)
     return best
@@ -387,12 +397,13 @@ def bus_items(drawing, net, net_label, fed, stacked, side, edge, terminals, stub
     return items
 
 
-def upper_component(drawing, net, seed, level):
-    """The net's metal above via level `level` that the seed reaches without crossing that level."""
+def upper_component(drawing, net, seed, level, seed_layer="topmetal1"):
+    """The net's metal above via level `level` that the seed on `seed_layer` reaches without crossing
+    that level."""
     metals = METALS[level + 1:]
     vias = VIAS[level + 1:]
     found = {layer: drawing.db.Region() for layer in metals}
-    found[metals[-1]] = drawing.shapes(net, metals[-1]).interacting(seed)
+    found[seed_layer] = drawing.shapes(net, seed_layer).interacting(seed)
     while True:
         before = sum(region.count() for region in found.values())
         for index, via in enumerate(vias):
@@ -405,9 +416,10 @@ def upper_component(drawing, net, seed, level):
             return found
 
 
-def strap_item(drawing, drain, plate, array):
-    """The narrowest TopMetal1 cross-section across the gap between the Cs plate and the TopVia1 array."""
-    metal = drawing.shapes(drain, "topmetal1").interacting(plate)
+def strap_item(drawing, net, layer, plate, array, name, need):
+    """The narrowest cross-section of a plate's strap on `layer` across the gap between the plate and
+    the via array that takes the strap to the other layers."""
+    metal = drawing.shapes(net, layer).interacting(plate)
     edge = plate.bbox()
     area = metal.bbox()
     if array.bottom >= edge.top:
@@ -422,7 +434,7 @@ def strap_item(drawing, drain, plate, array):
         return None
     axis, start, end = gap
     across = (area.left, area.right) if axis == "y" else (area.bottom, area.top)
-    return narrowest(drawing, {"topmetal1": metal}, "drain->cs strap", axis, start, end, across)[0]
+    return narrowest(drawing, {layer: metal}, name, axis, start, end, across, need)[0]
 
 
 def capacitor_items(drawing, drain, bus):
@@ -457,8 +469,115 @@ def capacitor_items(drawing, drain, bus):
             array = stack
     if stack is None:
         raise CheckError("the drain bus reaches the Cs plate without a via")
-    strap = strap_item(drawing, drain, plate, array) if array is not None else None
+    strap = strap_item(drawing, drain, "topmetal1", plate, array, "drain->cs strap", PEAK_CURRENT) \
+        if array is not None else None
     return vias + ([strap] if strap else []), stack
+
+
+def read_network(path):
+    """The output network that the sizing file gives."""
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such sizing file")
+    try:
+        with open(path) as handle:
+            network = json.load(handle)["network"]
+        values = {key: float(network[key]) for key in NETWORK_KEYS}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CheckError(f"{path}: not a sizing file ({type(error).__name__}: {error})") from None
+    for key, value in values.items():
+        if not value > 0:
+            raise CheckError(f"{path}: network {key} = {value:g} is not positive")
+    return values
+
+
+def shunt_current(network):
+    """The peak current in mA that Cp carries, and the part of it at the fundamental.
+
+    Take the drain as a square wave from vss to the highest supply, with lossless switches and
+    inductor, so that no corner drives more. Each odd harmonic of that wave drives the series
+    branch, Lf and Cs, into the load in parallel with Cp, and Cp carries the output voltage across
+    its own reactance: the reactive part of the fundamental and most of every harmonic, since Cp's
+    reactance at the harmonics lies under the load. The peaks of the harmonics are added as if they
+    met in phase.
+    """
+    total = 0.0
+    fundamental = 0.0
+    for harmonic in range(1, HIGHEST_HARMONIC + 1, 2):
+        omega = 2 * math.pi * network["frequency_hz"] * harmonic
+        drive = 2 * SUPPLY_MAX / (math.pi * harmonic)
+        output = network["load_ohm"] / (1 + 1j * omega * network["cp_f"] * network["load_ohm"])
+        series = 1j * (omega * network["lf_h"] - 1 / (omega * network["cs_f"]))
+        current = 1e3 * abs(drive / (series + output) * output) * omega * network["cp_f"]
+        total += current
+        if harmonic == 1:
+            fundamental = current
+    return total, fundamental
+
+
+def shunt_items(drawing, vss, pins, current):
+    """The path from Cp's Metal5 bottom plate to the vss pin: the strap to the via stack, each via
+    level down to the pin's layer between the stack and the pin, and the bus from the stack to the pin.
+
+    The bus from the stack to the pin also carries the switches' return, which the vss bus item holds
+    to the peak current on its own; the two currents are judged apart, not added.
+    """
+    db = drawing.db
+    rfout = drawing.net("rfout")
+    plates = []
+    for device in drawing.devices:
+        if isinstance(device, Capacitor) and not device.plate.is_empty():
+            probed = drawing.probe("topmetal1", device.plate.bbox().center())
+            if probed is not None and probed.cluster_id == rfout.cluster_id:
+                plates.append(device)
+    if len(plates) != 1:
+        raise CheckError(f"found {len(plates)} cap_cmim plates on rfout, expected the one of Cp")
+    bottom = plates[0].bottom
+    probed = drawing.probe("metal5", bottom.bbox().center()) if not bottom.is_empty() else None
+    if probed is None or probed.cluster_id != vss.cluster_id:
+        raise CheckError("the bottom plate of Cp is not on vss")
+    box = bottom.bbox()
+    print(f"current_density: Cp plate at {drawing.um(box.left):.2f}, {drawing.um(box.bottom):.2f} um, "
+          f"{drawing.um(box.width()):.2f} x {drawing.um(box.height()):.2f} um")
+
+    # Take the pin nearest the plate, where the current leaves
+    pin_layer, pin = min(pins, key=lambda found: abs(found[1].center().x - box.center().x))
+    low = min(box.left, pin.left)
+    high = max(box.right, pin.right)
+    window = db.Region(db.Box(low, -10 ** 9, high, 10 ** 9))
+
+    # Walk down from the plate until the metal reached holds the pin
+    items = []
+    top = METALS.index("metal5") - 1
+    for level in range(top, -1, -1):
+        reached = upper_component(drawing, vss, bottom, level, "metal5")
+        if pin_layer in reached and not reached[pin_layer].interacting(db.Region(pin)).is_empty():
+            break
+        via = VIAS[level]
+        crossing = drawing.shapes(vss, via).interacting(reached[METALS[level + 1]]).interacting(
+            drawing.shapes(vss, METALS[level])) & window
+        items.insert(0, via_item(f"{via} cp->vss", via, crossing.count(), current))
+        if level == top:
+            stack = crossing.bbox()
+    if not items:
+        raise CheckError("the bottom plate of Cp reaches the vss pin without a via")
+    if stack.empty():
+        raise CheckError(f"no {VIAS[top]} joins the bottom plate of Cp to the metal under it")
+    strap = strap_item(drawing, vss, "metal5", bottom, stack, "cp->vss strap", current)
+    if strap is not None:
+        items.append(strap)
+
+    # The bus from the stack's edge nearer the pin to the pin carries the whole current
+    if pin.left >= stack.right:
+        start, end = stack.right, pin.left
+    elif pin.right <= stack.left:
+        start, end = pin.right, stack.left
+    else:
+        return items
+    rows = db.Region(db.Box(start, min(stack.bottom, pin.bottom), end, max(stack.top, pin.top)))
+    regions = {layer: (drawing.shapes(vss, layer) & rows).merged() for layer in BUS_METALS}
+    across = (rows.bbox().bottom, rows.bbox().top)
+    items.append(narrowest(drawing, regions, "cp->vss bus", "x", start, end, across, current)[0])
+    return items
 
 
 def largest(devices, label, kind, test, what):
@@ -472,9 +591,11 @@ def largest(devices, label, kind, test, what):
     return device
 
 
-def measure(path):
-    """All items of the path from vdd through MP, drain, MN, foot and MF to vss, and drain to Cs."""
+def measure(path, sizing_path):
+    """All items of the path from vdd through MP, drain, MN, foot and MF to vss, drain to Cs, and Cp to
+    the vss pin."""
     drawing = Drawing(path)
+    network = read_network(sizing_path)
     vdd, drain, vss = drawing.net("vdd"), drawing.net("drain"), drawing.net("vss")
     devices = drawing.devices
 
@@ -500,6 +621,7 @@ def measure(path):
 
     # Buses, with the Cs stack and the pins as terminals besides the strips
     cs_items = []
+    cp_items = []
     for net_label in ("vdd", "drain", "foot", "vss"):
         record = sides[net_label]
         if len(record["sides"]) != 1:
@@ -512,7 +634,12 @@ def measure(path):
             pins = drawing.pins(net)
             if not pins:
                 raise CheckError(f"no pin on {net_label}")
-            terminals += [box.center().x for box in pins]
+            terminals += [box.center().x for _, box in pins]
+        if net_label == "vss":
+            current, fundamental = shunt_current(network)
+            print(f"current_density: Cp carries {current:.2f} mA peak at {SUPPLY_MAX:g} V, "
+                  f"{fundamental:.2f} mA of it at the fundamental")
+            cp_items = shunt_items(drawing, net, pins, current)
         if net_label == "drain":
             cs_items, stack = capacitor_items(drawing, drain, fed)
             terminals.append(stack.center().x)
@@ -520,32 +647,36 @@ def measure(path):
         edge = min(edges) if side == "down" else max(edges)
         stub = max(device.pitch for device in record["devices"])
         items += bus_items(drawing, net, net_label, fed, stacked, side, edge, terminals, stub)
-    return items + cs_items
+    return items + cs_items + cp_items
 
 
-def run_in_klayout(path):
+def run_in_klayout(path, sizing_path):
     # Run this file in KLayout's own Python, which has the klayout module
     klayout = shutil.which("klayout")
     if klayout is None:
         print("current_density: this Python has no klayout module and klayout is not on PATH", file=sys.stderr)
         return 2
-    result = subprocess.run([klayout, "-zz", "-r", os.path.abspath(__file__), "-rd", f"gds={path}"])
+    result = subprocess.run([klayout, "-zz", "-r", os.path.abspath(__file__), "-rd", f"gds={path}",
+                             "-rd", f"sizing={sizing_path}"])
     return result.returncode
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
-    if len(arguments) != 1:
-        print("usage: python3 -m photank.pa.current_density GDS", file=sys.stderr)
+    if len(arguments) not in (1, 2):
+        print("usage: python3 -m photank.pa.current_density GDS [SIZING]  (SIZING defaults to sizing.json "
+              "beside the GDS)", file=sys.stderr)
         return 2
     path = os.path.abspath(arguments[0])
+    sizing_path = os.path.abspath(arguments[1] if len(arguments) == 2
+                                  else os.path.join(os.path.dirname(path), "sizing.json"))
     try:
         import klayout.db  # noqa: F401
     except ImportError:
-        return run_in_klayout(path)
-    print(f"current_density: {path} at {PEAK_CURRENT:g} mA peak")
+        return run_in_klayout(path, sizing_path)
+    print(f"current_density: {path} at {PEAK_CURRENT:g} mA peak, Cp from {sizing_path}")
     try:
-        items = measure(path)
+        items = measure(path, sizing_path)
         short = report(items)
     except CheckError as error:
         print(f"current_density: {error}", file=sys.stderr)
@@ -557,4 +688,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main([globals()["gds"]] if "gds" in globals() else None))
+    sys.exit(main([globals()["gds"], globals()["sizing"]] if "gds" in globals() else None))

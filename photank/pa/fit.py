@@ -269,7 +269,7 @@ def fit_pa(build: Path, spec: PaSpec, prior: model.Fit, workers: int = 3) -> tup
 
 
 def slope_points(candidates, reference: float) -> list[float]:
-    """R_L' values for the slope fit: the search's lowest and highest, and one on each side of the fitted
+    """R_L' values for the slope fit: every other candidate of the search, and one on each side of the fitted
     point at this fraction of it, so that both slopes are fitted when the point sits at an end of the list."""
     points = set(candidates) | {reference * (1 - SLOPE_STEP), reference * (1 + SLOPE_STEP)}
     return sorted(round(value, 3) for value in points if not math.isclose(value, reference))
@@ -293,28 +293,43 @@ def comparison(sizing: Sizing, table: list[dict], spec: PaSpec, fit: model.Fit, 
     return lines
 
 
+def spoken(values: list[float]) -> str:
+    """Numbers as a list in a sentence, such as 28, 36 and 40."""
+    words = [f"{value:g}" for value in values]
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
 def report(sizing_path: Path, spec: PaSpec, fit: model.Fit, prior: model.Fit, points: list[Point],
            bias: dict, leakage: list[str]) -> str:
     sizing = load_sizing(sizing_path)
     table = read_table(spec)
+    reference = sizing.network["presented_ohm"]
+    presented = slope_points(spec_values(spec, "presented_ohm"), reference)
     lines = [f"# Model against transient for {sizing.cell}", "",
-             f"Written by `photank fit pa` from {sizing_path}. The rf bench, with the drain voltage added to its "
-             "record, ran on the schematic at the two grid points of least modelled overall efficiency and the one of highest modelled HD3. The edge "
-             "factor is the one that makes the model's source give the drain fundamental of the transient, and the "
-             "recovered share of the switching loss is the one that makes the model's output-stage power equal "
-             "the transient's (a negative share is loss beyond the two discharges). HD3's offset and the predriver's "
-             "scale close the gap of those two figures. Every other grid point takes the mean of the fitted points of its "
-             "process, or of all three where none shares it. At the design point the same choice was also sized for "
-             "the lowest and highest R_L' of the search, and the edge factor and recovered share follow R_L' by the "
-             "slopes fitted there.", "",
+             f"`photank fit pa` wrote this page from {sizing_path}. The rf bench ran on the schematic with the drain "
+             "voltage added to its record. It ran at the two grid points of least modelled overall efficiency and at "
+             "the grid point of highest modelled HD3. At each of these points the edge factor is the one that makes "
+             "the model's source give the transient's drain fundamental. The recovered share of the switching loss "
+             "is the one that makes the model's output-stage power equal the transient's. A negative share is loss "
+             "beyond the two discharges. The HD3 offset and the predriver scale close the gap between the model and "
+             "the transient in those two figures. A grid point that was not fitted takes the mean of the fitted "
+             "points of its process, or the mean of all fitted points when none of them shares its process. At the "
+             f"design point the same choice was also sized for R_L' of {spoken(presented)} ohm besides the sized "
+             f"{reference:g} ohm. These are the other R_L' values of the search and the values "
+             f"{100 * SLOPE_STEP:g} % below and above the sized one. The edge factor and the recovered share follow "
+             "R_L' by the slopes fitted from these runs, with one slope below the sized R_L' and one above it.", "",
              "| Corner | Edge factor | Recovered switching share | HD3 offset | Predriver scale |",
              "|---|---|---|---|---|"]
     lines += [f"| {corner_name(*item.key)} | {item.edge_factor:.4f} | {item.zvs_raw:.3f} | {item.hd3_offset_db:+.2f} dB | "
               f"{item.predriver_scale:.3f} |" for item in points]
-    lines += ["", "## Side by side", ""]
+    lines += ["", "## Side by side", "",
+              "The table gives the model before and after this fit beside the transient at each fitted point. The fit "
+              "was made at these points, so after the fit the model matches the transient there by construction and "
+              "the table is no test of the model.", ""]
     lines += comparison(sizing, table, spec, fit, prior, points)
     lines += ["", "## Front end at rest", "",
-              "The front end's supply current at its operating point (input at rest, pd low) at every grid point.", "",
+              "The table gives the front end's supply current at every grid point. Each figure comes from an "
+              "operating point with the input at rest and pd low.", "",
               "| Corner | Current |", "|---|---|"]
     lines += [f"| {corner_name(*point)} | {current:.2f} uA |" for point, current in sorted(bias.items())]
     lines += ["", "## Power-down leakage at ff_1v32_125c", ""] + leakage + [""]
@@ -366,10 +381,11 @@ def leakage_shares(sizing: Sizing, build: Path, table: list[dict], folder: Path)
             scales[path] = measured[path] / estimate[path]
         else:
             raise FitError(f"the device table gives no current for the path {path}")
-    lines = ["Each path's supply current from the operating point of the stage deck's power-down case (each sleep "
-             "device's supply pin on its own 0 V source), beside the device table's estimate before scaling. "
-             "The search scales each path by the ratio at every corner; the rest (the mid-supply stack, MU and "
-             "what no sleep device carries) is taken as measured.", "",
+    lines = ["The table gives each path's supply current at the operating point of the stage deck's power-down "
+             "case, beside the device table's estimate before scaling. In that deck each sleep device's supply pin "
+             "sits on its own 0 V source. The search scales each path by its ratio at every corner. The rest is "
+             "taken as measured. It is the current of the mid-supply stack, of MU and of whatever no sleep device "
+             "carries.", "",
              "| Path | Measured | Device table | Ratio |", "|---|---|---|---|"]
     for path in model.LEAKAGE_PATHS:
         table_value = f"{estimate[path]:.3f} uA" if path in estimate else "not estimated"

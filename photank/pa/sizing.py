@@ -21,6 +21,9 @@ MIM_MIN_SIDE_UM = 5.0
 RPPD_SHEET_OHM = 260.0
 RPPD_CONTACT_OHM_UM = 35.0
 RPPD_WIDTH_UM = 0.5
+RPPD_LENGTH_STEP_UM = 0.5
+# The most that rounding a segment's length to its step moves its resistance
+RPPD_ROUNDING_OHM = RPPD_SHEET_OHM * RPPD_LENGTH_STEP_UM / 2 / RPPD_WIDTH_UM
 SLEEP_WIDTH_RATIO = 3.0
 SLEEP_FINGER_UM = 10.0
 DRIVER_SKEW = 0.8
@@ -34,6 +37,14 @@ FRONT_END_MIRROR_RATIO = 5.0
 REFERENCE_OHM = 20e3
 GATE_BIAS_OHM = 40e3
 RESISTOR_SEGMENT_OHM = 20e3
+BIAS_CHAINS = {
+    # name: (plus net, minus net, design value in ohm)
+    "RBN": ("vddv", "bn", REFERENCE_OHM),
+    "RBP": ("bp", "vssv", REFERENCE_OHM),
+    "RGN": ("gn", "gnb", GATE_BIAS_OHM),
+    "RGP": ("gp", "gpb", GATE_BIAS_OHM),
+}
+BIAS_PAIRS = (("RBN", "RBP"), ("RGN", "RGP"))
 COUPLING_F = 150e-15
 RAIL_DECOUPLING_F = 2e-12
 RAIL_DROP_FRACTION = 0.02
@@ -152,15 +163,69 @@ def mim(name: str, group: str, plus: str, minus: str, capacitance: float) -> Dev
 def rppd(name: str, group: str, plus: str, minus: str, resistance: float) -> Device:
     contacts = 2 * RPPD_CONTACT_OHM_UM / RPPD_WIDTH_UM
     squares = (resistance - contacts) / RPPD_SHEET_OHM
-    length = round(squares * RPPD_WIDTH_UM * 2) / 2
+    length = round(squares * RPPD_WIDTH_UM / RPPD_LENGTH_STEP_UM) * RPPD_LENGTH_STEP_UM
     return Device(name, "rppd", group, {"plus": plus, "minus": minus, "bulk": "vss"}, RPPD_WIDTH_UM, length)
+
+
+def chain_segments(resistance: float) -> int:
+    return max(1, math.ceil(resistance / RESISTOR_SEGMENT_OHM - 1e-9))
 
 
 def resistor_chain(name: str, group: str, plus: str, minus: str, resistance: float) -> list[Device]:
     """Split a long rppd resistor into equal segments in series, so that no segment stretches its row."""
-    count = max(1, math.ceil(resistance / RESISTOR_SEGMENT_OHM - 1e-9))
+    count = chain_segments(resistance)
     nets = [plus] + [f"{name.lower()}_{index}" for index in range(1, count)] + [minus]
     return [rppd(f"{name}{index}", group, nets[index], nets[index + 1], resistance / count) for index in range(count)]
+
+
+def chain_resistance(name: str, parts: list[Device]) -> float:
+    """The resistance of one bias chain, from its segments' sheet and head resistance; refuse a chain
+    that is missing or that does not run in series from its plus net to its minus net."""
+    plus, minus, _ = BIAS_CHAINS[name]
+    segments = [part for part in parts if part.kind == "rppd" and part.name[:len(name)] == name
+                and part.name[len(name):].isdigit()]
+    if not segments:
+        raise ValueError(f"the bias chain {name} is missing from the sizing")
+
+    # Walk the chain from its plus net, one segment at a time
+    net = plus
+    left = list(segments)
+    while left:
+        step = [part for part in left if net in (part.pins.get("plus"), part.pins.get("minus"))]
+        if len(step) != 1:
+            raise ValueError(f"the bias chain {name} does not run in series from {plus} to {minus}: "
+                             f"{len(step)} of its segments meet at {net}")
+        part = step[0]
+        if part.pins.get("plus") == part.pins.get("minus"):
+            raise ValueError(f"the bias chain {name} has its segment {part.name} shorted on {net}")
+        left.remove(part)
+        net = part.pins["minus"] if part.pins.get("plus") == net else part.pins.get("plus")
+    if net != minus:
+        raise ValueError(f"the bias chain {name} ends on {net}, not on {minus}")
+    return sum(rppd_resistance(part) for part in segments)
+
+
+def check_bias_chains(parts: list[Device]) -> dict[str, float]:
+    """Refuse a sizing whose bias chains are off their design values or differ between the N and P
+    sides of the front end; return each chain's resistance in ohm."""
+    found = {name: chain_resistance(name, parts) for name in BIAS_CHAINS}
+    for name, value in found.items():
+        design = BIAS_CHAINS[name][2]
+        allowed = chain_segments(design) * RPPD_ROUNDING_OHM
+        if abs(value - design) > allowed:
+            raise ValueError(f"the bias chain {name} is {value / 1e3:.3f} kohm against its design value of "
+                             f"{design / 1e3:.3f} kohm (rounding allows {allowed:.0f} ohm)")
+
+    # Hold the two sides to less than one length step apart, since both are drawn from one value
+    for n_side, p_side in BIAS_PAIRS:
+        if BIAS_CHAINS[n_side][2] != BIAS_CHAINS[p_side][2]:
+            raise ValueError(f"the bias chains {n_side} and {p_side} have design values of "
+                             f"{BIAS_CHAINS[n_side][2] / 1e3:.3f} and {BIAS_CHAINS[p_side][2] / 1e3:.3f} kohm")
+        if abs(found[n_side] - found[p_side]) > RPPD_ROUNDING_OHM:
+            raise ValueError(f"the bias chains {n_side} and {p_side} differ: {n_side} is "
+                             f"{found[n_side] / 1e3:.3f} kohm and {p_side} is {found[p_side] / 1e3:.3f} kohm "
+                             f"(allowed {RPPD_ROUNDING_OHM:.0f} ohm)")
+    return found
 
 
 def rail_current(parts: list[Device], nmos: dict, pmos: dict, vdd: float, frequency: float) -> float:
@@ -320,10 +385,8 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None, choice: Choice | None
     w_ref_n = front_n.w_um / FRONT_END_MIRROR_RATIO
     add(transistor("MBN", "nmos", "front_end", "bn", "bn", "vssv", w_ref_n, pre_finger))
     add(transistor("MBP", "pmos", "front_end", "bp", "bp", "vddv", FRONT_END_PMOS_RATIO * w_ref_n, pre_finger))
-    parts.extend(resistor_chain("RBN", "front_end", "vddv", "bn", REFERENCE_OHM))
-    parts.extend(resistor_chain("RBP", "front_end", "bp", "vssv", REFERENCE_OHM))
-    parts.extend(resistor_chain("RGN", "front_end", "gn", "gnb", GATE_BIAS_OHM))
-    parts.extend(resistor_chain("RGP", "front_end", "gp", "gpb", GATE_BIAS_OHM))
+    for name, (plus, minus, value) in BIAS_CHAINS.items():
+        parts.extend(resistor_chain(name, "front_end", plus, minus, value))
 
     # The gate bias follows the references while the PA runs and the mid-supply level in power-down
     add(transistor("MSN", "nmos", "front_end", "gnb", "pdb", "bn", SMALL_FINGER_UM, SMALL_FINGER_UM))
@@ -387,5 +450,6 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None, choice: Choice | None
     }
     sizing = Sizing(CELL, PORTS, {"process": spec.design_process, "vdd_v": vdd, "temp_c": spec.design_temp},
                     network, parts, choice=asdict(choice))
+    check_bias_chains(parts)
     return sizing
 

@@ -47,6 +47,10 @@ class Stage:
     output: str
     devices: list[str]
 
+    # A stage with no pin on a supply-side rail, such as a bias device fed through a resistor, draws nothing
+    # from its own supply, so its power is not measured
+    supplied: bool = True
+
 
 @dataclass
 class Split:
@@ -242,7 +246,8 @@ def split_stages(sizing: Sizing) -> Split:
     stages = []
     for group in channel_groups(working, rails):
         net = output_net(group, mos, rails)
-        stages.append(Stage(net.lower(), net, [device.name for device in group]))
+        supplied = any(rails.get(device.pins[pin]) == SUPPLY for device in group for pin in CHANNEL)
+        stages.append(Stage(net.lower(), net, [device.name for device in group], supplied))
     output = Stage(OUTPUT_STAGE, OUTPUT_NET, [device.name for device in output_devices])
 
     # Refuse stage names that clash with each other or with nets
@@ -457,7 +462,7 @@ def rf_deck(sizing: Sizing, split: Split, drive: str = SINE_DRIVE) -> str:
               f"* 24 periods from the operating point; the powers are means over the last {PERIODS}",
               "tran 5p 10n 7.9n 5p"]
     window = f"from={number(start)} to={number(stop)}"
-    for stage in split.stages:
+    for stage in measured(split):
         supply, ground = stage_ports(stage)
         lines += [f"let p_{stage.name} = -(v({supply})*i(v{supply}) + v({ground})*i(v{ground}))*1e3",
                   f"meas tran stage_{stage.name}_mw avg p_{stage.name} {window}"]
@@ -498,7 +503,7 @@ def pd_deck(sizing: Sizing, split: Split, senses: list[Sense]) -> str:
               ".control",
               "set num_threads=1",
               "op"]
-    currents = [(f"pd_{stage.name}_ua", f"-i(v{stage_ports(stage)[0]})") for stage in split.stages]
+    currents = [(f"pd_{stage.name}_ua", f"-i(v{stage_ports(stage)[0]})") for stage in measured(split)]
     currents += [("pd_vdd_ua", "-i(vdesign_vdd)"), ("pd_vdd_drv_ua", "-i(vdesign_drv)")]
 
     # A 0 V source shows positive current from its port into the device
@@ -518,8 +523,14 @@ def take(printed: dict[str, list[float]], name: str, source: str) -> float:
         raise SimulationError(f"{source}: {error}") from None
 
 
+def measured(split: Split) -> list[Stage]:
+    return [stage for stage in split.stages if stage.supplied]
+
+
 def rf_figures(printed: dict[str, list[float]], split: Split, source: str) -> dict[str, float]:
-    names = [f"stage_{stage.name}_mw" for stage in split.stages]
+    """Each supplied stage's power and their sum, the output stage, the rest of vdd_drv and the load; a stage
+    without a supply pin has no figure."""
+    names = [f"stage_{stage.name}_mw" for stage in measured(split)]
     figures = {name: take(printed, name, source) for name in names}
     figures["stages_total_mw"] = math.fsum(figures.values())
     for name in ("output_stage_mw", "vdd_drv_mw", "load_mw"):
@@ -532,7 +543,7 @@ def group_figure(group: str, side: str) -> str:
 
 
 def pd_figures(printed: dict[str, list[float]], split: Split, senses: list[Sense], source: str) -> dict[str, float]:
-    names = [f"pd_{stage.name}_ua" for stage in split.stages] + [f"pd_{port}_ua" for port in SUPPLY_PORTS]
+    names = [f"pd_{stage.name}_ua" for stage in measured(split)] + [f"pd_{port}_ua" for port in SUPPLY_PORTS]
     names += [sense.figure for sense in senses]
     figures = {name: take(printed, name, source) for name in names}
     for sense in senses:
@@ -596,6 +607,10 @@ def run(build: Path, corners: list[tuple[str, Corner]], workers: int = 3,
             raise SimulationError(f"{path}: netlist not found; run photank size pa first")
     check_same_devices(plain.read_text(), stage_subcircuit(sizing, split), sizing, split)
     progress(f"stages: {len(split.stages)} predriver stages: {', '.join(stage.name for stage in split.stages)}")
+    for stage in split.stages:
+        if not stage.supplied:
+            progress(f"stages: stage_{stage.name}_mw and pd_{stage.name}_ua not measured, because stage "
+                     f"{stage.name} has no pin on its own supply; its current shows in the rest of vdd_drv")
 
     results, failures = {}, []
     with ThreadPoolExecutor(max_workers=min(workers, len(corners))) as pool:
@@ -636,6 +651,10 @@ def table(header: list[str], rows: list[list[str]]) -> list[str]:
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
 
 
+def stage_cell(figures: dict[str, float], stage: Stage, name: str, form: str) -> str:
+    return format(figures[name], form) if stage.supplied else "not measured"
+
+
 def report(sizing: Sizing, sizing_path: Path, split: Split, senses: list[Sense],
            results: dict[str, dict[str, float]]) -> str:
     corners = list(results)
@@ -652,12 +671,13 @@ def report(sizing: Sizing, sizing_path: Path, split: Split, senses: list[Sense],
     lines += table(["stage", "output net", "devices", "pins on its supply", "pins on its ground"], rows)
     rails = [f"{net} ({split.rails[net]})" for net in sorted(split.rails) if net not in PORT_RAILS]
     lines += ["", f"Rail nets besides the supply ports: {', '.join(rails) or 'none'}.", "",
-              "A stage with no pin on its own supply, such as a bias device fed through resistors, shows no power "
-              "of its own: its current comes through the resistors and shows in the rest of vdd_drv.",
+              "A stage with no pin on its own supply, such as a bias device fed through resistors, draws no current "
+              "from its own supply. Its power and its power-down current are not measured, and its current shows in "
+              "the rest of vdd_drv.",
               "", "## Power in mW", "",
               f"Mean over the last {PERIODS} periods of a 10 ns run from the operating point, pd low, a "
               f"{VIN_AMP:g} V sine at {FREQUENCY / 1e9:g} GHz through 50 ohm on `in`, 50 ohm load.", ""]
-    rows = [[stage.name] + [f"{results[corner][f'stage_{stage.name}_mw']:.3f}" for corner in corners]
+    rows = [[stage.name] + [stage_cell(results[corner], stage, f"stage_{stage.name}_mw", ".3f") for corner in corners]
             for stage in split.stages]
     totals = [("predriver stages, sum", "stages_total_mw"), ("output stage (vdd)", "output_stage_mw"),
               ("rest of vdd_drv", "vdd_drv_mw"), ("load", "load_mw")]
@@ -670,7 +690,7 @@ def report(sizing: Sizing, sizing_path: Path, split: Split, senses: list[Sense],
               "these are the currents that the stages draw with nothing cut off, a clamp that holds a stage's "
               "output then fighting the stage. They are not the design's power-down current, which the second "
               "table gives.", ""]
-    rows = [[stage.name] + [f"{results[corner][f'pd_{stage.name}_ua']:.4g}" for corner in corners]
+    rows = [[stage.name] + [stage_cell(results[corner], stage, f"pd_{stage.name}_ua", ".4g") for corner in corners]
             for stage in split.stages]
     lines += table(["stage", *corners], rows)
     lines += ["", "The design as sized, with a 0 V source on each sleep device's source or drain pin on a supply "

@@ -78,7 +78,8 @@ def load_sizing(path: str | Path) -> VcoSizing:
         data = json.loads(path.read_text())
         if data.get("generator") != "photank size vco":
             raise ValueError("its generator is not photank size vco")
-        return VcoSizing(cell=data["cell"], ports=tuple(data["ports"]), devices=[Device(**d) for d in data["devices"]],
+        return VcoSizing(cell=data["cell"], ports=tuple(data["ports"]),
+                         devices=[Device(**entry) for entry in data["devices"]],
                          tank=data["tank"], pair=data["pair"], reference=data["reference"],
                          corners=data.get("corners", []), misses=data.get("misses", []))
     except (KeyError, TypeError, ValueError) as error:
@@ -180,37 +181,41 @@ def resistor_at(resistance_nominal: float, table, nominal, point) -> float:
     return sheet * squares + head
 
 
-def reference_currents(table, nominal, point, ref: dict) -> tuple[float, float]:
-    ra = resistor_at(ref["ra_ohm"], table, nominal, point)
-    rb = resistor_at(ref["rb_ohm"], table, nominal, point)
-    return (ptat_current(table, point, ref["na1_um"], ref["ptat_ratio"], ra),
-            ctat_current(table, point, ref["nb1_um"], rb))
+def reference_currents(table, nominal, point, reference: dict) -> tuple[float, float]:
+    ra_ohm = resistor_at(reference["ra_ohm"], table, nominal, point)
+    rb_ohm = resistor_at(reference["rb_ohm"], table, nominal, point)
+    return (ptat_current(table, point, reference["na1_um"], reference["ptat_ratio"], ra_ohm),
+            ctat_current(table, point, reference["nb1_um"], rb_ohm))
 
 
 def size_reference(table, spec: VcoSpec, sum_ua: float) -> dict:
     """Split the reference sum between the PTAT and CTAT cores so that it is flattest over temperature."""
-    s = spec.sizing
+    settings = spec.sizing
     nominal = spec.nominal
     process, vdd, _ = nominal
     best = None
     for step in range(5, 96):
         share = step / 100
-        ia, ib = share * sum_ua, (1 - share) * sum_ua
-        na1 = ia / s["ptat_density_ua_per_um"]
-        nb1 = ib / s["ctat_density_ua_per_um"]
-        na2_density = s["ptat_density_ua_per_um"] / s["ptat_ratio"]
-        vgs_a1 = table.at_density(NMOS, CORE_LENGTH_UM, *nominal, s["ptat_density_ua_per_um"])["vgs_v"]
-        vgs_a2 = table.at_density(NMOS, CORE_LENGTH_UM, *nominal, na2_density)["vgs_v"]
-        vgs_b1 = table.at_density(NMOS, CORE_LENGTH_UM, *nominal, s["ctat_density_ua_per_um"])["vgs_v"]
-        ref = {"ptat_share": share, "ptat_ua": ia, "ctat_ua": ib, "na1_um": na1, "ptat_ratio": s["ptat_ratio"],
-               "nb1_um": nb1, "ra_ohm": (vgs_a1 - vgs_a2) / (ia * 1e-6), "rb_ohm": vgs_b1 / (ib * 1e-6)}
+        ptat_ua, ctat_ua = share * sum_ua, (1 - share) * sum_ua
+        ptat_density = settings["ptat_density_ua_per_um"]
+        ctat_density = settings["ctat_density_ua_per_um"]
+        ptat_width_um = ptat_ua / ptat_density
+        ctat_width_um = ctat_ua / ctat_density
+        ptat_large_density = ptat_density / settings["ptat_ratio"]
+        vgs_a1 = table.at_density(NMOS, CORE_LENGTH_UM, *nominal, ptat_density)["vgs_v"]
+        vgs_a2 = table.at_density(NMOS, CORE_LENGTH_UM, *nominal, ptat_large_density)["vgs_v"]
+        vgs_b1 = table.at_density(NMOS, CORE_LENGTH_UM, *nominal, ctat_density)["vgs_v"]
+        reference = {"ptat_share": share, "ptat_ua": ptat_ua, "ctat_ua": ctat_ua, "na1_um": ptat_width_um,
+                     "ptat_ratio": settings["ptat_ratio"], "nb1_um": ctat_width_um,
+                     "ra_ohm": (vgs_a1 - vgs_a2) / (ptat_ua * 1e-6), "rb_ohm": vgs_b1 / (ctat_ua * 1e-6)}
         try:
-            sums = [sum(reference_currents(table, nominal, (process, vdd, temp), ref)) for temp in spec.temperatures]
+            sums = [sum(reference_currents(table, nominal, (process, vdd, temp), reference))
+                    for temp in spec.temperatures]
         except ValueError:
             continue
         spread = (max(sums) - min(sums)) / (sum(sums) / len(sums))
         if best is None or spread < best[0]:
-            best = (spread, ref)
+            best = (spread, reference)
     if best is None:
         raise ValueError("no split of the reference between its PTAT and CTAT cores has a solution")
     best[1]["temperature_spread"] = best[0]
@@ -294,7 +299,8 @@ def tank_at(design: dict, table, point, vtune: float, spec: VcoSpec) -> dict:
 
 
 def grid_points(spec: VcoSpec) -> list[tuple[str, float, float]]:
-    return [(p, v, t) for p in spec.processes for v in spec.supplies for t in spec.temperatures]
+    return [(process, vdd, temp) for process in spec.processes for vdd in spec.supplies
+            for temp in spec.temperatures]
 
 
 def read_table(spec: VcoSpec, table=None):
@@ -312,33 +318,33 @@ def read_table(spec: VcoSpec, table=None):
 
 def size_vco(spec: VcoSpec, table=None) -> VcoSizing:
     table = read_table(spec, table)
-    s = spec.sizing
+    settings = spec.sizing
     nominal, startup = spec.nominal, spec.startup
     points = grid_points(spec)
     omega0 = 2 * math.pi * spec.centre_frequency
-    inductance = s["inductance_h"]
-    k = s["coupling_divider"]
-    series_l, rp_l0 = inductor_parallel(spec, inductance, omega0)
+    inductance = settings["inductance_h"]
+    k = settings["coupling_divider"]
+    inductor_series, rp_inductor_centre = inductor_parallel(spec, inductance, omega0)
     c_tank = 1 / (omega0**2 * inductance)
     vdd_nominal = nominal[1]
 
     design = {"k": k, "inductance_h": inductance, "pair_um": 64.0, "varactor_um": 100.0, "vb_v": 0.9,
               "cc_f": 300e-15, "cv_f": 1e-12, "cf_f": 300e-15, "rg_ohm": 10e3, "rv_ohm": 5e3}
     tail_nominal = 1.2e-3
-    ratio = s["tail_mirror_ratio"]
+    ratio = settings["tail_mirror_ratio"]
 
     for _ in range(12):
         # Reference split and tail current at every grid point
-        ref = size_reference(table, spec, tail_nominal * 1e6 / (2 * ratio))
-        sums = {corner_name(*p): sum(reference_currents(table, nominal, p, ref)) for p in points}
+        reference = size_reference(table, spec, tail_nominal * 1e6 / (2 * ratio))
+        sums = {corner_name(*point): sum(reference_currents(table, nominal, point, reference)) for point in points}
         nominal_sum = sums[corner_name(*nominal)]
         design["tail_a"] = {name: tail_nominal * value / nominal_sum for name, value in sums.items()}
 
         # Bias resistors for their share of the tank's loss
-        rp_tank0 = 1 / (1 / rp_l0 + 1 / mim_parallel(2 * design["cf_f"], omega0))
+        rp_tank_centre = 1 / (1 / rp_inductor_centre + 1 / mim_parallel(2 * design["cf_f"], omega0))
         middle = tank_at(design, table, nominal, vdd_nominal / 2, spec)
-        design["rg_ohm"] = s["gate_bias_loss_ratio"] * rp_tank0 * k**2
-        design["rv_ohm"] = s["varactor_bias_loss_ratio"] * rp_tank0 * middle["k_varactor"] ** 2
+        design["rg_ohm"] = settings["gate_bias_loss_ratio"] * rp_tank_centre * k**2
+        design["rv_ohm"] = settings["varactor_bias_loss_ratio"] * rp_tank_centre * middle["k_varactor"] ** 2
 
         # Pair width for the loop gain at the start-up corner, losses counted; past the width of the
         # largest gain a wider pair only adds capacitance
@@ -354,8 +360,8 @@ def size_vco(spec: VcoSpec, table=None) -> VcoSizing:
         if enough:
             low, high = widths[max(widths.index(enough[0]) - 1, 0)], enough[0]
             for _ in range(40):
-                mid = (low + high) / 2
-                low, high = (mid, high) if gain(mid) < spec.target_loop_gain else (low, mid)
+                midpoint = (low + high) / 2
+                low, high = (midpoint, high) if gain(midpoint) < spec.target_loop_gain else (low, midpoint)
             design["pair_um"] = high
         else:
             peak = max(gains)
@@ -367,7 +373,7 @@ def size_vco(spec: VcoSpec, table=None) -> VcoSizing:
         def tuning(width):
             trial = dict(design, varactor_um=width, cf_f=0.0)
             c_max = varactor_capacitance(table, nominal, width, 0.0, design["vb_v"])
-            trial["cv_f"] = s["varactor_coupling_ratio"] * c_max
+            trial["cv_f"] = settings["varactor_coupling_ratio"] * c_max
             left = c_tank - tank_at(trial, table, nominal, vdd_nominal / 2, spec)["capacitance_f"]
             trial["cf_f"] = left / 2
             f_low = tank_at(trial, table, nominal, 0.0, spec)["frequency_hz"]
@@ -376,8 +382,8 @@ def size_vco(spec: VcoSpec, table=None) -> VcoSizing:
 
         low, high = 5.0, 1000.0
         for _ in range(50):
-            mid = (low + high) / 2
-            low, high = (mid, high) if tuning(mid)[1] < 0 else (low, mid)
+            midpoint = (low + high) / 2
+            low, high = (midpoint, high) if tuning(midpoint)[1] < 0 else (low, midpoint)
         trial, _ = tuning(high)
         design.update(varactor_um=high, cv_f=trial["cv_f"], cf_f=trial["cf_f"])
         if design["cf_f"] <= 0:
@@ -385,8 +391,8 @@ def size_vco(spec: VcoSpec, table=None) -> VcoSizing:
                              "lower the inductance or the tuning targets")
 
         # Tail current for the amplitude target at the weakest grid point
-        amplitudes = {corner_name(*p): s["tail_efficiency"] * design["tail_a"][corner_name(*p)]
-                      * tank_at(design, table, p, p[1] / 2, spec)["rp_tank_ohm"] for p in points}
+        amplitudes = {corner_name(*point): settings["tail_efficiency"] * design["tail_a"][corner_name(*point)]
+                      * tank_at(design, table, point, point[1] / 2, spec)["rp_tank_ohm"] for point in points}
         scale = spec.target_amplitude / min(amplitudes.values())
         tail_nominal *= scale
         design["amplitude_v"] = {name: value * scale for name, value in amplitudes.items()}
@@ -399,7 +405,7 @@ def size_vco(spec: VcoSpec, table=None) -> VcoSizing:
         design["vb_v"] = (floor + ceiling) / 2
         design["vb_window_v"] = (floor, ceiling)
 
-    return build(spec, table, design, ref, tail_nominal, series_l, rp_l0, c_tank)
+    return build(spec, table, design, reference, tail_nominal, inductor_series, rp_inductor_centre, c_tank)
 
 
 def tail_density(table, point, vdsat: float) -> float:
@@ -413,15 +419,15 @@ def tail_density(table, point, vdsat: float) -> float:
     return bisect_log(excess, low, high, f"the tail density for {vdsat:g} V")
 
 
-def build(spec: VcoSpec, table, design: dict, ref: dict, tail_nominal: float, series_l: float, rp_l0: float,
-          c_tank: float) -> VcoSizing:
-    s = spec.sizing
+def build(spec: VcoSpec, table, design: dict, reference: dict, tail_nominal: float, inductor_series: float,
+          rp_inductor_centre: float, c_tank: float) -> VcoSizing:
+    settings = spec.sizing
     nominal, startup = spec.nominal, spec.startup
     sheet, head = table.rppd(*nominal)
     area, edge = table.cmim(*nominal)
     k = design["k"]
-    ratio = s["tail_mirror_ratio"]
-    mirror_l = s["mirror_length_um"]
+    ratio = settings["tail_mirror_ratio"]
+    mirror_length = settings["mirror_length_um"]
     parts: list[Device] = []
     add = parts.append
 
@@ -430,21 +436,21 @@ def build(spec: VcoSpec, table, design: dict, ref: dict, tail_nominal: float, se
     add(mos("XIN", NMOS, "enb", "en", "vss", "vss", SWITCH_UM, LOGIC_LENGTH_UM))
 
     # PTAT core
-    pa_um = ref["ptat_ua"] / s["ptat_mirror_density_ua_per_um"]
-    add(mos("XPA1", PMOS, "a1", "pa", "vdd", "vdd", pa_um, mirror_l))
-    add(mos("XPA2", PMOS, "pa", "pa", "vdd", "vdd", pa_um, mirror_l))
-    add(mos("XNA1", NMOS, "a1", "a1", "vss", "vss", ref["na1_um"], CORE_LENGTH_UM, ref["na1_um"] / 2))
-    add(mos("XNA2", NMOS, "pa", "a1", "sa", "vss", ref["ptat_ratio"] * ref["na1_um"], CORE_LENGTH_UM,
-            ref["na1_um"] / 2))
-    add(rppd("XRA", "sa", "vss", ref["ra_ohm"], sheet, head))
+    pa_um = reference["ptat_ua"] / settings["ptat_mirror_density_ua_per_um"]
+    add(mos("XPA1", PMOS, "a1", "pa", "vdd", "vdd", pa_um, mirror_length))
+    add(mos("XPA2", PMOS, "pa", "pa", "vdd", "vdd", pa_um, mirror_length))
+    add(mos("XNA1", NMOS, "a1", "a1", "vss", "vss", reference["na1_um"], CORE_LENGTH_UM, reference["na1_um"] / 2))
+    add(mos("XNA2", NMOS, "pa", "a1", "sa", "vss", reference["ptat_ratio"] * reference["na1_um"], CORE_LENGTH_UM,
+            reference["na1_um"] / 2))
+    add(rppd("XRA", "sa", "vss", reference["ra_ohm"], sheet, head))
 
     # CTAT core
-    pb_um = ref["ctat_ua"] / s["ctat_mirror_density_ua_per_um"]
-    add(mos("XPB1", PMOS, "x", "pb", "vdd", "vdd", pb_um, mirror_l))
-    add(mos("XPB2", PMOS, "pb", "pb", "vdd", "vdd", pb_um, mirror_l))
-    add(mos("XNB1", NMOS, "x", "y", "vss", "vss", ref["nb1_um"], CORE_LENGTH_UM))
-    add(mos("XNB2", NMOS, "pb", "x", "y", "vss", s["ctat_follower_ratio"] * ref["nb1_um"], CORE_LENGTH_UM))
-    add(rppd("XRB", "y", "vss", ref["rb_ohm"], sheet, head))
+    pb_um = reference["ctat_ua"] / settings["ctat_mirror_density_ua_per_um"]
+    add(mos("XPB1", PMOS, "x", "pb", "vdd", "vdd", pb_um, mirror_length))
+    add(mos("XPB2", PMOS, "pb", "pb", "vdd", "vdd", pb_um, mirror_length))
+    add(mos("XNB1", NMOS, "x", "y", "vss", "vss", reference["nb1_um"], CORE_LENGTH_UM))
+    add(mos("XNB2", NMOS, "pb", "x", "y", "vss", settings["ctat_follower_ratio"] * reference["nb1_um"], CORE_LENGTH_UM))
+    add(rppd("XRB", "y", "vss", reference["rb_ohm"], sheet, head))
 
     # Start-up of both cores
     for core, node, sense in (("A", "a1", "a1"), ("B", "pb", "x")):
@@ -464,22 +470,22 @@ def build(spec: VcoSpec, table, design: dict, ref: dict, tail_nominal: float, se
 
     # Two units of each core into the tail diode, and the tail
     for index in (3, 4):
-        add(mos(f"XPA{index}", PMOS, "nd", "pa", "vdd", "vdd", pa_um, mirror_l))
-        add(mos(f"XPB{index}", PMOS, "nd", "pb", "vdd", "vdd", pb_um, mirror_l))
-    density = tail_density(table, nominal, s["tail_vdsat_v"])
+        add(mos(f"XPA{index}", PMOS, "nd", "pa", "vdd", "vdd", pa_um, mirror_length))
+        add(mos(f"XPB{index}", PMOS, "nd", "pb", "vdd", "vdd", pb_um, mirror_length))
+    density = tail_density(table, nominal, settings["tail_vdsat_v"])
     tail_um = tail_nominal * 1e6 / density
     add(mos("XND", NMOS, "nd", "nd", "vss", "vss", tail_um / ratio, TAIL_LENGTH_UM))
     add(mos("XMT", NMOS, "tail", "nd", "vss", "vss", tail_um, TAIL_LENGTH_UM))
 
     # Bias of the pair's gates and the varactor channels
-    bias_ratio = s["bias_current_ratio"]
-    bias_ua = bias_ratio * (ref["ptat_ua"] + ref["ctat_ua"])
-    add(mos("XPA5", PMOS, "vb", "pa", "vdd", "vdd", bias_ratio * pa_um, mirror_l))
-    add(mos("XPB5", PMOS, "vb", "pb", "vdd", "vdd", bias_ratio * pb_um, mirror_l))
+    bias_ratio = settings["bias_current_ratio"]
+    bias_ua = bias_ratio * (reference["ptat_ua"] + reference["ctat_ua"])
+    add(mos("XPA5", PMOS, "vb", "pa", "vdd", "vdd", bias_ratio * pa_um, mirror_length))
+    add(mos("XPB5", PMOS, "vb", "pb", "vdd", "vdd", bias_ratio * pb_um, mirror_length))
     add(rppd("XRVB", "vb", "vss", design["vb_v"] / (bias_ua * 1e-6), sheet, head))
 
     # Cross-coupled pair with coupled gates
-    finger = s["pair_finger_um"]
+    finger = settings["pair_finger_um"]
     add(mos("XM1", NMOS, "outp", "gp", "tail", "vss", design["pair_um"], PAIR_LENGTH_UM, finger, up=True))
     add(mos("XM2", NMOS, "outn", "gn", "tail", "vss", design["pair_um"], PAIR_LENGTH_UM, finger, up=True))
     add(mim("XCC1", "outn", "gp", design["cc_f"], area, edge))
@@ -499,7 +505,7 @@ def build(spec: VcoSpec, table, design: dict, ref: dict, tail_nominal: float, se
             VARACTOR_FINGER_UM))
     add(rppd("XRV1", "vb", "vcp", design["rv_ohm"], sheet, head))
     add(rppd("XRV2", "vb", "vcn", design["rv_ohm"], sheet, head))
-    add(rppd("XRT", "vtune", "vg", s["tune_resistor_ohm"], sheet, head))
+    add(rppd("XRT", "vtune", "vg", settings["tune_resistor_ohm"], sheet, head))
 
     # Figures from the drawn sizes
     by_name = {part.name: part for part in parts}
@@ -519,13 +525,14 @@ def build(spec: VcoSpec, table, design: dict, ref: dict, tail_nominal: float, se
     for point in grid_points(spec):
         name = corner_name(*point)
         middle = tank_at(drawn, table, point, point[1] / 2, spec)
-        ia, ib = reference_currents(table, nominal, point, ref)
-        vb = bias_ratio * (ia + ib) * 1e-6 * resistor_at(r_vb, table, nominal, point)
-        amplitude = s["tail_efficiency"] * drawn["tail_a"][name] * middle["rp_tank_ohm"]
+        ptat_ua, ctat_ua = reference_currents(table, nominal, point, reference)
+        vb = bias_ratio * (ptat_ua + ctat_ua) * 1e-6 * resistor_at(r_vb, table, nominal, point)
+        amplitude = settings["tail_efficiency"] * drawn["tail_a"][name] * middle["rp_tank_ohm"]
         vtail = vb - middle["vgs_v"]
         peak = max(point[1] + amplitude * (1 + middle["k"]) - vb, vb + middle["k"] * amplitude,
                    point[1] + amplitude - vtail, point[1])
-        bias_ma = (2 * (ia + ib) + bias_ua * (ia + ib) / (ref["ptat_ua"] + ref["ctat_ua"])) * 1e-3
+        core_ua = ptat_ua + ctat_ua
+        bias_ma = (2 * core_ua + bias_ua * core_ua / (reference["ptat_ua"] + reference["ctat_ua"])) * 1e-3
         corners.append({
             "corner": name, "process": point[0], "vdd_v": point[1], "temp_c": point[2],
             "tail_ma": drawn["tail_a"][name] * 1e3, "supply_ma": drawn["tail_a"][name] * 1e3 * (1 + 2 / ratio) + bias_ma,
@@ -544,9 +551,10 @@ def build(spec: VcoSpec, table, design: dict, ref: dict, tail_nominal: float, se
                             model_note="res and cap at typ in the table"))
 
     tank = {
-        "inductance_h": drawn["inductance_h"], "inductor_series_ohm": series_l, "inductor_q_centre":
-        2 * math.pi * spec.centre_frequency * drawn["inductance_h"] / series_l,
-        "rp_inductor_ohm": rp_l0, "rp_tank_ohm": centre["rp_tank_ohm"], "r_total_ohm": centre["r_total_ohm"],
+        "inductance_h": drawn["inductance_h"], "inductor_series_ohm": inductor_series, "inductor_q_centre":
+        2 * math.pi * spec.centre_frequency * drawn["inductance_h"] / inductor_series,
+        "rp_inductor_ohm": rp_inductor_centre, "rp_tank_ohm": centre["rp_tank_ohm"],
+        "r_total_ohm": centre["r_total_ohm"],
         "capacitance_target_f": c_tank, "capacitance_f": centre["capacitance_f"],
         "cload_f": spec.cload, "c_drain_f": centre["c_drain_f"], "c_coupled_gate_f": centre["c_coupled_f"],
         "c_varactor_f": centre["c_varactor_f"], "cf_f": drawn["cf_f"], "cc_f": drawn["cc_f"], "cv_f": drawn["cv_f"],
@@ -562,14 +570,14 @@ def build(spec: VcoSpec, table, design: dict, ref: dict, tail_nominal: float, se
         "gm_startup_s": start["gm_s"], "gds_startup_s": start["gds_s"],
         "r_total_startup_ohm": start["r_total_ohm"], "rp_tank_startup_ohm": start["rp_tank_ohm"],
         "loop_gain_startup": start["loop_gain"], "loop_gain_startup_lossless": start["loop_gain_lossless"],
-        "startup_corner": corner_name(*startup), "tail_efficiency": s["tail_efficiency"],
+        "startup_corner": corner_name(*startup), "tail_efficiency": settings["tail_efficiency"],
         "tail_density_ua_per_um": density, "vb_v": design["vb_v"], "vb_window_v": list(design["vb_window_v"]),
         "rvb_ohm": r_vb, "bias_ua": bias_ua,
     }
-    reference = dict(ref, pa_um=by_name["XPA1"].w_um, pb_um=by_name["XPB1"].w_um, mirror_length_um=mirror_l,
-                     ra_ohm=rppd_resistance(by_name["XRA"], sheet, head),
-                     rb_ohm=rppd_resistance(by_name["XRB"], sheet, head))
-    sized = VcoSizing(CELL, PORTS, parts, tank, pair, reference, corners)
+    reference_drawn = dict(reference, pa_um=by_name["XPA1"].w_um, pb_um=by_name["XPB1"].w_um,
+                           mirror_length_um=mirror_length, ra_ohm=rppd_resistance(by_name["XRA"], sheet, head),
+                           rb_ohm=rppd_resistance(by_name["XRB"], sheet, head))
+    sized = VcoSizing(CELL, PORTS, parts, tank, pair, reference_drawn, corners)
     sized.misses = target_misses(sized, spec)
     return sized
 

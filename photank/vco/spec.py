@@ -5,10 +5,15 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from photank.spec import SpecError, _number, _number_list, _table, read_spec_file
+from photank.spec import SpecError, _number, _number_list, _table, fitted_frequency, read_spec_file
 
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff")
+
+# Centre frequencies where the tank capacitance offset, fitted to an osc run at 2.43 GHz, is used. Had the
+# offset scaled with the tank capacitance instead of staying fixed, the frequency at either end would be off by
+# at most 1.2 %, a third of the tuning targets' least margin over the band.
+VCO_FREQUENCY_RANGE_HZ = (2.2e9, 2.6e9)
 
 VCO_TABLES = {
     "operation": {"centre_frequency_hz", "band_low_hz", "band_high_hz", "inductor_q", "inductor_q_frequency_hz",
@@ -155,6 +160,8 @@ def load_vco_spec(path: str | Path) -> VcoSpec:
     # Relations between entries
     low, centre, high = (numbers[f"operation.{name}"] for name in ("band_low_hz", "centre_frequency_hz",
                                                                    "band_high_hz"))
+    fitted_frequency(path, "operation.centre_frequency_hz", centre, VCO_FREQUENCY_RANGE_HZ,
+                     "the tank capacitance offset fitted at 2.43 GHz")
     if not low < centre < high:
         raise SpecError(f"{path}: operation.centre_frequency_hz {centre:g} must lie inside the band "
                         f"{low:g} to {high:g}")

@@ -14,13 +14,25 @@ On a fresh machine of the project's kind (ngspice, KLayout, Magic, Netgen, xsche
 
 `.ci/run` is what CI calls. It installs the Debian packages it uses, resolves Python 3.11, runs under an empty temporary HOME with an `.xschem` folder, and calls `make ci`.
 
+## Install
+
+The make targets above make their venvs themselves. To run photank's commands by hand on a fresh clone, make the venvs first:
+
+| Command | What it does |
+|---|---|
+| `make venv` | makes `.venv` with Python 3.11 and installs photank from this tree, with pytest (give `PYTHON=/path/to/python3.11` if `python3.11` is not on PATH) |
+| `make hdl21-venv` | makes `.venv-hdl21` with hdl21 and ihp-hdl21, in which the sizing commands write each block's Hdl21 module; without it they write the plain netlist alone and say so |
+| `source .venv/bin/activate` | puts `photank` on PATH in this shell |
+
+The commands in this page are written as you type them in a shell where `.venv` is active. Without it, run `.venv/bin/photank` in place of `photank`, and `.venv/bin/python` in place of `python3`. photank looks for the kit in `$PDK_ROOT/ihp-sg13g2` and takes `/opt/pdk` when PDK_ROOT is not set, as the Makefile does. Set PDK_ROOT when your kit lives elsewhere; `photank sweep pa` stops before its first run and names PDK_ROOT when the kit is not there.
+
 ## Sign-off
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. photank configures it (`signoff/pa.toml`) and calls it, and writes none of its checks. The last line that `signoff run` prints is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, the list of rows and items that are not met or not built yet, each with its measured worst figure or its reason.
 
-signoff judges no voltage across a device, so `make ci`, `make pa` and `make vco` run the project's own check after it (`make soa-pa`, `make soa-vco`). It reads the soa.json that every rf and pd run of the PA's sign-off, or every osc and tune run of the oscillator's, left, prints the worst device, terminal pair and corner, and fails when the peak is above 1.5 V and its row (`photank:soa:pa_vmcd`, `photank:soa:vco_lc`) is not in `signoff/pending`, or when that row is listed and the peak is met. CI's last lines are therefore the two verdicts of signoff followed by this check's.
+signoff judges no voltage across a device, so `make ci`, `make pa` and `make vco` run the project's own check after it (`make soa-pa`, `make soa-vco`). It reads the soa.json that every rf and pd run of the PA's sign-off, or every osc, startup and tune run of the oscillator's, left, prints the worst device, terminal pair and corner, and fails when the peak is above 1.5 V and its row (`photank:soa:pa_vmcd`, `photank:soa:vco_lc`) is not in `signoff/pending`, or when that row is listed and the peak is met. CI's last lines are therefore the two verdicts of signoff followed by this check's.
 
-`signoff/pa.toml` also lists the specification's planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, remakes with `make layout-pa` and judges again, and each must turn a passing item into a failing one.
+`signoff/pa.toml` also lists the specification's planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, remakes with `make layout-pa` and judges again, and each must turn a passing item into a failing one. Two own faults (a bias chain off its value, the power-down pull-up's gate on the wrong net) must instead make `make layout-pa` refuse the copy with a named message.
 
 The specification's limits and corners live in `signoff/pa.limits.toml` and `signoff/vco.limits.toml`. These are locked copies and must not be edited in this project.
 
@@ -33,7 +45,7 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | `photank size vco --spec specs/vco_2g4.toml` | `build/vco/sizing.json`, `build/vco/vco_lc.spice`, `build/vco/offchip.spice` (the tank inductor's value) and `build/vco/sizing_report.md` (tank resistance, loop gain at ss_1v08_m40c, expected figures at each corner, targets missed) |
 | `python3 -m photank.vco.measure osc`, `startup`, `tune` | the oscillator's figures, from the records that `benches/vco_osc.sp`, `vco_startup.sp` and `vco_tune.sp` write |
 | `signoff run signoff/vco.toml` | the oscillator's sign-off report in `build/signoff/vco/`; its rows hold the schematic until the layout exists |
-| `make soa-vco` | the device-voltage verdict over every osc and tune run of the last oscillator sign-off |
+| `make soa-vco` | the device-voltage verdict over every osc, startup and tune run of the last oscillator sign-off |
 | `photank size pa --spec specs/pa_2g4.toml` | the search over the specification's `[search]` candidates with the model fitted in `photank/data/pa_fit.csv`, then `build/pa/sizing.json`, `build/pa/pa_vmcd.spice`, `build/pa/offchip.spice` and `build/pa/sizing_report.md` (best point, rows missed, search time) |
 | `photank fit pa` (`make fit-pa`) | `photank/data/pa_fit.csv` and `build/pa/model_vs_transient.md`, from rf transients of the sized schematic at three grid points and two more R_L', operating points of the front end at every grid point and the power-down leakage at ff_1v32_125c; run it after a change of the circuit and commit the fit |
 | `python3 -m photank.measure spread` | the supply-spread figures, from the two records that `benches/pa_spread.sp` writes |
@@ -41,7 +53,7 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | `python3 -m photank.measure rf` | the rf figures, from the waveforms that `benches/pa_rf.sp` writes |
 | `python3 -m photank.measure pd` | the power-down current with the drive on, from the waveforms that `benches/pa_pd.sp` writes |
 | `photank stages pa` (`make stages-pa`) | `build/pa/stages.md`, each predriver stage's power on its own supply at ss_1v08_125c, ss_1v08_m40c and ff_1v32_125c, and each group's power-down current, on the schematic |
-| `make current-density-pa` | the current-density figures of the drawn high-current path, from `build/pa/pa_vmcd.gds` |
+| `make current-density-pa` | the current-density figures of the drawn high-current path and of Cp's path to vss, from `build/pa/pa_vmcd.gds` and `build/pa/sizing.json` |
 | `python3 -m photank.soa run` | the peak voltage across every terminal pair of the 1.2 V devices of one rf or pd run (`soa_peak_v`), and its `soa.json`; the rf and pd benches call it in sign-off |
 | `make soa-pa` | the device-voltage verdict over every rf and pd run of the last sign-off, with the worst device and corner |
 | `.venv-hdl21/bin/python -m photank.hdl21_writer build/pa/sizing.json` | `build/pa/pa_vmcd_hdl21.py` and `build/pa/pa_vmcd_hdl21.spice` (the sizing commands run it themselves) |
@@ -54,7 +66,7 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 
 ## Sweep and Monte Carlo
 
-The sweep characterises and passes no verdict; the verdict is signoff's. It uses the extracted netlist only while the hashes recorded beside it still match `build/pa/sizing.json` and `build/pa/pa_vmcd.gds`, and otherwise runs the schematic and says why. A run that fails or prints no figure is a failed row with its reason, and the command then exits non-zero. The results of an earlier sweep stay in place until a new one has finished every run. The sweep runs outside CI, which runs its unit tests and `make sweep-check-pa`. `doc/pa_vmcd_sweep.md` gives the sweep's speed and the crossing study.
+The sweep characterises and passes no verdict; the verdict is signoff's. It uses the extracted netlist only while the hashes recorded beside it still match `build/pa/sizing.json` and `build/pa/pa_vmcd.gds`, and otherwise runs the schematic and says why. A run that fails or prints no figure is a failed row with its reason, which names the run's files in the folder that `--out` gives, and the command then exits non-zero. On a fresh clone, which has no extracted netlist, `photank sweep pa --grid ci` exits non-zero for one run that does not settle, as the section on the ci grid in Sweep, Monte Carlo and crossing study of pa_vmcd describes. The results of an earlier sweep stay in place until a new one has finished every run. The sweep runs outside CI, which runs its unit tests and `make sweep-check-pa`. `doc/pa_vmcd_sweep.md` gives the sweep's speed and the crossing study.
 
 ## Hdl21 modules
 

@@ -28,7 +28,7 @@ What the check does not cover:
 - the first 2.9 ns of the rf bench, where the PA starts from its operating point with the drive already on,
 - a peak between two samples, about 1 mV for a 2.4 GHz sine at a 5 ps step,
 - the bench's own devices outside pa_vmcd,
-- the oscillator's osc and tune benches, because vco_lc is not built yet (design review R10).
+- the oscillator, whose osc, tune and startup runs `make soa-vco` judges in the same way (the page on vco_lc gives its figures).
 
 `tests/test_soa.py` compares the check with a hand calculation on a small ngspice deck (`tests/cases/soa_hand.sp`), in which one NMOS sits directly in the cell and one in a nested subcircuit, with a drain driven from -0.3 to 1.4 V and the gate at 0.3 V. Every pair lies within 0.04 mV of its hand value.
 
@@ -43,8 +43,27 @@ Each fault is a patch in `tests/faults/` whose first lines say that it is a deli
 | switch_two_fingers | switch_two_fingers.patch | MN with 2 fingers at the sized finger width | spec:drain_efficiency | caught by the layout script, which refuses to draw it because the one drain strip would carry the whole 20 mA; it never reaches the rf bench, so the entry names `make layout-pa` and its message; pending as photank:faults:switch_two_fingers_row |
 | drain_gate_short | drain_gate_short.patch | a Metal1 bridge from MN's first drain strip into its upper gate line | lvs | caught: 28 nets in the layout against 29, drain and gate_n merged |
 | predriver_spacing | predriver_spacing.patch | the predriver channel's Metal3 tracks 0.16 um apart (TRACK_SPACING) | drc | caught: 20 violations of M3.b (0.21 um) |
+| bias_chain_doubled (own) | bias_chain_doubled.patch | the first segment of the gate-bias chain RGP at twice its length, about 60 kohm in all | the build, `make layout-pa` | caught: the sizing refuses it with "the bias chain RGP is 59.560 kohm against its design value of 40.000 kohm" |
+| pullup_gate_on_pd (own) | pullup_gate_on_pd.patch | the gate of the power-down pull-up MU on pd instead of pdb | the build, `make layout-pa` | caught: the layout script refuses it with "it must be on pdb" |
 
-The results come from `signoff run signoff/pa.toml -j 6` on a snapshot of the working tree that this page was written with (23 December 2026), in which switch_two_fingers was still given as a spec fault and failed as a build that could not draw MN. The sign-off run inside `.ci/run` on a clean clone of commit b3d9bc9 gave the same verdicts, with four of the five items caught and tank_cap_quarter_power open.
+The two own faults plant the review's surviving and wrongly named cases (below), so that the sizing's bias-chain check and the layout script's gate guard are held on every run. Their results come from `signoff run signoff/pa.toml` on the working tree of the commit that added them, in which the other five faults gave the verdicts in the table again.
+
+The results of the other five come from `signoff run signoff/pa.toml -j 6` on a snapshot of the working tree that this page was written with (23 December 2026), in which switch_two_fingers was still given as a spec fault and failed as a build that could not draw MN. The sign-off run inside `.ci/run` on a clean clone of commit b3d9bc9 gave the same verdicts, with four of the five items caught and tank_cap_quarter_power open.
+
+## Thin catches
+
+A catch is thin when the fault moves a figure only a little past its limit, or when only the build's own refusal stands between the fault and a pass. The table lists the faults of this page and those of the second review, which drew six faults with a fixed seed from eight kinds, planted each on a copy of the PA and judged it with signoff after R and C extraction. The figures of the review's faults come from that run.
+
+| Fault | What caught it | How thin |
+|---|---|---|
+| one Via3 instead of 540 under Cp (review) | drain_efficiency | It gave 41.5 %. The design itself has only 1 point of margin, 46.0 % against the 45 % limit at ss_1v08_125c_capwcs, while the fault costs 5.1 points at tt_1v20_27c. On a copy of the committed layout with one Via3 left under Cp, `python3 -m photank.pa.current_density` now fails it on its own, with 1 Via3 against the 48 that Cp's 19.13 mA peak needs. |
+| MN at half width (review) | drain_efficiency | It gave 40.1 %, on the same 1-point margin at ss_1v08_125c_capwcs, and costs 4.0 points at tt_1v20_27c. |
+| MU's gate on pd (review) | the layout script's refusal | No sign-off row judged it. The refusal named gate_p as the net that MU needs, and the layout script now names pdb. The own fault pullup_gate_on_pd plants it on every sign-off run. |
+| RGP1 doubled (review) | nothing in sign-off | Every passing item still passed, with the input resistance at 2.126 kohm against 2.124 kohm. The sizing's bias-chain check now refuses it in `photank size pa` and in the layout script, so only the build stands in its way. The own fault bias_chain_doubled plants it on every sign-off run. |
+| switch_two_fingers | the layout script's refusal | It never reaches the rf bench, so no sign-off row has judged MN at 2 fingers. |
+| tank_cap_quarter_power | nothing that signoff counts | output_power already fails without the fault. |
+
+Both drain-efficiency catches depend on how close the design itself sits to the limit at one corner. The review's figures give drain efficiency at two corners only, so that run does not show at how many other corners the Via3 and half-width faults fail. The other faults catch with room to spare. MR1N at a third and CCN at a quarter stop the chain, tank_cap_quarter_hd3 fails HD3 at 29 of 31 corners, drain_gate_short fails LVS and predriver_spacing fails DRC with 20 violations.
 
 ## Solver
 

@@ -64,6 +64,8 @@ The first drawing of this front end stopped the chain after R and C extraction a
 
 The rf bench now runs 12 periods, and every corner and seed passes its 2 % periodicity test (at most 1.67 % after extraction).
 
+The own input-resistance row is judged after R and C extraction, where it gives 2.12 kohm at worst. On the schematic the running input resistance falls under 2 kohm at 8 corners, 1.84 kohm at worst at ff_1v32_m40c_capbcs (zin bench through `photank.sim.run_bench`). Why extraction raises it was not probed. Note that a bench of the oscillator into the schematic PA would therefore see a heavier load than one into the extracted PA.
+
 ## Attempt record 1: overall efficiency (first drawing of the front end)
 
 **What changed.** The self-biased class-A input stage became the split-bias inverter, the chain of eight stages at a taper of 1.5 became two restoring stages at 3 and final drivers at 4, the sleep devices left every signal stage but the final drivers, the switch footer MF became four times wider, and the network moved from 25 ohm at a loaded Q of 1.2 to 36 ohm at 0.85 with Cs 1.2 times larger.

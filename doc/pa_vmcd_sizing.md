@@ -11,7 +11,7 @@ Output power, drain efficiency and HD3 come from the harmonic model of the whole
 | Edge factor | two grid points of least modelled overall efficiency and the one of highest modelled HD3 | makes the model's source give the transient's drain fundamental |
 | Recovered switching share | the same three points | makes the model's output-stage power equal the transient's; negative is loss beyond the two discharges |
 | HD3 offset, predriver scale | the same three points | close the gap of those figures |
-| Slopes of edge factor and recovered share with R_L' | design point, the same choice sized for the lowest and highest R_L' of the search | match output power and output-stage power there |
+| Slopes of edge factor and recovered share with R_L' | design point, the same choice sized for every other R_L' of the search and for 12.5 % on each side of the chosen one (28, 36 and 40 ohm for the committed design) | match output power and output-stage power there |
 | Front end's bias per um | every grid point | operating point with the input at rest and pd low |
 | Leakage ratios and the rest | ff_1v32_125c | operating point of the stage deck's power-down case |
 
@@ -48,7 +48,16 @@ The search of the committed specification tried 63 points in 0.22 to 0.39 s of C
 | tt_1v08_125c | overall efficiency | 36.52 % | 36.56 % |
 | ff_1v08_125c | overall efficiency | 36.91 % | 36.98 % |
 
-At the fitted points the model matches by construction. The test of the model is the same choice sized for R_L' = 25 ohm, below every R_L' of the fit, in `tests/test_model_against_transient.py`. It holds output power within 0.2 dB and both efficiencies within 2 points.
+At the fitted points the model matches by construction, so these figures are no test of the model. The tests in `tests/test_model_against_transient.py` hold the model at points the fit was not made at. They hold output power within 0.2 dB, each efficiency within 2 points and HD3 within 1 dB. The first point is the searched choice sized for R_L' = 25 ohm at ss_1v08_125c, below the 28, 36 and 40 ohm of the slope fit. The other three are the searched sizing at tt_1v20_27c, ss_1v08_m40c and ff_1v32_m40c, grid points whose edge factor, recovered share, HD3 offset and predriver scale were not fitted. The table gives the model less the transient from one run of that test file on the committed fit, with the rf bench on the schematic. A figure beyond its bound stays in the tests as a listed miss.
+
+| Point | Output power | Drain efficiency | Overall efficiency | HD3 |
+|---|---|---|---|---|
+| ss_1v08_125c at 25 ohm | +0.074 dB | +0.49 points | +0.35 points | -0.04 dB |
+| tt_1v20_27c | -0.245 dB, a miss | -1.69 points | -1.12 points | -0.92 dB |
+| ss_1v08_m40c | -0.008 dB | -2.21 points, a miss | -0.41 points | +1.39 dB, a miss |
+| ff_1v32_m40c | -0.210 dB, a miss | -1.44 points | -1.04 points | -0.66 dB |
+
+The same file also runs the fitted point ss_1v08_125c as a check that the fit reproduces itself there, which is no test of the model.
 
 ## Leakage shares at ff_1v32_125c
 

@@ -39,6 +39,14 @@ The 20 mismatch samples at tt_1v20_27c of the parallel run:
 
 In CI, `make sweep-check-pa` runs the sweep's rf bench at tt_1v20_27c on the netlist that `signoff extract` writes and compares it with signoff's own figures there. In the CI run of commit 7049567 the two agreed within 0.0003 points of drain efficiency and 0.0001 points of overall efficiency, with output power and HD3 equal to six digits, against tolerances of 0.05 dB and 0.2 points or dB.
 
+## The ci grid
+
+`photank sweep pa --grid ci` runs the rf, pd and spread benches at tt_1v20_27c, ss_1v08_125c and ff_1v32_125c and 20 mismatch samples at tt_1v20_27c, 29 runs in all. On a fresh clone it exits non-zero, because the pd bench's drive-on case at tt_1v20_27c gives no figure on the schematic. A fresh clone has no extracted netlist, so the sweep runs the schematic there. The mean of v(xdut.vssv) still moves by 1.05 mV between the last two windows of 5 periods, against the 1 mV that the measurement allows. The other 28 runs give their figures, the pd runs at both 125 C points among them, and the specification sets the power-down row at 125 C. On the extracted netlist the same case gave a figure in the full sweep above. This miss stands in `signoff/pending` as `photank:sweep:ci_grid_pd_settling`.
+
+| Run | Netlist | Runs | Without a figure | Wall time |
+|---|---|---|---|---|
+| `photank sweep pa --grid ci --workers 1 --netlist schematic` on an export of commit f88dd45, sized by `photank size pa` there, on one core | schematic | 29 | 1 (tt_1v20_27c, pd) | 59.6 s |
+
 ## Crossing study
 
 `photank sweep pa --grid crossings --benches rf,pd --mc 0 --workers 6` ran once on the extracted netlist of commit b53c0e7's sizing (the same GDS as the sign-off runs), on 24 December 2026: 24 runs in 211.5 s of wall time and 1036.6 s of CPU. The points are the MIM and poly corners at bcs and at wcs against ss_1v08_m40c, ff_1v08_125c, ss_1v08_125c and ff_1v32_m40c, and the skewed MOS corners sf and fs at 1.2 V, 27 C and at 1.08 V, 125 C. ss_1v08_m40c and ff_1v08_125c themselves are grid points of sign-off, as are the crossings of ss_1v08_125c and ff_1v32_m40c.

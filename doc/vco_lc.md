@@ -44,34 +44,51 @@ Two constants in the specification's `[first_sizing]` table were fitted to trans
 - `tail_efficiency` (0.74) was fitted to the 31-corner transients of a feasibility study's netlist, with the amplitude taken as the peak about the mean. The osc bench reports half the swing, about 0.8 of that figure at tt_1v20_27c, so the sizing report's expected amplitudes lie about 20 % above the bench's.
 - `tank_capacitance_offset_f` (-137 fF per side) was fitted to one osc run of this sizing at tt_1v20_27c, because the model's capacitance sum gave 2.5316 GHz. Its physical cause has not been found, and a change of the sizing needs another check run.
 
-The sizing report's expected device voltages (up to 1.61 V at the ss corners) are pessimistic against the simulated 1.44 V, so it lists target misses that the benches do not show.
+The sizing report's expected device voltages (up to 1.61 V at the ss corners) are pessimistic against the simulated 1.44 V in steady oscillation, so it lists target misses that the benches do not show. They do not cover the start-up, which reaches 1.56 V (see Device voltage during start-up).
 
 ## Benches
 
 | Bench | Deck | Record | Figures |
 |---|---|---|---|
 | osc | benches/vco_osc.sp | 50 ns at 2 ps from a 20 mV imbalance, en high | frequency_ghz, amplitude_v, supply_current_ma |
-| startup | benches/vco_startup.sp | 110 ns at 4 ps, en rising at 0.2 ns | startup_ns |
+| startup | benches/vco_startup.sp | 160 ns at 5 ps, en rising at 0.2 ns | startup_ns |
 | tune | benches/vco_tune.sp | 30 ns at 4 ps at vtune = 0 and at vtune = vdd | fmin_ghz, fmax_ghz |
 
-`python3 -m photank.vco.measure` takes the frequency from the rising zero crossings of outp - outn over the last whole periods, the amplitude as half the peak-to-peak swing of each output over the same periods (the smaller of the two), and the supply current as the mean over the same periods. It refuses a record whose last two windows of 8 periods differ by more than 0.5 % in amplitude or current or by more than 0.05 % in frequency. Note that the tank nodes rise further above their mean than they fall below it, so the peak above the mean reads about 0.1 V more than half the swing at tt_1v20_27c. The start-up time runs from en crossing half of vdd to the first half-period peak of |outp - outn| at 90 % of its steady value. The startup bench sets the 1 mV imbalance at time zero while en is low, so it has decayed in the tank before the bias is up, and the figure mostly measures how fast the reference and the bias come up.
+`python3 -m photank.vco.measure` takes the frequency from the rising zero crossings of outp - outn over the last whole periods, the amplitude as half the peak-to-peak swing of each output over the same periods (the smaller of the two), and the supply current as the mean over the same periods. It refuses a record whose last two windows of 8 periods differ by more than 0.5 % in amplitude or current or by more than 0.05 % in frequency. Note that the tank nodes rise further above their mean than they fall below it, so the peak above the mean reads about 0.1 V more than half the swing at tt_1v20_27c. The start-up time runs from en crossing half of vdd to the first half-period peak of |outp - outn| at 90 % of its steady value. The startup bench sets the 1 mV imbalance at time zero while en is low, so it has decayed in the tank before the bias is up, and the figure mostly measures how fast the reference and the bias come up. The bench runs 160 ns, so that the steady value is read after the envelope has settled. At ff_1v32_m40c_capbcs the envelope of outp - outn over the last 8 periods is 1.000 V in a 110 ns record and 0.990 V in a 160 ns one.
+
+The osc, startup and tune benches each write every node to a raw file, and `python3 -m photank.soa run` in their post reads it and writes the run's worst device to soa.json. `make soa-vco` judges the soa.json of every corner of the three benches against 1.5 V. Sign-off runs the startup bench at every corner, because the project's own stretch row startup_time_all_corners asks for the start-up time at all 31 corners; the specification's startup_time row is set at ss_1v08_m40c only.
 
 ## Figures on the schematic
 
-From `signoff run signoff/vco.toml` on a snapshot of the working tree (24 December 2026), which the sign-off run inside `.ci/run` on a clean clone of commit b53c0e7 repeated with the same figures; the start-up times at tt_1v20_27c and ff_1v32_m40c come from `signoff sim signoff/vco.toml startup --corner NAME --schematic` on the same snapshot. The peak device voltage is the worst of the osc run (vtune = vdd / 2) and the tune runs (vtune = 0 and vdd).
+From `signoff run signoff/vco.toml` on a snapshot of the working tree (24 December 2026), which the sign-off run inside `.ci/run` on a clean clone of commit b53c0e7 repeated with the same figures; the start-up times and the device voltages during start-up come from the later `signoff run signoff/vco.toml` with the 160 ns startup bench, on a fresh `photank size vco` of the same sizing (the run of Device voltage during start-up). The peak device voltage in steady oscillation is the worst of the osc run (vtune = vdd / 2) and the tune runs (vtune = 0 and vdd).
 
 | Figure | tt_1v20_27c | ss_1v08_m40c | ff_1v32_m40c | Limit |
 |---|---|---|---|---|
 | Frequency at vtune = vdd / 2 | 2.4344 GHz | 2.4474 GHz | 2.4971 GHz | 2.400 to 2.4835 GHz at tt_1v20_27c |
 | Amplitude, single-ended | 0.466 V | 0.445 V | 0.468 V | at least 0.4 V |
 | Supply current | 1.66 mA | 1.59 mA | 1.62 mA | at most 3 mA |
-| Start-up | 26.8 ns | 35.1 ns | 24.6 ns | at most 50 ns at ss_1v08_m40c (stretch) |
+| Start-up | 26.8 ns | 35.0 ns | 24.5 ns | at most 50 ns at ss_1v08_m40c (stretch) |
 | Tuning range | 2.178 to 2.576 GHz | 2.181 to 2.573 GHz | 2.172 to 2.585 GHz | below 2.4 and above 2.4835 GHz (stretch) |
-| Peak device voltage | 1.27 V (XV1 gate-bulk) | 1.16 V (XM1 gate-bulk) | 1.39 V (XV1 gate-bulk) | 1.5 V (own check) |
+| Peak device voltage, steady | 1.27 V (XV1 gate-bulk) | 1.16 V (XM1 gate-bulk) | 1.39 V (XV1 gate-bulk) | 1.5 V (own check) |
+| Peak device voltage, start-up | 1.29 V (XSA3 gate-drain) | 1.16 V (XSA3 gate-drain) | 1.42 V (XSA3 gate-drain) | 1.5 V (own check) |
 
 Over all 31 corners the supply current lies between 1.39 and 1.87 mA, and the tuning range covers the band everywhere (fmin at most 2.257 GHz at ss_1v08_125c_capbcs, fmax at least 2.494 GHz at ss_1v08_125c_capwcs). The peak device voltage is at most 1.44 V (XM2 gate-drain at ff_1v32_m40c_capbcs, vtune at an end of its range). The stretch row on the amplitude misses at two corners, 0.382 V at ff_1v08_125c and 0.396 V at ss_1v08_125c_capwcs, where the reference gives the least tail current. The largest amplitude, 0.537 V, and the highest device voltage both fall at ff_1v32_m40c_capbcs, so the window has little room on either side.
 
-`tests/test_vco_hand.py` holds the simulated frequency at tt_1v20_27c within 5 % of 1/(2 pi sqrt(L C)) from the sizing's tank capacitance (2.4344 against 2.4327 GHz, with the fitted offset inside C), and the growth of the envelope after a 0.5 fC kick from the balanced operating point within 25 % of 2 C / (gm k - 1 / R) with gm from that operating point (0.608 against 0.762 ns).
+`tests/test_vco_hand.py` compares the simulated frequency at tt_1v20_27c (2.4344 GHz) with 1/(2 pi sqrt(L C)) within 5 %, with C taken two ways and never with the fitted offset. The sizing's modelled parts give 1207.1 fF a side and 2.290 GHz, 6.3 % off, a listed miss. An AC run of the cell with its outputs held at vdd (`tests/cases/vco_tank_ac.sp`) gives the small-signal 985.7 fF a side and 2.535 GHz, 4.0 % off. The 1068.6 fF that resonates at the simulated frequency lies between the two. The same test file holds the growth of the envelope after a 0.5 fC kick from the balanced operating point (0.608 ns) within 25 % of 2 C / (gm k - 1 / R), with C from the AC run, gm from that operating point, k and the bias losses from the sizing and the inductor's loss at the AC resonance (0.671 ns). It also holds it within 10 % of 2 C / (-G - 1 / Rp), with C and the net conductance G of a side from the AC run and Rp the inductor's loss (0.589 ns). These figures come from `pytest tests/test_vco_hand.py` on a fresh `photank size vco`.
+
+## Device voltage during start-up
+
+While the oscillator starts and its gate bias is still settling, the pair's gate-drain voltage rises above its steady value for some tens of ns. The figures below come from `signoff run signoff/vco.toml` with the 160 ns startup bench at all 31 corners on a fresh `photank size vco`, followed by `make soa-vco`. The times within the record at ff_1v32_m40c_capbcs were read from the node record of the same deck run again with ngspice.
+
+| Corner | Start-up | Worst device during start-up | Peak | At |
+|---|---|---|---|---|
+| ff_1v32_m40c_capbcs | 20.9 ns | XM1 gate-drain | 1.557 V | 25.5 ns |
+| ss_1v32_125c | 25.5 ns | XM1 gate-drain | 1.464 V | 29.7 ns |
+| tt_1v32_125c | 25.0 ns | XM1 gate-drain | 1.453 V | 28.9 ns |
+| ss_1v32_27c | 25.3 ns | XM1 gate-drain | 1.448 V | 29.7 ns |
+| ff_1v32_125c | 24.4 ns | XM1 gate-drain | 1.445 V | 28.2 ns |
+
+Every other corner stays at or below 1.440 V during start-up. At 17 of the 31 corners the worst device during start-up is the reference's start-up injector XSA3, whose gate-drain voltage peaks 0.3 to 0.4 ns after en rises, at 1.16 to 1.42 V. At ff_1v32_m40c_capbcs the pair's gate-drain voltage exceeds 1.5 V from 22.3 to 35.8 ns. Its peak is 1.47 V between 40 and 60 ns, 1.30 V between 80 and 120 ns and 1.26 V over the last 40 ns. In steady oscillation the same run gives at most 1.438 V (XM2 gate-drain in the tune run at vtune = vdd, ff_1v32_m40c_capbcs) and 1.321 V in the osc runs. The device-voltage check is therefore unmet at ff_1v32_m40c_capbcs, by 0.057 V during start-up only. The start-up time lies between 20.9 ns (ff_1v32_m40c_capbcs) and 36.2 ns (ss_1v08_125c_capwcs) over the 31 corners.
 
 ## What is not covered yet
 
