@@ -16,14 +16,16 @@ Vload sense 0 0
 .control
 set num_threads=1
 
-* 12 periods from the operating point; the measurement takes the last 5
-* The coupled gates gn and gp relax through their 40 kohm bias resistors for several periods.
-tran 5p 5n 2.9n 5p
+* 18 periods from the operating point; the measurement takes the last 5
+* The coupled gates gn and gp relax through their 40 kohm bias resistors for several periods. After R
+* and C extraction three 1.32 V corners still moved by 2.02 to 2.05 % after 12 periods, and mismatch
+* samples at tt_1v20_27c by 2.02 to 2.09 % after 14 and by 2.00 % after 16.
+tran 5p 7.50n 5.40n 5p
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata rf_wave.txt v(rfout) i(vload) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
+wrdata rf_wave.txt v(rfout) i(vload) v(vdd) i(vdd) v(vdd_drv) i(vdrv) v(xdut.gate_n) v(xdut.gate_p)
 
 * Every node, for the device-voltage check
 write rf_nodes.raw

@@ -23,7 +23,7 @@ set wr_vecnames
 option numdgt=12
 
 * low supply
-tran 5p 5n 2.9n 5p
+tran 5p 7.50n 5.40n 5p
 wrdata spread_low.txt v(rfout) i(vload) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
 
 * Step both supplies together
@@ -31,7 +31,7 @@ alter vdd dc = supply_high
 alter vdrv dc = supply_high
 
 * high supply
-tran 5p 5n 2.9n 5p
+tran 5p 7.50n 5.40n 5p
 wrdata spread_high.txt v(rfout) i(vload) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
 .endc
 .end

@@ -416,7 +416,7 @@ Rows J1 to J5 are the findings of the review of the plan's third form (chain tim
      - Covered by
    * - J1
      - high
-     - The rf bench solves with KLU (about 12 s of CPU on the extracted netlist), and the oscillator's startup bench runs 160 ns at all 31 corners at a 5 ps step, about 18 s of CPU a run (10.5 CPU-minutes for the 31 runs with their post scripts).
+     - The rf bench solves with KLU. It now runs 18 periods instead of 12, because the design with stronger late edges settles more slowly after extraction, about 14 s of CPU a run on the extracted netlist against the 20 s budget. The oscillator's startup bench runs 160 ns at all 31 corners at a 5 ps step, about 18 s of CPU a run (10.5 CPU-minutes for the 31 runs with their post scripts).
      - the 2-core time of ``.ci/run`` on a clean clone, given with each landing
    * - J2
      - high
@@ -428,8 +428,8 @@ Rows J1 to J5 are the findings of the review of the plan's third form (chain tim
      - ``make soa-vco``; open (photank:soa:vco_lc)
    * - J4
      - high
-     - Not built. The switch gates' level, common duty cycle and dead time are not yet figures of the rf bench.
-     - open (pa:spec:gate_* allowed by the locked list, photank:sizing:deadtime)
+     - Both late edges (gate_n's pull-up, gate_p's pull-down) are 1.3 times stronger together, and the PMOS of the stage that drives r2 at 0.835 times centres the common duty cycle. The rf bench prints each gate's levels, duty cycles and signed dead times, and the sizing sets the dead time's limits (-35 to 0 ps) from the measured trade in the page on the pa_vmcd sizing.
+     - own rows gate_n_high, gate_p_high, gate_duty, gate_dead_time_rise and gate_dead_time_fall in ``signoff/pa.toml`` at every corner after R and C extraction; tests/test_gate_figures.py
    * - J5
      - medium
      - Not built. The model is still fitted to the schematic, and its tests hold it at grid points that the fit does not run at (K2).

@@ -252,7 +252,7 @@ def sweep() -> None:
 @click.option("--workers", type=int, default=os.cpu_count() or 1, show_default=True, help="ngspice runs at once")
 @click.option("--netlist", "netlist_mode", type=click.Choice(["auto", "schematic", "extracted"]), default="auto",
               show_default=True)
-@click.option("--benches", "bench_names", default="rf,pd,spread", show_default=True)
+@click.option("--benches", "bench_names", default="rf,pd,spread,loss", show_default=True)
 @click.option("--out", "out_dir", type=click.Path(path_type=Path), default=Path("build/sweep/pa"), show_default=True)
 @click.option("--compare", "compare_path", type=click.Path(path_type=Path), default=None,
               help="signoff's spec/values.csv to compare the one point's rf figures with")

@@ -25,6 +25,18 @@ DRIVER_CURRENT = "i(vdrv)"
 COLUMNS = (TIME, LOAD_VOLTAGE, LOAD_CURRENT, STAGE_VOLTAGE, STAGE_CURRENT,
            DRIVER_VOLTAGE, DRIVER_CURRENT)
 
+# The rf bench adds the switch gates, which the spread bench does not write
+GATE_N = "v(xdut.gate_n)"
+GATE_P = "v(xdut.gate_p)"
+GATES = (("gate_n", GATE_N), ("gate_p", GATE_P))
+RF_COLUMNS = COLUMNS + (GATE_N, GATE_P)
+
+# Crossings of one direction must follow one period apart within this fraction of a period.
+EDGE_SPACING_TOLERANCE = 0.125
+
+# Paired edges of the two gates further apart than this fraction of a period do not belong together.
+PAIRING_LIMIT = 0.25
+
 # The window may miss whole periods by this fraction of the median sample interval.
 WINDOW_TOLERANCE = 0.25
 
@@ -193,17 +205,111 @@ def rf_figures(samples, native, window, load_ohm, path):
     return figures
 
 
-def measure_rf(path, frequency, load_ohm, periods=DEFAULT_PERIODS):
+def period_extremes(time, values, window):
+    """Largest and least value in each kept period, with the values at the period boundaries interpolated."""
+    period = 1.0 / window.frequency
+    boundaries = window.start + np.arange(window.periods + 1) * period
+    edges = np.interp(boundaries, time, values)
+    highs, lows = [], []
+    for k in range(window.periods):
+        inside = values[(time > boundaries[k]) & (time < boundaries[k + 1])]
+        part = np.concatenate((edges[k:k + 2], inside))
+        highs.append(float(part.max()))
+        lows.append(float(part.min()))
+    return np.array(highs), np.array(lows)
+
+
+def check_edges(path, column, rises, falls, window, level):
+    """Refuse a gate that does not cross the level once each way per period."""
+    period = 1.0 / window.frequency
+    start = window.start
+    end = start + window.periods * period
+    where = f"{path}: {column} through VDD/2 = {level:.4g} V"
+    if rises.size == 0 or falls.size == 0:
+        raise MeasureError(
+            f"{where}: {rises.size} rising and {falls.size} falling crossings in the {window.periods} kept"
+            " periods; the gate must cross once each way per period")
+
+    # Check the spacing, the ends of the window counting as crossings a period away at most
+    least = (1.0 - EDGE_SPACING_TOLERANCE) * period
+    most = (1.0 + EDGE_SPACING_TOLERANCE) * period
+    for edges, word in ((rises, "rising"), (falls, "falling")):
+        if edges[0] - start > most or end - edges[-1] > most:
+            first, last = (edges[0], edges[-1])
+            raise MeasureError(
+                f"{where}: {word} crossings only from {1e9 * first:.6g} to {1e9 * last:.6g} ns in the kept"
+                f" periods from {1e9 * start:.6g} to {1e9 * end:.6g} ns; the gate must cross once each way"
+                " per period")
+        gaps = np.diff(edges)
+        bad = np.nonzero((gaps < least) | (gaps > most))[0]
+        if bad.size:
+            k = int(bad[0])
+            raise MeasureError(
+                f"{where}: {word} crossings at {1e9 * edges[k]:.6g} and {1e9 * edges[k + 1]:.6g} ns are"
+                f" {gaps[k] / period:.3g} periods apart; the gate must cross once each way per period")
+
+
+def paired_delay(path, source, target, period, what):
+    """Mean time from each source edge to the target edge in the same half period, wrapped into it."""
+    delays = []
+    for edge in source:
+        nearest = target[np.argmin(np.abs(target - edge))]
+        delays.append((nearest - edge + period / 2) % period - period / 2)
+    delays = np.array(delays)
+
+    # Refuse gates that do not switch together, where the pairing would be a guess
+    worst = float(np.max(np.abs(delays)))
+    if worst > PAIRING_LIMIT * period:
+        raise MeasureError(
+            f"{path}: {what} up to {1e12 * worst:.4g} ps, more than a quarter period"
+            f" ({1e12 * PAIRING_LIMIT * period:.4g} ps); the gates do not switch together")
+    return float(np.mean(delays))
+
+
+def gate_figures(native, window, path):
+    """High and low levels, duty cycles and dead times of the switch gates on the record's own points."""
+    time = native[TIME]
+    period = 1.0 / window.frequency
+    duration = float(time[-1] - time[0])
+    vdd = float(np.trapezoid(native[DRIVER_VOLTAGE], time)) / duration
+    if vdd <= 0.0:
+        raise MeasureError(f"{path}: {DRIVER_VOLTAGE} averages {vdd:.6g} V, not positive")
+    level = vdd / 2
+
+    figures, edges = {}, {}
+    for name, column in GATES:
+        values = native[column]
+        rises, falls = waveform.crossings(time, values, level)
+        check_edges(path, column, rises, falls, window, level)
+        edges[name] = rises, falls
+        highs, lows = period_extremes(time, values, window)
+        figures[f"{name}_high_pct"] = 100.0 * float(np.mean(highs)) / vdd
+        figures[f"{name}_low_pct"] = 100.0 * float(np.mean(lows)) / vdd
+        figures[f"{name}_duty_pct"] = 100.0 * waveform.time_above(time, values, level) / duration
+    figures["gate_duty_pct"] = 0.5 * (figures["gate_n_duty_pct"] + figures["gate_p_duty_pct"])
+
+    # Time from MP turning off to MN turning on, and from MN off to MP on
+    figures["dead_time_rise_ps"] = 1e12 * paired_delay(
+        path, edges["gate_p"][0], edges["gate_n"][0], period, "gate_p's rise to gate_n's rise")
+    figures["dead_time_fall_ps"] = 1e12 * paired_delay(
+        path, edges["gate_n"][1], edges["gate_p"][1], period, "gate_n's fall to gate_p's fall")
+    return figures
+
+
+def measure_rf(path, frequency, load_ohm, periods=DEFAULT_PERIODS, gates=True):
     if not (math.isfinite(frequency) and frequency > 0):
         raise MeasureError(f"frequency {frequency} Hz is not positive")
     if not (math.isfinite(load_ohm) and load_ohm > 0):
         raise MeasureError(f"load {load_ohm} ohm is not positive")
 
-    record = read_waveforms(path)
+    record = read_waveforms(path, RF_COLUMNS if gates else COLUMNS)
     window = check_window(record, frequency, periods)
     samples = resample(record, window)
     mismatch = check_periodic(record.path, samples[LOAD_VOLTAGE], window)
-    figures = rf_figures(samples, native_window(record, window), window, load_ohm, record.path)
+    native = native_window(record, window)
+    figures = rf_figures(samples, native, window, load_ohm, record.path)
+    if gates:
+        figures.update(gate_figures(native, window, record.path))
 
     print(f"measure rf: {record.path}: {window.periods} periods,"
           f" {window.points_per_period} points per period,"
@@ -213,8 +319,8 @@ def measure_rf(path, frequency, load_ohm, periods=DEFAULT_PERIODS):
 
 def measure_spread(low_path, high_path, frequency, load_ohm, periods=DEFAULT_PERIODS):
     """Output power at the low and the high supply, each record held to the rf bench's checks."""
-    low = measure_rf(low_path, frequency, load_ohm, periods)["pout_dbm"]
-    high = measure_rf(high_path, frequency, load_ohm, periods)["pout_dbm"]
+    low = measure_rf(low_path, frequency, load_ohm, periods, gates=False)["pout_dbm"]
+    high = measure_rf(high_path, frequency, load_ohm, periods, gates=False)["pout_dbm"]
     return {
         "pout_low_dbm": low,
         "pout_high_dbm": high,
@@ -237,7 +343,8 @@ def main(argv=None) -> int:
         description="Print figures measured from a bench's waveform file.")
     commands = parser.add_subparsers(dest="command", required=True)
     rf = commands.add_parser(
-        "rf", help="output power, efficiencies and hd3 from the rf bench's rf_wave.txt")
+        "rf", help="output power, efficiencies, hd3 and the switch gates' levels, duty cycles and dead times"
+                   " from the rf bench's rf_wave.txt")
     rf.add_argument("--file", help=f"waveform file (default $SIGNOFF_DIR/{WAVE_FILE})")
     rf.add_argument("--frequency", type=float, default=2.4e9, help="carrier in Hz")
     rf.add_argument("--load-ohm", type=float, default=50.0, help="load resistance in ohm")

@@ -103,6 +103,8 @@ SEARCH_KEYS = {
     "footer_drop_fraction": ("footer_drop", 0.0005, 0.2),
     "sleep_width_ratio": ("sleep_ratio", 0.5, 10.0),
     "rail_drop_fraction": ("rail_drop", 0.002, 0.2),
+    "late_edge_scale": ("late_edge_scale", 0.5, 3.0),
+    "last_restoring_pmos_share": ("last_restoring_pmos_share", 0.3, 2.0),
 }
 
 PA_TABLES = {

@@ -59,6 +59,10 @@ COMPARED = (
 )
 SIGNOFF_NETLIST = {"extracted": "layout", "schematic": "schematic"}
 
+# Loss figures in the summary, without their loss_ prefix
+LOSS_COLUMNS = ("supply_mw", "load_fundamental_mw", "conduction_mp_mw", "conduction_mn_mw", "conduction_mf_mw",
+                "drain_switching_mw", "shoot_through_mw", "lf_resistance_mw", "wiring_mw", "sum_error_pct")
+
 FIXED_COLUMNS = ("kind", "statistic", "point", "process", "vdd_v", "temp_c", "res", "cap", "seed", "bench",
                  "netlist", "status", "reason", "seconds")
 
@@ -74,6 +78,17 @@ class Bench:
     post: tuple[str, ...]
     params: dict[str, float]
     required: tuple[str, ...]
+    prepare: Callable[[Path, Path, Path], Path] | None = None
+
+
+def instrument_loss(netlist: Path, folder: Path, root: Path) -> Path:
+    """Write the netlist with the loss bench's probes into the run's folder, its switches held to the schematic's."""
+    from photank import loss
+    try:
+        path, _ = loss.instrument_files(netlist, folder, root / SCHEMATIC)
+    except loss.LossError as error:
+        raise SimulationError(f"loss probes: {error}") from None
+    return path
 
 
 BENCHES = {
@@ -82,6 +97,8 @@ BENCHES = {
     "pd": Bench("pd", "benches/pa_pd.sp", ("-m", "photank.measure", "pd"), {}, ("supply_current_ua",)),
     "spread": Bench("spread", "benches/pa_spread.sp", ("-m", "photank.measure", "spread"), DRIVE,
                     ("pout_spread_db",)),
+    "loss": Bench("loss", "benches/pa_loss.sp", ("-m", "photank.loss", "measure"), DRIVE,
+                  ("loss_supply_mw", "loss_parts_sum_mw", "loss_sum_error_pct"), instrument_loss),
 }
 
 
@@ -259,7 +276,11 @@ def execute(run: Run, netlist: Netlist, root: Path, work: Path, timeout: float,
             runner: Callable | None = None) -> Result:
     start = time.monotonic()
     try:
-        printed = (runner or run_bench)(root / run.bench.deck, netlist.path, root / OFFCHIP, run.corner, work / run.folder,
+        # Give a bench that probes the netlist its own copy in the run's folder
+        path = netlist.path
+        if run.bench.prepare is not None:
+            path = run.bench.prepare(netlist.path, work / run.folder, root)
+        printed = (runner or run_bench)(root / run.bench.deck, path, root / OFFCHIP, run.corner, work / run.folder,
                          params=dict(run.bench.params), post=list(run.bench.post), timeout=timeout,
                          models=[root / INDUCTOR], environment=SINGLE_THREAD)
         if not printed:
@@ -592,6 +613,14 @@ def summary_text(results: list[Result], summaries: dict[str, Summary], netlist: 
                   " hd3_dbc |", "|---|---|---|---|---|"]
         lines += [f"| {result.run.point} | " + " | ".join(cell(result.figures[name]) for name in
                                                           BENCHES["rf"].required) + " |" for result in rf]
+
+    loss = [result for result in results if (result.run.kind, result.run.bench.name, result.status) ==
+            ("grid", "loss", "ok")]
+    if loss:
+        lines += ["", "## Output-stage losses (mW)", "", "| Point | " + " | ".join(LOSS_COLUMNS) + " |",
+                  "|---|" + "---|" * len(LOSS_COLUMNS)]
+        lines += [f"| {result.run.point} | " + " | ".join(cell(result.figures.get(f"loss_{name}")) for name in
+                                                          LOSS_COLUMNS) + " |" for result in loss]
 
     if summaries:
         lines += ["", f"## Mismatch at {TYPICAL.name}", "",

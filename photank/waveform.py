@@ -93,3 +93,26 @@ def _is_float(text):
     except ValueError:
         return False
     return True
+
+
+def crossings(time, values, level):
+    """Times where the piecewise-linear record passes level, rising and falling; above means strictly above."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    rising = above[index + 1]
+    return times[rising], times[~rising]
+
+
+def time_above(time, values, level):
+    """Time that the piecewise-linear record spends strictly above level."""
+    start, end = values[:-1], values[1:]
+    steps = np.diff(time)
+
+    # Take the part of each step above the level by interpolation
+    low = np.minimum(start, end)
+    high = np.maximum(start, end)
+    spread = np.where(high > low, high - low, 1.0)
+    part = np.where(low > level, 1.0, np.where(high > level, (high - level) / spread, 0.0))
+    return float(np.sum(steps * part))

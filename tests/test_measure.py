@@ -21,7 +21,9 @@ LOAD = 50.0
 SAMPLES_PER_PERIOD = 400
 FIGURES = ("pout_dbm", "drain_efficiency_pct", "overall_efficiency_pct", "hd3_dbc",
            "pout_method_delta_db", "pout_total_delta_db", "output_stage_power_mw",
-           "predriver_power_mw")
+           "predriver_power_mw", "gate_n_high_pct", "gate_n_low_pct", "gate_n_duty_pct",
+           "gate_p_high_pct", "gate_p_low_pct", "gate_p_duty_pct", "gate_duty_pct",
+           "dead_time_rise_ps", "dead_time_fall_ps")
 FIGURE_LINE = re.compile(r"^\s*\w+\s*=", re.MULTILINE)
 
 A1, A3, A5 = 0.8, 0.08, 0.03
@@ -40,10 +42,18 @@ def harmonic_voltage(time, start=7 * PERIOD):
     return A1 * np.sin(phase) + A3 * np.sin(3 * phase) + A5 * np.sin(5 * phase)
 
 
+def gate_voltage(time, start=7 * PERIOD):
+    # Both gates swing rail to rail, rising at a quarter period and falling at three quarters
+    phase = 2 * math.pi * FREQUENCY * (time - start)
+    return VDD / 2 * (1 - np.cos(phase))
+
+
 def write_wave(path, time, voltage, current=None, stage_current=-STAGE_CURRENT,
-               driver_current=-DRIVER_CURRENT, drop=None):
+               driver_current=-DRIVER_CURRENT, drop=None, gates=None):
     if current is None:
         current = voltage / LOAD
+    if gates is None:
+        gates = (gate_voltage(time), gate_voltage(time))
     columns = {
         "time": time,
         "v(rfout)": voltage,
@@ -52,6 +62,8 @@ def write_wave(path, time, voltage, current=None, stage_current=-STAGE_CURRENT,
         "i(vdd)": np.full_like(time, stage_current),
         "v(vdd_drv)": np.full_like(time, VDD),
         "i(vdrv)": np.full_like(time, driver_current),
+        "v(xdut.gate_n)": gates[0],
+        "v(xdut.gate_p)": gates[1],
     }
     if drop:
         del columns[drop]
@@ -436,7 +448,7 @@ def test_missing_column_is_refused(tmp_path, capsys):
 
 @pytest.mark.parametrize("damage, words", [
     (lambda fields: fields[:3] + ["abc"] + fields[4:], ["line 12", "'abc' is not a number"]),
-    (lambda fields: fields[:5], ["line 12", "5 values where the header names 7"]),
+    (lambda fields: fields[:5], ["line 12", "5 values where the header names 9"]),
     (lambda fields: fields[:2] + ["nan"] + fields[3:], ["line 12", "not finite"]),
 ], ids=["non_numeric", "short_line", "not_finite"])
 def test_garbled_line_is_refused(tmp_path, capsys, damage, words):
@@ -517,6 +529,13 @@ RISE = 1e-12
 STAGE_OHM = 20.0
 DRIVER_OHM = 200.0
 
+# Gate pulses as delay, rise, width and fall in ps. VDD/2 is passed halfway up each edge, so gate_p
+# rises at 70 ps and falls at 50 + 40 + 150 + 15 = 255 ps, and gate_n rises at 85 ps and falls at
+# 60 + 50 + 120 + 20 = 250 ps, which gives dead times of 85 - 70 = +15 ps and 255 - 250 = +5 ps and duty
+# cycles of 185 and 165 ps in 416.667 ps, 44.4 and 39.6 %
+GATE_P_PULSE = (50, 40, 150, 30)
+GATE_N_PULSE = (60, 50, 120, 40)
+
 
 def square_wave_deck(tstart, interp=True):
     options = ".options interp" if interp else "* ngspice's own time points"
@@ -531,6 +550,11 @@ Ls n1 n2 {INDUCTANCE}
 Cs n2 rfout {CAPACITANCE:.15e}
 Vload rfout load 0
 Rload load 0 {LOAD}
+Xdut gates
+.subckt gates
+Vn gate_n 0 {gate_pulse(GATE_N_PULSE)}
+Vp gate_p 0 {gate_pulse(GATE_P_PULSE)}
+.ends
 {options}
 .tran {TSTEP} {12 * PERIOD:.15e} {tstart:.15e}
 .control
@@ -539,10 +563,27 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata rf_wave.txt v(rfout) i(vload) v(vdd) i(vdd) v(vdd_drv) i(vdrv)
+wrdata rf_wave.txt v(rfout) i(vload) v(vdd) i(vdd) v(vdd_drv) i(vdrv) v(xdut.gate_n) v(xdut.gate_p)
 .endc
 .end
 """
+
+
+def gate_pulse(pulse):
+    delay, rise, width, fall = (1e-12 * value for value in pulse)
+    return f"PULSE(0 {VDD} {delay:.6e} {rise:.6e} {fall:.6e} {width:.6e} {PERIOD:.15e})"
+
+
+def assert_gate_pulses(figures):
+    assert figures["gate_n_high_pct"] == pytest.approx(100.0, abs=0.01)
+    assert figures["gate_p_high_pct"] == pytest.approx(100.0, abs=0.01)
+    assert figures["gate_n_low_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["gate_p_low_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["gate_n_duty_pct"] == pytest.approx(100 * 165e-12 / PERIOD, abs=0.01)
+    assert figures["gate_p_duty_pct"] == pytest.approx(100 * 185e-12 / PERIOD, abs=0.01)
+    assert figures["gate_duty_pct"] == pytest.approx(100 * 175e-12 / PERIOD, abs=0.01)
+    assert figures["dead_time_rise_ps"] == pytest.approx(15.0, abs=0.1)
+    assert figures["dead_time_fall_ps"] == pytest.approx(5.0, abs=0.1)
 
 
 def run_square_wave_deck(folder, tstart, interp=True):
@@ -582,6 +623,7 @@ def test_ngspice_square_wave_matches_the_linear_circuit(tmp_path):
     assert figures["drain_efficiency_pct"] == pytest.approx(100 * fundamental / stage, rel=0.025)
     assert figures["overall_efficiency_pct"] == pytest.approx(
         100 * fundamental / (stage + driver), rel=0.025)
+    assert_gate_pulses(figures)
 
     # The FFT reads a linear resample of the 1 ps record, which lowers a sine's amplitude by
     # about (omega tstep)^2 / 12, 1.6e-4 dB in power; the quadrature reads the record itself
@@ -605,6 +647,7 @@ def test_ngspice_own_time_points_give_the_same_power(tmp_path):
     assert figures["pout_total_delta_db"] < 1e-3
     fundamental = load_voltage_amplitude(1) ** 2 / (2 * LOAD)
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(fundamental / 1e-3), abs=0.1)
+    assert_gate_pulses(figures)
 
 
 def test_ngspice_window_starting_on_a_period_is_one_sample_short(tmp_path):

@@ -127,9 +127,9 @@ def test_hd3_at_25_ohm_within_a_decibel(low_resistance):
 
 # Unfitted grid points of the searched sizing at 32 ohm
 @pytest.mark.parametrize("corner", [
-    miss("tt_1v20_27c", "model 6.046 dBm, transient 6.291 dBm, 0.245 dB under"),
+    "tt_1v20_27c",
     "ss_1v08_m40c",
-    miss("ff_1v32_m40c", "model 7.471 dBm, transient 7.681 dBm, 0.210 dB under"),
+    "ff_1v32_m40c",
 ])
 def test_output_power_at_an_unfitted_corner_within_a_fifth_of_a_decibel(unfitted, corner):
     assert delta(unfitted[corner], "pout_dbm") < 0.2
@@ -137,7 +137,7 @@ def test_output_power_at_an_unfitted_corner_within_a_fifth_of_a_decibel(unfitted
 
 @pytest.mark.parametrize("corner", [
     "tt_1v20_27c",
-    miss("ss_1v08_m40c", "model 58.95 %, transient 61.16 %, 2.21 points under"),
+    miss("ss_1v08_m40c", "model 56.56 %, transient 60.10 %, 3.53 points under"),
     "ff_1v32_m40c",
 ])
 def test_drain_efficiency_at_an_unfitted_corner_within_two_points(unfitted, corner):
@@ -151,7 +151,7 @@ def test_overall_efficiency_at_an_unfitted_corner_within_two_points(unfitted, co
 
 @pytest.mark.parametrize("corner", [
     "tt_1v20_27c",
-    miss("ss_1v08_m40c", "model -28.84 dBc, transient -30.23 dBc, 1.39 dB above"),
+    "ss_1v08_m40c",
     "ff_1v32_m40c",
 ])
 def test_hd3_at_an_unfitted_corner_within_a_decibel(unfitted, corner):

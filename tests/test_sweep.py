@@ -333,6 +333,68 @@ def test_second_run_keeps_the_first_until_complete(tmp_path, monkeypatch):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["sweep"]
 
 
+# Loss bench
+
+LOSS_CELL = Path(__file__).resolve().parent / "cases" / "loss" / "cell.spice"
+LOSS_FIGURES = {"loss_supply_mw": 3.7, "loss_parts_sum_mw": 3.71, "loss_sum_error_pct": 0.27,
+                "loss_shoot_through_mw": 0.08}
+
+
+def loss_project(tmp_path, netlist_text):
+    """A project whose schematic is the loss tests' cell, and a netlist of the given text."""
+    schematic = tmp_path / sweeping.SCHEMATIC
+    schematic.parent.mkdir(parents=True, exist_ok=True)
+    schematic.write_text(LOSS_CELL.read_text())
+    netlist = tmp_path / "netlist" / "pa_vmcd.spice"
+    netlist.parent.mkdir()
+    netlist.write_text(netlist_text)
+    return sweeping.Netlist(netlist, "extracted", "the test says so")
+
+
+def test_loss_bench_runs_on_its_own_probed_copy_of_the_netlist(tmp_path):
+    netlist = loss_project(tmp_path, LOSS_CELL.read_text())
+    seen = []
+
+    def runner(bench, path, offchip, corner, folder, **options):
+        seen.append((bench, path, folder, options["post"], (folder / "loss_sums.sp").is_file(), path.read_text()))
+        return {name: [value] for name, value in LOSS_FIGURES.items()}
+
+    out = tmp_path / "sweep"
+    print("sweep: the loss bench at the ci points with a stand-in runner")
+    outcome = sweeping.sweep(sweeping.grid("ci"), [sweeping.BENCHES["loss"]], 0, 1, netlist, out, root=tmp_path,
+                             runner=runner, progress=False)
+    assert not outcome.failed, [result.reason for result in outcome.failed]
+    assert len(seen) == 3
+    for bench, path, folder, post, sums, text in seen:
+        print(bench, path, post)
+        assert bench == tmp_path / "benches" / "pa_loss.sp" and post == ["-m", "photank.loss", "measure"]
+        assert path == folder / "loss_netlist.spice" and sums
+        assert "vloss_xmn2 drain__a2 loss_xmn2 0" in text
+    assert netlist.path.read_text() == LOSS_CELL.read_text()
+
+    rows = read_rows(out / "results.csv")
+    assert [(row["point"], row["bench"], row["loss_shoot_through_mw"]) for row in rows] == \
+        [(point, "loss", "0.08") for point in ("tt_1v20_27c", "ss_1v08_125c", "ff_1v32_125c")]
+    summary = (out / "summary.md").read_text()
+    print(summary)
+    assert "## Output-stage losses (mW)" in summary and "| ss_1v08_125c | 3.7 |" in summary
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XMF")), "cannot find MF"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XMP2 ")),
+     "MP: fingers of 112 um in all against 224 um"),
+], ids=["without_mf", "one_mp_finger_short"])
+def test_loss_bench_refuses_a_netlist_without_a_switch(tmp_path, change, reason):
+    netlist = loss_project(tmp_path, change(LOSS_CELL.read_text()))
+    called = []
+    outcome = sweeping.sweep([sweeping.TYPICAL], [sweeping.BENCHES["loss"]], 0, 1, netlist, tmp_path / "sweep",
+                             root=tmp_path, runner=lambda *arguments, **options: called.append(1), progress=False)
+    print(outcome.results[0].reason)
+    assert outcome.results[0].status == "failed" and not called
+    assert outcome.results[0].reason.startswith("loss probes: ") and reason in outcome.results[0].reason
+
+
 def test_progress_bar_counts_runs_and_failures():
     stream = io.StringIO()
     progress = sweeping.Progress(2, stream)

@@ -126,6 +126,15 @@ def sizing_report(sizing: Sizing, spec: PaSpec, result=None) -> str:
         f"{model_figure(sizing, 'switched_charge_ff_per_um', 'switched charge'):.2f} fF/um | |",
         "",
     ]
+    if sizing.timing:
+        choice = sizing.choice
+        lines += ["## Switch-gate timing", "",
+                  f"The late edges of both final drivers (gate_n's pull-up, gate_p's pull-down) are "
+                  f"{choice.get('late_edge_scale', 1.0):g} times their skewed width, and the PMOS of the stage that "
+                  f"drives r2 is {choice.get('last_restoring_pmos_share', 1.0):g} times its balanced width. The rf bench "
+                  f"must hold the dead time at each edge between {sizing.timing['dead_time_min_ps']:g} and "
+                  f"{sizing.timing['dead_time_max_ps']:g} ps (negative for an overlap) at every corner after R and C "
+                  f"extraction.", ""]
     misses = target_misses(sizing, spec)
     lines += ["## Targets missed at the design point", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["The model meets every target at the design point."]

@@ -8,6 +8,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from photank import devices, equations
+from photank.pa import timing
 from photank.spec import PaSpec, SpecError, check_table_points
 
 CELL = "pa_vmcd"
@@ -70,13 +71,16 @@ class Choice:
     supply_v: float
     sleep_ratio: float = 3.0
     rail_drop: float = 0.02
+    late_edge_scale: float = 1.0
+    last_restoring_pmos_share: float = 1.0
 
     def label(self) -> str:
         return (f"R_L' {self.presented_ohm:g} ohm, Q {self.loaded_q:g}, Cs x{self.cs_scale:g}, "
                 f"{self.target_pout_dbm:g} dBm, Wp/Wn x{self.switch_ratio:g}, final taper {self.final_taper:g}, "
                 f"{self.restoring_stages} restoring at {self.restoring_taper:g}, skew {self.driver_skew:g}, "
                 f"footer {100 * self.footer_drop:g} %, sleep devices x{self.sleep_ratio:g}, "
-                f"rails {100 * self.rail_drop:g} %, {self.supply_v:g} V")
+                f"rails {100 * self.rail_drop:g} %, late edges x{self.late_edge_scale:g}, "
+                f"last restoring PMOS x{self.last_restoring_pmos_share:g}, {self.supply_v:g} V")
 
 
 def first_choice(spec: PaSpec) -> Choice:
@@ -110,6 +114,7 @@ class Sizing:
     devices: list[Device]
     predicted: dict = field(default_factory=dict)
     choice: dict = field(default_factory=dict)
+    timing: dict = field(default_factory=dict)
 
     def device(self, name: str) -> Device:
         for device in self.devices:
@@ -132,7 +137,7 @@ def load_sizing(path: str | Path) -> Sizing:
         parts = [Device(**d) for d in data["devices"]]
         return Sizing(cell=data["cell"], ports=tuple(data["ports"]), design_point=data["design_point"],
                       network=data["network"], devices=parts, predicted=data.get("predicted", {}),
-                      choice=data.get("choice", {}))
+                      choice=data.get("choice", {}), timing=data.get("timing", {}))
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: not a sizing file ({error})") from None
 
@@ -349,7 +354,7 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None, choice: Choice | None
         fast_device = transistor(f"{prefix}{fast[0].upper()}", fast, "predriver", out, source, rail[fast],
                                  w_fast, pre_finger)
         slow_device = transistor(f"{prefix}{slow[0].upper()}", slow, "predriver", out, source, middle,
-                                 ratio * w_fast, pre_finger)
+                                 choice.late_edge_scale * ratio * w_fast, pre_finger)
         parts.extend((fast_device, slow_device))
 
         # Sleep device and clamp; the clamp holds the switch gate off while the stack is open
@@ -372,8 +377,9 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None, choice: Choice | None
     stages = choice.restoring_stages
     nets = ["sq"] + [f"r{index}" for index in range(1, stages)] + ["r2"]
     for index in range(stages, 0, -1):
+        share = choice.last_restoring_pmos_share if index == stages else 1.0
         load = inverter(f"MR{index}", nets[index - 1], nets[index], load + RESTORING_WIRE_FF, choice.restoring_taper,
-                        virtual)
+                        virtual, share)
     c_r1 = load
 
     # Front end: a split-bias inverter whose NMOS and PMOS gates are coupled separately and biased
@@ -449,7 +455,8 @@ def size_pa(spec: PaSpec, table: list[dict] | None = None, choice: Choice | None
         "edge_factor": spec.edge_factor,
     }
     sizing = Sizing(CELL, PORTS, {"process": spec.design_process, "vdd_v": vdd, "temp_c": spec.design_temp},
-                    network, parts, choice=asdict(choice))
+                    network, parts, choice=asdict(choice),
+                    timing={"dead_time_min_ps": timing.DEAD_TIME_MIN_PS, "dead_time_max_ps": timing.DEAD_TIME_MAX_PS})
     check_bias_chains(parts)
     return sizing
 

@@ -50,7 +50,8 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | `photank fit pa` (`make fit-pa`) | `photank/data/pa_fit.csv` and `build/pa/model_vs_transient.md`, from rf transients of the sized schematic at three grid points and two more R_L', operating points of the front end at every grid point and the power-down leakage at ff_1v32_125c; run it after a change of the circuit and commit the fit |
 | `python3 -m photank.measure spread` | the supply-spread figures, from the two records that `benches/pa_spread.sp` writes |
 | `photank layout pa` | `build/pa/pa_vmcd.gds`, drawn by `layout/pa_vmcd.py` in KLayout |
-| `python3 -m photank.measure rf` | the rf figures, from the waveforms that `benches/pa_rf.sp` writes |
+| `python3 -m photank.measure rf` | the rf figures, from the waveforms that `benches/pa_rf.sp` writes, with the switch gates' high and low levels in % of VDD (`gate_n_high_pct`, `gate_p_high_pct`, `gate_n_low_pct`, `gate_p_low_pct`), their duty cycles (`gate_n_duty_pct`, `gate_p_duty_pct`, `gate_duty_pct`) and the dead times at each edge (`dead_time_rise_ps`, `dead_time_fall_ps`) |
+| `python3 -m photank.loss instrument NETLIST --out FOLDER`, `benches/pa_loss.sp`, then `python3 -m photank.loss measure` | the output stage's loss breakdown in mW over the last 5 periods (load fundamental and harmonics, each switch's conduction, drain charge and discharge, shoot-through, coupling, Lf's series resistance, wiring, the rest of the network) and the parts' sum against the vdd pin's power, which fails past 1 %; `photank sweep pa --grid ci --benches loss --mc 0` runs it at the ci points |
 | `python3 -m photank.measure pd` | the power-down current with the drive on, from the waveforms that `benches/pa_pd.sp` writes |
 | `photank stages pa` (`make stages-pa`) | `build/pa/stages.md`, each predriver stage's power on its own supply at ss_1v08_125c, ss_1v08_m40c and ff_1v32_125c, and each group's power-down current, on the schematic |
 | `make current-density-pa` | the current-density figures of the drawn high-current path and of Cp's path to vss, from `build/pa/pa_vmcd.gds` and `build/pa/sizing.json` |

@@ -10,7 +10,7 @@ Two benches write every node voltage of the netlist that signoff simulated into 
 
 | Bench | Record | Raw file |
 |---|---|---|
-| rf | the kept part of the transient, 2.9 to 5 ns (the last five periods), 5 ps step | rf_nodes.raw, about 8 MB |
+| rf | the kept part of the transient, 5.40 to 7.50 ns (the last five periods), 5 ps step | rf_nodes.raw, about 8 MB |
 | pd | the whole drive-on case, 0 to 12 ns, 2 ps step | pd_nodes.raw, about 110 MB |
 
 The check flattens the deck's instance of pa_vmcd, finds the four terminal nodes of every 1.2 V MOS device, takes the peak of the voltage between each pair over the record, and prints `soa_peak_v` for the worst device. It writes `soa.json` into the run folder, with the worst pair of every device, and deletes the raw file once it has been read. An extracted device (X0 to X404) is named by its model, width and nets, and by the schematic device that has the same model, gate, drain and source pair, bulk and finger width. `make soa-pa` then reads the soa.json of every rf and pd run of the last sign-off, prints one row a corner and the worst device, and fails if the peak is above 1.5 V while `photank:soa:pa_vmcd` is not in `signoff/pending`, or if that row is listed while the peak is met. A missing or unreadable raw file, netlist or soa.json fails the check.
@@ -25,7 +25,7 @@ The figures below come from the rf and pd runs of the sign-off inside `.ci/run` 
 At the 1.08 V corners the pd bench's worst pair is 1.26 V (XMFN gate to drain, ss_1v08_125c_capwcs) and the rf bench's 1.09 to 1.11 V. A rerun of the same decks on a snapshot of the working tree before that commit gave the same figures.
 
 What the check does not cover:
-- the first 2.9 ns of the rf bench, where the PA starts from its operating point with the drive already on,
+- the first 5.40 ns of the rf bench, where the PA starts from its operating point with the drive already on,
 - a peak between two samples, about 1 mV for a 2.4 GHz sine at a 5 ps step,
 - the bench's own devices outside pa_vmcd,
 - the oscillator, whose osc, tune and startup runs `make soa-vco` judges in the same way (the page on vco_lc gives its figures).

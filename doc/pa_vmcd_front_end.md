@@ -62,7 +62,7 @@ The first drawing of this front end stopped the chain after R and C extraction a
 | Supply spread (stretch row) | 3.97 dB | ss_1v20_m40c |
 | Area | 27130 um^2 | |
 
-The rf bench now runs 12 periods, and every corner and seed passes its 2 % periodicity test (at most 1.67 % after extraction).
+The rf bench ran 12 periods for these figures, and every corner and seed passed its 2 % periodicity test (at most 1.67 % after extraction). It now runs 18 periods, because the design with stronger late edges left three 1.32 V corners and some mismatch samples just over 2 % after 12, 14 and 16 periods.
 
 The own input-resistance row is judged after R and C extraction, where it gives 2.12 kohm at worst. On the schematic the running input resistance falls under 2 kohm at 8 corners, 1.84 kohm at worst at ff_1v32_m40c_capbcs (zin bench through `photank.sim.run_bench`). Why extraction raises it was not probed. Note that a bench of the oscillator into the schematic PA would therefore see a heavier load than one into the extracted PA.
 

@@ -35,33 +35,59 @@ These runs were made with `photank.sim.run_bench` on the rf bench (24 periods) w
 
 ## Figures of the committed design
 
-The search of the committed specification tried 63 points in 0.22 to 0.39 s of CPU over the runs of `photank size pa` made here and chose R_L' 32 ohm, loaded Q 0.7, Cs 1.1 times resonance, 3.5 dBm sizing power, the switch ratio of least gate charge, final drivers at a taper of 3, two restoring stages at 3, skew 0.8, footer for 0.5 %, sleep devices at 3 times and rails for 2 %. `tests/test_search.py` holds the search under 10 s.
+The search of the committed specification tried 63 points in 0.22 to 0.47 s of CPU over the runs of `photank size pa` made here and chose R_L' 32 ohm, loaded Q 0.7, Cs 1.1 times resonance, 3.5 dBm sizing power, the switch ratio of least gate charge, final drivers at a taper of 3, two restoring stages at 3, skew 0.8, footer for 0.5 %, sleep devices at 3 times, rails for 2 %, late edges 1.3 times stronger and the PMOS of the stage that drives r2 at 0.835. `tests/test_search.py` holds the search under 10 s.
 
-`photank fit pa` on that sizing gave the side-by-side figures below (build/pa/model_vs_transient.md, rf bench at 12 periods on the schematic).
+`photank fit pa` on that sizing gave the side-by-side figures below (build/pa/model_vs_transient.md, rf bench at 18 periods on the schematic).
 
 | Corner | Figure | Model | Transient |
 |---|---|---|---|
-| ss_1v08_125c | output power | 4.07 dBm | 4.07 dBm |
-| ss_1v08_125c | drain efficiency | 56.23 % | 56.18 % |
-| ss_1v08_125c | overall efficiency | 35.20 % | 35.17 % |
-| ss_1v08_125c | HD3 | -28.52 dBc | -28.52 dBc |
-| tt_1v08_125c | overall efficiency | 36.52 % | 36.56 % |
-| ff_1v08_125c | overall efficiency | 36.91 % | 36.98 % |
+| ss_1v08_125c | output power | 4.22 dBm | 4.22 dBm |
+| ss_1v08_125c | drain efficiency | 53.85 % | 53.89 % |
+| ss_1v08_125c | overall efficiency | 33.77 % | 33.79 % |
+| ss_1v08_125c | HD3 | -28.08 dBc | -28.08 dBc |
+| tt_1v08_125c | overall efficiency | 34.51 % | 34.58 % |
 
 At the fitted points the model matches by construction, so these figures are no test of the model. The tests in `tests/test_model_against_transient.py` hold the model at points the fit was not made at. They hold output power within 0.2 dB, each efficiency within 2 points and HD3 within 1 dB. The first point is the searched choice sized for R_L' = 25 ohm at ss_1v08_125c, below the 28, 36 and 40 ohm of the slope fit. The other three are the searched sizing at tt_1v20_27c, ss_1v08_m40c and ff_1v32_m40c, grid points whose edge factor, recovered share, HD3 offset and predriver scale were not fitted. The table gives the model less the transient from one run of that test file on the committed fit, with the rf bench on the schematic. A figure beyond its bound stays in the tests as a listed miss.
 
 | Point | Output power | Drain efficiency | Overall efficiency | HD3 |
 |---|---|---|---|---|
-| ss_1v08_125c at 25 ohm | +0.074 dB | +0.49 points | +0.35 points | -0.04 dB |
-| tt_1v20_27c | -0.245 dB, a miss | -1.69 points | -1.12 points | -0.92 dB |
-| ss_1v08_m40c | -0.008 dB | -2.21 points, a miss | -0.41 points | +1.39 dB, a miss |
-| ff_1v32_m40c | -0.210 dB, a miss | -1.44 points | -1.04 points | -0.66 dB |
+| ss_1v08_125c at 25 ohm | -0.031 dB | +0.15 points | -0.10 points | +0.54 dB |
+| tt_1v20_27c | -0.195 dB | -1.40 points | -0.88 points | -0.80 dB |
+| ss_1v08_m40c | -0.055 dB | -3.53 points, a miss | -1.14 points | +0.47 dB |
+| ff_1v32_m40c | -0.177 dB | -0.19 points | -0.45 points | -0.62 dB |
 
 The same file also runs the fitted point ss_1v08_125c as a check that the fit reproduces itself there, which is no test of the model.
 
+## Switch-gate timing after extraction
+
+After R and C extraction the chain's timing sets output power at the slow 1.08 V corners. In the design before this change the wiring on sq and r2 moved r2's duty cycle to 53.6 % at ss_1v08_125c, gate_n's high pulse narrowed to 45.4 % of the period, and its rise through the stacked pull-up stopped at 87.5 % of VDD. The rf bench now prints each gate's high and low level, both duty cycles, their common duty cycle and the dead time at each edge, and own rows hold them at every corner after extraction (at least 97 % of VDD for each gate's high level, a common duty cycle of 47 to 53 %, and each dead time between the sizing's limits).
+
+Two parameters of the search set the timing. The late edge of each final driver, gate_n's pull-up (MN2P behind MN2H) and gate_p's pull-down (MP2N over MP2F), is 1.3 times its skewed width, with its sleep device scaled with it. Strengthening only the gate_n pull-up would widen the gap between the two gates (design review J4), so both late edges move together. The PMOS of the second restoring stage, which drives r2, is 0.835 times its balanced width, which centres r2 and so the two gates' common duty cycle. r2's duty is held by this static ratio rather than by a slow loop, because after extraction its spread over the 31 corners (49.7 to 53.8 % with a share of 0.85 in the exploration runs below) leaves the common duty cycle inside its 47 to 53 % window, while a loop would add one more slow bias node to the 7 to 118 ns that the gate-bias nets already take to settle (design review H3).
+
+The dead time is an output of the sizing (`photank/pa/timing.py`, written into `sizing.json` and the sizing report). Its limits come from the trade below. A gap between the two gates costs output power after extraction, because with edges about a quarter of the period long it lowers gate_n's peak, while an overlap costs only shoot-through. The limits are therefore -35 ps (an overlap) and 0 ps.
+
+The table gives the runs of the trade, each sized, drawn and extracted as a variant and run through the rf bench at ss_1v08_125c_capwcs, the worst corner, with the other corners named where they set the choice. They come from an exploration script of this change (12 to 16 periods of the rf bench) and are not repeated in CI.
+
+| Variant | Output power | Overall efficiency | gate_n high | Dead time, rise and fall | Notes |
+|---|---|---|---|---|---|
+| design before (late edges 1.0, share 1.0) | 2.30 dBm | 26.8 % | 86.5 % | +7 and +12 ps | |
+| gate_n pull-up alone 1.3 | 2.01 dBm | 25.1 % | 86.0 % | -7 and -2 ps | the chain resized, r2 at 58.1 % |
+| both late edges 1.3 | 2.78 dBm | 27.2 % | 90.4 % | -10 and -23 ps | r2 at 56.4 % |
+| both late edges 1.6 | 3.37 dBm | 27.1 % | 93.9 % | -25 and -52 ps | |
+| both 1.3, share 0.7 | 3.70 dBm | 30.5 % | 100.7 % | -12 and -28 ps | common duty 57.9 % at ss_1v08_m40c |
+| both 1.3, share 0.8 | 3.74 dBm | 30.9 % | 98.7 % | -11 and -27 ps | common duty 54.0 % at ss_1v08_m40c |
+| both 1.3, share 0.85 | 3.62 dBm | 30.4 % | 97.1 % | -10 and -26 ps | gate_n at 96.99 % in sign-off |
+| both 1.3, share 0.9 | 3.34 dBm | 29.3 % | 94.5 % | -9 and -26 ps | common duty 46.7 % |
+| gate_n 1.3, gate_p 1.0, share 0.8 | 3.45 dBm | 30.7 % | 97.3 % | -6 and -6 ps | |
+| gate_n 1.3, gate_p 1.6, share 0.8 | 3.55 dBm | 29.2 % | 93.6 % | -14 and -40 ps | tt_1v20_27c and ff_1v32_m40c not settled after 12 periods |
+| both 1.3, share 0.8, restoring taper 4 | 1.83 dBm | 23.5 % | 101.3 % | -36 and -36 ps | no figure at ss_1v08_m40c |
+| both 1.3, share 0.8, final taper 3.5 | 3.59 dBm | 30.9 % | 99.3 % | -14 and -29 ps | 3.26 dBm at ss_1v08_m40c |
+
+The last two rows were the attempts to cut the predriver's power. A taper of 4 in the restoring stages stops the chain at the slow corners, and final drivers at 3.5 lose output power at ss_1v08_m40c, so neither was taken.
+
 ## Leakage shares at ff_1v32_125c
 
-Measured by `photank fit pa` (operating point of the power-down case, each sleep device's supply pin on its own source) on the committed sizing.
+Measured by `photank fit pa` (operating point of the power-down case, each sleep device's supply pin on its own source) on the sizing before the late edges were strengthened. The stronger late edges scale their sleep devices with them, and the total after R and C extraction rose from 2.47 to 2.93 uA (sign-off runs before and after the change).
 
 | Path | Measured | Device table |
 |---|---|---|
@@ -76,7 +102,45 @@ The mid-supply stack alone draws 0.068 uA at this corner (single-deck run of the
 
 ## Attempt records
 
-Each record below names what changed, the figure before and after, and the analysis of the limit. Figures after R and C extraction come from the sign-off run of the searched sizing described in the page on the pa_vmcd front end. The overall-efficiency row has two records (the first is in that page), and the output-power and power-down rows one each, so none of them is out of reach yet.
+Each record below names what changed, the figure before and after, and the analysis of the limit. Figures after R and C extraction come from the sign-off runs named in each record. The overall-efficiency row has three records (the first is in the page on the pa_vmcd front end), the output-power row two and the power-down row one. Output power is now met, and no row is out of reach yet.
+
+### Overall efficiency, attempt 3
+
+**What changed.** Both late edges of the final drivers 1.3 times stronger, the PMOS of the stage that drives r2 at 0.835 of its balanced width, and the rf bench at 18 periods (section Switch-gate timing after extraction).
+
+**Figure before and after.** After R and C extraction, before (sign-off run inside `.ci/run` on a clean clone of commit 087c6a6) 26.76 % at ss_1v08_125c_capwcs and 27.85 % at ss_1v08_125c, under 35 % at 11 corners, at most 38.94 %. After (`signoff run signoff/pa.toml` on the working tree of this change) 30.57 % at ss_1v08_125c_capwcs, 31.01 % at ss_1v08_125c and 31.15 % at ss_1v08_125c_capbcs, under 35 % at 16 corners, at most 37.15 %. On the schematic the worst figure fell from 35.2 to 33.8 % at ss_1v08_125c, because the larger final drivers and restoring stages draw more.
+
+**Analysis of the limit.** The worst corner gains 3.8 points, but the best corners lose 1.8, because the predriver's switched charge grows with the late edges. The loss breakdown below shows where the remaining points go at ss_1v08_125c. At ss_1v08_125c the load takes 2.35 mW of the output stage's 4.64 mW (drain efficiency 50.7 %) and the predriver 2.94 mW, so 35 % needs the predriver under 2.08 mW. Cutting the restoring stages (a taper of 4) or the final drivers (a taper of 3.5) failed at ss_1v08_m40c in the trade runs. What remains is the predriver's wiring on sq, r2 and the gates, which the layout's wiring budgets address (12, 25, 25 and 35 fF), and the drain charge and discharge of the switches. The power-down current rose from 2.47 to 2.93 uA with this change, so the trade between the two rows (design review J2) now weighs more on power-down.
+
+### Output power, attempt 2
+
+**What changed.** As for overall efficiency, attempt 3.
+
+**Figure before and after.** After R and C extraction, before 2.30 dBm at ss_1v08_125c_capwcs, 2.50 dBm at ss_1v08_125c, 2.60 dBm at ss_1v08_125c_capbcs and 2.97 dBm at ss_1v08_m40c. After 3.67 dBm at ss_1v08_125c_capwcs, 3.70 dBm at ss_1v08_125c_capbcs, 3.72 dBm at ss_1v08_125c and at least 3.92 dBm elsewhere, so the row is met at all 31 corners. gate_n now reaches 97.6 % of VDD at the worst corner, against 86.5 % before.
+
+**Analysis of the limit.** The row is met with 0.67 dB of margin at its worst corner. With output power met, the planted fault tank_cap_quarter_power now fails it, as the specification asks.
+
+### Loss breakdown at ss_1v08_125c
+
+The loss bench (page on the sweep) split the output stage's supply power on the extracted netlist before and after this change. Before is the run of that page (design of commit 087c6a6, rf bench at 12 periods), after is `photank sweep pa --grid ci --benches loss,rf --mc 0 --netlist extracted` on the working tree of this change (18 periods). In both the parts add up to the supply power within 0.1 %.
+
+| Part (mW) | Before | After |
+|---|---|---|
+| Supply power | 3.708 | 4.643 |
+| Load, fundamental | 1.780 | 2.354 |
+| Load, harmonics | 0.016 | 0.005 |
+| Conduction, MP | 0.329 | 0.459 |
+| Conduction, MN | 0.353 | 0.290 |
+| of which while the drain falls | 0.136 | 0.151 |
+| Conduction, MF | 0.039 | 0.052 |
+| Drain charge and discharge | 0.749 | 0.647 |
+| Shoot-through | 0.084 | 0.360 |
+| Coupling | -0.045 | -0.052 |
+| Lf series resistance | 0.337 | 0.441 |
+| Wiring | 0.065 | 0.088 |
+| Cs, Cp and MU | 0.005 | 0.004 |
+
+The full gate swing lowers MN's conduction and the drain's switching loss, and the overlap of 10 to 28 ps costs 0.36 mW of shoot-through. At ff_1v32_125c the same overlap costs more, 1.93 mW of 10.02 mW in the same run (1.14 mW before), which is why the fast corners lose efficiency while the slow ones gain.
 
 ### Overall efficiency, attempt 2
 

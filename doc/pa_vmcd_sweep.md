@@ -47,6 +47,51 @@ In CI, `make sweep-check-pa` runs the sweep's rf bench at tt_1v20_27c on the net
 |---|---|---|---|---|
 | `photank sweep pa --grid ci --workers 1 --netlist schematic` on an export of commit f88dd45, sized by `photank size pa` there, on one core | schematic | 29 | 1 (tt_1v20_27c, pd) | 59.6 s |
 
+## Loss breakdown
+
+The loss bench (`benches/pa_loss.sp`) splits the output stage's supply power into its parts. You run it at the three points of the ci grid with `photank sweep pa --grid ci --benches loss --mc 0`, or beside the other benches by naming them all in `--benches`. Its figures go to `results.csv` and a table in `summary.md`, in mW. It is not a bench of sign-off.
+
+The bench runs like the rf bench, with the same drive, 18 periods from the operating point, KLU and the last 5 whole periods kept. Before each run the sweep writes a probed copy of the netlist into the run's folder, as `python3 -m photank.loss instrument NETLIST --out FOLDER` does. That copy has a 0 V source in series with the drain side of every finger of MP, MN, MF and MU and with Cs and Cp, and it saves each finger's channel current, the kit model's ids. The fingers are found by model and by their gate, drain, source and bulk nets, in either orientation, and their widths must add up to the schematic's. A netlist where a switch cannot be found, or whose fingers miss the schematic's width, is refused and the run fails. A script written beside the copy sums the probes over the fingers after the run, so the record holds 25 columns, time among them, whatever the finger count. `python3 -m photank.loss measure` then prints these figures over the kept periods.
+
+| Figure | What it is |
+|---|---|
+| `loss_supply_mw` | The output stage's supply power, the mean of v times i at the vdd pin |
+| `loss_load_fundamental_mw` | Load power at 2.4 GHz, by quadrature of the load resistor's voltage and current |
+| `loss_load_harmonics_mw` | The rest of the load power |
+| `loss_conduction_mp_mw`, `loss_conduction_mn_mw`, `loss_conduction_mf_mw` | Each switch's channel dissipation, ids times the finger's drain-source voltage, while its gate drive is within 10 % of VDD of its highest value in the record, less its share of the shoot-through |
+| `loss_conduction_mn_drain_falling_mw` | The part of MN's conduction while the drain falls between 10 and 90 % of VDD, already counted in the line above |
+| `loss_drain_switching_mw` | The switches' channel dissipation while their gates are not fully on, when they charge and discharge the drain, less the shoot-through |
+| `loss_shoot_through_mw` | The smaller of MP's channel current into the drain and MN's out of it flows from vdd to vss through both. Each switch gives this part the same share of its dissipation as that current has of its own |
+| `loss_coupling_mw` | What the switches' drain-source ports take from the output stage less what their channels dissipate. It is negative where the predriver feeds the channels through the gate-drain capacitance |
+| `loss_lf_resistance_mw` | Lf's current squared times its series resistance, which the bench reads from the inductor model |
+| `loss_wiring_mw` | The wiring resistors of vdd, drain, foot, lx and rfout, each v squared over R, and the power that MF's sources and Cp's lower plate deliver into the vss wiring |
+| `loss_network_rest_mw` | Cs, Cp and MU, from their own voltages and currents |
+| `loss_parts_sum_mw`, `loss_sum_error_pct` | The sum of the parts, without the drain-falling line, and its difference from the supply power in % of it |
+
+The sum is the measurement's second method. Where it misses the supply power by more than 1 %, the measurement prints its figures, exits non-zero with a message, and the sweep marks the run as failed. Two things that the parts leave out make up the error that remains. The switches' gate and bulk currents carry a little power into the output stage's nets at the sources, and probing every gate made the extracted run four times slower, so they are not probed. The 5 ps time step also leaves the network's reactive power a little off its phase. On the test cell of the loss tests, gate and bulk probes together with a 1 ps step brought the sum within 0.001 % of the supply power.
+
+The figures below come from one call of `photank.sweep.sweep` with the ci grid, the loss bench alone and one worker, on one core on 24 December 2026. It ran on a copy of `build/extracted/pa_vmcd.spice` as `signoff extract` wrote it that morning, whose sha256 begins f1a244d9 and whose recorded sizing hash begins 8b7c2062. The command-line sweep would have taken the schematic by then, because the sizing had been written again after that extraction. The three runs took 61.9 s of CPU. In runs of their own on the same netlist and core, the loss bench took 18.5 s of CPU at ss_1v08_125c and the rf bench 13.6 s.
+
+| Figure (mW) | ss_1v08_125c | tt_1v20_27c | ff_1v32_125c |
+|---|---|---|---|
+| Supply power | 3.708 | 6.486 | 9.113 |
+| Load, fundamental | 1.780 | 3.875 | 4.989 |
+| Load, harmonics | 0.016 | 0.009 | 0.014 |
+| Conduction, MP | 0.329 | 0.520 | 0.536 |
+| Conduction, MN | 0.353 | 0.282 | 0.425 |
+| of which while the drain falls | 0.136 | 0.024 | 0.135 |
+| Conduction, MF | 0.039 | 0.058 | 0.089 |
+| Drain charge and discharge | 0.749 | 0.718 | 0.890 |
+| Shoot-through | 0.084 | 0.263 | 1.142 |
+| Coupling | -0.045 | -0.104 | -0.108 |
+| Lf series resistance | 0.337 | 0.726 | 0.936 |
+| Wiring | 0.065 | 0.144 | 0.208 |
+| Cs, Cp and MU | 0.005 | 0.007 | 0.009 |
+| Sum of the parts | 3.712 | 6.499 | 9.130 |
+| Sum against supply power | +0.10 % | +0.19 % | +0.18 % |
+
+The rf bench on the same netlist gave 2.4951 dBm at ss_1v08_125c and 5.8799 dBm at tt_1v20_27c. The load fundamental of the loss bench lies 0.010 and 0.003 dB above, because the probes move ngspice's time points a little. At ff_1v32_125c shoot-through takes 12.5 % of the supply power, against 2.3 % at ss_1v08_125c.
+
 ## Crossing study
 
 `photank sweep pa --grid crossings --benches rf,pd --mc 0 --workers 6` ran once on the extracted netlist of commit b53c0e7's sizing (the same GDS as the sign-off runs), on 24 December 2026: 24 runs in 211.5 s of wall time and 1036.6 s of CPU. The points are the MIM and poly corners at bcs and at wcs against ss_1v08_m40c, ff_1v08_125c, ss_1v08_125c and ff_1v32_m40c, and the skewed MOS corners sf and fs at 1.2 V, 27 C and at 1.08 V, 125 C. ss_1v08_m40c and ff_1v08_125c themselves are grid points of sign-off, as are the crossings of ss_1v08_125c and ff_1v32_m40c.
