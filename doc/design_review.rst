@@ -306,7 +306,7 @@ Rows H1 to H3 come from a fresh review of the changed sizing plan (references at
      - Covered by
      - Status
    * - H1
-     - With 20 kohm references the replica nodes sit at 0.709 V (bn) and 0.392 V (bp) at ss 1.08 V -40 C, which leaves MSN and MSP 0.37 and 0.39 V of gate drive: 920 and 444 Mohm (52 and 35 Mohm at 60 kohm). Leaving power-down, gn and gp start from the mid level (0.54 V); after 100 ns r1 swings only 0.93 to 1.16 V and does not switch, after 1 us gn is still 44 mV low. The rf bench cannot see it, because it starts from the running operating point.
+     - With 20 kohm references the replica nodes sit at 0.709 V (bn) and 0.392 V (bp) at ss 1.08 V -40 C, which leaves MSN and MSP 0.37 and 0.39 V of gate drive: 920 and 444 Mohm (52 and 35 Mohm at 60 kohm). Leaving power-down, gn and gp start from the mid level (0.54 V); after 100 ns r1 swings only 0.93 to 1.16 V and does not switch, after 1 us gn is still 44 mV low. The rf bench cannot see it, because it starts from the running operating point. The built pa_vmcd fails to return from power-down at ss 1.08 V -40 C. After power-on with pd low the gate bias settles through MSN and MSP, which are nearly off at the cold and slow corners, so the PA does not switch at once there. At ss 1.08 V -40 C it fails to start for a long time, as it fails to return from power-down.
      - high
      - Transmission gates for MSN and MSP (a PMOS on pd beside MSN, an NMOS on pdb beside MSP): 19 to 27 kohm at both slow corners in the reviewer's decks, and r1 swings fully within 100 ns. Not built: with the bias path closed, the drift of gn through 40 kohm shows within 12 periods (after extraction 2.4 to 2.8 % at the slow 1.08 V corners in an earlier run with transmission gates), so the rf bench would need more periods and CI more time.
      - a wake-up bench from pd high with the drive on, at ss_1v08_m40c and ff_1v32_125c, holding full-swing switch gates and output power within 0.2 dB of the settled value at 50 ns

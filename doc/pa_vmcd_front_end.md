@@ -1,6 +1,6 @@
 # pa_vmcd front end and short chain
 
-The input of pa_vmcd is coupled into a split-bias inverter. Its NMOS MFN and its PMOS MFP each have their own coupling capacitor (CCN, CCP, 150 fF) and their own gate bias, so that neither gate sits at the inverter's trip point. Each gate is biased through 40 kohm of rppd from a diode-connected replica (MBN, MBP) fed by 20 kohm of rppd, and the inverter mirrors the replica's current at a ratio of 5. At rest both devices carry only that small current, and the oscillator's 0.3 V sine turns one or the other fully on. The output of the front end is the node `sq`.
+The input of pa_vmcd is coupled into a split-bias inverter. Its NMOS MFN and its PMOS MFP each have their own coupling capacitor (CCN, CCP, 150 fF) and their own gate bias, so that neither gate sits at the inverter's trip point. Each gate is biased through 40 kohm of rppd from a diode-connected replica (MBN, MBP) fed by 20 kohm of rppd, and the inverter mirrors the replica's current at a ratio of 5. At rest both devices carry only that small current, and a 0.3 V sine turns one or the other fully on. The output of the front end is the node `sq`.
 
 Two restoring inverters (MR1, MR2) at a taper of 3 follow and drive the node `r2`. From `r2` the two final drivers step up at a taper of 3 to `gate_n` and `gate_p`. The front end, its references and the restoring stages sit on a virtual supply `vddv` behind the PMOS header MVH and a virtual ground `vssv` behind the NMOS footer MVF. Each rail is decoupled by a 2 pF MIM capacitor (CVH, CVF), and the header and footer are sized for 2 % of VDD at the mean current of the stages behind them. Only the final drivers keep their own sleep devices, stacked with their slow side. The switch footer MF is sized for 0.5 % of VDD at the mean NMOS current. The sizing search (see the page on the pa_vmcd sizing) chose the network: 32 ohm with a loaded Q of 0.7, and Cs 1.1 times the value that resonates, so that the network is slightly inductive at 2.4 GHz.
 
@@ -11,7 +11,9 @@ Two restoring inverters (MR1, MR2) at a taper of 3 follow and drive the node `r2
 | Running (pd low) | on vddv and vssv, gates biased from the references | header and footer on | MF on |
 | Power-down (pd high) | rails float behind MVH and MVF; gn and gp biased from the mid-supply level | sleep devices off, MN2C holds gate_n low, MP2C holds gate_p high | MF off, MU holds drain at vdd |
 
-In power-down the switches MSN and MSP open the path from the references to the gate-bias resistors, and MCN and MCP connect the resistors to the net `mid`. A stack of two long diode-connected PMOS over three long diode-connected NMOS (MM0 to MM4, L = 10 um) sets `mid` near half the supply. The oscillator's swing therefore stays on gn and gp around that level, through a resistance far above the coupling capacitors' reactance, and the input load changes little between the two states. The capacitor CM keeps the swing off `mid`.
+In power-down the switches MSN and MSP open the path from the references to the gate-bias resistors, and MCN and MCP connect the resistors to the net `mid`. A stack of two long diode-connected PMOS over three long diode-connected NMOS (MM0 to MM4, L = 10 um) sets `mid` near half the supply. The oscillator's swing therefore stays on gn and gp around that level, through a resistance far above the coupling capacitors' reactance, and the input load changes little between the two states. The capacitor CM keeps the swing off `mid`. The built pa_vmcd fails to return from power-down at ss 1.08 V -40 C, because MSN and MSP are nearly off there and the gate bias settles through them.
+
+After power-on with pd low the gate bias settles through MSN and MSP, which are nearly off at the cold and slow corners (design review H1), so the PA does not switch at once there. At ss 1.08 V -40 C it fails to start for a long time, as it fails to return from power-down.
 
 ## Choice of the front end
 
@@ -46,7 +48,7 @@ The front end's budget is 0.3 mW at ss_1v08_125c and 0.5 mW at every other corne
 
 ## Figures after R and C extraction
 
-The first drawing of this front end stopped the chain after R and C extraction at the slow 1.08 V corners (design review E3), because extraction adds 22 fF of wiring to sq. The references at 20 kohm instead of 60 kohm and the final drivers at a taper of 3 instead of 4 restore it. The sign-off run of the searched sizing (`signoff run signoff/pa.toml` on a snapshot of the working tree, 14 min 33 s on 8 cores, drawing of 27130 um^2) gave the figures below. DRC, LVS and pex pass.
+The first drawing of this front end stopped the chain after R and C extraction at the slow 1.08 V corners (design review E3), because extraction adds 22 fF of wiring to sq. The references at 20 kohm instead of 60 kohm and the final drivers at a taper of 3 instead of 4 restore it. The sign-off run of the searched sizing (`signoff run signoff/pa.toml` on a snapshot of the working tree, 14 min 33 s on 8 cores, drawing of 27130 um^2) gave the figures below, with a 0.3 V sine at 2.4 GHz behind 50 ohm on `in` for every row but power-down. DRC, LVS and pex pass.
 
 | Row | Worst figure | Where |
 |---|---|---|

@@ -37,7 +37,7 @@ These runs were made with `photank.sim.run_bench` on the rf bench (24 periods) w
 
 The search of the committed specification tried 63 points in 0.22 to 0.47 s of CPU over the runs of `photank size pa` made here and chose R_L' 32 ohm, loaded Q 0.7, Cs 1.1 times resonance, 3.5 dBm sizing power, the switch ratio of least gate charge, final drivers at a taper of 3, two restoring stages at 3, skew 0.8, footer for 0.5 %, sleep devices at 3 times, rails for 2 %, late edges 1.3 times stronger and the PMOS of the stage that drives r2 at 0.835. `tests/test_search.py` holds the search under 10 s.
 
-`photank fit pa` on that sizing gave the side-by-side figures below (build/pa/model_vs_transient.md, rf bench at 18 periods on the schematic).
+`photank fit pa` on that sizing gave the side-by-side figures below (build/pa/model_vs_transient.md, rf bench at 18 periods on the schematic). The rf bench, and every transient figure on this page, drives `in` with a 0.3 V sine at 2.4 GHz behind 50 ohm.
 
 | Corner | Figure | Model | Transient |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Sweep, Monte Carlo and crossing study of pa_vmcd
 
-`photank sweep pa` runs the rf, pd and spread benches over the grid and a Monte Carlo at the typical corner, in parallel ngspice runs of one thread each, and writes `build/sweep/pa/results.csv`, `summary.md`, `supply.png` (output power, drain efficiency and overall efficiency against supply, one line per MOS corner and temperature) and a histogram per mismatch figure. It characterises and passes no verdict; the verdict is signoff's. The commands are listed in the README.
+`photank sweep pa` runs the rf, pd and spread benches over the grid and a Monte Carlo at the typical corner, in parallel ngspice runs of one thread each, and writes `build/sweep/pa/results.csv`, `summary.md`, `supply.png` (output power, drain efficiency and overall efficiency against supply, one line per MOS corner and temperature) and a histogram per mismatch figure. It characterises and passes no verdict; the verdict is signoff's. The rf, spread and loss benches drive `in` with a 0.3 V sine at 2.4 GHz behind 50 ohm, the drive of the specification's binding rows, and every output power and efficiency on this page was taken with it. The commands are listed in the README.
 
 ## Netlist
 
