@@ -12,7 +12,7 @@ export OPENBLAS_NUM_THREADS := 1
 # Run the package from this tree, so that a copy of the project (a planted fault) runs its own sources
 PHOTANK := $(BIN)/python -m photank
 
-.PHONY: all pa vco ci venv hdl21-venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa soa-pa size-vco signoff-vco soa-vco extract-pa sweep-pa mc sweep-check-pa clean
+.PHONY: all pa vco ci venv hdl21-venv test devices size-pa fit-pa stages-pa layout-pa current-density-pa signoff-pa soa-pa own-rows-pa size-vco signoff-vco soa-vco extract-pa sweep-pa mc sweep-check-pa clean
 
 all: pa
 
@@ -64,13 +64,19 @@ layout-pa: build/pa/pa_vmcd.gds
 current-density-pa: build/pa/pa_vmcd.gds build/pa/sizing.json
 	$(BIN)/python -m photank.pa.current_density build/pa/pa_vmcd.gds
 
-# Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN lists pending rows
-signoff-pa: build/pa/pa_vmcd.gds
+# Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN lists pending rows. The chain bench
+# includes the oscillator's netlist, so the oscillator is sized first.
+signoff-pa: build/pa/pa_vmcd.gds build/vco/sizing.json
 	signoff run signoff/pa.toml
 
 # The project's own check of device voltages, over the rf and pd runs of the last sign-off
 soa-pa:
 	$(BIN)/python -m photank.soa report build/signoff/pa/spec/rf build/signoff/pa/spec/pd
+
+# The project's own stretch rows of the last sign-off, the oscillator's drive and mismatch at the slow hot
+# corner, against signoff/pending; signoff prints them and gates nothing
+own-rows-pa:
+	$(BIN)/python -m photank.own_rows report build/signoff/pa
 
 build/vco/sizing.json: specs/vco_2g4.toml $(wildcard photank/data/*.csv) $(wildcard photank/*.py photank/vco/*.py) | venv hdl21-venv
 	$(PHOTANK) size vco --spec specs/vco_2g4.toml
@@ -107,6 +113,7 @@ test: venv hdl21-venv
 
 pa: signoff-pa
 	$(MAKE) --no-print-directory soa-pa
+	$(MAKE) --no-print-directory own-rows-pa
 
 vco: signoff-vco
 	$(MAKE) --no-print-directory soa-vco
@@ -114,6 +121,7 @@ vco: signoff-vco
 ci: test signoff-pa signoff-vco
 	$(MAKE) --no-print-directory sweep-check-pa
 	$(MAKE) --no-print-directory soa-pa
+	$(MAKE) --no-print-directory own-rows-pa
 	$(MAKE) --no-print-directory soa-vco
 
 clean:

@@ -492,3 +492,73 @@ Rows K1 to K7 are the cases that a second review of the built project found: a c
      - The README has an install part, PDK_ROOT defaults to /opt/pdk, failure reasons name the final folder, and a specification outside 2.2 to 2.6 GHz is refused.
      - tests/test_cli.py, test_sweep.py, test_spec.py, test_vco_spec.py
      - fixed; the ci grid's pd settling is listed (photank:sweep:ci_grid_pd_settling)
+
+Oscillator drive and mismatch at the slow hot corner
+----------------------------------------------------
+
+Row N1 is the case that the oscillator's own drive and the kit's mismatch showed on the built macro. Rows L1 to L8 come from a fresh review of the changed plan that followed it (the whole fixed tank capacitor from each output to vss, the PA's front end 1.4 times wider, the chain bench and eight mismatch seeds at ss_1v08_125c). The reviewer was given only the specification's limits, the changed plan and the netlists it named, and worked the cases with its own ngspice decks on the oscillator's schematic and the R and C extracted PA. Its figures below are as it reported them. The design that was then built differs from the reviewed plan in two ways: half of the fixed capacitor stays between the outputs (L1), and the front end keeps its width (L5, L7, L8). The figures of the built design come from the runs that each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - N1
+     - Driven by vco_lc, the PA gave -12.7 dBm at ss_1v08_125c_capwcs (second harmonic of outp 0.8 of its fundamental); mismatch seeds miss at ss_1v08_125c.
+     - high
+     - Half the fixed MIM to vss; mismatch open.
+     - chain and mismatch rows
+     - fixed; open
+   * - L1
+     - With the whole fixed capacitor to vss, the outputs' common mode resonates at 2.63 GHz (ss_1v08_125c_capwcs) and 2.77 GHz (tt_1v20_27c), on the tuning range, and the unequal loads (55 fF of PA input on outp, 150 fF on outn) excite it: the common mode reaches 0.21 of the differential swing at the carrier, and outp falls to 0.33 V at ss_1v08_125c_capwcs.
+     - high
+     - Place the common-mode resonance between the carrier and its second harmonic by keeping part of the fixed capacitor between the outputs, or load outn with a dummy equal to the PA's input. Half of it stays between the outputs: the reviewer's AC deck on the built oscillator gives the common-mode resonance at 3.20 GHz (ss_1v08_125c_capwcs) and 3.36 GHz (tt_1v20_27c), where the whole capacitor between the outputs gave 4.43 and 4.67 GHz.
+     - tests/test_vco_hand.py (test_second_harmonic_at_an_output_loaded_by_the_pa_alone); chain rows in ``signoff/pa.toml``
+     - fixed
+   * - L2
+     - Into the extracted PA the oscillator's amplitude at outp is 0.30 V at ss_1v08_125c_capwcs and 0.37 V at tt_1v20_27c, under the 0.4 V that the plan asks of the oscillator into the PA and its dummy, because the tail is sized into 150 fF alone and the sizing's amplitude factor reads high.
+     - high
+     - Size the tail with the PA's running input resistance and a measured amplitude factor, with an amplitude-regulated or corner-dependent tail, because the device voltages leave no room for a larger fixed one.
+     - not built: no bench holds the oscillator's amplitude into the extracted PA
+     - open (photank:vco:pa_load)
+   * - L3
+     - During start-up at ff_1v32_m40c_capbcs the pair's gate-drain voltage peaks at 1.612 V, against 1.552 V with the fixed capacitor between the outputs, because the larger swing adds to the gate bias that is still creeping up.
+     - high
+     - Precharge the pair's gate bias, as the plan says.
+     - ``make soa-vco``
+     - open (photank:soa:vco_lc)
+   * - L4
+     - The pair's drain-bulk voltage is 1.86 V in steady oscillation at ff_1v32_m40c_capbcs (1.71 V with the fixed capacitor between the outputs), and the device-voltage check judges only drain-source, gate-source, gate-drain and gate-bulk.
+     - medium
+     - Take the junctions' rating from the kit's documents and judge drain-bulk and source-bulk against it, or change the topology if 1.5 V applies to them.
+     - not built
+     - open (photank:soa:junctions)
+   * - L5
+     - With the wider front end, the reviewer's own seed 4 at ss_1v08_125c gives 2.79 dBm; the restoring stages move the duty cycle more than the front end does (sq 55.8 % against 53.4 % without mismatch, r2 57.0 % against 49.6 %).
+     - medium
+     - Size the restoring stages for mismatch too, or close the slow duty-cycle loop on r2.
+     - mismatch rows in ``signoff/pa.toml``
+     - open (photank:mc:slow_corner)
+   * - L6
+     - Two chain runs of 320 ns take 26 and 31 CPU minutes on a loaded machine, which does not fit the 60 minutes of CI on 2 cores.
+     - medium
+     - Shorten the chain run; output power has settled by 160 ns.
+     - the 2-core time of ``.ci/run`` on a clean clone
+     - fixed
+   * - L7
+     - With the wider front end the small-signal input resistance at the operating point is 1.72 kohm at ff_1v32_m40c and under 2 kohm at 16 of 31 corners.
+     - low
+     - Name the bench and drive in the row.
+     - input_resistance row in ``signoff/pa.toml``
+     - not built (the front end keeps its width)
+   * - L8
+     - The changed plan says that the replica bias is unchanged, but with the wider front end MBN and MBP grow 1.42 and 1.41 times with it.
+     - low
+     - Correct the text or the netlist.
+     - tests/test_sizing.py
+     - not built (the front end keeps its width)

@@ -20,6 +20,13 @@ CLOAD_F = 150e-15
 GROWTH_COLUMNS = ("time", "v(outp)", "v(outn)")
 DIVIDER_COLUMNS = ("time", "v(outp)", "v(outn)", "v(xdut.gp)", "v(xdut.gn)")
 DIVIDER_PERIODS = 8
+COMMON_MODE_COLUMNS = ("time", "v(outp)", "v(outn)")
+
+# outp loaded by the PA's input alone: the second harmonic must stay well under the fundamental, and the
+# fundamental above the PA's 0.3 V drive
+PA_INPUT_F = 55e-15
+SECOND_HARMONIC_MAX = 0.2
+PA_DRIVE_V = 0.3
 
 # Envelope range of the growth fit, as fractions of the steady envelope
 GROWTH_LOW = 0.01
@@ -267,3 +274,43 @@ def test_growth_fit_without_a_rising_envelope_fails():
     peaks = envelope_peaks(time, 0.5 * np.sin(2 * math.pi * 2.44e9 * time))
     with pytest.raises(AssertionError, match="envelope peaks"):
         growth_time_constant(peaks)
+
+
+def harmonic(time, values, frequency, order):
+    """Amplitude of one harmonic over the last whole periods of a record."""
+    inside = time >= time[-1] - DIVIDER_PERIODS / frequency
+    time, values = time[inside], values[inside]
+    span = time[-1] - time[0]
+    values = values - np.trapezoid(values, time) / span
+    cosine = np.trapezoid(values * np.cos(2 * math.pi * order * frequency * time), time)
+    sine = np.trapezoid(values * np.sin(2 * math.pi * order * frequency * time), time)
+    return 2 * math.hypot(cosine, sine) / span
+
+
+def carrier(time, difference):
+    """Frequency from the rising zero crossings of the differential output over the record."""
+    below = difference < 0
+    rising = np.nonzero(below[:-1] & ~below[1:])[0]
+    crossings = time[rising] - difference[rising] * (time[rising + 1] - time[rising]) / (
+        difference[rising + 1] - difference[rising])
+    assert crossings.size > DIVIDER_PERIODS, f"{crossings.size} rising crossings of outp - outn"
+    return (crossings.size - 1) / float(crossings[-1] - crossings[0])
+
+
+def test_second_harmonic_at_an_output_loaded_by_the_pa_alone(sized):
+    # The PA's input is about 55 fF on outp, with the specification's 150 fF on outn; with the whole fixed MIM
+    # between the outputs the second harmonic of outp reached 0.75 of its fundamental at this corner
+    folder, _ = sized
+    corner = Corner("ss", 1.08, 125, res="wcs", cap="wcs")
+    deck = ROOT / "tests" / "cases" / "vco_common_mode.sp"
+    print(f"running {deck.relative_to(ROOT)} at {corner.name} with the passives at wcs")
+    run_bench(deck, folder / "vco_lc.spice", folder / "offchip.spice", corner, folder / deck.stem,
+              params={"cload": CLOAD_F, "cload_outp": PA_INPUT_F}, models=[TANK_MODEL])
+    record = read_waveforms(folder / deck.stem / "common_mode_wave.txt", COMMON_MODE_COLUMNS)
+    time = record.columns["time"]
+    frequency = carrier(time, record.columns["v(outp)"] - record.columns["v(outn)"])
+    first, second = (harmonic(time, record.columns["v(outp)"], frequency, order) for order in (1, 2))
+    print(f"common mode: outp fundamental {first:.4f} V, second harmonic {second / first:.4f} of it at"
+          f" {frequency / 1e9:.4f} GHz")
+    assert second / first < SECOND_HARMONIC_MAX
+    assert first > PA_DRIVE_V

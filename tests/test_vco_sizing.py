@@ -53,7 +53,10 @@ def test_ports_and_nets(written, sized):
     assert sized.device("XM1").pins == {"d": "outp", "g": "gp", "s": "tail", "b": "vss"}
     assert sized.device("XM2").pins == {"d": "outn", "g": "gn", "s": "tail", "b": "vss"}
     assert sized.device("XCC1").pins == {"plus": "outn", "minus": "gp"}
+    # The fixed capacitor lies partly between the outputs and partly from each output to vss
     assert sized.device("XCF").pins == {"plus": "outp", "minus": "outn"}
+    assert sized.device("XCF1").pins == {"plus": "outp", "minus": "vss"}
+    assert sized.device("XCF2").pins == {"plus": "outn", "minus": "vss"}
 
 
 def test_every_device_once_with_kit_models_and_no_multiplier(written, sized):
@@ -108,9 +111,14 @@ def test_tank_capacitance_and_resistance_by_hand(written, sized):
     assert tank["rp_tank_ohm"] == pytest.approx(rp, rel=0.03)
     assert 9 * omega * inductance < tank["rp_tank_ohm"] < 11 * omega * inductance
 
-    # Fixed MIM from its drawn sides at 1.5 fF/um^2
-    cf = sizes(text, "XCF")
-    cf_hand = cf["w"] * cf["l"] * 1.5e-15
+    # Fixed MIM from its drawn sides at 1.5 fF/um^2, counted as between the outputs: the part there, and half of
+    # each part from an output to vss
+    between, to_vss = sizes(text, "XCF"), sizes(text, "XCF1")
+    assert sizes(text, "XCF2") == to_vss
+    cf_hand = (between["w"] * between["l"] + to_vss["w"] * to_vss["l"] / 2) * 1.5e-15
+    share = to_vss["w"] * to_vss["l"] / 2 * 1.5e-15 / cf_hand
+    print(f"hand: share of the fixed MIM to vss {share:.3f} against {load_vco_spec(SPEC).sizing['fixed_capacitor_vss_share']:g}")
+    assert share == pytest.approx(load_vco_spec(SPEC).sizing["fixed_capacitor_vss_share"], abs=0.03)
     print(f"hand: CF = {cf_hand * 1e15:.1f} fF against {tank['cf_f'] * 1e15:.1f} fF")
     assert tank["cf_f"] == pytest.approx(cf_hand, rel=0.03)
 

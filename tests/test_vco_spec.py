@@ -117,7 +117,7 @@ def test_value_just_past_a_bound_is_named(tmp_path, old, new, key, kind):
     ("tuning_low_hz = 2.28e9", "tuning_low_hz = 2.41e9", "targets.tuning_low_hz"),
     ("tuning_high_hz = 2.57e9", "tuning_high_hz = 2.48e9", "targets.tuning_high_hz"),
     ("loop_gain = 3.0", "loop_gain = 2.99", "targets.loop_gain 2.99 is looser than limits.loop_gain_min"),
-    ("amplitude_v = 0.45", "amplitude_v = 0.39", "targets.amplitude_v 0.39 is looser"),
+    ("amplitude_v = 0.443", "amplitude_v = 0.39", "targets.amplitude_v 0.39 is looser"),
     ("device_voltage_v = 1.45", "device_voltage_v = 1.51", "targets.device_voltage_v 1.51 is looser"),
     ("supply_current_ma = 2.6", "supply_current_ma = 3.01", "targets.supply_current_ma 3.01 is looser"),
 ])
@@ -130,7 +130,7 @@ def test_target_looser_than_its_limit_or_band_is_refused(tmp_path, old, new, wor
 @pytest.mark.parametrize("old, new", [
     ("loop_gain = 3.0", "loop_gain = 3.0"),
     ("supply_current_ma = 2.6", "supply_current_ma = 3.0"),
-    ("amplitude_v = 0.45", "amplitude_v = 0.4"),
+    ("amplitude_v = 0.443", "amplitude_v = 0.4"),
     ("coupling_divider = 0.65", "coupling_divider = 0.95"),
 ])
 def test_value_on_a_limit_loads(tmp_path, old, new):

@@ -27,7 +27,8 @@ def sizing_report(sized: VcoSizing, spec: VcoSpec) -> str:
         f"| Pair drain, Cdd + k Cgd | {tank['c_drain_f'] * 1e15:.1f} fF |",
         f"| Coupled gate, Cgg + Cgd / k in series with the coupling MIM | {tank['c_coupled_gate_f'] * 1e15:.1f} fF |",
         f"| Varactor branch | {tank['c_varactor_f'] * 1e15:.1f} fF |",
-        f"| Fixed MIM between the outputs | {tank['cf_f'] * 1e15:.1f} fF ({2 * tank['cf_f'] * 1e15:.1f} fF per side) |",
+        f"| Fixed MIM, counted as between the outputs | {tank['cf_f'] * 1e15:.1f} fF ({2 * tank['cf_f'] * 1e15:.1f} fF per"
+        f" side), of which {tank['cf_vss_f'] * 1e15:.1f} fF from each output to vss |",
         f"| Coupling MIM, divider k | {tank['cc_f'] * 1e15:.1f} fF, k = {tank['coupling_divider']:.3f} |",
         f"| Varactor coupling MIM | {tank['cv_f'] * 1e15:.1f} fF |",
         f"| Gate, varactor and tuning bias | {tank['rg_ohm'] / 1e3:.2f}, {tank['rv_ohm'] / 1e3:.2f}, "

@@ -493,8 +493,14 @@ def build(spec: VcoSpec, table, design: dict, reference: dict, tail_nominal: flo
     add(rppd("XRG1", "vb", "gp", design["rg_ohm"], sheet, head))
     add(rppd("XRG2", "vb", "gn", design["rg_ohm"], sheet, head))
 
-    # Fixed tank capacitor
-    add(mim("XCF", "outp", "outn", design["cf_f"], area, edge))
+    # Fixed tank capacitor, part between the outputs and part from each output to vss. Only the part to vss loads
+    # the outputs' common mode, which with the whole capacitor between the outputs resonated with the tank inductors
+    # near the second harmonic; the part between the outputs keeps the common mode's resonance away from the
+    # carrier, where the PA's load on one output alone would excite it.
+    share = settings["fixed_capacitor_vss_share"]
+    add(mim("XCF", "outp", "outn", (1 - share) * design["cf_f"], area, edge))
+    add(mim("XCF1", "outp", "vss", 2 * share * design["cf_f"], area, edge))
+    add(mim("XCF2", "outn", "vss", 2 * share * design["cf_f"], area, edge))
 
     # Varactors
     add(mim("XCV1", "outp", "vcp", design["cv_f"], area, edge))
@@ -514,7 +520,8 @@ def build(spec: VcoSpec, table, design: dict, reference: dict, tail_nominal: flo
     drawn["varactor_um"] = by_name["XV1"].w_um
     drawn["cc_f"] = mim_capacitance(by_name["XCC1"], area, edge)
     drawn["cv_f"] = mim_capacitance(by_name["XCV1"], area, edge)
-    drawn["cf_f"] = mim_capacitance(by_name["XCF"], area, edge)
+    drawn["cf_f"] = mim_capacitance(by_name["XCF"], area, edge) + mim_capacitance(by_name["XCF1"], area, edge) / 2
+    drawn["cf_vss_f"] = mim_capacitance(by_name["XCF1"], area, edge)
     drawn["rg_ohm"] = rppd_resistance(by_name["XRG1"], sheet, head)
     drawn["rv_ohm"] = rppd_resistance(by_name["XRV1"], sheet, head)
     r_vb = rppd_resistance(by_name["XRVB"], sheet, head)
@@ -557,7 +564,7 @@ def build(spec: VcoSpec, table, design: dict, reference: dict, tail_nominal: flo
         "r_total_ohm": centre["r_total_ohm"],
         "capacitance_target_f": c_tank, "capacitance_f": centre["capacitance_f"],
         "cload_f": spec.cload, "c_drain_f": centre["c_drain_f"], "c_coupled_gate_f": centre["c_coupled_f"],
-        "c_varactor_f": centre["c_varactor_f"], "cf_f": drawn["cf_f"], "cc_f": drawn["cc_f"], "cv_f": drawn["cv_f"],
+        "c_varactor_f": centre["c_varactor_f"], "cf_f": drawn["cf_f"], "cf_vss_f": drawn["cf_vss_f"], "cc_f": drawn["cc_f"], "cv_f": drawn["cv_f"],
         "coupling_divider": centre["k"], "varactor_divider": centre["k_varactor"],
         "rg_ohm": drawn["rg_ohm"], "rv_ohm": drawn["rv_ohm"], "rt_ohm": rppd_resistance(by_name["XRT"], sheet, head),
         "frequency_centre_hz": centre["frequency_hz"],

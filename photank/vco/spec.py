@@ -28,7 +28,8 @@ VCO_TABLES = {
                      "ptat_ratio", "ptat_density_ua_per_um", "ctat_density_ua_per_um", "ctat_follower_ratio",
                      "bias_current_ratio", "mirror_length_um", "ptat_mirror_density_ua_per_um",
                      "ctat_mirror_density_ua_per_um", "pair_finger_um", "gate_bias_loss_ratio",
-                     "varactor_bias_loss_ratio", "varactor_coupling_ratio", "tune_resistor_ohm"},
+                     "varactor_bias_loss_ratio", "varactor_coupling_ratio", "tune_resistor_ohm",
+                     "fixed_capacitor_vss_share"},
 }
 
 # Bounds of each number: (low, high), either may be None, and whether it must be positive
@@ -69,6 +70,7 @@ BOUNDS = {
     "first_sizing.varactor_bias_loss_ratio": (1.0, 1000.0, False),
     "first_sizing.varactor_coupling_ratio": (0.2, 20.0, False),
     "first_sizing.tune_resistor_ohm": (1e3, 1e6, False),
+    "first_sizing.fixed_capacitor_vss_share": (0.05, 0.95, False),
 }
 
 

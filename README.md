@@ -30,7 +30,9 @@ The commands in this page are written as you type them in a shell where `.venv` 
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. photank configures it (`signoff/pa.toml`) and calls it, and writes none of its checks. The last line that `signoff run` prints is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, the list of rows and items that are not met or not built yet, each with its measured worst figure or its reason.
 
-signoff judges no voltage across a device, so `make ci`, `make pa` and `make vco` run the project's own check after it (`make soa-pa`, `make soa-vco`). It reads the soa.json that every rf and pd run of the PA's sign-off, or every osc, startup and tune run of the oscillator's, left, prints the worst device, terminal pair and corner, and fails when the peak is above 1.5 V and its row (`photank:soa:pa_vmcd`, `photank:soa:vco_lc`) is not in `signoff/pending`, or when that row is listed and the peak is met. CI's last lines are therefore the two verdicts of signoff followed by this check's.
+signoff judges no voltage across a device, so `make ci`, `make pa` and `make vco` run the project's own check after it (`make soa-pa`, `make soa-vco`). It reads the soa.json that every rf and pd run of the PA's sign-off, or every osc, startup and tune run of the oscillator's, left, prints the worst device, terminal pair and corner, and fails when the peak is above 1.5 V and its row (`photank:soa:pa_vmcd`, `photank:soa:vco_lc`) is not in `signoff/pending`, or when that row is listed and the peak is met.
+
+signoff prints stretch rows and gates nothing with them, so `make ci` and `make pa` judge the PA's own stretch rows after the device-voltage check (`make own-rows-pa`). They are the oscillator's drive, the chain bench's output power, drain efficiency and HD3 at ss_1v08_125c_capwcs and tt_1v20_27c, and mismatch at the slow hot corner, the rf bench's output power and drain efficiency over 8 samples at ss_1v08_125c. The check reads `spec/values.csv` and `report.json` of the last sign-off, prints each row's worst figure and corner, and fails when a row misses and its row (`photank:chain:vco_drive`, `photank:mc:slow_corner`) is not in `signoff/pending`, when that row is listed and every figure is met, or when a file, a row or a value is missing or unreadable. signoff leaves a row out of `values.csv` when one of its runs gives no figure; the check counts such a row as missed only when signoff's note in `report.json` says that the measurement refused a record still settling, and fails on any other reason. CI's last lines are therefore the two verdicts of signoff followed by these checks'.
 
 `signoff/pa.toml` also lists the specification's planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, remakes with `make layout-pa` and judges again, and each must turn a passing item into a failing one. Two own faults (a bias chain off its value, the power-down pull-up's gate on the wrong net) must instead make `make layout-pa` refuse the copy with a named message.
 
@@ -57,6 +59,9 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | `make current-density-pa` | the current-density figures of the drawn high-current path and of Cp's path to vss, from `build/pa/pa_vmcd.gds` and `build/pa/sizing.json` |
 | `python3 -m photank.soa run` | the peak voltage across every terminal pair of the 1.2 V devices of one rf or pd run (`soa_peak_v`), and its `soa.json`; the rf and pd benches call it in sign-off |
 | `make soa-pa` | the device-voltage verdict over every rf and pd run of the last sign-off, with the worst device and corner |
+| `python3 -m photank.chain run` | signoff's chain bench in its run folder: vco_lc on its schematic, on a supply of its own, driving the extracted pa_vmcd (`benches/pa_chain.sp`, 200 ns at a 4 ps step, the oscillator started from a 20 mV imbalance with its bias up); over the whole periods of the last 40 ns at the oscillator's own frequency, taken from the rising crossings of v(rfout) through its mean, it prints the rf figures as `photank.measure rf` computes them, that frequency (`frequency_ghz`) and the second harmonic of v(outp) over its fundamental (`outp_hd2_ratio`); `photank.chain.run_outside` runs it through `photank.sim.run_bench` |
+| `python3 -m photank.chain lengths RECORD --lengths-ns 170,200,250` | the chain figures of one record cut at each run length; the record must start before the shortest length's kept window, as `photank.chain.run_outside(..., record_from_ns=0)` or `run --record-from-ns 0` write it |
+| `make own-rows-pa` | the verdict on the PA's own stretch rows of the last sign-off, with each row's worst figure and corner |
 | `.venv-hdl21/bin/python -m photank.hdl21_writer build/pa/sizing.json` | `build/pa/pa_vmcd_hdl21.py` and `build/pa/pa_vmcd_hdl21.spice` (the sizing commands run it themselves) |
 | `python3 -m photank.netlist_diff PLAIN HDL21` | every difference between a plain netlist and an Hdl21 export of it |
 | `signoff run signoff/pa.toml` | the sign-off report in `build/signoff/pa/` |

@@ -24,7 +24,7 @@ Two front ends were run on the schematic, each alone into two restoring inverter
 | Self-biased inverter 10/30 um with a mirrored NMOS tail (40 um, 20 kohm reference, 1 pF tail capacitor) | 0.235 mW | 0.789 mW | 0.815 mW | 54 to 60 %, stuck high at ss_1v08_m40c | 3.4 to 5.4 kohm |
 | Split-bias inverter 10/36 um, replicas 2/8 um, 60 kohm references | 0.205 mW | 0.362 mW | 0.171 mW | 53.6 to 58.1 % | 2.5 to 3.5 kohm |
 
-The mirrored stage follows its rppd reference, whose current rises with (VDD - Vgs) / R, so it misses the 0.5 mW budget at the fast corner and is too weak at the slow one. The split-bias inverter is used. Its duty cycle follows the balance of the two replicas, which holds within a few points over the corners without a loop, so no duty-cycle loop is built.
+The mirrored stage follows its rppd reference, whose current rises with (VDD - Vgs) / R, so it misses the 0.5 mW budget at the fast corner and is too weak at the slow one. The split-bias inverter is used. Its duty cycle follows the balance of the two replicas, which holds within a few points over the corners without a loop. It does not hold under the kit's mismatch at ss 1.08 V 125 C (see Mismatch at the slow hot corner), and no duty-cycle loop is built.
 
 ## Power stage by stage
 
@@ -67,6 +67,50 @@ The first drawing of this front end stopped the chain after R and C extraction a
 The rf bench ran 12 periods for these figures, and every corner and seed passed its 2 % periodicity test (at most 1.67 % after extraction). It now runs 18 periods, because the design with stronger late edges left three 1.32 V corners and some mismatch samples just over 2 % after 12, 14 and 16 periods.
 
 The own input-resistance row is judged after R and C extraction, where it gives 2.12 kohm at worst. On the schematic the running input resistance falls under 2 kohm at 8 corners, 1.84 kohm at worst at ff_1v32_m40c_capbcs (zin bench through `photank.sim.run_bench`). Why extraction raises it was not probed. Note that a bench of the oscillator into the schematic PA would therefore see a heavier load than one into the extracted PA.
+
+## Drive from vco_lc
+
+The chain bench (`benches/pa_chain.sp`, run by `python3 -m photank.chain run`) drives `in` from vco_lc on its schematic, with outp on `in`, 150 fF on outn, vtune at vdd / 2 and the oscillator on a supply of its own. The oscillator starts from a 20 mV imbalance with its bias up. Lf and 50 ohm load rfout, and pd is low. The figures are taken over the whole periods of the last 40 ns at the oscillator's own frequency. Three stretch rows hold them against the binding rows' limits, and `make own-rows-pa` judges them. The figures below come from CHAIN_RUN.
+
+| Corner | Frequency | Output power | Drain efficiency | HD3 | Second harmonic of outp |
+|---|---|---|---|---|---|
+CHAIN_TABLE
+
+The oscillator's tank holds half of its fixed capacitor from each output to vss (page on vco_lc), so the second harmonic at `in` stays near a tenth of the fundamental although outp carries only the PA's input. With the whole fixed capacitor between the outputs it was 0.8 of the fundamental, and no threshold of the front end gives a 50 % square from such a waveform. The PA then gave -12.66 dBm, 6.40 % and -20.32 dBc at ss_1v08_125c_capwcs and 5.02 dBm, 52.35 % and -40.23 dBc at tt_1v20_27c (`signoff run signoff/pa.toml --only drc,lvs,pex,spec` on the working tree before the change, 320 ns runs with en rising at 1 ns).
+
+## Mismatch at the slow hot corner
+
+Two stretch rows run the rf bench with the kit's mismatch at ss_1v08_125c, seeds 1 to 8, against 3 dBm and 45 %. They are unmet and listed as `photank:mc:slow_corner`. MISMATCH_RUN
+
+| Seed | Output power | Drain efficiency | Common duty cycle of the gates |
+|---|---|---|---|
+MISMATCH_TABLE
+
+Seeds marked as settling give no figure, because their load voltage still changes by more than 2 % of its peak over the 18 kept periods. The replicas MBN (1.2 um) and MBP (3.9 um) are the smallest devices in the bias path, so most of the offset between each front-end device and its replica is theirs. The restoring stages then move the duty cycle further at this corner: in the reviewer's deck of the wider front end (design review L5) a seed moved sq from 53.4 to 55.8 % and r2 from 49.6 to 57.0 %.
+
+### Mismatch at the slow hot corner, attempt 1
+
+**What changed.** The front end 1.4 times wider (its width set from the first restoring stage at a load ratio of 1.0 instead of 1.4), with the replicas scaled with it.
+
+**Figure before and after.** At ss_1v08_125c, before as in the table above. After, seeds 1, 2, 5, 6 and 7 gave 3.36 to 3.76 dBm and 47.98 to 51.10 %, and seeds 3, 4 and 8 no figure (3.1 to 5.9 % of the peak). The input resistance fell to 1.72 kohm at ff_1v32_m40c against the own row's 2 kohm, seed 3 at tt_1v20_27c no longer settled (2.01 %), and the pd bench at ss_1v08_125c_capwcs no longer settled (`signoff run signoff/pa.toml --only drc,lvs,pex,spec` on a worktree of the change). Output power at the oscillator's drive at ss_1v08_125c_capwcs was -8.08 dBm with the tank's fixed capacitor between the outputs.
+
+**Analysis of the limit.** The wider devices lower the front end's own offset and strengthen sq, but their Miller load lowers the input resistance, which had 0.08 kohm of margin.
+
+### Mismatch at the slow hot corner, attempt 2
+
+**What changed.** The replicas twice as wide at twice the current (mirror ratio 2.5 and references of 10 kohm), alone and with the front end 1.17 times wider (load ratio 1.2).
+
+**Figure before and after.** `signoff sim signoff/pa.toml rf --corner ss_1v08_125c --samples 8` on a worktree of each change: the run without mismatch no longer settled (4.77 and 5.22 % of the peak). With the replicas alone seeds 1, 2, 4 and 7 gave 3.44, 3.59, 2.60 and 2.15 dBm and the others no figure; with the wider front end no seed gave a figure.
+
+**Analysis of the limit.** The replicas keep their current density, so their Vgs should not move, yet the run without mismatch shows that the chain's balance at this corner moved with the larger reference current. Why was not probed; the larger current also flows through the virtual rails' header and footer.
+
+### Mismatch at the slow hot corner, attempt 3
+
+**What changed.** The replicas three times as wide at three times the current (mirror ratio 1.67, references of 6.67 kohm).
+
+**Figure before and after.** The same run gave no figure for any seed or for the run without mismatch (7.3 to 24.8 % of the peak).
+
+**Analysis of the limit.** Matching the replicas better moves the nominal bias, which the chain at ss 1.08 V 125 C cannot absorb. What is left is a slow loop that holds the duty cycle of r2, as the plan allows, or restoring stages sized for the spread. Neither is built, so the rows stay listed as unmet.
 
 ## Attempt record 1: overall efficiency (first drawing of the front end)
 
