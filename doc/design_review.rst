@@ -398,7 +398,7 @@ vco_lc is sized and signed off on its schematic (``doc/vco_lc.md``). The figures
      - The pair's gate and drain swing in antiphase, so the coupling divider must count the gate-drain capacitance about 2.1 times; an operating-point Cgg overstates the divider, the loop gain and the allowed amplitude.
      - low
      - Compute the divider with Cgs + (1 + 1/k) Cgd, or from a periodic run.
-     - tests/test_vco_hand.py (test_coupling_divider_against_the_transient, a listed miss): the sizing counts Cgd (1 + 1/k) times and gives 0.637 at tt_1v20_27c, the transient's ratio of the fundamentals at gate and opposite output is 0.700
+     - tests/test_vco_hand.py (test_coupling_divider_against_the_transient, a listed miss): the sizing counts Cgd (1 + 1/k) times and gives 0.636 at tt_1v20_27c, the transient's ratio of the fundamentals at gate and opposite output is 0.699
      - open (photank:vco:divider_check)
 
 Third round of the plan's review
@@ -463,9 +463,9 @@ Rows K1 to K7 are the cases that a second review of the built project found: a c
      - tests/test_model_against_transient.py (four strict xfails)
      - open (photank:sizing:model_unfitted_points)
    * - K3
-     - The oscillator's hand frequency check took C with the offset fitted to the same osc run. Without it the hand value is 2.290 GHz against 2.4344 GHz.
+     - The oscillator's hand frequency check took C with the offset fitted to the same osc run. Without it the hand value is 2.289 GHz against 2.4326 GHz.
      - medium
-     - C comes from the sizing's modelled parts without the offset (a strict xfail), and a second case takes C from an AC run of the tank (985.7 fF, 2.535 GHz, 4.0 % apart). The growth check takes C and the loss from the AC run too.
+     - C comes from the sizing's modelled parts without the offset (a strict xfail), and a second case takes C from an AC run of the tank (992.6 fF, 2.526 GHz, 3.8 % apart). The growth check takes C and the loss from the AC run too.
      - tests/test_vco_hand.py
      - open (photank:sizing:vco_tank_capacitance)
    * - K4
@@ -509,7 +509,7 @@ Row N1 is the case that the oscillator's own drive and the kit's mismatch showed
      - Covered by
      - Status
    * - N1
-     - Driven by vco_lc, the PA gave -12.7 dBm at ss_1v08_125c_capwcs (second harmonic of outp 0.8 of its fundamental); mismatch seeds miss at ss_1v08_125c.
+     - Driven by vco_lc, the PA gave -12.7 dBm at ss_1v08_125c_capwcs (second harmonic of outp 0.74 of its fundamental); mismatch seeds miss at ss_1v08_125c.
      - high
      - Half the fixed MIM to vss; mismatch open.
      - chain and mismatch rows
@@ -547,7 +547,7 @@ Row N1 is the case that the oscillator's own drive and the kit's mismatch showed
    * - L6
      - Two chain runs of 320 ns take 26 and 31 CPU minutes on a loaded machine, which does not fit the 60 minutes of CI on 2 cores.
      - medium
-     - Shorten the chain run; output power has settled by 160 ns.
+     - Shorten the chain run; output power has settled by 160 ns. The chain bench now starts the oscillator with its bias up and runs 200 ns at ss_1v08_125c_capwcs and 100 ns at tt_1v20_27c, at a 5 ps step.
      - the 2-core time of ``.ci/run`` on a clean clone
      - fixed
    * - L7

@@ -17,10 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Run 200 ns and keep the whole periods of the last 40 ns. The oscillator starts with its bias up, but at
 # ss_1v08_125c_capwcs the PA's gate bias relaxes slowly: the kept periods pass the 2 % test from 160 ns on, and
-# output power still falls by about 0.03 dB every 20 ns at 200 ns. At tt_1v20_27c 80 ns would do.
+# output power still falls by about 0.03 dB every 20 ns at 200 ns. At tt_1v20_27c output power holds within
+# 0.02 dB from 80 ns on, so that corner runs 100 ns.
 RUN_NS = 200.0
+SHORT_RUNS_NS = {"tt_1v20_27c": 100.0}
 KEEP_NS = 40.0
-STEP_PS = 4.0
+STEP_PS = 5.0
 
 # Start the record this much before the kept window, because ngspice saves from the first internal step after
 # the start, up to a step late
@@ -255,6 +257,13 @@ def run_outside(netlist, corner, folder, run_ns=RUN_NS, keep_ns=KEEP_NS, step_ps
                          models=[FILTER_INDUCTOR, TANK_INDUCTOR, OSCILLATOR_OFFCHIP, OSCILLATOR])
 
 
+def run_length(corner):
+    """Run length at a corner, named as signoff names it."""
+    if not corner:
+        raise ChainError("no corner is named; run under signoff, which sets SIGNOFF_CORNER, or give --run-ns")
+    return SHORT_RUNS_NS.get(corner, RUN_NS)
+
+
 def environment_path(given, name):
     if given:
         return given
@@ -296,7 +305,8 @@ def main(argv=None) -> int:
     single.add_argument("--header", help="signoff's header (default $SIGNOFF_HEADER)")
     single.add_argument("--netlist", help="PA netlist (default $SIGNOFF_NETLIST)")
     single.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
-    single.add_argument("--run-ns", type=float, default=RUN_NS, help="run length")
+    single.add_argument("--run-ns", type=float, help=f"run length (default {RUN_NS:g} ns, at a corner of"
+                                                     f" SHORT_RUNS_NS shorter, from $SIGNOFF_CORNER)")
     single.add_argument("--step-ps", type=float, default=STEP_PS, help="time step")
     single.add_argument("--record-from-ns", type=float, help="start the record here, before the kept window")
     measured = commands.add_parser("measure", help=f"print the figures of a chain record (default"
@@ -312,9 +322,10 @@ def main(argv=None) -> int:
 
     try:
         if arguments.command == "run":
+            run_ns = arguments.run_ns if arguments.run_ns is not None else run_length(os.environ.get("SIGNOFF_CORNER"))
             print_figures(run(environment_path(arguments.header, "SIGNOFF_HEADER"),
                               environment_path(arguments.netlist, "SIGNOFF_NETLIST"),
-                              environment_path(arguments.folder, "SIGNOFF_DIR"), arguments.run_ns, arguments.keep_ns,
+                              environment_path(arguments.folder, "SIGNOFF_DIR"), run_ns, arguments.keep_ns,
                               arguments.step_ps, arguments.record_from_ns))
         elif arguments.command == "measure":
             print_figures(chain_figures(measure.wave_path(arguments.file, WAVE_FILE), arguments.keep_ns,

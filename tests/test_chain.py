@@ -9,6 +9,7 @@ import pytest
 
 from photank import chain, measure, waveform
 from photank.waveform import MeasureError
+from records import write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "chain"
@@ -48,12 +49,7 @@ def write_record(path, time, frequency=FREQUENCY, load=None, drop=None):
     if drop:
         del columns[drop]
 
-    # Write in the layout of ngspice wrdata with wr_vecnames and numdgt=12
-    lines = [" " + "".join(f"{name:<20}" for name in columns)]
-    table = np.column_stack(list(columns.values()))
-    lines += [" " + "".join(f"{value: .12e} " for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_wrdata(path, columns)
 
 
 def record_times(start=START, end=END):
@@ -195,6 +191,7 @@ def command_case(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_1v08_125c_capwcs")
     return folder
 
 
@@ -224,9 +221,33 @@ def test_command_fails_on_a_run_that_stopped_early(tmp_path, monkeypatch, capsys
 
 
 def test_command_needs_the_header(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_1v20_27c")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert chain.main(["run"]) == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_run_length_at_each_corner():
+    assert chain.run_length("tt_1v20_27c") == 100.0
+    assert chain.run_length("ss_1v08_125c_capwcs") == 200.0
+    assert chain.run_length("nokit_corner") == chain.RUN_NS
+
+
+def test_command_without_a_corner_fails(tmp_path, monkeypatch, capsys, fake_ngspice_script, hand_record):
+    command_case(tmp_path, monkeypatch)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    fake_ngspice_script(f"cp {hand_record} {chain.WAVE_FILE}")
+    assert chain.main(["run"]) == 1
+    assert "no corner is named" in capsys.readouterr().err
+
+
+def test_command_takes_the_short_run_at_the_typical_corner(tmp_path, monkeypatch, capsys, fake_ngspice_script,
+                                                           hand_record):
+    folder = command_case(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_1v20_27c")
+    fake_ngspice_script(f"cp {hand_record} {chain.WAVE_FILE}")
+    chain.main(["run"])
+    assert "chain_stop=1e-07" in (folder / chain.DECK_FILE).read_text()
 
 
 # Template in ngspice

@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from photank import measure, waveform
+from records import write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -68,12 +69,7 @@ def write_wave(path, time, voltage, current=None, stage_current=-STAGE_CURRENT,
     if drop:
         del columns[drop]
 
-    # Write in the layout of ngspice wrdata with wr_vecnames and numdgt=12
-    lines = [" " + "".join(f"{name:<20}" for name in columns)]
-    table = np.column_stack(list(columns.values()))
-    lines += [" " + "".join(f"{value: .12e} " for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_wrdata(path, columns)
 
 
 def standard_wave(path, periods=5, **options):

@@ -249,15 +249,25 @@ def test_committed_table_reads():
         assert row["value"] != "" or row["note"], row
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the oscillator's drive and the slow hot corner's mismatch samples miss"
-                                       " (photank:chain:vco_drive, photank:mc:slow_corner in signoff/pending)")
-def test_committed_figures_meet_their_rows():
+def misses_of(names):
     misses = []
-    for name in ("chain_output_power", "chain_drain_efficiency", "output_power_mismatch_slow"):
+    for name in names:
         row = ROWS[name]
         for entry in [entry for entry in committed_figures() if entry["row"] == name]:
             if entry["value"] == "":
                 misses.append(f"{name} at {entry['where']}: {entry['note']}")
             elif row.margin(float(entry["value"])) < 0:
                 misses.append(f"{name} at {entry['where']}: {entry['value']} {row.unit} ({row.limit_text()})")
+    return misses
+
+
+def test_committed_chain_figures_meet_their_rows():
+    misses = misses_of(own_rows.GROUPS["photank:chain:vco_drive"])
+    assert not misses, "; ".join(misses)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the slow hot corner's mismatch samples miss or"
+                                       " still settle (photank:mc:slow_corner in signoff/pending)")
+def test_committed_mismatch_figures_meet_their_rows():
+    misses = misses_of(own_rows.GROUPS["photank:mc:slow_corner"])
     assert not misses, "; ".join(misses)

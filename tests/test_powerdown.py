@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from photank import measure, powerdown
+from records import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -35,11 +36,7 @@ def write_wave(path, time, nodes=None, stage=None, driver=None, drop=None):
     columns["i(vdrv)"] = -DRIVER_UA * 1e-6 * np.ones_like(time) if driver is None else driver
     if drop:
         del columns[drop]
-    lines = [" " + "".join(f"{name:<20}" for name in columns)]
-    table = np.column_stack(list(columns.values()))
-    lines += [" " + "".join(f"{value: .12e} " for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_wrdata(path, columns)
 
 
 OP_STAGE_UA = 0.2

@@ -135,8 +135,8 @@ def osc_frequency(sized):
 
 # Take C from the sizing's modelled parts and leave out its tank capacitance offset, which was fitted to
 # an osc run of this same sizing
-@pytest.mark.xfail(strict=True, reason="the sizing's tank capacitance without its fitted offset, 1.207 pF a side,"
-                                       " resonates at 2.290 GHz against 2.4344 GHz from the osc bench at"
+@pytest.mark.xfail(strict=True, reason="the sizing's tank capacitance without its fitted offset, 1.209 pF a side,"
+                                       " resonates at 2.289 GHz against 2.4326 GHz from the osc bench at"
                                        " tt_1v20_27c, 6.3 % above the hand value where 5 % is allowed")
 def test_frequency_against_the_tank(sized, osc_frequency):
     _, data = sized
@@ -217,8 +217,8 @@ def fundamental(time, values, frequency):
     return 2 * math.hypot(cosine, sine) / span
 
 
-@pytest.mark.xfail(strict=True, reason="design review D9: the transient's gate-to-drain ratio is 0.700 at"
-                                       " tt_1v20_27c against the sizing's divider of 0.637, 9 % apart")
+@pytest.mark.xfail(strict=True, reason="design review D9: the transient's gate-to-drain ratio is 0.699 at"
+                                       " tt_1v20_27c against the sizing's divider of 0.636, 10 % apart")
 def test_coupling_divider_against_the_transient(sized):
     folder, data = sized
     k = data["tank"]["coupling_divider"]

@@ -493,10 +493,9 @@ def build(spec: VcoSpec, table, design: dict, reference: dict, tail_nominal: flo
     add(rppd("XRG1", "vb", "gp", design["rg_ohm"], sheet, head))
     add(rppd("XRG2", "vb", "gn", design["rg_ohm"], sheet, head))
 
-    # Fixed tank capacitor, part between the outputs and part from each output to vss. Only the part to vss loads
-    # the outputs' common mode, which with the whole capacitor between the outputs resonated with the tank inductors
-    # near the second harmonic; the part between the outputs keeps the common mode's resonance away from the
-    # carrier, where the PA's load on one output alone would excite it.
+    # Draw part of the fixed capacitor from each output to vss, so that the outputs' common mode resonates between
+    # the carrier and its second harmonic. Between the outputs alone it left that resonance near the second
+    # harmonic, and all to vss would bring it near the carrier, where the PA's load on outp alone excites it.
     share = settings["fixed_capacitor_vss_share"]
     add(mim("XCF", "outp", "outn", (1 - share) * design["cf_f"], area, edge))
     add(mim("XCF1", "outp", "vss", 2 * share * design["cf_f"], area, edge))

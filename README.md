@@ -59,7 +59,7 @@ The specification's limits and corners live in `signoff/pa.limits.toml` and `sig
 | `make current-density-pa` | the current-density figures of the drawn high-current path and of Cp's path to vss, from `build/pa/pa_vmcd.gds` and `build/pa/sizing.json` |
 | `python3 -m photank.soa run` | the peak voltage across every terminal pair of the 1.2 V devices of one rf or pd run (`soa_peak_v`), and its `soa.json`; the rf and pd benches call it in sign-off |
 | `make soa-pa` | the device-voltage verdict over every rf and pd run of the last sign-off, with the worst device and corner |
-| `python3 -m photank.chain run` | signoff's chain bench in its run folder: vco_lc on its schematic, on a supply of its own, driving the extracted pa_vmcd (`benches/pa_chain.sp`, 200 ns at a 4 ps step, the oscillator started from a 20 mV imbalance with its bias up); over the whole periods of the last 40 ns at the oscillator's own frequency, taken from the rising crossings of v(rfout) through its mean, it prints the rf figures as `photank.measure rf` computes them, that frequency (`frequency_ghz`) and the second harmonic of v(outp) over its fundamental (`outp_hd2_ratio`); `photank.chain.run_outside` runs it through `photank.sim.run_bench` |
+| `python3 -m photank.chain run` | signoff's chain bench in its run folder: vco_lc on its schematic, on a supply of its own, driving the extracted pa_vmcd (`benches/pa_chain.sp`, 200 ns at a 5 ps step and 100 ns at tt_1v20_27c, the oscillator started from a 20 mV imbalance with its bias up); over the whole periods of the last 40 ns at the oscillator's own frequency, taken from the rising crossings of v(rfout) through its mean, it prints the rf figures as `photank.measure rf` computes them, that frequency (`frequency_ghz`) and the second harmonic of v(outp) over its fundamental (`outp_hd2_ratio`); `photank.chain.run_outside` runs it through `photank.sim.run_bench` |
 | `python3 -m photank.chain lengths RECORD --lengths-ns 170,200,250` | the chain figures of one record cut at each run length; the record must start before the shortest length's kept window, as `photank.chain.run_outside(..., record_from_ns=0)` or `run --record-from-ns 0` write it |
 | `make own-rows-pa` | the verdict on the PA's own stretch rows of the last sign-off, with each row's worst figure and corner |
 | `.venv-hdl21/bin/python -m photank.hdl21_writer build/pa/sizing.json` | `build/pa/pa_vmcd_hdl21.py` and `build/pa/pa_vmcd_hdl21.spice` (the sizing commands run it themselves) |

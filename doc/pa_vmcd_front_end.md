@@ -70,21 +70,31 @@ The own input-resistance row is judged after R and C extraction, where it gives 
 
 ## Drive from vco_lc
 
-The chain bench (`benches/pa_chain.sp`, run by `python3 -m photank.chain run`) drives `in` from vco_lc on its schematic, with outp on `in`, 150 fF on outn, vtune at vdd / 2 and the oscillator on a supply of its own. The oscillator starts from a 20 mV imbalance with its bias up. Lf and 50 ohm load rfout, and pd is low. The figures are taken over the whole periods of the last 40 ns at the oscillator's own frequency. Three stretch rows hold them against the binding rows' limits, and `make own-rows-pa` judges them. The figures below come from CHAIN_RUN.
+The chain bench (`benches/pa_chain.sp`, run by `python3 -m photank.chain run`) drives `in` from vco_lc on its schematic, with outp on `in`, 150 fF on outn, vtune at vdd / 2 and the oscillator on a supply of its own. The oscillator starts from a 20 mV imbalance with its bias up. Lf and 50 ohm load rfout, and pd is low. The bench runs 200 ns at ss_1v08_125c_capwcs and 100 ns at tt_1v20_27c at a 5 ps step, and the figures are taken over the whole periods of the last 40 ns at the oscillator's own frequency. Three stretch rows hold them against the binding rows' limits, and `make own-rows-pa` judges them. The figures below come from `signoff sim signoff/pa.toml chain` on the working tree of this design. The sign-off run inside `.ci/run` on a clean clone of commit d963f73, which ran both corners 200 ns at a 4 ps step, gave 3.41 dBm, 47.8 % and -33.6 dBc, and 5.87 dBm, 56.0 % and -28.4 dBc.
 
 | Corner | Frequency | Output power | Drain efficiency | HD3 | Second harmonic of outp |
 |---|---|---|---|---|---|
-CHAIN_TABLE
+| ss_1v08_125c_capwcs | 2.379 GHz | 3.43 dBm | 47.8 % | -33.5 dBc | 0.114 |
+| tt_1v20_27c | 2.478 GHz | 5.87 dBm | 55.9 % | -28.5 dBc | 0.123 |
 
-The oscillator's tank holds half of its fixed capacitor from each output to vss (page on vco_lc), so the second harmonic at `in` stays near a tenth of the fundamental although outp carries only the PA's input. With the whole fixed capacitor between the outputs it was 0.8 of the fundamental, and no threshold of the front end gives a 50 % square from such a waveform. The PA then gave -12.66 dBm, 6.40 % and -20.32 dBc at ss_1v08_125c_capwcs and 5.02 dBm, 52.35 % and -40.23 dBc at tt_1v20_27c (`signoff run signoff/pa.toml --only drc,lvs,pex,spec` on the working tree before the change, 320 ns runs with en rising at 1 ns).
+At ss_1v08_125c_capwcs the oscillator runs under the band with vtune at vdd / 2, and the rows are held at its own frequency.
+
+The oscillator's tank holds half of its fixed capacitor from each output to vss (vco_lc page, section Common mode of the tank), so the second harmonic at `in` stays near a tenth of the fundamental although outp carries only the PA's input. With the whole fixed capacitor between the outputs it was 0.74 to 0.75 of the fundamental, and no threshold of the front end gives a 50 % square from such a waveform. The PA then gave -12.66 dBm, 6.40 % and -20.32 dBc at ss_1v08_125c_capwcs and 5.02 dBm, 52.35 % and -40.23 dBc at tt_1v20_27c (`signoff run signoff/pa.toml --only drc,lvs,pex,spec` on the working tree before the change, 320 ns runs with en rising at 1 ns).
 
 ## Mismatch at the slow hot corner
 
-Two stretch rows run the rf bench with the kit's mismatch at ss_1v08_125c, seeds 1 to 8, against 3 dBm and 45 %. They are unmet and listed as `photank:mc:slow_corner`. MISMATCH_RUN
+Two stretch rows run the rf bench with the kit's mismatch at ss_1v08_125c, seeds 1 to 8, against 3 dBm and 45 %. They are unmet and listed as `photank:mc:slow_corner`. The figures below come from the sign-off run inside `.ci/run` on a clean clone of commit d963f73, whose design this commit keeps.
 
 | Seed | Output power | Drain efficiency | Common duty cycle of the gates |
 |---|---|---|---|
-MISMATCH_TABLE
+| 1 | 3.22 dBm | 46.7 % | 57.4 % |
+| 2 | settling (3.83 %) | | |
+| 3 | settling (2.33 %) | | |
+| 4 | 3.65 dBm | 49.8 % | 53.5 % |
+| 5 | settling (25 %) | | |
+| 6 | 3.74 dBm | 51.1 % | 51.1 % |
+| 7 | 1.03 dBm | 38.7 % | 38.9 % |
+| 8 | settling (25.4 %) | | |
 
 Seeds marked as settling give no figure, because their load voltage still changes by more than 2 % of its peak over the 18 kept periods. The replicas MBN (1.2 um) and MBP (3.9 um) are the smallest devices in the bias path, so most of the offset between each front-end device and its replica is theirs. The restoring stages then move the duty cycle further at this corner: in the reviewer's deck of the wider front end (design review L5) a seed moved sq from 53.4 to 55.8 % and r2 from 49.6 to 57.0 %.
 

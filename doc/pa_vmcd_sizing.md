@@ -102,7 +102,7 @@ The mid-supply stack alone draws 0.068 uA at this corner (single-deck run of the
 
 ## Attempt records
 
-Each record below names what changed, the figure before and after, and the analysis of the limit. Figures after R and C extraction come from the sign-off runs named in each record. The overall-efficiency row has three records (the first is in the page on the pa_vmcd front end), the output-power row two and the power-down row one. Output power is now met, and no row is out of reach yet.
+Each record below names what changed, the figure before and after, and the analysis of the limit. Figures after R and C extraction come from the sign-off runs named in each record. The overall-efficiency row has three records (the first is in the page on the pa_vmcd front end), the output-power row two and the power-down row one. The own mismatch rows at ss_1v08_125c have three records in the page on the pa_vmcd front end (section Mismatch at the slow hot corner). Output power is now met, and no row is out of reach yet.
 
 ### Overall efficiency, attempt 3
 
