@@ -96,7 +96,7 @@ Two stretch rows run the rf bench with the kit's mismatch at ss_1v08_125c, seeds
 | 7 | 1.03 dBm | 38.7 % | 38.9 % |
 | 8 | settling (25.4 %) | | |
 
-Seeds marked as settling give no figure, because their load voltage still changes by more than 2 % of its peak over the 18 kept periods. The replicas MBN (1.2 um) and MBP (3.9 um) are the smallest devices in the bias path, so most of the offset between each front-end device and its replica is theirs. The restoring stages then move the duty cycle further at this corner: in the reviewer's deck of the wider front end (design review L5) a seed moved sq from 53.4 to 55.8 % and r2 from 49.6 to 57.0 %.
+Seeds marked as settling give no figure, because their load voltage still changes by more than 2 % of its peak over the 18 kept periods. The replicas MBN (1.2 um) and MBP (3.9 um) are the smallest devices in the bias path, so by their area they should carry most of the offset between each front-end device and its replica. This was not measured device by device. The restoring stages then move the duty cycle further at this corner: in the reviewer's deck of the wider front end (design review L5) a seed moved sq from 53.4 to 55.8 % and r2 from 49.6 to 57.0 %.
 
 ### Mismatch at the slow hot corner, attempt 1
 
@@ -112,7 +112,7 @@ Seeds marked as settling give no figure, because their load voltage still change
 
 **Figure before and after.** `signoff sim signoff/pa.toml rf --corner ss_1v08_125c --samples 8` on a worktree of each change: the run without mismatch no longer settled (4.77 and 5.22 % of the peak). With the replicas alone seeds 1, 2, 4 and 7 gave 3.44, 3.59, 2.60 and 2.15 dBm and the others no figure; with the wider front end no seed gave a figure.
 
-**Analysis of the limit.** The replicas keep their current density, so their Vgs should not move, yet the run without mismatch shows that the chain's balance at this corner moved with the larger reference current. Why was not probed; the larger current also flows through the virtual rails' header and footer.
+**Analysis of the limit.** The replicas keep about their current density, so their Vgs should hardly move, yet the run without mismatch shows that the chain's balance at this corner moved with the larger reference current. Why was not probed; the larger current also flows through the virtual rails' header and footer.
 
 ### Mismatch at the slow hot corner, attempt 3
 

@@ -42,7 +42,7 @@ Half of the fixed capacitor is therefore drawn from each output to vss (XCF1, XC
 1. The inductor's parallel resistance is Rs (1 + Q^2) at the centre frequency, 630.5 ohm per side, and 623.1 ohm with the fixed MIM's series resistance.
 2. The tank needs 1/(w0^2 L) per side, 1061.9 fF at 2.442 GHz. The fixed MIM is what is left after the 150 fF load, the pair's drain (Cdd + k Cgd), the coupled gate (Cgg + Cgd / k in series with the coupling MIM) and the varactor branch at vtune = vdd / 2. The share of it that goes from each output to vss is `fixed_capacitor_vss_share` (0.5) in the specification's `[first_sizing]` table.
 3. The loop gain is gm k R per side, where R is the tank resistance in parallel with the pair's gds and the gate and varactor bias resistors seen through their dividers (459 ohm at the nominal corner). The pair's width is chosen for a loop gain of at least 3 at ss_1v08_m40c with these losses counted: 3.01 there (4.07 without the losses).
-4. The tail current comes from A = eta I_tail R for the amplitude target, 0.443 V. With the split fixed capacitor, 0.444 V already lifts the pair's gate-drain peak during start-up at ss_1v32_125c over 1.5 V, and 0.442 V leaves the amplitude under 0.4 V at two more corners.
+4. The tail current comes from A = eta I_tail R for the amplitude target, 0.443 V. With the split fixed capacitor, 0.444 V already lifts the pair's gate-drain peak during start-up at ss_1v32_125c over 1.5 V, while 0.443 V leaves the amplitude 0.1 mV under 0.4 V at ff_1v32_m40c_capwcs and ff_1v08_27c.
 5. The PTAT and CTAT shares are solved so that their sum is flattest over temperature at the nominal corner (28 % PTAT).
 6. The varactor width is bisected for tuning targets of 2.28 and 2.57 GHz.
 
@@ -66,7 +66,7 @@ The osc, startup and tune benches each write every node to a raw file, and `pyth
 
 ## Figures on the schematic
 
-From the sign-off run inside `.ci/run` on a clean clone of commit d963f73 (`signoff run signoff/vco.toml` and `make soa-vco`), which repeated the figures of the same run on its working tree. The peak device voltage in steady oscillation is the worst of the osc run (vtune = vdd / 2) and the tune runs (vtune = 0 and vdd).
+From `signoff run signoff/vco.toml` and `make soa-vco` on the working tree of commit d963f73. The peak device voltage in steady oscillation is the worst of the osc run (vtune = vdd / 2) and the tune runs (vtune = 0 and vdd).
 
 | Figure | tt_1v20_27c | ss_1v08_m40c | ff_1v32_m40c | Limit |
 |---|---|---|---|---|
