@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import click
@@ -199,11 +200,15 @@ def layout_pa(sizing_path: Path, gds_path: Path) -> None:
     kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
     if not kit.is_dir():
         raise click.ClickException(f"{kit}: the kit's KLayout folder is missing")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit), PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     command = [klayout, "-zz", "-r", str(ROOT / "layout" / "pa_vmcd.py"),
                "-rd", f"sizing={sizing_path}", "-rd", f"output={gds_path}"]
-    result = subprocess.run(command, env=environment)
+
+    # Give KLayout a temporary folder of its own, because the kit's PCell library writes and then deletes a file of
+    # a fixed name there, and layouts drawn at the same time (signoff's planted faults) would race on it
+    with tempfile.TemporaryDirectory(prefix="photank-klayout-") as scratch:
+        environment = dict(os.environ, KLAYOUT_PATH=str(kit), PDK_ROOT=pdk_root, PDK="ihp-sg13g2", TMPDIR=scratch)
+        result = subprocess.run(command, env=environment)
     if result.returncode != 0 or not gds_path.is_file():
         raise click.ClickException(f"klayout failed (exit {result.returncode}); no {gds_path}")
     click.echo(f"wrote {gds_path}")

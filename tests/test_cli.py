@@ -1,5 +1,6 @@
 """photank command line"""
 
+import os
 from pathlib import Path
 
 from click.testing import CliRunner
@@ -44,3 +45,30 @@ def test_size_refuses_a_frequency_outside_the_fitted_range(tmp_path):
         assert result.exit_code == 1
         assert f"{named} Hz is outside 2.2 to 2.6 GHz" in result.output
         assert not (tmp_path / block).exists()
+
+
+def test_layout_gives_klayout_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
+    # A fake klayout records its TMPDIR and writes the GDS it is asked for
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    seen = tmp_path / "seen.txt"
+    fake = tools / "klayout"
+    fake.write_text("#!/bin/sh\n"
+                    f"echo \"$TMPDIR\" >> {seen}\n"
+                    "[ -d \"$TMPDIR\" ] || exit 3\n"
+                    "for word in \"$@\"; do case \"$word\" in output=*) : > \"${word#output=}\";; esac; done\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text("{}\n")
+    for run in (1, 2):
+        result = CliRunner().invoke(cli.main, ["layout", "pa", "--sizing", str(sizing),
+                                               "--out", str(tmp_path / f"run{run}.gds")])
+        print(result.output)
+        assert result.exit_code == 0, result.output
+    folders = seen.read_text().split()
+    print("klayout's temporary folders:", folders)
+    assert len(folders) == 2 and folders[0] != folders[1]
+    for folder in folders:
+        assert Path(folder).name.startswith("photank-klayout-")
+        assert not Path(folder).exists()
