@@ -9,8 +9,8 @@ Vosc vdd_osc 0 {vdd}
 Vtune vtune 0 {vdd/2}
 Ven en 0 {vdd}
 
-* Start the oscillator from a 20 mV imbalance with its bias already up, as the osc bench does, so that the pair's
-* gate bias does not creep up through its rppd for the first 200 ns of the run
+* Start the oscillator from a 20 mV imbalance with its bias already up, as the osc bench does, because after en
+* rises the pair's gate bias creeps up through its rppd and moves the frequency for about 250 ns
 .ic v(outp)={vdd} v(outn)={vdd-0.02}
 
 Xdut outp pd lx rfout vdd vdd_drv 0 pa_vmcd

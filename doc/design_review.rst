@@ -214,7 +214,7 @@ The probes of E1 ran the rf bench at ss_1v08_125c, 24 periods from the operating
 Front end, short chain and power-down of the changed plan
 --------------------------------------------------------
 
-The changed plan (a front end within 0.3 mW, a short chain, the front end and restoring stages on virtual rails, a mid-supply clamp of the input in power-down) was given to a fresh reviewer with the specification's limits alone. Rows G1 to G7 are its findings as the session that built the front end recorded them; that reviewer's own report is not kept, so its method (hand calculations and single-block ngspice decks at the named corners, with stand-in sizes for the chain) is stated as recorded, not as read here. Row E3 was found when the built design was first extracted with R and C, and rows E4 to E6 while the sizing search was built and the chain was closed after extraction. The figures of the built design come from runs of the project's benches on the schematic through ``photank.sim.run_bench`` unless the row says after R and C extraction.
+The changed plan (a front end within 0.3 mW, a short chain, the front end and restoring stages on virtual rails, a mid-supply clamp of the input in power-down) was given to a fresh reviewer with the specification's limits alone. Rows G1 to G7 are its findings as they were recorded when the front end was built; that reviewer's own report is not kept, so its method (hand calculations and single-block ngspice decks at the named corners, with stand-in sizes for the chain) is stated as recorded, not as read here. Row E3 was found when the built design was first extracted with R and C, and rows E4 to E6 while the sizing search was built and the chain was closed after extraction. The figures of the built design come from runs of the project's benches on the schematic through ``photank.sim.run_bench`` unless the row says after R and C extraction.
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +496,7 @@ Rows K1 to K7 are the cases that a second review of the built project found: a c
 Oscillator drive and mismatch at the slow hot corner
 ----------------------------------------------------
 
-Row N1 is the case that the oscillator's own drive and the kit's mismatch showed on the built macro. Rows L1 to L8 come from a fresh review of the changed plan that followed it (the whole fixed tank capacitor from each output to vss, the PA's front end 1.4 times wider, the chain bench and eight mismatch seeds at ss_1v08_125c). The reviewer was given only the specification's limits, the changed plan and the netlists it named, and worked the cases with its own ngspice decks on the oscillator's schematic and the R and C extracted PA. Its figures below are as it reported them. The design that was then built differs from the reviewed plan in two ways: half of the fixed capacitor stays between the outputs (L1), and the front end keeps its width (L5, L7, L8). The figures of the built design come from the runs that each row names.
+Row N1 is the case that the oscillator's own drive and the kit's mismatch showed on the built macro. Rows L1 to L8 come from a fresh review of the changed plan that followed it (the whole fixed tank capacitor from each output to vss, the PA's front end 1.4 times wider, the chain bench and eight mismatch seeds at ss_1v08_125c). The reviewer was given only the specification's limits, the changed plan and the netlists it named, and worked the cases with its own ngspice decks on the oscillator's schematic and the R and C extracted PA. Its figures below are as it reported them, except the common-mode resonances of the built oscillator in L1, which come from its AC deck run here on that netlist. The design that was then built differs from the reviewed plan in two ways: half of the fixed capacitor stays between the outputs (L1), and the front end keeps its width (L5, L7, L8). The figures of the built design come from the runs that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -517,7 +517,7 @@ Row N1 is the case that the oscillator's own drive and the kit's mismatch showed
    * - L1
      - With the whole fixed capacitor to vss, the outputs' common mode resonates at 2.63 GHz (ss_1v08_125c_capwcs) and 2.77 GHz (tt_1v20_27c), on the tuning range, and the unequal loads (55 fF of PA input on outp, 150 fF on outn) excite it: the common mode reaches 0.21 of the differential swing at the carrier, and outp falls to 0.33 V at ss_1v08_125c_capwcs.
      - high
-     - Place the common-mode resonance between the carrier and its second harmonic by keeping part of the fixed capacitor between the outputs, or load outn with a dummy equal to the PA's input. Half of it stays between the outputs: the reviewer's AC deck on the built oscillator gives the common-mode resonance at 3.20 GHz (ss_1v08_125c_capwcs) and 3.36 GHz (tt_1v20_27c), where the whole capacitor between the outputs gave 4.43 and 4.67 GHz.
+     - Place the common-mode resonance between the carrier and its second harmonic by keeping part of the fixed capacitor between the outputs, or load outn with a dummy equal to the PA's input. Half of it stays between the outputs: the reviewer's AC deck, run here on the built oscillator, gives the common-mode resonance at 3.20 GHz (ss_1v08_125c_capwcs) and 3.36 GHz (tt_1v20_27c), where the whole capacitor between the outputs gave 4.43 and 4.67 GHz.
      - tests/test_vco_hand.py (test_second_harmonic_at_an_output_loaded_by_the_pa_alone); chain rows in ``signoff/pa.toml``
      - fixed
    * - L2
