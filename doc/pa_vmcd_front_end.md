@@ -83,7 +83,7 @@ The oscillator's tank holds half of its fixed capacitor from each output to vss 
 
 ## Mismatch at the slow hot corner
 
-Two stretch rows run the rf bench with the kit's mismatch at ss_1v08_125c, seeds 1 to 8, against 3 dBm and 45 %. They are unmet and listed as `photank:mc:slow_corner`. The figures below come from the sign-off run inside `.ci/run` on a clean clone of commit d963f73, whose design this commit keeps.
+Two stretch rows run the rf bench with the kit's mismatch at ss_1v08_125c, seeds 1 to 8, against 3 dBm and 45 %. They are unmet and listed as `photank:mc:slow_corner`. The figures below come from the sign-off run inside `.ci/run` on a clean clone of commit d963f73, whose design is unchanged since.
 
 | Seed | Output power | Drain efficiency | Common duty cycle of the gates |
 |---|---|---|---|
@@ -96,7 +96,13 @@ Two stretch rows run the rf bench with the kit's mismatch at ss_1v08_125c, seeds
 | 7 | 1.03 dBm | 38.7 % | 38.9 % |
 | 8 | settling (25.4 %) | | |
 
-Seeds marked as settling give no figure, because their load voltage still changes by more than 2 % of its peak over the 18 kept periods. The replicas MBN (1.2 um) and MBP (3.9 um) are the smallest devices in the bias path, so by their area they should carry most of the offset between each front-end device and its replica. This was not measured device by device. The restoring stages then move the duty cycle further at this corner: in the reviewer's deck of the wider front end (design review L5) a seed moved sq from 53.4 to 55.8 % and r2 from 49.6 to 57.0 %.
+Seeds marked as settling give no figure, because their load voltage still changes by more than 2 % of its peak over the 18 kept periods.
+
+Where the offset comes from and why it grows were measured on the R and C extracted netlist of this design with signoff's rf deck at ss_1v08_125c (the study runs of attempt 4, 7.5 ns from the operating point, figures over the last 5 periods):
+
+- Mismatch on one group of devices at a time (the kit's mismatch switched off on the others), seeds 2, 3, 5 and 7: on MFN and MFP alone the output power falls to 1.04 dBm at worst, on the front end with its replicas to 3.28 dBm, on the replicas alone to 3.40 dBm, and on the restoring stages, the final drivers or the output stage by at most 0.08 dB (3.64 to 3.74 dBm against 3.71 dBm without mismatch). Switching a group off changes the draws of the others, so these are spreads over four seeds, not the same draws.
+- Over seeds 1 to 8 the duty cycle of sq spans 52.5 to 58.7 %, that of r2 45.8 to 69.2 %: the restoring stages multiply a duty error at sq by about 3.6 at r2, because at this corner r2 swings only from 0.13 to 0.99 V and its pulses do not settle within a half period. A seed that moves sq by 4.7 points stops the switches.
+- The working window is narrow: a common shift of the two gate biases that moves the mean of gn by -41 mV (sq at 63 %) or +85 mV (sq at 41 %) stops the chain without mismatch.
 
 ### Mismatch at the slow hot corner, attempt 1
 
@@ -121,6 +127,16 @@ Seeds marked as settling give no figure, because their load voltage still change
 **Figure before and after.** The same run gave no figure for any seed or for the run without mismatch (7.3 to 24.8 % of the peak).
 
 **Analysis of the limit.** Matching the replicas better moves the nominal bias, which the chain at ss 1.08 V 125 C cannot absorb. What is left is a slow loop that holds the duty cycle of r2, as the plan allows, or restoring stages sized for the spread. Neither is built, so the rows stay listed as unmet.
+
+### Mismatch at the slow hot corner, attempt 4
+
+**What changed.** A slow duty-cycle loop, as the plan allows, added only in a study: five devices inside the R and C extracted pa_vmcd of this design, without wiring of their own. An NMOS pair (1/0.5 um) compares r2 with r1, its tail (1/2 um) mirrors bn, and a PMOS mirror (1/1 um) on vddv turns the pair's difference into a current into gn. The mean current is the tail current times the difference of the times that r2 and r1 spend above each other, so the loop raises gn while r2 is high too long. The layout was not changed.
+
+**Figure before and after.** At ss_1v08_125c with signoff's rf decks (`signoff sim signoff/pa.toml rf --corner ss_1v08_125c --samples 8`, cells.spice replaced by the netlist with the loop) and `python3 -m photank.measure rf`: before, seeds 2, 3, 5 and 8 gave no figure and seed 7 gave 0.96 dBm; after, the run without mismatch and all eight seeds gave 3.66 to 3.75 dBm, 50.0 to 50.8 % drain efficiency and a common gate duty cycle of 48.9 to 52.6 %, every record periodic. The loop is not committed, for two faults. Over the 27 MOS grid points without mismatch (study runs) it stopped the chain at ss_1v08_27c (-2.62 dBm) and ss_1v08_m40c (-21.5 dBm), lowered output power by 0.50 dB and overall efficiency by 2.4 points at tt_1v08_m40c, and elsewhere lowered them by up to 0.24 dB and 1.2 points; why it stops the chain at the cold slow corners was not probed. And without drive it acts as well. With pd low and no drive it holds the whole chain at its trip point, so that the supplies draw 1.6 mA at ss_1v08_125c, 3.5 mA at tt_1v20_27c and 13.3 mA at ff_1v32_125c (0.20 to 0.63 mA without the loop at the same corners), and the zin bench, which takes the running input from that operating point, gives 1.73 kohm at ff_1v32_125c against the own row's 2 kohm (2.37 kohm next, at tt_1v32_125c) and up to 109.5 fF of input capacitance at ff_1v32_m40c (57.1 fF without the loop). The input resistance row is not on the locked pending list, so sign-off would fail.
+
+Two variants that keep the undriven state were run at ss_1v08_125c (study runs, nominal and seeds 1 to 8). Coupling r1 and r2 into the pair through 37.5 fF with 40 kohm to bn: the chain stopped in every run, and once it has stopped the coupled inputs settle to the same level, so this loop cannot see the stop. Enabling the tail from a charge pump on r2 (an inverter from a node that the pump pulls under 0.5 V while r2 toggles): the loop turns on after about 2.5 ns, and with the tail twice as wide (2/2 um) the runs gave 2.94 to 3.67 dBm but were still moving (the fundamental of the last 5 periods 3.5 to 45 % off that of the 5 before), with wider tails overshooting and with the 1/2 um tail too slow for the bench's 7.5 ns.
+
+**Analysis of the limit.** At ss_1v08_125c a loop around the restoring stages removes the mismatch, and its gain comes from the same duty multiplication that makes the chain fragile. But a loop that senses the chain's state at DC also acts without drive and finds the chain's trip point, and this one stops the chain at the cold slow corners. What is left is a loop enabled by the drive that settles within the rf bench's periods (or a bench that runs as long as the loop needs, at its cost in CI time), with its layout and extraction. None is built, so the rows stay listed as unmet.
 
 ## Attempt record 1: overall efficiency (first drawing of the front end)
 
