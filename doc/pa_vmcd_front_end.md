@@ -98,7 +98,7 @@ Two stretch rows run the rf bench with the kit's mismatch at ss_1v08_125c, seeds
 
 Seeds marked as settling give no figure, because their load voltage still changes by more than 2 % of its peak over the 18 kept periods.
 
-Where the offset comes from and why it grows were measured on the R and C extracted netlist of this design with signoff's rf deck at ss_1v08_125c (the study runs of attempt 4, 7.5 ns from the operating point, figures over the last 5 periods):
+Where the offset comes from and why it grows were measured on the R and C extracted netlist of this design at ss_1v08_125c, in the study runs of attempt 4: a copy of the rf deck (the same sources, models, options and step, 7.5 ns from the operating point) with figures of their own over the last 5 periods:
 
 - Mismatch on one group of devices at a time (the kit's mismatch switched off on the others), seeds 2, 3, 5 and 7: on MFN and MFP alone the output power falls to 1.04 dBm at worst, on the front end with its replicas to 3.28 dBm, on the replicas alone to 3.40 dBm, and on the restoring stages, the final drivers or the output stage by at most 0.08 dB (3.64 to 3.74 dBm against 3.71 dBm without mismatch). Switching a group off changes the draws of the others, so these are spreads over four seeds, not the same draws.
 - Over seeds 1 to 8 the duty cycle of sq spans 52.5 to 58.7 %, that of r2 45.8 to 69.2 %: the restoring stages multiply a duty error at sq by about 3.6 at r2, because at this corner r2 swings only from 0.13 to 0.99 V and its pulses do not settle within a half period. A seed that moves sq by 4.7 points stops the switches.
