@@ -134,7 +134,7 @@ Where the offset comes from and why it grows were measured on the R and C extrac
 
 **Figure before and after.** At ss_1v08_125c with signoff's rf decks (`signoff sim signoff/pa.toml rf --corner ss_1v08_125c --samples 8`, cells.spice replaced by the netlist with the loop) and `python3 -m photank.measure rf`: before, seeds 2, 3, 5 and 8 gave no figure and seed 7 gave 0.96 dBm; after, the run without mismatch and all eight seeds gave 3.66 to 3.75 dBm, 50.0 to 50.8 % drain efficiency and a common gate duty cycle of 48.9 to 52.6 %, every record periodic. The loop is not committed, for two faults. Over the 27 MOS grid points without mismatch (study runs) it stopped the chain at ss_1v08_27c (-2.62 dBm) and ss_1v08_m40c (-21.5 dBm), lowered output power by 0.50 dB and overall efficiency by 2.4 points at tt_1v08_m40c, and elsewhere lowered them by up to 0.24 dB and 1.2 points; why it stops the chain at the cold slow corners was not probed. And without drive it acts as well. With pd low and no drive it holds the whole chain at its trip point, so that the supplies draw 1.6 mA at ss_1v08_125c, 3.5 mA at tt_1v20_27c and 13.3 mA at ff_1v32_125c (0.20 to 0.63 mA without the loop at the same corners), and the zin bench, which takes the running input from that operating point, gives 1.73 kohm at ff_1v32_125c against the own row's 2 kohm (2.37 kohm next, at tt_1v32_125c) and up to 109.5 fF of input capacitance at ff_1v32_m40c (57.1 fF without the loop). The input resistance row is not on the locked pending list, so sign-off would fail.
 
-Two variants that keep the undriven state were run at ss_1v08_125c (study runs, nominal and seeds 1 to 8). Coupling r1 and r2 into the pair through 37.5 fF with 40 kohm to bn: the chain stopped in every run, and once it has stopped the coupled inputs settle to the same level, so this loop cannot see the stop. Enabling the tail from a charge pump on r2 (an inverter from a node that the pump pulls under 0.5 V while r2 toggles): the loop turns on after about 2.5 ns, and with the tail twice as wide (2/2 um) the runs gave 2.94 to 3.67 dBm but were still moving (the fundamental of the last 5 periods 3.5 to 45 % off that of the 5 before), with wider tails overshooting and with the 1/2 um tail too slow for the bench's 7.5 ns. With the tail switched on by an ideal step at 0.5 ns instead, a 2/2 um tail and a 2/0.5 um mirror settled at ss_1v08_125c (seeds 2, 5, 7, 8: 3.58 to 3.71 dBm, every record within 1.5 %), but the balance of r2 against r1 sets a duty cycle that moves with the corner: over the 27 MOS grid points it lowered overall efficiency by up to 1.8 points (ff_1v32_125c), by 2.9 points with 0.70 dB at ss_1v08_m40c, and from 35.08 to 34.43 % at ff_1v20_27c, where the row now holds; a mirror ratio of 0.85 or 0.75 moved the balance, and output power at ss_1v08_m40c fell to -1.07 and -7.81 dBm. Holding the mean of gate_n and gate_p against half of the virtual rails (20 kohm from each gate, 96 fF, a 20 kohm divider) kept the common duty cycle within 47.1 to 53.2 % but lowered overall efficiency by 0.30 to 0.64 points at the other grid points, by 1.16 points at ss_1v08_125c and by 2.0 and 3.35 points at ss_1v08_27c and ss_1v08_m40c, where the records still moved by 3.8 and 8.3 %.
+Two variants that keep the undriven state were run at ss_1v08_125c (study runs, nominal and seeds 1 to 8). Coupling r1 and r2 into the pair through 37.5 fF with 40 kohm to bn: the chain stopped in every run, and once it has stopped the coupled inputs settle to the same level, so this loop cannot see the stop. Enabling the tail from a charge pump on r2 (an inverter from a node that the pump pulls under 0.5 V while r2 toggles): the loop turns on after about 2.5 ns, and with the tail twice as wide (2/2 um) the runs gave 2.94 to 3.67 dBm but were still moving (the fundamental of the last 5 periods 3.5 to 45 % off that of the 5 before), with wider tails overshooting and with the 1/2 um tail too slow for the bench's 7.5 ns. With the tail switched on by an ideal step at 0.5 ns instead, a 2/2 um tail and a 2/0.5 um mirror settled at ss_1v08_125c (seeds 2, 5, 7, 8: 3.58 to 3.71 dBm, every record within 1.5 %), but the balance of r2 against r1 sets a duty cycle that moves with the corner: over the 27 MOS grid points it lowered overall efficiency by up to 1.8 points (ff_1v32_125c), by 2.9 points with 0.70 dB at ss_1v08_m40c, and from 35.08 to 34.43 % at ff_1v20_27c, where the row now holds; a mirror ratio of 0.85 or 0.75 moved the balance, and output power at ss_1v08_m40c fell to -1.07 and -7.81 dBm. Holding the mean of gate_n and gate_p against half of the virtual rails (20 kohm from each gate, 96 fF, a 20 kohm divider) kept the common duty cycle within 47.1 to 53.2 % but lowered overall efficiency by 0.30 to 0.64 points at the other grid points, by 1.16 points at ss_1v08_125c and by 2.0 and 3.35 points at ss_1v08_27c and ss_1v08_m40c, where the records still moved by 3.8 and 8.3 %. A charge pump on the gates themselves (per gate a PMOS source into gn while the gate is low and an NMOS sink while it is high, steered to the rails by switches on r2, both from one mirror of bn, ideal enable, run on the extracted netlist of attempt 5) removed the seeds' spread (seeds 1, 7 and 8 2.80 to 3.12 dBm beside 3.02 dBm without mismatch) but held the gates' common duty cycle at 41.3 to 50.3 % over eight grid points, so its set point moves with the corner.
 
 **Analysis of the limit.** At ss_1v08_125c a loop around the restoring stages removes the mismatch, and its gain comes from the same duty multiplication that makes the chain fragile. But a loop that senses the chain's state at DC also acts without drive and finds the chain's trip point, and this one stops the chain at the cold slow corners. What is left is a loop enabled by the drive that settles within the rf bench's periods (or a bench that runs as long as the loop needs, at its cost in CI time), with its layout and extraction. None is built, so the rows stay listed as unmet.
 
